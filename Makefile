@@ -1,0 +1,54 @@
+# tomecells: build every cell, run every test and the sign-off.
+#   make          every cell: cells/NAME.dict -> build/mag/NAME.mag -> build/gds/NAME.gds (time printed)
+#   make test     the own tests, then signoff run signoff/tomecells.toml, then signoff/pending
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+LIB      := $(wildcard tomecells/*.tcl)
+CELLS    := $(patsubst cells/%.dict,%,$(wildcard cells/*.dict))
+MAGS     := $(CELLS:%=build/mag/%.mag)
+
+.PHONY: all cells test test-dicts signoff pending clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells: $(MAGS)
+
+build/mag/%.mag: cells/%.dict $(LIB)
+	@mkdir -p build/mag build/gds
+	@t0=$$(date +%s.%N); \
+	CELL=$* $(MAGIC) tomecells/build_cell.tcl </dev/null >build/$*.build.log 2>&1 \
+	  || { cat build/$*.build.log; echo "cell $*: build failed"; exit 1; }; \
+	test -s build/mag/$*.mag && test -s build/gds/$*.gds \
+	  || { cat build/$*.build.log; echo "cell $*: no .mag or .gds written"; exit 1; }; \
+	t1=$$(date +%s.%N); \
+	printf 'built %-12s %6.2f s\n' $* $$(echo "$$t1 - $$t0" | bc -l)
+
+# every own test, then the sign-off; signoff/pending is printed whatever the verdict
+test: cells
+	@rc=0; \
+	$(MAKE) --no-print-directory test-dicts || rc=1; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$rc
+
+# bad-dict tests (design review DR-13); the script's last line is "N passed, N failed"
+test-dicts:
+	@mkdir -p build/tests
+	@$(MAGIC) tests/dicts.tcl </dev/null >build/tests/dicts.log 2>&1; rc=$$?; \
+	grep -E '^(ok|FAIL)' build/tests/dicts.log; \
+	last=$$(tail -n 1 build/tests/dicts.log); echo "dict tests: $$last"; \
+	test $$rc -eq 0 && echo "$$last" | grep -Eq '^[0-9]+ passed, 0 failed$$'
+
+# SIGNOFF PASS or OPEN exit 0; FAIL exits 1 and ERROR 2
+signoff: cells
+	signoff run signoff/tomecells.toml
+
+pending:
+	@echo "---- signoff/pending: open rows ----"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+# guard_ring: a closed tap ring, contacted all round, with Metal1 over it, labelled with its net.
+#   type   ptap: p+ substrate tap (around NMOS, rppd and MOSCAP plate wells)
+#          ntap: n+ tap in an n-well that covers the ring and all inside it (PMOS whose well is a
+#                supply or a source)
+#   inner  {x0 y0 x1 y1}: the hole, in microns
+#   width  ring width in microns (a contact and its Activ surround need 0.30)
+#   net    the label on the ring's Metal1
+#   port   port index of that label (0: a plain label, no port)
+
+proc tomecells::guard_ring_defaults {} {
+    return {type ptap inner {0 0 2 2} width 0.5 net VSS port 1}
+}
+
+proc tomecells::guard_ring_check {params} {
+    variable co
+    variable co_sur
+    set p [merge guard_ring [guard_ring_defaults] $params]
+    if {[lsearch -exact {ptap ntap} [dict get $p type]] < 0} {
+        refuse guard_ring type "'[dict get $p type]' is not ptap or ntap"
+    }
+    set in [dict get $p inner]
+    if {[llength $in] != 4} {
+        refuse guard_ring inner "'$in' is not a box {x0 y0 x1 y1}"
+    }
+    foreach v $in {
+        if {![string is double -strict $v]} { refuse guard_ring inner "'$v' is not a number in microns" }
+        if {![on_grid $v]} { refuse guard_ring inner "$v um is off the 5 nm grid" }
+    }
+    lassign $in x0 y0 x1 y1
+    if {$x1 - $x0 < 0.3 || $y1 - $y0 < 0.3} {
+        refuse guard_ring inner "the hole $in is under 0.3 um across"
+    }
+    check_size guard_ring width [dict get $p width] [expr {$co + 2*$co_sur}] "a tap contact and its Activ surround"
+    if {![regexp {^[A-Za-z][A-Za-z0-9_!]*$} [dict get $p net]]} {
+        refuse guard_ring net "'[dict get $p net]' is not a net name"
+    }
+    check_count guard_ring port [dict get $p port] 0
+    return $p
+}
+
+# Paint the ring into the cell being edited. Returns its outer box {x0 y0 x1 y1}.
+proc tomecells::guard_ring_draw {params} {
+    variable co
+    variable nw_enc
+    set w [dict get $params width]
+    lassign [dict get $params inner] x0 y0 x1 y1
+    set X0 [expr {$x0 - $w}]; set Y0 [expr {$y0 - $w}]
+    set X1 [expr {$x1 + $w}]; set Y1 [expr {$y1 + $w}]
+    if {[dict get $params type] eq "ptap"} {
+        set diff psd; set cont psc
+    } else {
+        set diff nsd; set cont nsc
+        rect nwell [expr {$X0-$nw_enc}] [expr {$Y0-$nw_enc}] [expr {$X1+$nw_enc}] [expr {$Y1+$nw_enc}]
+    }
+    # four sides: bottom and top run the full length, left and right fill between them
+    set sides [list \
+        [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] \
+        [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
+    foreach s $sides {
+        rect $diff {*}$s
+        rect metal1 {*}$s
+    }
+    # the contact runs down the middle of each side, all the way round
+    set o [expr {($w - $co) / 2.0}]
+    set c0x [expr {$X0 + $o}]; set c0y [expr {$Y0 + $o}]
+    set c1x [expr {$X1 - $o}]; set c1y [expr {$Y1 - $o}]
+    rect $cont $c0x $c0y $c1x [expr {$c0y + $co}]
+    rect $cont $c0x [expr {$c1y - $co}] $c1x $c1y
+    rect $cont $c0x $c0y [expr {$c0x + $co}] $c1y
+    rect $cont [expr {$c1x - $co}] $c0y $c1x $c1y
+    # label on the ring's Metal1 (bottom side, middle)
+    set mx [expr {($X0 + $X1) / 2.0}]
+    set net [dict get $params net]
+    box [um [expr {$mx - 0.1}]] [um $Y0] [um [expr {$mx + 0.1}]] [um $y0]
+    label $net c metal1
+    if {[dict get $params port] > 0} { port make [dict get $params port] }
+    return [list $X0 $Y0 $X1 $Y1]
+}
+
+proc tomecells::guard_ring {cell params {outdir .}} {
+    return [write_cell guard_ring $cell $params $outdir]
+}

@@ -1,0 +1,7 @@
+# tomecells: analog layout primitives for IHP SG13G2, loaded in Magic with the kit's magicrc.
+package ifneeded tomecells 0.1 [list apply {{dir} {
+    source [file join $dir common.tcl]
+    source [file join $dir guard_ring.tcl]
+    source [file join $dir diff_pair.tcl]
+    package provide tomecells 0.1
+}} $dir]
