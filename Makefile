@@ -2,7 +2,9 @@
 #   make          every cell: cells/NAME.dict -> build/mag/NAME.mag -> build/gds/NAME.gds (time printed)
 #   make test     the own tests, then signoff run signoff/tomecells.toml, then signoff/pending
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB      := $(wildcard tomecells/*.tcl)
