@@ -1,6 +1,4 @@
-# tomecells: build every cell, run every test and the sign-off.
-#   make          every cell: cells/NAME.dict -> build/mag/NAME.mag -> build/gds/NAME.gds (time printed)
-#   make test     the own tests, then signoff run signoff/tomecells.toml, then signoff/pending
+# tomecells Makefile
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -28,7 +26,7 @@ build/mag/%.mag: cells/%.dict $(LIB)
 	t1=$$(date +%s.%N); \
 	printf 'built %-12s %6.2f s\n' $* $$(echo "$$t1 - $$t0" | bc -l)
 
-# every own test, then the sign-off; signoff/pending is printed whatever the verdict
+# own tests, sign-off, open rows
 test: cells
 	@rc=0; \
 	$(MAKE) --no-print-directory test-dicts || rc=1; \
@@ -36,7 +34,7 @@ test: cells
 	$(MAKE) --no-print-directory pending; \
 	exit $$rc
 
-# bad-dict tests (design review DR-13); the script's last line is "N passed, N failed"
+# bad-dict tests
 test-dicts:
 	@mkdir -p build/tests
 	@$(MAGIC) tests/dicts.tcl </dev/null >build/tests/dicts.log 2>&1; rc=$$?; \
@@ -44,7 +42,7 @@ test-dicts:
 	last=$$(tail -n 1 build/tests/dicts.log); echo "dict tests: $$last"; \
 	test $$rc -eq 0 && echo "$$last" | grep -Eq '^[0-9]+ passed, 0 failed$$'
 
-# SIGNOFF PASS or OPEN exit 0; FAIL exits 1 and ERROR 2
+# sign-off
 signoff: cells
 	signoff run signoff/tomecells.toml
 

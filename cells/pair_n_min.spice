@@ -1,7 +1,4 @@
-* pair_n_min: NMOS differential pair at L 0.13 um, one row, pattern ABBA.
-* Two units a side, each unit two fingers of W 1.0 um / L 0.13 um sharing their drain;
-* one dummy finger at each row end, gate on B, source and drain on S.
-* Written by hand from the design intent; the layout is checked against it.
+* NMOS pair at minimum length, one row ABBA
 .subckt pair_n_min DA DB GA GB S B
 XA1 DA GA S B sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 XA2 DA GA S B sg13_lv_nmos w=2u l=0.13u ng=2 m=1

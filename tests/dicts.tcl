@@ -1,7 +1,4 @@
-# Tests of the primitives' dict checks (design review DR-13), run in Magic:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/dicts.tcl
-# A bad dict must raise a Tcl error naming the key and the rule, and leave no file behind;
-# a good dict must leave exactly one .mag. The last line is "N passed, N failed".
+# Bad-dict tests
 set top [file normalize [file dirname [file dirname [info script]]]]
 lappend auto_path [file join $top tomecells]
 package require tomecells
@@ -17,28 +14,26 @@ proc report {ok name why} {
     if {$ok} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name: $why" }
 }
 
-# every file under the output folder, hidden ones included
+# Files left in a folder, hidden ones too
 proc files_in {dir} {
-    set r {}
+    set names {}
     foreach f [glob -nocomplain -directory $dir * .*] {
         set t [file tail $f]
         if {$t eq "." || $t eq ".."} continue
-        lappend r $t
+        lappend names $t
     }
-    return [lsort $r]
+    return [lsort $names]
 }
 
-# bad NAME PRIM DICT KEY RULE ?CELL?: the call fails, its message names 'KEY' and matches RULE,
-# and the output folder stays empty.
-proc bad {name prim params key rule {cell ""}} {
+# Run a call in its own folder; it must fail, name the key, give the rule and leave nothing
+proc refused {name key rule call} {
     global out
     set dir [file join $out $name]
     file mkdir $dir
-    if {$cell eq ""} { set cell cell_$name }
-    set rc [catch {tomecells::$prim $cell $params $dir} msg]
+    set rc [catch {{*}$call $dir} msg]
     set left [files_in $dir]
     if {$rc == 0} {
-        report 0 $name "accepted a bad dict"
+        report 0 $name "accepted"
     } elseif {![string match "*key '$key'*" $msg]} {
         report 0 $name "message does not name key '$key': $msg"
     } elseif {![regexp -- $rule $msg]} {
@@ -50,23 +45,78 @@ proc bad {name prim params key rule {cell ""}} {
     }
 }
 
-# good NAME PRIM DICT: exactly one file, NAME.mag, is written.
-proc good {name prim params} {
+# Run a call in its own folder; it must write exactly CELL.mag
+proc written {name cell call} {
     global out
     set dir [file join $out $name]
     file mkdir $dir
-    set rc [catch {tomecells::$prim $name $params $dir} msg]
+    set rc [catch {{*}$call $dir} msg]
     set left [files_in $dir]
     if {$rc} {
-        report 0 $name "refused a good dict: $msg"
-    } elseif {$left ne [list $name.mag]} {
-        report 0 $name "wrote '$left', not one $name.mag"
+        report 0 $name "refused: $msg"
+    } elseif {$left ne [list $cell.mag]} {
+        report 0 $name "wrote '$left', not one $cell.mag"
     } else {
         report 1 $name ""
     }
 }
 
-# a crash of the test itself is a failure, never a pass
+proc bad {name prim params key rule {cell ""}} {
+    if {$cell eq ""} { set cell cell_$name }
+    refused $name $key $rule [list tomecells::$prim $cell $params]
+}
+
+proc good {name prim params} {
+    written $name $name [list tomecells::$prim $name $params]
+}
+
+proc bad_file {name key rule} {
+    global top
+    refused $name $key $rule [list tomecells::cell_from_file [file join $top tests cell_files $name.dict]]
+}
+
+proc good_file {name} {
+    global top
+    written $name $name [list tomecells::cell_from_file [file join $top tests cell_files $name.dict]]
+}
+
+# Bounding box of the cell open in the window, microns
+proc open_box {} {
+    select top cell
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Generate a cell twice in one session; the file and the open cell must be the second one
+proc regenerated {name first second} {
+    global out
+    set dir [file join $out $name]
+    file mkdir $dir
+    if {[catch {
+        tomecells::diff_pair $name $first $dir
+        set box1 [open_box]
+        tomecells::diff_pair $name $second $dir
+        set box2 [open_box]
+        set open [cellname list self]
+        load [file join $dir $name] -silent
+        set box3 [open_box]
+    } msg]} {
+        report 0 $name "second call failed: $msg"
+    } elseif {$box1 eq $box2} {
+        report 0 $name "the open cell kept the first geometry $box1"
+    } elseif {$open ne $name} {
+        report 0 $name "the open cell is '$open', not $name"
+    } elseif {$box3 ne $box2} {
+        report 0 $name "the file holds $box3, the open cell $box2"
+    } elseif {[files_in $dir] ne [list $name.mag]} {
+        report 0 $name "left '[files_in $dir]', not one $name.mag"
+    } else {
+        report 1 $name ""
+    }
+}
+
+# A crash of the script counts as a failure
 if {[catch {
     set pair {device sg13_lv_nmos w 2.0 l 0.5 fingers 2 units 2 pattern ABBA dummies 2}
     set ring {type ptap inner {0 0 4 3} width 0.5 net VSS}
@@ -108,9 +158,48 @@ if {[catch {
     good ring_good_ptap    guard_ring $ring
     good ring_good_ntap    guard_ring [dict merge $ring {type ntap net VDD}]
 
-    # a bad cell name is refused before anything is written
+    # cell names
     bad cell_name_space    diff_pair $pair (cell) {not a plain identifier} "pair one"
     bad cell_name_path     diff_pair $pair (cell) {not a plain identifier} "../pair"
+
+    # non-finite and non-decimal numbers
+    bad pair_w_nan         diff_pair [dict merge $pair {w NaN}]              w       {not a finite size}
+    bad pair_w_inf         diff_pair [dict merge $pair {w Inf}]              w       {not a finite size}
+    bad pair_l_minus_inf   diff_pair [dict merge $pair {l -Inf}]             l       {not a finite size}
+    bad pair_w_overflow    diff_pair [dict merge $pair {w 1e400}]            w       {not a finite size}
+    bad pair_w_hex         diff_pair [dict merge $pair {w 0x2}]              w       {not a positive size}
+    bad pair_w_octal       diff_pair [dict merge $pair {w 010}]              w       {leading zero}
+    bad pair_l_octal       diff_pair [dict merge $pair {l 00.5}]             l       {leading zero}
+    bad pair_units_octal   diff_pair [dict merge $pair {units 010}]          units   {whole count}
+    bad pair_units_inf     diff_pair [dict merge $pair {units Inf}]          units   {whole count}
+    bad ring_width_nan     guard_ring [dict merge $ring {width NaN}]        width   {not a finite size}
+    bad ring_inner_nan     guard_ring [dict merge $ring {inner {0 0 NaN 3}}] inner  {not a finite}
+    bad ring_inner_inf     guard_ring [dict merge $ring {inner {0 0 4 Inf}}] inner  {not a finite}
+    bad ring_inner_garbled guard_ring [dict merge $ring [list inner "0 0 \{4 3"]] inner  {not a box}
+    bad ring_port_octal    guard_ring [dict merge $ring {port 010}]         port    {whole count}
+
+    # repeated keys
+    bad pair_repeated_w    diff_pair [concat $pair {w 3.0}]                 w       {given twice}
+    bad pair_repeated_same diff_pair [concat $pair {pattern ABBA}]          pattern {given twice}
+    bad ring_repeated_net  guard_ring [concat $ring {net VDD}]              net     {given twice}
+
+    # empty dict gives the defaults
+    good pair_empty        diff_pair {}
+    good ring_empty        guard_ring {}
+
+    # cell files
+    bad_file file_repeated_w        w           {given twice}
+    bad_file file_width_nan         width       {not a finite size}
+    bad_file file_missing           (file)      {cannot be read}
+    bad_file file_three_words       (file)      {exactly two words}
+    bad_file file_unknown_primitive (primitive) {not one of: diff_pair, guard_ring}
+    good_file file_good
+
+    # one session, a cell generated twice and a name open from another folder
+    regenerated session_twice {units 2} {units 4}
+    set elsewhere [file join $out session_elsewhere]
+    tomecells::diff_pair session_clash {} $elsewhere
+    bad session_clash      diff_pair {}                                      (cell)  {open in this session} session_clash
 } msg]} {
     puts "FAIL (crash): $msg"
     incr failed

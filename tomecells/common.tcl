@@ -1,46 +1,51 @@
-# tomecells: what every primitive shares.
-#
-# A primitive NAME is three procs, in the shape of the kit's device generators:
-#   tomecells::NAME_defaults      the full key set with default values
-#   tomecells::NAME_check DICT    refuses a bad dict with a Tcl error that names the key and the rule
-#   tomecells::NAME_draw DICT     paints into the cell being edited, in microns
-# and the command tomecells::NAME CELL DICT ?OUTDIR? that writes CELL.mag, or nothing at all.
-#
-# Geometry is in microns on the 5 nm grid. The numbers below are the SG13G2 layout rules
-# (contact, via, metal and well rules) as Magic's IHP rule deck states them.
+# tomecells common procs
 
 namespace eval tomecells {
+    variable serial 0
     variable grid 0.005
     variable devices {sg13_lv_nmos sg13_lv_pmos rppd}
-    # kit minimum drawn sizes (um)
     variable kit_min {sg13_lv_nmos {w 0.15 l 0.13} sg13_lv_pmos {w 0.15 l 0.13} rppd {w 0.5 l 0.5}}
 
+    # SG13G2 layout rules, microns
     variable co     0.16    ;# contact cut
     variable co_sur 0.07    ;# Activ and GatPoly around a contact
     variable gc     0.19    ;# gate edge to diffusion-contact centre
-    variable m1_end 0.05    ;# Metal1 past a contact, at its ends (M1.c1)
-    variable m1w    0.26    ;# Metal1 stripe over a contact: contact + 2 x 0.05
-    variable via    0.20    ;# Magic's via1/via2 area (V1.a + 2 x M2.c)
+    variable m1_end 0.05    ;# Metal1 past a contact at its ends (M1.c1)
+    variable m1w    0.26    ;# Metal1 stripe over a contact
+    variable via    0.20    ;# Magic's via1/via2 area, V1.a plus 2 x M2.c
     variable via_sur 0.05   ;# metal past a via area
-    variable tw     0.30    ;# routing track width (Metal2, Metal3)
+    variable tw     0.30    ;# routing track width
     variable tp     0.60    ;# routing track pitch
     variable p_ext  0.18    ;# GatPoly past Activ (Gat.c)
-    variable nw_enc 0.31    ;# NWell around p+ Activ and around its ntap ring
-    variable ring_gap 0.40  ;# ring's inner edge to the nearest drawn shape inside it
+    variable nw_enc 0.31    ;# NWell around p+ Activ and its ntap ring
+    variable ring_gap 0.40  ;# ring's inner edge to the nearest shape inside
 }
 
 # ---------------------------------------------------------------- errors and dicts
 
-# Every refusal goes through here, so that it always names the key and the rule.
+# Every refusal names the key and the rule.
 proc tomecells::refuse {prim key rule} {
     return -code error -errorcode [list TOMECELLS $prim $key] "tomecells::$prim: key '$key': $rule"
 }
 
-# Merge a user dict over a primitive's defaults, refusing unknown keys and odd-length dicts.
-proc tomecells::merge {prim defaults user} {
-    if {[catch {dict size $user}]} {
+# A dict of key value pairs, each key once. Tcl's dict commands keep the last of a repeated key
+# without a word, so the list is walked for repeats.
+proc tomecells::check_dict {prim value} {
+    if {[catch {dict size $value} size]} {
         refuse $prim (dict) "not a Tcl dict of key value pairs"
     }
+    if {[llength $value] == 2 * $size} { return }
+    set seen {}
+    foreach {k v} $value {
+        if {$k in $seen} {
+            refuse $prim $k "given twice; a key may appear once in a dict"
+        }
+        lappend seen $k
+    }
+}
+
+proc tomecells::merge {prim defaults user} {
+    check_dict $prim $user
     dict for {k v} $user {
         if {![dict exists $defaults $k]} {
             refuse $prim $k "unknown key; $prim takes: [join [dict keys $defaults] {, }]"
@@ -49,15 +54,32 @@ proc tomecells::merge {prim defaults user} {
     return [dict merge $defaults $user]
 }
 
+# A plain decimal number, finite. Tcl's own test takes NaN, Inf and hex, and reads 010 as
+# octal 8, so numbers are matched by pattern first.
+proc tomecells::check_number {prim key v what} {
+    if {[regexp -nocase {^[+-]?(nan|inf(inity)?)$} $v]} {
+        refuse $prim $key "'$v' is not a finite $what"
+    }
+    if {[regexp {^[+-]?0[0-9]} $v]} {
+        refuse $prim $key "'$v' has a leading zero; write it in plain decimal, since Tcl reads 010 as octal 8"
+    }
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $v]} {
+        return 0
+    }
+    if {abs(double($v)) == Inf} {
+        refuse $prim $key "'$v' is not a finite $what"
+    }
+    return 1
+}
+
 proc tomecells::on_grid {v} {
     variable grid
     set n [expr {$v / $grid}]
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
-# A size in microns: a number, on the 5 nm grid, not under a minimum.
 proc tomecells::check_size {prim key v min why} {
-    if {![string is double -strict $v] || $v <= 0} {
+    if {![check_number $prim $key $v "size in microns"] || $v <= 0} {
         refuse $prim $key "'$v' is not a positive size in microns"
     }
     if {![on_grid $v]} {
@@ -68,8 +90,20 @@ proc tomecells::check_size {prim key v min why} {
     }
 }
 
+proc tomecells::check_coordinate {prim key v} {
+    if {![check_number $prim $key $v "number in microns"]} {
+        refuse $prim $key "'$v' is not a number in microns"
+    }
+    if {![on_grid $v]} {
+        refuse $prim $key "$v um is off the 5 nm grid"
+    }
+}
+
 proc tomecells::check_count {prim key v min} {
-    if {![string is integer -strict $v] || $v < $min} {
+    if {[regexp {^0[0-9]} $v]} {
+        refuse $prim $key "'$v' is not a whole count: it has a leading zero, which Tcl reads as octal"
+    }
+    if {![regexp {^(0|[1-9][0-9]*)$} $v] || $v < $min} {
         refuse $prim $key "'$v' is not a whole count of at least $min"
     }
 }
@@ -85,11 +119,11 @@ proc tomecells::check_device {prim key v allowed} {
 proc tomecells::um {v} { return [format %.3fum $v] }
 
 proc tomecells::rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
 
-# A via (via1: Metal1-Metal2, via2: Metal2-Metal3) centred at x y, with its metal pads.
+# Via with its metal pads, centred at x y
 proc tomecells::via_at {kind x y} {
     variable via
     variable via_sur
@@ -105,36 +139,93 @@ proc tomecells::via_at {kind x y} {
     rect $kind [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
-# A label on metal over the box, made a port with the given index.
+# Port label on metal
 proc tomecells::port_label {name layer x0 y0 x1 y1 index} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
 }
 
 # ---------------------------------------------------------------- writing a cell
 
-# Draw CELL with the primitive's draw proc into OUTDIR/CELL.mag. The dict is checked first;
-# the cell is saved under a temporary folder and renamed on success, so a failure leaves no file.
+# The cell is saved in a temporary folder and renamed on success, so a refused dict or a failed
+# draw leaves no file. Magic's save renames the work cell to the path it was saved under, so
+# that copy is deleted and the written cell loaded in its place.
 proc tomecells::write_cell {prim cell params outdir} {
+    variable serial
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
         refuse $prim (cell) "cell name '$cell' is not a plain identifier"
     }
     set p [${prim}_check $params]
+
+    # a cell of this name open from another folder would stay in the window
+    set outdir [file normalize $outdir]
+    if {$cell in [cellname list allcells]} {
+        set from [file normalize [file dirname [cellname list filepath $cell]]]
+        if {$from ne $outdir} {
+            refuse $prim (cell) "a cell '$cell' from $from is open in this session; use another name or folder"
+        }
+    }
+
+    # draw into a work cell
+    incr serial
     file mkdir $outdir
-    set tmp [file join $outdir .tmp_${cell}_[pid]]
+    set tmp [file join $outdir .tmp_${cell}_[pid]_$serial]
     file delete -force $tmp
     file mkdir $tmp
-    set work __tomecells_${cell}
+    set work __tomecells_${serial}_$cell
+    set saved [file join $tmp $cell]
     set rc [catch {
         load $work -silent
         select top cell
         ${prim}_draw $p
         select clear
-        save [file join $tmp $cell]
-        file rename -force [file join $tmp $cell.mag] [file join $outdir $cell.mag]
+        save $saved
+        file rename -force $saved.mag [file join $outdir $cell.mag]
     } msg opts]
+
+    # open the written cell, drop the work copy
+    if {!$rc} {
+        if {$cell in [cellname list allcells]} { flush $cell }
+        set rc [catch {load [file join $outdir $cell] -silent} msg opts]
+    }
+    foreach name [list $saved $work] {
+        if {$name in [cellname list allcells] && $name ne [cellname list self]} {
+            cellname delete $name
+        }
+    }
     file delete -force $tmp
     if {$rc} { return -options $opts $msg }
     return [file join $outdir $cell.mag]
+}
+
+proc tomecells::primitives {} {
+    set names {}
+    foreach p [info procs ::tomecells::*_defaults] {
+        lappend names [string range [namespace tail $p] 0 end-9]
+    }
+    return [lsort $names]
+}
+
+# A cell file holds a primitive's name and its dict; lines starting with # are comments.
+proc tomecells::cell_from_file {dictfile outdir} {
+    set who cell_from_file
+    if {[catch {
+        set fh [open $dictfile]
+        set text [read $fh]
+        close $fh
+    }]} {
+        refuse $who (file) "$dictfile cannot be read"
+    }
+
+    # drop comment lines
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {llength $text} words] || $words != 2} {
+        refuse $who (file) "$dictfile does not hold exactly two words, a primitive's name and its dict"
+    }
+    lassign $text prim params
+    if {$prim ni [primitives]} {
+        refuse $who (primitive) "'$prim' in $dictfile is not one of: [join [primitives] {, }]"
+    }
+    return [$prim [file rootname [file tail $dictfile]] $params $outdir]
 }

@@ -1,28 +1,10 @@
-# diff_pair: a common-source pair, devices A and B, interdigitated in a common-centroid pattern,
-# end dummies on every row, inside its own guard ring.
-#
-#   device    sg13_lv_nmos (ptap ring) or sg13_lv_pmos (ntap ring in the pair's own n-well)
-#   w l       width of one finger and gate length, microns
-#   fingers   fingers of one unit, even, so that every unit starts and ends on the common source
-#   units     units of each device (A has `units`, B has `units`)
-#   pattern   the motif of one row, or rows joined by "/" (2-D, e.g. ABBA/BAAB); each row is
-#             repeated along x until A holds `units` units
-#   dummies   dummy fingers at each end of every row; their gates go to the ring, their
-#             diffusions to the common source
-#   ring      guard-ring width, microns
-#
-# Ports, in order: DA DB GA GB S B. B is the ring: the substrate (NMOS) or the pair's well (PMOS),
-# which the level above ties to the common source or to a supply.
-#
-# Drawing: gates run vertically. Each row is routed as a mirror: below it a Metal2 track each for
-# DA, S and GA, above it the same distances for DB, S and GB. Tracks of one net (the two S tracks
-# of a row, and every track of a 2-D pair) are joined by Metal3 straps at both row ends.
+# Differential pair primitive
 
 proc tomecells::diff_pair_defaults {} {
     return {device sg13_lv_nmos w 2.0 l 0.5 fingers 2 units 2 pattern ABBA dummies 2 ring 0.5}
 }
 
-# The pattern as a list of rows, each a list of letters, tiled to the unit count.
+# Pattern rows tiled to the unit count
 proc tomecells::pair_rows {prim pattern units} {
     if {![regexp {^[AB]+(/[AB]+)*$} $pattern]} {
         refuse $prim pattern "'$pattern' must be rows of the letters A and B, joined by /"
@@ -50,7 +32,7 @@ proc tomecells::pair_rows {prim pattern units} {
         for {set i 0} {$i < $rep} {incr i} { lappend row {*}[split $r ""] }
         lappend rows $row
     }
-    # common centroid: sums of doubled positions of A and B agree in x and in y
+    # common centroid
     set sx(A) 0; set sx(B) 0; set sy(A) 0; set sy(B) 0
     set y 0
     foreach row $rows {
@@ -83,9 +65,8 @@ proc tomecells::diff_pair_check {params} {
     return $p
 }
 
-# One row at (0, y0), mirror-routed: A's drain, gate and a source track lie below the row, B's
-# the same distances above it, so that A and B see the same wires and the same crossings.
-# Dummy gates are contacted at both ends. Returns the row's extent and track centres.
+# One row at y0. It is routed as a mirror, A's tracks below and B's at the same distances above,
+# so that A and B see the same wires and crossings.
 proc tomecells::pair_row {p row y0} {
     variable co; variable co_sur; variable gc; variable m1_end; variable m1w
     variable tw; variable tp; variable p_ext
@@ -98,13 +79,13 @@ proc tomecells::pair_row {p row y0} {
     } else {
         set diff pdiff; set cont pdc
     }
-    # gate list: dummies, the units' fingers, dummies
+    # gate list
     set gates {}
     for {set i 0} {$i < $d} {incr i} { lappend gates X }
     foreach c $row { for {set i 0} {$i < $f} {incr i} { lappend gates $c } }
     for {set i 0} {$i < $d} {incr i} { lappend gates X }
     set n [llength $gates]
-    # diffusion nets: S under dummies; inside a unit S, D, S, ... (f even)
+    # diffusion nets
     set nets {}
     for {set j 0} {$j <= $n} {incr j} { lappend nets S }
     set j $d
@@ -115,14 +96,14 @@ proc tomecells::pair_row {p row y0} {
     set e [expr {$gc + $co/2.0 + $co_sur}]
     set pitch [expr {$l + 2*$gc}]
     set rw [expr {2*$e + $n*$l + ($n-1)*2*$gc}]
-    # distances from the diffusion edge: drain track, source track, gate contact, gate track
+    # track distances from the diffusion edge
     set dD [expr {$p_ext + 0.45}]
     set dS [expr {$dD + $tp}]
     set dP [expr {$dS + 0.50}]
     set dG [expr {$dP + 0.45}]
     set ybot [expr {$y0}]
     set ytop [expr {$y0 + $w}]
-    # y of a distance on side A (below) or B (above)
+    # side A below, side B above
     set Y [list apply {{ybot ytop side dist} {
         expr {$side eq "A" ? $ybot - $dist : $ytop + $dist}
     }} $ybot $ytop]
@@ -132,7 +113,7 @@ proc tomecells::pair_row {p row y0} {
         GA [list [{*}$Y A $dG]] GB [list [{*}$Y B $dG]]]
     # diffusion
     rect $diff 0 $ybot $rw $ytop
-    # gates: a unit gate is contacted on its own device's side, a dummy on both sides
+    # gates, dummies contacted on both sides
     set dummyx {}
     for {set i 0} {$i < $n} {incr i} {
         set gx [expr {$e + $i*$pitch}]
@@ -158,7 +139,7 @@ proc tomecells::pair_row {p row y0} {
         rect poly $gx $lo [expr {$gx + $l}] $hi
         if {$g eq "X"} { lappend dummyx $gcx }
     }
-    # source and drain contacts; sources run to both sides, a drain to its device's side
+    # source and drain contacts
     for {set j 0} {$j <= $n} {incr j} {
         set cx [expr {$e + $j*$pitch - $gc}]
         rect $cont [expr {$cx-$co/2.0}] [expr {$ybot+$co_sur}] [expr {$cx+$co/2.0}] [expr {$ytop-$co_sur}]
@@ -180,7 +161,7 @@ proc tomecells::pair_row {p row y0} {
 proc tomecells::diff_pair_draw {p} {
     variable tw; variable tp; variable ring_gap; variable m1w
     set rows [pair_rows diff_pair [dict get $p pattern] [dict get $p units]]
-    # rows from the bottom up
+    # rows
     set y0 0.0
     set info {}
     foreach row $rows {
@@ -193,7 +174,7 @@ proc tomecells::diff_pair_draw {p} {
     set rw [dict get $first width]
     set ymin [dict get $first ymin]
     set ymax [dict get [lindex $info end] ymax]
-    # every net's tracks; a net with more than one track is joined by Metal3 straps at both row ends
+    # tracks, several of one net strapped in Metal3 at both ends
     set xl 0.0; set xr $rw
     set slot 0
     foreach net {S DA DB GA GB} {
@@ -220,13 +201,13 @@ proc tomecells::diff_pair_draw {p} {
         set xr [expr {max($xr, $sr + $tw/2.0)}]
         incr slot
     }
-    # the ring: ptap round NMOS, ntap in the pair's own well round PMOS
+    # guard ring
     set type [expr {[dict get $p device] eq "sg13_lv_nmos" ? "ptap" : "ntap"}]
     set inner [list [expr {$xl - $ring_gap}] [expr {$ymin - $ring_gap}] \
                    [expr {$xr + $ring_gap}] [expr {$ymax + $ring_gap}]]
     guard_ring_draw [dict create type $type inner $inner width [dict get $p ring] net B port 6]
     lassign $inner ix0 iy0 ix1 iy1
-    # dummy gates: Metal1 from their contacts out to the ring, both ends of every row, both sides
+    # dummy gates to the ring
     foreach r $info {
         set dx [dict get $r dummyx]
         set dl [lindex $dx [expr {[llength $dx]/2 - 1}]]
@@ -236,7 +217,7 @@ proc tomecells::diff_pair_draw {p} {
             rect metal1 [expr {$dr - $m1w/2.0}] [expr {$ypc - $m1w/2.0}] $ix1 [expr {$ypc + $m1w/2.0}]
         }
     }
-    # port labels on the first row's tracks, in the port order DA DB GA GB S (B is the ring)
+    # port labels, B on the ring
     set idx 1
     set cx [expr {$rw / 2.0}]
     foreach net {DA DB GA GB S} {

@@ -1,11 +1,4 @@
-# guard_ring: a closed tap ring, contacted all round, with Metal1 over it, labelled with its net.
-#   type   ptap: p+ substrate tap (around NMOS, rppd and MOSCAP plate wells)
-#          ntap: n+ tap in an n-well that covers the ring and all inside it (PMOS whose well is a
-#                supply or a source)
-#   inner  {x0 y0 x1 y1}: the hole, in microns
-#   width  ring width in microns (a contact and its Activ surround need 0.30)
-#   net    the label on the ring's Metal1
-#   port   port index of that label (0: a plain label, no port)
+# Guard ring primitive
 
 proc tomecells::guard_ring_defaults {} {
     return {type ptap inner {0 0 2 2} width 0.5 net VSS port 1}
@@ -19,13 +12,10 @@ proc tomecells::guard_ring_check {params} {
         refuse guard_ring type "'[dict get $p type]' is not ptap or ntap"
     }
     set in [dict get $p inner]
-    if {[llength $in] != 4} {
+    if {[catch {llength $in} n] || $n != 4} {
         refuse guard_ring inner "'$in' is not a box {x0 y0 x1 y1}"
     }
-    foreach v $in {
-        if {![string is double -strict $v]} { refuse guard_ring inner "'$v' is not a number in microns" }
-        if {![on_grid $v]} { refuse guard_ring inner "$v um is off the 5 nm grid" }
-    }
+    foreach v $in { check_coordinate guard_ring inner $v }
     lassign $in x0 y0 x1 y1
     if {$x1 - $x0 < 0.3 || $y1 - $y0 < 0.3} {
         refuse guard_ring inner "the hole $in is under 0.3 um across"
@@ -38,7 +28,7 @@ proc tomecells::guard_ring_check {params} {
     return $p
 }
 
-# Paint the ring into the cell being edited. Returns its outer box {x0 y0 x1 y1}.
+# Paint into the edit cell; returns the outer box
 proc tomecells::guard_ring_draw {params} {
     variable co
     variable nw_enc
@@ -52,7 +42,7 @@ proc tomecells::guard_ring_draw {params} {
         set diff nsd; set cont nsc
         rect nwell [expr {$X0-$nw_enc}] [expr {$Y0-$nw_enc}] [expr {$X1+$nw_enc}] [expr {$Y1+$nw_enc}]
     }
-    # four sides: bottom and top run the full length, left and right fill between them
+    # four sides
     set sides [list \
         [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] \
         [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
@@ -60,7 +50,7 @@ proc tomecells::guard_ring_draw {params} {
         rect $diff {*}$s
         rect metal1 {*}$s
     }
-    # the contact runs down the middle of each side, all the way round
+    # contacts all round
     set o [expr {($w - $co) / 2.0}]
     set c0x [expr {$X0 + $o}]; set c0y [expr {$Y0 + $o}]
     set c1x [expr {$X1 - $o}]; set c1y [expr {$Y1 - $o}]
@@ -68,10 +58,10 @@ proc tomecells::guard_ring_draw {params} {
     rect $cont $c0x [expr {$c1y - $co}] $c1x $c1y
     rect $cont $c0x $c0y [expr {$c0x + $co}] $c1y
     rect $cont [expr {$c1x - $co}] $c0y $c1x $c1y
-    # label on the ring's Metal1 (bottom side, middle)
+    # net label
     set mx [expr {($X0 + $X1) / 2.0}]
     set net [dict get $params net]
-    box [um [expr {$mx - 0.1}]] [um $Y0] [um [expr {$mx + 0.1}]] [um $y0]
+    box values [um [expr {$mx - 0.1}]] [um $Y0] [um [expr {$mx + 0.1}]] [um $y0]
     label $net c metal1
     if {[dict get $params port] > 0} { port make [dict get $params port] }
     return [list $X0 $Y0 $X1 $Y1]

@@ -1,4 +1,4 @@
-# tomecells: analog layout primitives for IHP SG13G2, loaded in Magic with the kit's magicrc.
+# tomecells package index
 package ifneeded tomecells 0.1 [list apply {{dir} {
     source [file join $dir common.tcl]
     source [file join $dir guard_ring.tcl]
