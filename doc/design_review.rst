@@ -1,43 +1,225 @@
-=======================================
-Cases from a second review of the plan
-=======================================
+===================
+Design review table
+===================
 
-This page holds the cases from a second review of the plan, *tomecells — architecture of the first
-release*, that hold for it. The cases were found by reading the plan; nothing was simulated for them.
-Each case gives where it sits in the plan, the case itself, whether it held, the rule taken and its
-state now.
+This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14) and each
+case the project found later (TC-1 onwards) from the failing case to the test or run that covers it.
+*The plan* is *tomecells — architecture of the first release*. When you close a case, or when an issue
+changes its state, you update its row here. Severity is high where a row of the specification or a
+planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
+later, and low where only a message or a convenience suffers. The figures in the DR rows are the
+design review's own probes and estimates. None of them has been run again by the project yet.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 24 20 14
 
-Case 1: the start-up row passes a bias cell that never starts
-==============================================================
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR-1
+     - A PMOS-input five-transistor buffer at ss_hot (1.08 V, 125 °C) covers only about 0.26 to 0.46 V
+       against the 0.2 to 0.6 V that x4 and resn swing at full scale.
+     - high
+     - The buffer-window study comes first. M6 switches the tail mirror's gate, the pair's well is tied
+       to its common source, and vcm and vb are set from the measured window. A complementary-input
+       pair is used if 0.4 V a side does not fit.
+     - The buffer_window bench at three corners, with the tail current within 10 % and a
+       residue-referred bend of 2 mV or less over vcm ± 0.2 V.
+     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+   * - DR-2
+     - Near zero bias the MOSCAP gives about 19 % of Cox, so its well junction pushes X to 0.24 to 0.36
+       and the residue gain under 1.80.
+     - high
+     - size.tcl takes the measured C(V). C2 and C4 put their well on x, and C is sized from X and the
+       8-bit noise row. C2 and C4 are biased in inversion if X ≤ 0.16 cannot hold in depletion.
+     - The moscap_cv bench on the drawn array at three corners, and the X budget printed by size.tcl
+       with every term.
+     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+   * - DR-3
+     - Magic's IHP extraction has no n-well-to-substrate capacitance, so the signed netlist lacks the
+       largest term of X.
+     - high
+     - Each drawn well's junction is added to Magic's netlist as the kit's ddnwpsub diode, and the
+       project signs off on that netlist.
+     - Own test in which the junction added for one well equals a hand calculation within 5 % and a
+       well left out fails.
+     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+   * - DR-4
+     - Residue points sorted at the ideal ±0.1 V trip points fail the gain and linearity rows under any
+       offset the threshold row allows.
+     - high
+     - Each point is put in its segment by its own latched d1 d0, and points within 5 mV of a measured
+       trip point are left out. A missing or out-of-order code prints a failing figure.
+     - Post-processing test with a trip at +0.12 V, and a garbled code sequence that must fail.
+     - Open. Comes with the issue on the stage at schematic level.
+   * - DR-5
+     - A statistic row takes one value a run, and the plan printed two comparators and four taps.
+     - high
+     - Each bench prints the signed value of largest magnitude under the row's figure, and every
+       comparator and tap under its own name.
+     - Test of the picker with unequal values in both orders and both signs.
+     - Open. Comes with the issue on the stage at schematic level.
+   * - DR-6
+     - The ring rule clashed with the MOSCAP plate wells and the blocks, and a loose check would let a
+       block's outer ring hide a gap in a primitive's ring.
+     - medium
+     - MOSCAP and ladder arrays get a ptap ring outside the plate wells. Every gate must lie in the hole
+       of a closed ring of its own kind, each primitive's outer ring has exactly one hole, and the check
+       runs on every primitive and block. The planted gap goes into a primitive's ring.
+     - Invariant-check tests with a closed ring, a 0.2 µm gap, a gate outside any ring and a ring of
+       the wrong kind.
+     - In part. Every pair cell carries a closed ring of its own kind. The check that reads the GDS
+       comes with the issue on the layout checks.
+   * - DR-7
+     - The ladder current cancels in a signed sum and doubles in an absolute one, and a load stage on
+       shared references bills its charge to the DUT.
+     - medium
+     - The load stage has its own supply and references. The figure is the mean VDD current of stage
+       and bias plus the positive mean current of each of the stage's own reference, vcm and vb sources.
+     - Supply bench against a hand sum of its branches at tt.
+     - Open. Comes with the issue on the stage at schematic level.
+   * - DR-8
+     - Settling was read after the next stage had sampled, which shows 0.50 % where 0.67 % is held.
+     - medium
+     - The error is read at the load stage's Φ1e falling edge, 9 ns or less after Φ2 rises, against the
+       same edge of a run with Φ2 held for 200 ns.
+     - The settle bench prints the edge time, and a test feeds a known exponential.
+     - Open. Comes with the issue on the stage at schematic level.
+   * - DR-9
+     - The planted faults as first written would not plant (a width that the dict check refuses) or
+       would not fail (a quarter tail that still settles).
+     - high
+     - The tail is drawn as 4k units and the patch keeps k with a re-centred pattern. A tap's ratio and
+       pattern change together. Each fault has a build step and is proved at every corner first. The
+       design is never slowed so that a fault fails.
+     - signoff faults, and each fault's figure at each corner in the fault table below.
+     - Open. guard_ring_gap comes with the issue on the layout checks, the other three with the stage
+       and bias layouts.
+   * - DR-10
+     - The threshold Monte Carlo alone takes 67 to 133 minutes on 2 cores with a 500-device bench.
+     - medium
+     - The threshold bench holds the DUT alone with short cycles and a bench-side successive
+       approximation over both comparators. Bias benches load the taps with sources. Every bench prints
+       its CPU time.
+     - ``make test`` prints each bench's time, and the whole ``.ci/run`` is measured under 60 minutes
+       on 2 cores.
+     - Open. Comes with the issue on the stage at schematic level.
+   * - DR-11
+     - Taps of 4 µm² of gate give about 5.2 % at 3σ against the ±3 % row.
+     - high
+     - Each tap has at least 12 µm² of gate in units at least 2 µm wide, and size.tcl prints the
+       Pelgrom estimate.
+     - Bias Monte Carlo σ within a factor of 1.5 of the estimate.
+     - Open. The tap cell comes with the issue on the mirror array and ladder, the estimate with the
+       sizing script.
+   * - DR-12
+     - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
+       300 µA tails draw 1.89 mA.
+     - high
+     - size.tcl sizes the tails from CL and the slew-plus-linear time. Taps carry a quarter of a tail
+       and a local mirror of gain 4 or more multiplies it. The supply is budgeted branch by branch.
+     - size.tcl's settling estimate beside the settle bench at tt, within 25 %.
+     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+   * - DR-13
+     - The plan's dict examples used keys that no key list declared.
+     - low
+     - Each primitive declares its full key set in its defaults proc, and a bad dict is refused with
+       the key and the rule, leaving no file.
+     - ``make test-dicts``, with an unknown key, the device ``nokit``, off-grid and sub-minimum sizes and
+       non-centroid patterns for each primitive.
+     - Handled for guard_ring and diff_pair. The mirror, MOSCAP and ladder primitives get their cases
+       when they are drawn.
+   * - DR-14
+     - The start-up row took "final" from the ramp run itself, so a loop stuck at zero current settles
+       to leakage and passes at once. A 1 µs ramp can also couple a loop on that a slow ramp leaves off.
+     - high
+     - "Final" comes from a separate operating point with the loop running, checked against the design
+       value. The 1 µs ramp stays the timing run, a 1 ms ramp from discharged nodes (``uic``) must
+       reach the same currents, and a final value at leakage level fails the bench.
+     - The startup bench with both ramps at every corner and at the crossings, and a patch on a copy
+       that removes the start-up branch and must fail it.
+     - Open. The rule stands in the reason of the bias_startup row of ``signoff/pending`` until the bias
+       cell and its startup bench exist.
+   * - TC-1
+     - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN
+       and Inf as doubles.
+     - low
+     - Every size and coordinate passes one common number check, which refuses NaN, Inf, an overflow
+       such as 1e400 and hex, naming the key and the rule.
+     - ``make test-dicts``, cases ``pair_w_nan``, ``pair_w_inf``, ``pair_l_minus_inf``,
+       ``pair_w_overflow``, ``pair_w_hex``, ``ring_width_nan``, ``ring_inner_nan``, ``ring_inner_inf``
+       and ``file_width_nan``.
+     - Handled.
+   * - TC-2
+     - A key given twice (``w 2.0 w 3.0``) was taken with its last value without a word, in a call and
+       in a cell file.
+     - medium
+     - Every dict is walked for repeated keys before it is merged, and a repeat is refused even with
+       the same value.
+     - ``make test-dicts``, cases ``pair_repeated_w``, ``pair_repeated_same``, ``ring_repeated_net``
+       and ``file_repeated_w``.
+     - Handled.
+   * - TC-3
+     - A number with a leading zero was read as octal, so ``w 010`` drew 8 µm fingers and
+       ``units 010`` drew 8 units.
+     - medium
+     - Sizes and counts with a leading zero are refused.
+     - ``make test-dicts``, cases ``pair_w_octal``, ``pair_l_octal``, ``pair_units_octal`` and
+       ``ring_port_octal``.
+     - Handled.
+   * - TC-4
+     - A cell file naming no primitive, holding a stray word or missing gave a raw Tcl error.
+     - low
+     - Cell files are read by one library proc that names the file and the rule.
+     - ``make test-dicts``, cases ``file_unknown_primitive``, ``file_three_words`` and
+       ``file_missing``.
+     - Handled.
 
-Where
-   The plan, section 2 (Specification), row ``bias_startup``; the plan, section 6 (Benches), the
-   startup bench.
+   * - TC-5
+     - In an interactive Magic session a second call with the same cell name failed with a rename
+       error and kept the first geometry, and every painted box printed five lines to the console.
+     - medium
+     - The work cell gets a new name each call, the written cell is reloaded from its file, a cell
+       of that name open from another folder is refused, and boxes are set without printing.
+     - ``make test-dicts``, cases ``session_twice`` and ``session_clash``.
+     - Handled.
 
-The case
-   The row ramps the supply 0 → vdd in 1 µs and measures the time from vdd reached until every tap is
-   within 1 % of "final", and the plan takes "final" as the current each tap settles to in that same
-   run. A constant-gm loop that stays in its zero-current state settles to leakage: every tap is then
-   within 1 % of that leakage at once, and the row passes on a bias cell that never starts.
-   The other bias benches do not catch it, since they may start from an operating point where the loop
-   already runs. And a 1 µs ramp can couple the loop on through gate capacitance where a slow ramp
-   would leave it off, so the fast ramp alone says nothing of the start-up branch.
+Fault figures
+=============
 
-Held
-   Yes, it holds for the plan as written.
+Each planted fault (the plan, section 8) is listed with the item it must fail and its figure at each
+corner from ``signoff sim`` on the patched copy. A fault that survives stays listed with its figures.
 
-Rule taken
-   The bias cell is not built yet, so the rule stands in the reason of the ``bias_startup`` row of
-   the pending list, and here, until the bias cell and its startup bench are written:
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13
 
-   - "final" comes from a separate run at the same corner: a DC operating point with the loop running,
-     its tap currents compared with the design value;
-   - the 1 µs ramp stays as the timing run, and ``startup.settle_us`` is read against that final;
-   - a second run ramps the supply over a millisecond from fully discharged nodes (all node voltages
-     0, ``uic``) and must reach the same tap currents;
-   - a final value at zero current or at leakage level fails the bench.
-
-State
-   Not built yet. The case stands on the pending list under the ``bias_startup`` row until the bias
-   cell and its startup bench exist.
+   * - Fault
+     - Must fail
+     - tt
+     - ff_cold
+     - ss_hot
+   * - guard_ring_gap
+     - the invariant check (a command fault, no corner)
+     - not run yet
+     - not applicable
+     - not applicable
+   * - mirror_unit_removed
+     - tap_mismatch
+     - not run yet
+     - not run yet
+     - not run yet
+   * - buffer_tail_quarter
+     - residue_settling
+     - not run yet
+     - not run yet
+     - not run yet
+   * - ladder_tap_off_by_one
+     - threshold_error
+     - not run yet
+     - not run yet
+     - not run yet

@@ -1,36 +1,74 @@
 # tomecells
 
-A Magic Tcl library of analog layout primitives for IHP SG13G2 at 1.2 V: guard ring, differential
-pair, cascode mirror array, MOSCAP array and rppd ladder. It is proved on the opamp-less, fully
-differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less Pipelined Analog to Digital
-Converter for Deep Submicron Technologies* (Singh, 2016) and its rppd constant-gm bias cell.
+tomecells is a Magic Tcl library of analog layout primitives for IHP SG13G2 at 1.2 V: guard ring,
+differential pair, cascode mirror array, MOSCAP array and rppd ladder. It is proved on the opamp-less,
+fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less Pipelined Analog to
+Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
+cell.
 
-Each primitive is a Tcl proc in namespace `tomecells` that takes a cell name and a dict, checks the
-dict, and writes one Magic cell; a bad dict raises an error that names the key and the rule and
-writes nothing:
+The guard ring and the differential pair are built so far, with five pair cells that pass DRC, LVS
+and extraction in the sign-off. `signoff/pending` lists every primitive, block, check, fault and view
+that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, and the
+state of every design-review case is in `doc/design_review.rst`.
 
-    tomecells::diff_pair pair_n_1d {device sg13_lv_nmos w 2.0 l 0.5 fingers 2 units 2 pattern ABBA dummies 2}
-    tomecells::guard_ring ring {type ptap inner {0 0 4 3} width 0.5 net VSS}
+## Commands
 
-Built so far: `guard_ring` and `diff_pair`. The cells are in `cells/`, a dict file and a
-hand-written netlist each; `signoff/pending` lists every primitive, block, check, fault and view
-not built yet.
+| command | what it does |
+|---|---|
+| `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
+| `make test` | runs the bad-dict tests, then `signoff run signoff/tomecells.toml`, then prints the open rows of `signoff/pending` |
 
-## Use
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty HOME.
 
-    make          # build every cell: cells/NAME.dict -> build/mag/NAME.mag -> build/gds/NAME.gds
-    make test     # the own tests, then the sign-off, then the open rows of signoff/pending
+## What you need
 
-Needs Magic, KLayout and ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool
-`signoff`. `make test` runs `signoff run signoff/tomecells.toml`: it checks each cell in the kit's
-DRC deck, matches it against its netlist (LVS) and extracts it, and judges the specification
-`signoff/tomecells.limits.toml`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
-means all that failed is on `signoff/pending`. CI (`.ci/run`) passes on PASS or OPEN.
+- Magic 8.3 with Tcl, netgen, KLayout and ngspice
+- the IHP SG13G2 PDK, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`
+- the sign-off command `signoff` on your PATH
+- GNU make and bc
 
-## Layout
+## Using the library in Magic
 
-    tomecells/   the Tcl library: common.tcl, one file a primitive, build_cell.tcl
-    cells/       NAME.dict and the hand-written NAME.spice of each cell
-    tests/       tests of the library (dicts.tcl: bad dicts, design review DR-13)
-    signoff/     tomecells.toml, the locked tomecells.limits.toml, pending
-    docs/        review table of the design review
+Start Magic with the kit's startup file, add the library's folder to Tcl's package path and load the
+package:
+
+    magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+    % lappend auto_path /path/to/tomecells/tomecells
+    % package require tomecells
+    % tomecells::diff_pair my_pair {device sg13_lv_pmos w 2.0 l 0.5 fingers 2 units 4 pattern ABBA/BAAB} mag
+
+The last command writes `mag/my_pair.mag` and opens it in the window. Keys you leave out take their
+defaults, and a bad dict is refused with the key and the rule, leaving no file. Run it again with a
+changed dict and the cell is rewritten and reloaded.
+
+## Cells
+
+Every cell of the library has two files in `cells/`. `NAME.dict` names the primitive and its dict, and
+`NAME.spice` is the cell's netlist, written by hand from the design intent and never generated. The
+sign-off matches each layout against its netlist, so LVS checks the generator as well as the cell. To
+add a cell, write both files and add its name to `cells` in `signoff/tomecells.toml`.
+
+## Sign-off verdicts
+
+`make test` ends with the verdict of `signoff run`. Only SIGNOFF PASS is signed off.
+
+| last line | what it means for you |
+|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge. The design is signed off. |
+| SIGNOFF OPEN | something failed, but every failure is a row of `signoff/pending`. CI passes, and no release can be cut until the list is empty. |
+| SIGNOFF FAIL | a check failed that no pending row covers. CI fails, and you must mend the design, never the limits. |
+| SIGNOFF ERROR | the configuration could not be read. CI fails. |
+
+The specification is `signoff/tomecells.limits.toml`, a locked copy that is never eased. The reports
+of the last run are in `build/signoff/tomecells/`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script |
+| `cells/` | the dict file and hand-written netlist of each cell |
+| `tests/` | the bad-dict tests and their cell-file fixtures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the primitives guide and the design review table |

@@ -1,0 +1,107 @@
+# Primitives
+
+Each primitive is a Tcl command in the namespace `tomecells` that takes a cell name, a dict and an
+output folder, and writes one Magic cell `NAME.mag` into that folder:
+
+    tomecells::diff_pair pair_n_1d {device sg13_lv_nmos w 2.0 l 0.5 fingers 2 units 2 pattern ABBA dummies 2} mag
+
+Like the kit's own device generators, a primitive is three procs. `NAME_defaults` returns the full
+key set with its default values, `NAME_check` refuses a bad dict, and `NAME_draw` paints into the cell
+being edited. To draw a ring into a cell of your own, pass your dict through `guard_ring_check` and
+give the full dict it returns to `guard_ring_draw`, which paints at the coordinates you gave.
+The command returns the path of the `.mag` it wrote and leaves that cell open in the window. If you
+call it again with the same name and folder, the file is overwritten and the open cell is reloaded
+from it, so edits to that cell that you did not save are lost.
+
+## Dicts
+
+A dict is checked as a whole before anything is drawn. A bad dict raises a Tcl error of the form
+`tomecells::PRIMITIVE: key 'KEY': RULE` and leaves no file behind, because the cell is saved under a
+temporary name and renamed only on success. The empty dict `{}` is allowed and gives the defaults, as
+the kit's generators do.
+
+| what you give | rule |
+|---|---|
+| a key | must be one of the primitive's keys below, and appear once |
+| a size in microns (w, l, width) | a plain decimal number, finite, on the 5 nm grid, not under the kit's minimum or the contact rule given in the key table |
+| a coordinate in microns (inner) | a plain decimal number, finite, on the 5 nm grid |
+| a count (fingers, units, dummies, port) | a whole decimal number, not under the minimum given in the key table |
+| a device | one of the devices listed for the primitive |
+| the cell name | a letter, then letters, digits or underscores; not the name of a cell from another folder that is open in the session |
+
+NaN, Inf, hex and numbers with a leading zero are refused. Tcl would read `010` as octal 8.
+Unit counts are the only way to set a ratio, so a device whose size may change is drawn as units.
+
+A cell file in `cells/` holds the primitive's name and its dict, after comment lines that start with
+`#`. `make` reads it with `tomecells::cell_from_file`, which applies the same checks and names the
+file when it cannot be read or does not hold exactly those two words.
+
+## guard_ring
+
+A closed tap ring with a contact running all round its middle and Metal1 over its whole width. An
+ntap ring sits in an n-well that covers the ring and everything inside it, 0.31 µm beyond its outer
+edge.
+
+| key | default | rule |
+|---|---|---|
+| type | `ptap` | `ptap` (around NMOS, rppd and MOSCAP plate wells) or `ntap` (PMOS whose well is a supply or a source) |
+| inner | `{0 0 2 2}` | the hole `{x0 y0 x1 y1}` in microns, at least 0.3 µm across |
+| width | `0.5` | ring width, at least 0.30 µm (a contact and its Activ surround) |
+| net | `VSS` | net name of the ring's label |
+| port | `1` | port index of that label, 0 for a plain label |
+
+| port | meaning |
+|---|---|
+| the `net` key | the ring, labelled on Metal1 at the middle of its bottom side |
+
+## diff_pair
+
+A common-source pair, devices A and B, interdigitated in a common-centroid pattern with dummy fingers
+at both ends of every row, inside its own guard ring. The pattern is a motif that is repeated along
+the row until A holds `units` units, so `units 4 pattern ABBA` gives the row ABBAABBA. Rows joined by
+`/` are stacked upwards, as in `ABBA/BAAB`.
+
+| key | default | rule |
+|---|---|---|
+| device | `sg13_lv_nmos` | `sg13_lv_nmos` (ptap ring) or `sg13_lv_pmos` (ntap ring in the pair's own n-well) |
+| w | `2.0` | width of one finger, at least 0.30 µm so that a contact fits across it |
+| l | `0.5` | gate length, at least 0.13 µm |
+| fingers | `2` | fingers of one unit, even and at least 2, so that every unit starts and ends on the common source |
+| units | `2` | units of each device, a multiple of the A count of the motif |
+| pattern | `ABBA` | rows of the letters A and B of equal length, joined by `/`, with as many A as B and the centroids of A and B equal in x and y |
+| dummies | `2` | dummy fingers at each end of every row, at least 1 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm |
+
+| port | meaning |
+|---|---|
+| DA | drain of A |
+| DB | drain of B |
+| GA | gate of A |
+| GB | gate of B |
+| S | common source |
+| B | the ring: the substrate (NMOS) or the pair's n-well (PMOS), which the level above ties to a supply or to S |
+
+Each row is routed as a mirror. A's drain, source and gate tracks run in Metal2 below the row and B's
+at the same distances above it, so that A and B see the same wires and crossings. Where a net has
+more than one track (the two S tracks of a row, and every track of a 2-D pair) the tracks are joined
+by Metal3 straps at both row ends. Dummy gates are tied to the ring and dummy diffusions to S.
+
+In the hand-written netlist of a pair, a unit is one kit device with `w` equal to fingers × w and
+`ng` equal to fingers, and the dummies at one row end are one device with gate on B and source and
+drain on S.
+
+## Cells
+
+Each cell has a dict file `cells/NAME.dict` and a netlist `cells/NAME.spice` written by hand from the
+design intent. The sign-off matches the layout against that netlist, so LVS checks the generator.
+
+| cell | device | finger W / L (µm) | fingers | units a side | row pattern | dummies an end | area (µm²) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|
+| pair_n_1d | sg13_lv_nmos | 2.0 / 0.5 | 2 | 2 | ABBA | 2 | 119.45 | 16.77 |
+| pair_n_2d | sg13_lv_nmos | 2.0 / 0.5 | 2 | 4 | ABBA / BAAB | 2 | 291.33 | 44.93 |
+| pair_n_min | sg13_lv_nmos | 1.0 / 0.13 | 2 | 2 | ABBA | 1 | 64.37 | 10.38 |
+| pair_p_1d | sg13_lv_pmos | 2.0 / 0.5 | 2 | 2 | ABBA | 2 | 132.39 | 18.19 |
+| pair_p_buf | sg13_lv_pmos | 4.0 / 0.5 | 4 | 4 | ABBAABBA | 2 | 395.56 | 60.93 |
+
+Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
+signoff/tomecells.toml` on the cells built by `make` from this commit.
