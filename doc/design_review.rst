@@ -72,8 +72,10 @@ design review's own probes and estimates. None of them has been run again by the
        runs on every primitive and block. The planted gap goes into a primitive's ring.
      - Invariant-check tests with a closed ring, a 0.2 µm gap, a gate outside any ring and a ring of
        the wrong kind.
-     - In part. Every pair cell carries a closed ring of its own kind. The check that reads the GDS
-       comes with the issue on the layout checks.
+     - Handled for the primitives drawn so far. ``make check-invariants`` passes on all five pair
+       cells, ``make test-layout`` holds the cases (``gap_side``, ``gap_corner``, ``gate_out_right``,
+       ``gate_out_left``, ``nmos_in_ntap``, ``pmos_in_ptap``, ``pmos_other_well``), and
+       guard_ring_gap is caught. The MOSCAP and ladder rings and the blocks come with their issues.
    * - DR-7
      - The ladder current cancels in a signed sum and doubles in an absolute one, and a load stage on
        shared references bills its charge to the DUT.
@@ -97,8 +99,8 @@ design review's own probes and estimates. None of them has been run again by the
        pattern change together. Each fault has a build step and is proved at every corner first. The
        design is never slowed so that a fault fails.
      - signoff faults, and each fault's figure at each corner in the fault table below.
-     - Open. guard_ring_gap comes with the issue on the layout checks, the other three with the stage
-       and bias layouts.
+     - In part. guard_ring_gap is planted and caught. The other three come with the stage and bias
+       layouts.
    * - DR-10
      - The threshold Monte Carlo alone takes 67 to 133 minutes on 2 cores with a 500-device bench.
      - medium
@@ -187,6 +189,23 @@ design review's own probes and estimates. None of them has been run again by the
        of that name open from another folder is refused, and boxes are set without printing.
      - ``make test-dicts``, cases ``session_twice`` and ``session_clash``.
      - Handled.
+   * - TC-6
+     - The kit's KLayout LVS deck reads a kit transistor called as a subcircuit, as the cells' netlists
+       are written for ngspice, as nothing at all. It then reports a mismatch against an empty
+       reference, and ``run_lvs.py`` exits 0 on a mismatch.
+     - medium
+     - ``checks/klayout_lvs.sh`` writes a CDL copy with those calls as M elements and reads the
+       verdict from the log, never from the exit status.
+     - ``make test-lvs``, cases ``cdl_rewrite``, ``match_n_1d``, ``a_finger_short`` and
+       ``gate_swap``.
+     - Handled.
+   * - TC-7
+     - A ring check by geometry alone passes a closed tap ring with no contact, which leaves the
+       guard ring floating.
+     - medium
+     - The outermost ring must be on a port net of the cell.
+     - ``make test-layout``, case ``ring_floating``.
+     - Handled.
 
 Fault figures
 =============
@@ -205,7 +224,7 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
      - ss_hot
    * - guard_ring_gap
      - the invariant check (a command fault, no corner)
-     - not run yet
+     - caught: ``make check-invariants`` exits 2 with "outer ptap ring is one region with 0 holes"
      - not applicable
      - not applicable
    * - mirror_unit_removed

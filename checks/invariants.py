@@ -1,0 +1,461 @@
+# Layout invariants of tomecells cells
+
+import argparse
+import re
+import sys
+import time
+from fractions import Fraction
+
+import klayout.db as db
+
+# SG13G2 GDS layers
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
+    "metal2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0),
+    "nwell": (31, 0), "thickgateox": (44, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "polyres": (128, 0), "res": (24, 0),
+}
+TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25),
+         "metal5": (67, 25)}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# Checks each primitive's cells must pass
+RULES = {
+    "guard_ring": ("labels", "ring"),
+    "diff_pair": ("labels", "ring", "centroid", "dummies"),
+}
+PAIR_GATES = {"diff_pair": ("GA", "GB")}
+
+
+class Unreadable(Exception):
+    pass
+
+
+def tcl_words(text):
+    """Split a Tcl list into words, honouring nested braces."""
+    words, i, n = [], 0, len(text)
+    while i < n:
+        if text[i].isspace():
+            i += 1
+            continue
+        if text[i] == "{":
+            depth, j = 1, i + 1
+            while j < n and depth:
+                depth += {"{": 1, "}": -1}.get(text[j], 0)
+                j += 1
+            if depth:
+                raise Unreadable("unbalanced braces")
+            if j < n and not text[j].isspace():
+                raise Unreadable("text straight after a closing brace")
+            words.append(text[i + 1:j - 1])
+            i = j
+        else:
+            j = i
+            while j < n and not text[j].isspace():
+                if text[j] in "{}":
+                    raise Unreadable("brace inside a word")
+                j += 1
+            words.append(text[i:j])
+            i = j
+    return words
+
+
+def read_cell_file(path):
+    """Primitive name and parameter dict of a cell file."""
+    try:
+        with open(path) as handle:
+            body = "".join(line for line in handle if not line.lstrip().startswith("#"))
+    except OSError as err:
+        raise Unreadable(f"cell file {path}: {err.strerror}")
+    words = tcl_words(body)
+    if len(words) != 2:
+        raise Unreadable(f"cell file {path}: expected 'primitive {{dict}}', found {len(words)} words")
+    primitive, params = words
+    items = tcl_words(params)
+    if len(items) % 2:
+        raise Unreadable(f"cell file {path}: the dict has an odd number of words")
+    return primitive, dict(zip(items[0::2], items[1::2]))
+
+
+def read_netlist(path, cell):
+    """Ports of the subcircuit and the gate nets its dummy transistors use."""
+    try:
+        with open(path) as handle:
+            raw = handle.read().splitlines()
+    except OSError as err:
+        raise Unreadable(f"netlist {path}: {err.strerror}")
+    lines = []
+    for line in raw:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, dummy_nets, inside = None, set(), False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif key == ".ends":
+            inside = False
+        elif inside and key[0] in "xm":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) == 5 and nodes[4] in MOS_MODELS:
+                drain, gate, source, bulk = nodes[:4]
+                if gate in (drain, source, bulk):
+                    dummy_nets.add(gate)
+    if ports is None:
+        raise Unreadable(f"netlist {path}: no '.subckt {cell}' line")
+    return ports, dummy_nets
+
+
+class Extraction:
+    """Devices, nets and tap regions from KLayout's extraction of one GDS."""
+
+    def __init__(self, gds, cell):
+        layout = db.Layout()
+        try:
+            layout.read(gds)
+        except RuntimeError as err:
+            raise Unreadable(f"GDS {gds}: {str(err).splitlines()[0]}")
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise Unreadable(f"GDS {gds}: {len(tops)} top cells, expected exactly one")
+        top = tops[0]
+        if top.name != cell:
+            raise Unreadable(f"GDS {gds}: top cell is '{top.name}', expected '{cell}'")
+        if top.bbox().empty():
+            raise Unreadable(f"GDS {gds}: top cell '{cell}' holds no shapes")
+        self.layout, self.top, self.dbu = layout, top, layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self._derive()
+        self._extract()
+
+    def _layer(self, name):
+        return self.l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
+
+    def _derive(self):
+        l2n = self.l2n
+        layer = {name: self._layer(name) for name in LAYERS}
+        self.texts = {name: l2n.make_text_layer(self.layout.layer(*spec), name + "_text")
+                      for name, spec in TEXTS.items()}
+
+        # wells, diffusion and gates, as the kit's LVS deck derives them
+        chip = l2n.make_layer("chip")
+        chip.insert(self.top.bbox().enlarged(1000))
+        nwell = layer["nwell"]
+        pwell = chip - nwell
+        res_mark = layer["polyres"] + layer["res"]
+        nactiv = layer["activ"] - layer["psd"]
+        pactiv = layer["activ"] & layer["psd"]
+        tgate = (layer["gatpoly"] & layer["activ"]) - res_mark
+        ngate = nactiv & tgate
+        pgate = pactiv & tgate
+        poly = layer["gatpoly"] - res_mark
+        nsd = ((nactiv - nwell).interacting(ngate)) - ngate
+        psd = ((pactiv & nwell).interacting(pgate)) - pgate
+        ntap = (nactiv & nwell) - layer["gatpoly"]
+        ptap = (pactiv & pwell) - layer["gatpoly"]
+        derived = {"pwell": pwell, "poly": poly, "ngate": ngate, "pgate": pgate,
+                   "ngate_lv": ngate - layer["thickgateox"], "pgate_lv": pgate - layer["thickgateox"],
+                   "ngate_hv": ngate & layer["thickgateox"], "pgate_hv": pgate & layer["thickgateox"],
+                   "nsd_fet": nsd, "psd_fet": psd, "ntap": ntap, "ptap": ptap}
+        for name, region in derived.items():
+            l2n.register(region, name)
+        self.layer = layer
+        self.derived = derived
+
+    def _extract(self):
+        l2n, d, layer = self.l2n, self.derived, self.layer
+        for model, gate, sd, well in (
+                ("sg13_lv_nmos", "ngate_lv", "nsd_fet", "pwell"),
+                ("sg13_hv_nmos", "ngate_hv", "nsd_fet", "pwell"),
+                ("sg13_lv_pmos", "pgate_lv", "psd_fet", None),
+                ("sg13_hv_pmos", "pgate_hv", "psd_fet", None)):
+            bulk = d[well] if well else layer["nwell"]
+            l2n.extract_devices(db.DeviceExtractorMOS4Transistor(model),
+                                {"SD": d[sd], "G": d[gate], "tS": d[sd], "tD": d[sd],
+                                 "tG": d["poly"], "W": bulk})
+
+        # connectivity
+        pairs = [(d["pwell"], d["ptap"]), (layer["nwell"], d["ntap"]),
+                 (d["ntap"], layer["cont"]), (d["ptap"], layer["cont"]),
+                 (d["poly"], layer["cont"]), (d["nsd_fet"], layer["cont"]),
+                 (d["psd_fet"], layer["cont"]), (layer["cont"], layer["metal1"]),
+                 (layer["metal1"], layer["via1"]), (layer["via1"], layer["metal2"]),
+                 (layer["metal2"], layer["via2"]), (layer["via2"], layer["metal3"]),
+                 (layer["metal3"], layer["via3"]), (layer["via3"], layer["metal4"]),
+                 (layer["metal4"], layer["via4"]), (layer["via4"], layer["metal5"])]
+        for a, b in pairs:
+            l2n.connect(a)
+            l2n.connect(b)
+            l2n.connect(a, b)
+        for name, texts in self.texts.items():
+            l2n.connect(layer[name], texts)
+        l2n.extract_netlist()
+
+        circuit = l2n.netlist().top_circuit()
+        self.net_names = {net.name for net in circuit.each_net() if net.name}
+        self.devices = []
+        for device in circuit.each_device():
+            cls = device.device_class()
+            nets = {}
+            for term in ("S", "G", "D", "B"):
+                net = device.net_for_terminal(cls.terminal_id(term))
+                nets[term] = (net.name or net.expanded_name()) if net else None
+            gate = self._gate_region(device, cls)
+            self.devices.append({"model": cls.name, "nets": nets, "gate": gate,
+                                 "w": device.parameter("W"), "l": device.parameter("L")})
+
+    def _gate_region(self, device, cls):
+        """Gate area of one device, from its gate terminal's shapes over the channel."""
+        gid = cls.terminal_id("G")
+        net = device.net_for_terminal(gid)
+        if net is None:
+            raise Unreadable(f"device {device.expanded_name()} has no gate net")
+        refs = [t for t in net.each_terminal()
+                if t.device().id() == device.id() and t.terminal_id() == gid]
+        shapes = db.Region()
+        for region in self.l2n.shapes_of_terminal(refs[0], db.ICplxTrans()).values():
+            shapes += region
+        channel = self.derived["ngate"] + self.derived["pgate"]
+        gate = (shapes & channel).merged()
+        if gate.is_empty():
+            raise Unreadable(f"device {device.expanded_name()}: no gate area found")
+        return gate
+
+
+def um(value, dbu):
+    return float(value) * dbu
+
+
+def centroid(regions):
+    """Area-weighted centroid of regions, exact, in database units."""
+    area, sx, sy = Fraction(0), Fraction(0), Fraction(0)
+    for region in regions:
+        for polygon in region.each():
+            points = list(polygon.each_point_hull())
+            a2, cx6, cy6 = 0, 0, 0
+            for k, p in enumerate(points):
+                q = points[(k + 1) % len(points)]
+                cross = p.x * q.y - q.x * p.y
+                a2 += cross
+                cx6 += (p.x + q.x) * cross
+                cy6 += (p.y + q.y) * cross
+            if a2 == 0:
+                continue
+            area += Fraction(a2, 2)
+            sx += Fraction(cx6, 6)
+            sy += Fraction(cy6, 6)
+    if area == 0:
+        return None
+    return sx / area, sy / area
+
+
+def hole_polygons(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(i))) for i in range(polygon.holes())]
+
+
+def inside(region, container):
+    return (region - db.Region(container)).is_empty()
+
+
+# ring rule
+def check_ring(ex, spec):
+    rings = {kind: list(ex.derived[kind].merged().each()) for kind in ("ptap", "ntap")}
+    wells = list(ex.layer["nwell"].merged().each())
+    faults = []
+
+    # outermost ring
+    every = [(kind, poly) for kind in ("ptap", "ntap") for poly in rings[kind]]
+    outer = []
+    for kind, poly in every:
+        enclosed = any(other is not poly and any(inside(db.Region(poly), h) for h in hole_polygons(other))
+                       for _, other in every)
+        if not enclosed:
+            outer.append((kind, poly))
+    if len(outer) != 1:
+        faults.append(f"{len(outer)} outermost tap regions, expected one ring")
+    elif outer[0][1].holes() != 1:
+        faults.append(f"outer {outer[0][0]} ring is one region with {outer[0][1].holes()} holes, "
+                      "expected exactly 1")
+    else:
+        net = ring_net(ex, *outer[0])
+        if net not in spec["ports"]:
+            faults.append(f"outer {outer[0][0]} ring is on net {net}, which is no port of the cell")
+
+    # every gate in a ring of its kind
+    stray = []
+    for device in ex.devices:
+        nmos = device["model"].endswith("nmos")
+        kind = "ptap" if nmos else "ntap"
+        gate = device["gate"]
+        well = None if nmos else next((w for w in wells if inside(gate, w)), None)
+        found = False
+        for ring in rings[kind]:
+            if well is not None and not inside(db.Region(ring), well):
+                continue
+            if any(inside(gate, hole) for hole in hole_polygons(ring)):
+                found = True
+                break
+        if not found:
+            centre = gate.bbox().center()
+            stray.append(f"{device['model']} at ({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})"
+                         + (" needs a ptap ring" if nmos else " needs an ntap ring in its own well"))
+    if stray:
+        faults.append(f"{len(stray)} of {len(ex.devices)} gates lie in no closed ring of their kind, "
+                      f"first {stray[0]}")
+    if faults:
+        return False, "; ".join(faults)
+    kind, ring = outer[0]
+    return True, (f"{len(ex.devices)} gates in the hole of a closed ring of their kind, "
+                  f"outer {kind} ring on {ring_net(ex, kind, ring)} with 1 hole")
+
+
+def ring_net(ex, kind, ring):
+    """Name of the net a tap ring is on."""
+    piece = ring.decompose_convex()[0]
+    points = list(piece.each_point())
+    x = sum(p.x for p in points) // len(points)
+    y = sum(p.y for p in points) // len(points)
+    net = ex.l2n.probe_net(ex.derived[kind], db.Point(x, y))
+    if net is None:
+        return "(none)"
+    return net.name or net.expanded_name()
+
+
+def pair_sides(ex, primitive):
+    gate_a, gate_b = PAIR_GATES[primitive]
+    side_a = [dev for dev in ex.devices if dev["nets"]["G"] == gate_a]
+    side_b = [dev for dev in ex.devices if dev["nets"]["G"] == gate_b]
+    return side_a, side_b
+
+
+# common-centroid rule
+def check_centroid(ex, spec):
+    nm = Fraction(ex.dbu).limit_denominator(10**9) * 1000
+    grid = Fraction(5) / nm
+    side_a, side_b = pair_sides(ex, spec["primitive"])
+    if not side_a or not side_b:
+        return False, f"{len(side_a)} gates on A and {len(side_b)} on B, the pair needs both"
+    ca = centroid(dev["gate"] for dev in side_a)
+    cb = centroid(dev["gate"] for dev in side_b)
+    dx, dy = ca[0] - cb[0], ca[1] - cb[1]
+    text = (f"A ({um(ca[0], ex.dbu):.4f}, {um(ca[1], ex.dbu):.4f}) "
+            f"B ({um(cb[0], ex.dbu):.4f}, {um(cb[1], ex.dbu):.4f}) "
+            f"um, dx {float(dx * nm):+.2f} dy {float(dy * nm):+.2f} nm")
+    if abs(dx) > grid or abs(dy) > grid:
+        return False, "centroids apart by more than one 5 nm grid step: " + text
+    return True, text
+
+
+# end-dummy rule
+def check_dummies(ex, spec):
+    want = int(spec["params"]["dummies"])
+    activ = list(ex.layer["activ"].merged().each())
+    rows = {}
+    for device in ex.devices:
+        host = next((k for k, a in enumerate(activ) if inside(device["gate"], a)), None)
+        rows.setdefault(host, []).append(device)
+    faults, counts = [], []
+    for host, devices in rows.items():
+        xs = {dev["gate"].bbox().center().x for dev in devices}
+        ys = {dev["gate"].bbox().center().y for dev in devices}
+        axis = 0 if len(xs) >= len(ys) else 1
+        devices.sort(key=lambda dev: (dev["gate"].bbox().center().x, dev["gate"].bbox().center().y)[axis])
+        flags = [is_dummy(dev, spec["dummy_nets"]) for dev in devices]
+        lead = next((k for k, f in enumerate(flags) if not f), len(flags))
+        tail = next((k for k, f in enumerate(reversed(flags)) if not f), len(flags))
+        counts.append(f"{lead}+{tail}")
+        box = activ[host].bbox() if host is not None else devices[0]["gate"].bbox()
+        where = f"row at y {um(box.center().y, ex.dbu):.3f}"
+        if lead == len(flags):
+            faults.append(f"{where} holds only dummy gates")
+        elif lead < want or tail < want:
+            faults.append(f"{where} ends in {lead} dummy gates at its start and {tail} at its end, "
+                          f"expected {want} at each")
+    if not rows:
+        return False, "no device rows"
+    if faults:
+        return False, "; ".join(faults)
+    rows_text = "1 row" if len(rows) == 1 else f"{len(rows)} rows"
+    return True, f"{rows_text}, dummy gates at the ends {' '.join(counts)}"
+
+
+def is_dummy(device, dummy_nets):
+    nets = device["nets"]
+    return nets["G"] in dummy_nets or nets["G"] in (nets["S"], nets["D"])
+
+
+# labels rule
+def check_labels(ex, spec):
+    missing = [port for port in spec["ports"] if port not in ex.net_names]
+    if missing:
+        return False, "no labelled net for port " + " ".join(missing)
+    return True, "ports " + " ".join(spec["ports"]) + " labelled"
+
+
+CHECKS = {"labels": check_labels, "ring": check_ring, "centroid": check_centroid,
+          "dummies": check_dummies}
+
+
+def run_cell(cell, gds, cell_file, netlist, subckt):
+    """Print one line per rule; return the number of failures."""
+    start = time.monotonic()
+    failures = 0
+
+    def report(rule, ok, text):
+        print(f"{cell:<14} {rule:<9} {'PASS' if ok else 'FAIL'}  {text}", flush=True)
+
+    try:
+        primitive, params = read_cell_file(cell_file)
+        if primitive not in RULES:
+            raise Unreadable(f"cell file {cell_file}: no layout rules for primitive '{primitive}'")
+        # The dummy count is judged against the cell file, so it must be given there.
+        if "dummies" in RULES[primitive] and not re.fullmatch(r"[1-9][0-9]*", params.get("dummies", "")):
+            raise Unreadable(f"cell file {cell_file}: the dummies rule needs a count 'dummies N'")
+        ports, dummy_nets = read_netlist(netlist, subckt)
+        ex = Extraction(gds, cell)
+    except Unreadable as err:
+        report("read", False, str(err))
+        return 1
+    except RuntimeError as err:
+        report("read", False, f"KLayout: {str(err).splitlines()[0]}")
+        return 1
+    spec = {"primitive": primitive, "params": params, "ports": ports, "dummy_nets": dummy_nets}
+    for rule in RULES[primitive]:
+        try:
+            ok, text = CHECKS[rule](ex, spec)
+        except Unreadable as err:
+            ok, text = False, str(err)
+        except Exception as err:
+            ok, text = False, f"the check stopped: {type(err).__name__}: {err}"
+        report(rule, ok, text)
+        failures += not ok
+    print(f"{cell:<14} time      {time.monotonic() - start:.2f} s", flush=True)
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Layout invariants of tomecells cells")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--gds", help="layout, default build/gds/CELL.gds (one cell only)")
+    parser.add_argument("--dict", help="cell file, default cells/CELL.dict (one cell only)")
+    parser.add_argument("--netlist", help="netlist, default cells/CELL.spice (one cell only)")
+    parser.add_argument("--subckt", help="subcircuit of the netlist, default CELL")
+    args = parser.parse_args()
+    if len(args.cells) > 1 and (args.gds or args.dict or args.netlist or args.subckt):
+        parser.error("--gds, --dict, --netlist and --subckt name the files of one cell")
+    failures = 0
+    for cell in args.cells:
+        failures += run_cell(cell, args.gds or f"build/gds/{cell}.gds",
+                             args.dict or f"cells/{cell}.dict",
+                             args.netlist or f"cells/{cell}.spice", args.subckt or cell)
+    print(f"invariants: {len(args.cells)} cells, {failures} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

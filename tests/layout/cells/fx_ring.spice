@@ -1,0 +1,3 @@
+* Lone ptap ring, closed
+.subckt fx_ring B
+.ends

@@ -1,0 +1,232 @@
+# Layout check fixtures edited from built cells
+
+import os
+import sys
+
+import klayout.db as db
+
+SOURCE = "build/gds"
+OUT = "build/tests/layout"
+
+ACTIV, GATPOLY, CONT, PSD, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (31, 0)
+TEXT_LAYERS = [(8, 25), (10, 25), (30, 25)]
+RING = 500
+NWELL_ENCLOSURE = 310
+
+
+def load(cell):
+    layout = db.Layout()
+    layout.read(os.path.join(SOURCE, cell + ".gds"))
+    return layout, layout.top_cell()
+
+
+def save(layout, top, name):
+    top.name = name
+    layout.write(os.path.join(OUT, name + ".gds"))
+    print(f"fixture {name}", flush=True)
+
+
+def region(layout, top, spec):
+    return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+
+
+def replace(layout, top, spec, new):
+    index = layout.layer(*spec)
+    top.shapes(index).clear()
+    top.shapes(index).insert(new)
+
+
+def cut(layout, top, box, specs=(ACTIV, PSD, CONT, METAL1)):
+    for spec in specs:
+        replace(layout, top, spec, region(layout, top, spec) - db.Region(box))
+
+
+def tap_ring(layout, top):
+    """Outer box and hole box of the cell's tap ring."""
+    activ = region(layout, top, ACTIV)
+    ring = max(activ.each(), key=lambda p: p.bbox().area())
+    hole = db.Polygon(list(ring.each_point_hole(0)))
+    return ring, ring.bbox(), hole.bbox()
+
+
+def gates(layout, top):
+    """Channel regions in row order, left to right."""
+    channel = region(layout, top, GATPOLY) & region(layout, top, ACTIV)
+    return sorted(channel.each(), key=lambda p: (p.bbox().center().y, p.bbox().center().x))
+
+
+def poly_of(layout, top, gate):
+    return region(layout, top, GATPOLY).interacting(db.Region(gate))
+
+
+# ring gaps
+def gap_side():
+    layout, top = load("pair_n_1d")
+    _, outer, _ = tap_ring(layout, top)
+    middle = outer.center().y
+    cut(layout, top, db.Box(outer.right - RING - 100, middle - 100, outer.right + 100, middle + 100))
+    save(layout, top, "gap_side")
+
+
+def gap_corner():
+    layout, top = load("pair_n_1d")
+    _, outer, _ = tap_ring(layout, top)
+    cut(layout, top, db.Box(outer.left - 100, outer.bottom - 100,
+                            outer.left + RING + 200, outer.bottom + RING))
+    save(layout, top, "gap_corner")
+
+
+def ring_floating():
+    layout, top = load("pair_n_1d")
+    ring, _, _ = tap_ring(layout, top)
+    replace(layout, top, CONT, region(layout, top, CONT) - db.Region(ring))
+    save(layout, top, "ring_floating")
+
+
+def ring_two_holes():
+    layout, top = load("pair_n_1d")
+    _, outer, hole = tap_ring(layout, top)
+    bar = db.Box(outer.left, hole.bottom + 100, outer.right, hole.bottom + 300)
+    for spec in (ACTIV, PSD):
+        replace(layout, top, spec, region(layout, top, spec) + db.Region(bar))
+    save(layout, top, "ring_two_holes")
+
+
+def second_ring():
+    layout, top = load("pair_n_1d")
+    _, outer, _ = tap_ring(layout, top)
+    x, y = outer.right + 1000, outer.bottom
+    band = db.Region(db.Box(x, y, x + 2000, y + 2000)) - db.Region(db.Box(x + 500, y + 500, x + 1500, y + 1500))
+    for spec in (ACTIV, PSD):
+        replace(layout, top, spec, region(layout, top, spec) + band)
+    save(layout, top, "second_ring")
+
+
+# a transistor outside the ring
+def gate_outside(side):
+    layout, top = load("pair_n_1d")
+    _, outer, _ = tap_ring(layout, top)
+    x = outer.right + 1000 if side == "right" else outer.left - 2000
+    y = outer.center().y
+    top.shapes(layout.layer(*ACTIV)).insert(db.Box(x, y - 500, x + 1000, y + 500))
+    top.shapes(layout.layer(*GATPOLY)).insert(db.Box(x + 250, y - 700, x + 750, y + 700))
+    save(layout, top, "gate_out_" + side)
+
+
+# rings of the wrong kind
+def nmos_in_ntap():
+    layout, top = load("pair_n_1d")
+    ring, _, hole = tap_ring(layout, top)
+    replace(layout, top, PSD, db.Region())
+    band = db.Region(ring).sized(NWELL_ENCLOSURE) - db.Region(hole).sized(-NWELL_ENCLOSURE)
+    replace(layout, top, NWELL, band)
+    save(layout, top, "nmos_in_ntap")
+
+
+def pmos_in_ptap():
+    layout, top = load("pair_p_1d")
+    ring, _, hole = tap_ring(layout, top)
+    replace(layout, top, PSD, region(layout, top, PSD) + db.Region(ring))
+    island = db.Region(hole).sized(-NWELL_ENCLOSURE)
+    replace(layout, top, NWELL, island)
+    save(layout, top, "pmos_in_ptap")
+
+
+def pmos_other_well():
+    layout, top = load("pair_p_1d")
+    ring, _, hole = tap_ring(layout, top)
+    band = db.Region(ring).sized(NWELL_ENCLOSURE) - db.Region(hole).sized(-NWELL_ENCLOSURE)
+    island = db.Region(hole).sized(-NWELL_ENCLOSURE - 50)
+    replace(layout, top, NWELL, band + island)
+    save(layout, top, "pmos_other_well")
+
+
+# end dummies removed
+def dummy_missing(cell, side, name):
+    layout, top = load(cell)
+    row = gates(layout, top)
+    gate = row[0] if side == "left" else row[-1]
+    replace(layout, top, GATPOLY, region(layout, top, GATPOLY) - poly_of(layout, top, gate))
+    save(layout, top, name)
+
+
+# labels
+def labels_removed(name, keep=None):
+    layout, top = load("pair_n_1d")
+    for spec in TEXT_LAYERS:
+        shapes = top.shapes(layout.layer(*spec))
+        for shape in list(shapes.each()):
+            if shape.is_text() and (keep is None or shape.text_string not in keep):
+                shapes.erase(shape)
+    save(layout, top, name)
+
+
+# bad files
+def empty():
+    layout = db.Layout()
+    layout.create_cell("empty")
+    layout.write(os.path.join(OUT, "empty.gds"))
+    print("fixture empty", flush=True)
+
+
+def garbled():
+    with open(os.path.join(OUT, "garbled.gds"), "w") as handle:
+        handle.write("this is not a GDS stream\n")
+    print("fixture garbled", flush=True)
+
+
+# centroid limit in x: one gate moved along the row
+def gate_moved(index, shift, name):
+    layout, top = load("pair_n_1d")
+    gate = gates(layout, top)[index]
+    poly = poly_of(layout, top, gate)
+    rest = region(layout, top, GATPOLY) - poly
+    replace(layout, top, GATPOLY, rest + poly.moved(shift, 0))
+    save(layout, top, name)
+
+
+# centroid limit in y: two gates placed alike about the centre made taller
+def gates_taller(indices, grow, name):
+    layout, top = load("pair_n_1d")
+    row = gates(layout, top)
+    activ = region(layout, top, ACTIV)
+    for index in indices:
+        box = row[index].bbox()
+        activ += db.Region(db.Box(box.left, box.top, box.right, box.top + grow))
+    replace(layout, top, ACTIV, activ.merged())
+    save(layout, top, name)
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    gap_side()
+    gap_corner()
+    ring_floating()
+    ring_two_holes()
+    second_ring()
+    gate_outside("right")
+    gate_outside("left")
+    nmos_in_ntap()
+    pmos_in_ptap()
+    pmos_other_well()
+    dummy_missing("pair_n_1d", "left", "dummy_left")
+    dummy_missing("pair_n_1d", "right", "dummy_right")
+    dummy_missing("pair_n_min", "left", "dummy_min_left")
+    labels_removed("no_labels")
+    labels_removed("no_ga_label", keep={"DA", "DB", "GB", "S", "B"})
+    empty()
+    garbled()
+
+    # pair_n_1d gates run X X A A B B B B A A X X, so index 2 is on A and index 4 on B
+    gate_moved(2, 20, "a_right_20nm")
+    gate_moved(2, 24, "a_right_24nm")
+    gate_moved(2, -24, "a_left_24nm")
+    gate_moved(4, 24, "b_right_24nm")
+    gates_taller((2, 9), 19, "a_taller_19nm")
+    gates_taller((2, 9), 20, "a_taller_20nm")
+    gates_taller((4, 7), 20, "b_taller_20nm")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

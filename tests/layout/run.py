@@ -1,0 +1,207 @@
+# Layout invariant check tests
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+FIXTURES = "build/tests/layout"
+HERE = "tests/layout"
+CHECK = [sys.executable, "checks/invariants.py"]
+
+# Hand centroids from the drawn coordinates, um. A row of pair_n_1d or pair_n_2d places gate i
+# (dummies first) at x = 0.34 + 0.25 + 0.88 i, so the A and B gates of ABBA (2, 3, 8, 9 and
+# 4 to 7) both average i = 5.5, x = 5.43. Row 0 spans y 0 to 2 (centre 1.00), and row 1 sits
+# 6.66 + 0.30 higher (centre 7.96). ABBA over BAAB puts four gates of each side in each row,
+# y = 4.48. ABBB over BAAA puts two A gates in row 0 and six in row 1, y = 6.22, and B the
+# other way round, y = 2.74. AABB puts A at i = 2 to 5 (x = 3.67) and B at 6 to 9 (x = 7.19).
+HAND = {
+    "pair_n_2d": ((5.43, 4.48), (5.43, 4.48)),
+    "fx_2d_up": ((5.43, 6.22), (5.43, 2.74)),
+    "fx_2d_down": ((5.43, 2.74), (5.43, 6.22)),
+    "fx_aabb": ((3.67, 1.00), (7.19, 1.00)),
+    "fx_bbaa": ((7.19, 1.00), (3.67, 1.00)),
+}
+
+
+def cell_files(cell):
+    """Arguments that point the check at one cell's dict and netlist."""
+    return ["--dict", f"cells/{cell}.dict", "--netlist", f"cells/{cell}.spice", "--subckt", cell]
+
+
+def fixture(name, cell, dict_file=None):
+    args = ["--gds", f"{FIXTURES}/{name}.gds"] + cell_files(cell)
+    if dict_file:
+        args[args.index("--dict") + 1] = dict_file
+    return args + [name]
+
+
+def drawn(name, netlist_cell="pair_n_1d"):
+    """A fixture drawn by Magic from its own dict."""
+    args = ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{HERE}/cells/{name}.dict"]
+    if os.path.exists(f"{HERE}/cells/{name}.spice"):
+        args += ["--netlist", f"{HERE}/cells/{name}.spice"]
+    else:
+        args += ["--netlist", f"cells/{netlist_cell}.spice", "--subckt", netlist_cell]
+    return args + [name]
+
+
+# name, arguments, expected exit status, expected lines (rule, verdict, text in the line)
+CASES = [
+    # rings
+    ("ring_closed", drawn("fx_ring"), 0, [("ring", "PASS", "outer ptap ring on B with 1 hole")]),
+    ("pair_closed", ["pair_n_1d"], 0, [("ring", "PASS", "12 gates in the hole of a closed ring of their kind, outer ptap ring on B with 1 hole")]),
+    ("pmos_closed", ["pair_p_1d"], 0, [("ring", "PASS", "outer ntap ring on B with 1 hole")]),
+    ("gap_side", fixture("gap_side", "pair_n_1d"), 1,
+     [("ring", "FAIL", "outer ptap ring is one region with 0 holes"),
+      ("ring", "FAIL", "12 of 12 gates lie in no closed ring")]),
+    ("gap_corner", fixture("gap_corner", "pair_n_1d"), 1,
+     [("ring", "FAIL", "outer ptap ring is one region with 0 holes")]),
+    ("ring_floating", fixture("ring_floating", "pair_n_1d"), 1,
+     [("ring", "FAIL", "outer ptap ring is on net $")]),
+    ("ring_two_holes", fixture("ring_two_holes", "pair_n_1d"), 1,
+     [("ring", "FAIL", "outer ptap ring is one region with 2 holes")]),
+    ("second_ring", fixture("second_ring", "pair_n_1d"), 1,
+     [("ring", "FAIL", "2 outermost tap regions, expected one ring")]),
+    ("gate_out_right", fixture("gate_out_right", "pair_n_1d"), 1,
+     [("ring", "FAIL", "1 of 13 gates lie in no closed ring of their kind, first sg13_lv_nmos at (13.910")]),
+    ("gate_out_left", fixture("gate_out_left", "pair_n_1d"), 1,
+     [("ring", "FAIL", "1 of 13 gates lie in no closed ring of their kind, first sg13_lv_nmos at (-3.050")]),
+    ("nmos_in_ntap", fixture("nmos_in_ntap", "pair_n_1d"), 1,
+     [("ring", "FAIL", "12 of 12 gates lie in no closed ring of their kind, first sg13_lv_nmos"),
+      ("ring", "FAIL", "needs a ptap ring")]),
+    ("pmos_in_ptap", fixture("pmos_in_ptap", "pair_p_1d"), 1,
+     [("ring", "FAIL", "needs an ntap ring in its own well")]),
+    ("pmos_other_well", fixture("pmos_other_well", "pair_p_1d"), 1,
+     [("ring", "FAIL", "12 of 12 gates lie in no closed ring of their kind")]),
+
+    # common centroid
+    ("centroid_2d_hand", ["pair_n_2d"], 0, [("centroid", "PASS", "dx +0.00 dy +0.00 nm")]),
+    ("aabb", drawn("fx_aabb"), 1, [("centroid", "FAIL", "dx -3520.00 dy +0.00 nm")]),
+    ("bbaa", drawn("fx_bbaa"), 1, [("centroid", "FAIL", "dx +3520.00 dy +0.00 nm")]),
+    ("2d_one_unit_up", drawn("fx_2d_up"), 1, [("centroid", "FAIL", "dx +0.00 dy +3480.00 nm")]),
+    ("2d_one_unit_down", drawn("fx_2d_down"), 1, [("centroid", "FAIL", "dx +0.00 dy -3480.00 nm")]),
+    ("a_right_20nm", fixture("a_right_20nm", "pair_n_1d"), 0, [("centroid", "PASS", "dx +5.00 dy")]),
+    ("a_right_24nm", fixture("a_right_24nm", "pair_n_1d"), 1, [("centroid", "FAIL", "dx +6.00 dy")]),
+    ("a_left_24nm", fixture("a_left_24nm", "pair_n_1d"), 1, [("centroid", "FAIL", "dx -6.00 dy")]),
+    ("b_right_24nm", fixture("b_right_24nm", "pair_n_1d"), 1, [("centroid", "FAIL", "dx -6.00 dy")]),
+    ("a_taller_19nm", fixture("a_taller_19nm", "pair_n_1d"), 0, [("centroid", "PASS", "dy +4.77 nm")]),
+    ("a_taller_20nm", fixture("a_taller_20nm", "pair_n_1d"), 1, [("centroid", "FAIL", "dy +5.02 nm")]),
+    ("b_taller_20nm", fixture("b_taller_20nm", "pair_n_1d"), 1, [("centroid", "FAIL", "dy -5.02 nm")]),
+
+    # end dummies
+    ("dummy_left", fixture("dummy_left", "pair_n_1d"), 1,
+     [("dummies", "FAIL", "ends in 1 dummy gates at its start and 2 at its end, expected 2")]),
+    ("dummy_right", fixture("dummy_right", "pair_n_1d"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 1 at its end, expected 2")]),
+    ("dummy_min_left", fixture("dummy_min_left", "pair_n_min"), 1,
+     [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
+
+    # labels and files
+    ("no_labels", fixture("no_labels", "pair_n_1d"), 1,
+     [("labels", "FAIL", "no labelled net for port DA DB GA GB S B")]),
+    ("no_ga_label", fixture("no_ga_label", "pair_n_1d"), 1,
+     [("labels", "FAIL", "no labelled net for port GA"), ("centroid", "FAIL", "0 gates on A")]),
+    ("empty_gds", fixture("empty", "pair_n_1d"), 1, [("read", "FAIL", "holds no shapes")]),
+    ("garbled_gds", fixture("garbled", "pair_n_1d"), 1, [("read", "FAIL", "garbled.gds")]),
+    ("missing_gds", fixture("missing", "pair_n_1d"), 1, [("read", "FAIL", "missing.gds")]),
+    ("wrong_top_cell", ["--gds", "build/gds/pair_n_2d.gds"] + cell_files("pair_n_1d") + ["pair_n_1d"], 1,
+     [("read", "FAIL", "top cell is 'pair_n_2d', expected 'pair_n_1d'")]),
+    ("missing_dict", ["--dict", f"{HERE}/bad/missing.dict", "pair_n_1d"], 1,
+     [("read", "FAIL", "missing.dict")]),
+    ("garbled_dict", ["--dict", f"{HERE}/bad/bad_braces.dict", "pair_n_1d"], 1,
+     [("read", "FAIL", "unbalanced braces")]),
+    ("unknown_primitive", ["--dict", f"{HERE}/bad/bad_primitive.dict", "pair_n_1d"], 1,
+     [("read", "FAIL", "no layout rules for primitive 'pair_of_pears'")]),
+    ("dict_without_dummies", ["--dict", f"{HERE}/bad/no_dummies.dict", "pair_n_1d"], 1,
+     [("read", "FAIL", "the dummies rule needs a count 'dummies N'")]),
+    ("missing_netlist", ["--netlist", f"{HERE}/bad/missing.spice", "pair_n_1d"], 1,
+     [("read", "FAIL", "missing.spice")]),
+    ("netlist_without_subckt", ["--netlist", f"{HERE}/bad/no_subckt.spice", "pair_n_1d"], 1,
+     [("read", "FAIL", "no '.subckt pair_n_1d' line")]),
+]
+
+
+def centroids(output):
+    """A and B centroids from the check's centroid line."""
+    match = re.search(r"centroid\s+\w+\s+.*A \(([-\d.]+), ([-\d.]+)\) B \(([-\d.]+), ([-\d.]+)\)", output)
+    if not match:
+        return None
+    ax, ay, bx, by = (float(v) for v in match.groups())
+    return (ax, ay), (bx, by)
+
+
+def run_case(case):
+    name, args, want_rc, lines = case
+    result = subprocess.run(CHECK + args, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    problems = []
+    if result.returncode != want_rc:
+        problems.append(f"exit {result.returncode}, expected {want_rc}")
+    for rule, verdict, text in lines:
+        pattern = re.compile(rf"^\S+\s+{rule}\s+{verdict}\s+.*{re.escape(text)}", re.M)
+        if not pattern.search(output):
+            problems.append(f"no '{rule} {verdict}' line with '{text}'")
+    if "Traceback" in output or "the check stopped" in output:
+        problems.append("the check crashed")
+    return name, problems, output
+
+
+def hand_case(cell, args):
+    """The check's centroids against the hand values, within 0.5 nm."""
+    result = subprocess.run(CHECK + args, capture_output=True, text=True, timeout=300)
+    found = centroids(result.stdout)
+    if found is None:
+        return [f"no centroid line in: {result.stdout.strip()}"]
+    want = HAND[cell]
+    problems = []
+    for side, got, hand in zip("AB", found, want):
+        if abs(got[0] - hand[0]) > 0.0005 or abs(got[1] - hand[1]) > 0.0005:
+            problems.append(f"{side} at {got}, hand value {hand}")
+    return problems
+
+
+def main():
+    misses = set()
+    if os.path.exists(f"{HERE}/known_misses"):
+        with open(f"{HERE}/known_misses") as handle:
+            misses = {line.split("#")[0].strip() for line in handle} - {""}
+
+    passed = failed = listed = 0
+
+    def tally(name, problems):
+        nonlocal passed, failed, listed
+        if not problems:
+            passed += 1
+            print(f"ok   {name}", flush=True)
+        elif name in misses:
+            listed += 1
+            print(f"miss {name} (listed): {'; '.join(problems)}", flush=True)
+        else:
+            failed += 1
+            print(f"FAIL {name}: {'; '.join(problems)}", flush=True)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        for name, problems, output in pool.map(run_case, CASES):
+            tally(name, problems)
+            if problems and name not in misses:
+                tail = output.strip().splitlines()[-8:]
+                print("     " + "\n     ".join(tail), flush=True)
+
+    hand_args = {
+        "pair_n_2d": ["pair_n_2d"],
+        "fx_2d_up": drawn("fx_2d_up"),
+        "fx_2d_down": drawn("fx_2d_down"),
+        "fx_aabb": drawn("fx_aabb"),
+        "fx_bbaa": drawn("fx_bbaa"),
+    }
+    for cell, args in hand_args.items():
+        tally(f"hand_centroid_{cell}", hand_case(cell, args))
+
+    print(f"{passed} passed, {failed} failed, {listed} listed misses")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

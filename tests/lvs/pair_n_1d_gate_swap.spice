@@ -1,0 +1,9 @@
+* pair_n_1d with the gate of XA1 on GB
+.subckt pair_n_1d DA DB GA GB S B
+XA1 DA GB S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XA2 DA GA S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XB1 DB GB S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XB2 DB GB S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XD1 S B S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XD2 S B S B sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+.ends

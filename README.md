@@ -7,22 +7,26 @@ Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd
 cell.
 
 The guard ring and the differential pair are built so far, with five pair cells that pass DRC, LVS
-and extraction in the sign-off. `signoff/pending` lists every primitive, block, check, fault and view
-that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, and the
-state of every design-review case is in `doc/design_review.rst`.
+and extraction in the sign-off, the project's own layout invariants and the kit's KLayout LVS. `signoff/pending` lists every primitive, block, check, fault and view
+that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the
+layout checks are described in `doc/layout_checks.md`, and the state of every design-review case is
+in `doc/design_review.rst`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict tests, then `signoff run signoff/tomecells.toml`, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict tests, the layout check tests, the layout invariants and KLayout LVS of every cell, then `signoff run signoff/tomecells.toml`, then prints the open rows of `signoff/pending` |
+| `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and end dummies |
+| `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty HOME.
 
 ## What you need
 
 - Magic 8.3 with Tcl, netgen, KLayout and ngspice
+- a Python with KLayout's module, named by `PYTHON_EXE` (CI installs the module with pip if it is missing)
 - the IHP SG13G2 PDK, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`
 - the sign-off command `signoff` on your PATH
 - GNU make and bc
@@ -69,6 +73,7 @@ of the last run are in `build/signoff/tomecells/`.
 |---|---|
 | `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script |
 | `cells/` | the dict file and hand-written netlist of each cell |
-| `tests/` | the bad-dict tests and their cell-file fixtures |
+| `checks/` | the layout invariant check and the KLayout LVS script |
+| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the primitives guide and the design review table |
+| `doc/` | the primitives guide, the layout checks guide and the design review table |

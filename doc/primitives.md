@@ -94,6 +94,8 @@ drain on S.
 
 Each cell has a dict file `cells/NAME.dict` and a netlist `cells/NAME.spice` written by hand from the
 design intent. The sign-off matches the layout against that netlist, so LVS checks the generator.
+Every cell also passes the layout invariants (closed ring, common centroid, end dummies) and the
+kit's KLayout LVS, as described in `doc/layout_checks.md`.
 
 | cell | device | finger W / L (µm) | fingers | units a side | row pattern | dummies an end | area (µm²) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|

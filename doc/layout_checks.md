@@ -1,0 +1,128 @@
+# Layout checks
+
+Two checks of the project's own read each cell's GDS as Magic writes it and judge the layout itself,
+never the generator's record of what it meant to draw. `checks/invariants.py` enforces the invariants
+that R and C extraction cannot see: closed guard rings of the right kind, common-centroid pairs and
+end dummies. `checks/klayout_lvs.sh` matches each cell against its hand-written netlist on the kit's
+KLayout LVS deck, as a second LVS beside the sign-off's Magic and netgen match.
+
+Both run on every cell of `cells/` in `make test`, before `signoff run`, and both fail on a file they
+cannot read.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make check-invariants` | runs `checks/invariants.py` on every cell |
+| `make check-lvs` | runs `checks/klayout_lvs.sh` on every cell, five at a time |
+| `make test-layout` | draws and edits the invariant fixtures, then runs `tests/layout/run.py` |
+| `make test-lvs` | runs the KLayout LVS cases of `tests/lvs/run.sh` |
+
+You can run either check on one cell by hand:
+
+    $PYTHON_EXE checks/invariants.py pair_n_2d
+    checks/klayout_lvs.sh pair_n_2d
+
+`invariants.py` takes `--gds`, `--dict`, `--netlist` and `--subckt` to point one cell at other files.
+`klayout_lvs.sh` takes the GDS and netlist as its second and third arguments, and its run folder from
+`LVS_RUN_DIR` (default `build/lvs/CELL`).
+
+## Layout invariants
+
+The check extracts the GDS with KLayout's own device extractor. Layers and derivations follow the
+kit's LVS deck, so an NMOS is Activ without pSD and outside NWell, a PMOS is pSD Activ inside NWell,
+a ptap is pSD Activ outside NWell and an ntap is Activ inside NWell without pSD. Nets take their
+names from the labels on Metal1 to Metal5. The cell file says which rules apply, and the netlist
+gives the ports that must be labelled and the nets that dummy gates are tied to.
+
+| rule | a cell passes when | primitives |
+|---|---|---|
+| labels | every port of the netlist's subcircuit is a labelled net of the layout | all |
+| ring | every gate lies in the hole of a closed tap ring of its kind (ptap round NMOS, ntap round PMOS in the same NWell), the outermost tap region is one ring with exactly one hole, and that ring is on a port net | all |
+| centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
+| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to, or to its own source or drain | diff_pair |
+
+Only diffusion closes a ring. Metal bridging a gap in the tap diffusion does not, because carriers
+pass under the metal. Centroids are computed exactly from the gate polygons, so the 5 nm limit is not
+blurred by rounding.
+
+Each cell prints one line a rule and its run time:
+
+    pair_n_2d      ring      PASS  24 gates in the hole of a closed ring of their kind, outer ptap ring on B with 1 hole
+    pair_n_2d      centroid  PASS  A (5.4300, 4.4800) B (5.4300, 4.4800) um, dx +0.00 dy +0.00 nm
+
+The centroid of pair_n_2d was worked out by hand from the drawn coordinates. Gate i of a row (dummies
+included) is centred at x = 0.59 + 0.88 i µm, so both A and B average i = 5.5 and x = 5.43 µm. Row 0
+is centred at y = 1.00 µm and row 1 at y = 7.96 µm, so each side has four gates in each row and
+y = 4.48 µm. The test `hand_centroid_pair_n_2d` compares the check's figure with these values, and the
+same is done for the off-centre fixtures (AABB at x = 3.67 and 7.19 µm, ABBB over BAAA at y = 6.22
+and 2.74 µm).
+
+## KLayout LVS
+
+The kit's deck reads CDL. A kit transistor called as a subcircuit (`XA1 DA GA S B sg13_lv_nmos ...`),
+as the netlists in `cells/` are written for ngspice, is read as nothing at all, and the deck then
+reports a mismatch against an empty reference. The script therefore writes a CDL copy of the netlist
+into the run folder, in which each such call becomes an M element (`XA1` to `MXA1`) and every other
+line is kept. `run_lvs.py` exits 0 on a mismatch as well, so the verdict is read from its log: the
+check passes only on "Congratulations! Netlists match." with a report written, and fails on a
+mismatch, a missing file, a netlist without the cell's subcircuit, a crash or a run over 600 s.
+
+## Tests
+
+The fixtures are GDS files made at test time by two generators, because the project commits no GDS.
+`tests/layout/fixtures.tcl` draws pairs through the library in Magic, with the pattern reader replaced
+so that it draws the off-centre patterns the dict check refuses. `tests/layout/fixtures.py` edits
+copies of the built cells in KLayout. A case that fails and is listed in `tests/layout/known_misses`
+or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both lists are empty.
+
+| case | layout | expected |
+|---|---|---|
+| ring_closed, pair_closed, pmos_closed | a lone ptap ring, pair_n_1d, pair_p_1d | pass |
+| gap_side, gap_corner | pair_n_1d with a 0.2 µm gap in the right side, or at the lower left corner | ring fails, 0 holes |
+| ring_floating | pair_n_1d with the ring's contacts removed | ring fails, not on a port net |
+| ring_two_holes, second_ring | a ptap bar across the hole, a second small ring beside the cell | ring fails |
+| gate_out_right, gate_out_left | an NMOS outside the ring, right or left | ring fails, 1 of 13 gates |
+| nmos_in_ntap | pair_n_1d with its ring made an ntap ring in an NWell band | ring fails |
+| pmos_in_ptap, pmos_other_well | pair_p_1d with a ptap ring, or with its ring in a separate NWell | ring fails |
+| aabb, bbaa | AABB and BBAA pairs | centroid fails, dx −3520 and +3520 nm |
+| 2d_one_unit_up, 2d_one_unit_down | ABBB over BAAA, and BAAA over ABBB | centroid fails, dy +3480 and −3480 nm |
+| a_right_20nm | one A gate moved 20 nm, dx = 5.00 nm | pass, at the limit |
+| a_right_24nm, a_left_24nm, b_right_24nm | one gate moved 24 nm, dx = ±6.00 nm | centroid fails |
+| a_taller_19nm | two A gates 19 nm taller, dy = 4.77 nm | pass |
+| a_taller_20nm, b_taller_20nm | two gates 20 nm taller, dy = ±5.02 nm | centroid fails |
+| dummy_left, dummy_right, dummy_min_left | an end dummy removed | dummies fails |
+| no_labels, no_ga_label | every label, or GA, removed | labels fails |
+| empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
+| missing_dict, garbled_dict, unknown_primitive, dict_without_dummies, missing_netlist, netlist_without_subckt | bad cell files and netlists | read fails |
+| match_n_1d, match_p_1d | cells against their own netlists | LVS passes |
+| a_finger_short, b_finger_short | A or B with one finger fewer in the netlist | LVS fails |
+| gate_swap | XA1's gate on GB | LVS fails |
+| missing_netlist, empty_netlist, no_subckt, other_cell_netlist, missing_gds, text_gds | bad inputs | LVS fails |
+| cdl_rewrite | the CDL written for a fixture netlist against a hand-written one | equal |
+
+The planted fault `guard_ring_gap` (`tests/faults/guard_ring_gap.patch`) stops the right side of every
+guard ring 0.2 µm short of the top side. The sign-off's faults check applies it to a copy, rebuilds the
+cells and runs `make check-invariants`, which must fail with "ring is one region with 0 holes".
+
+## Run times
+
+These are the times of `make test` on this machine (8 cores) for the five pair cells. The invariant
+time is the check's own line, extraction included, and Python's start adds about 0.3 s a run. The LVS
+time is the script's line, with five cells running at once.
+
+| cell | invariants | KLayout LVS |
+|---|---|---|
+| pair_n_1d | 0.04 s | 10.4 s |
+| pair_n_2d | 0.04 s | 9.6 s |
+| pair_n_min | 0.04 s | 9.7 s |
+| pair_p_1d | 0.07 s | 10.0 s |
+| pair_p_buf | 0.08 s | 11.1 s |
+
+## Limits
+
+The centroid and dummy rules know the diff_pair's gate nets (GA and GB). The mirror array's unit
+counts come with that primitive. A row is one diffusion region, so a layout that splits one row of
+units into separate diffusions must end each piece in dummies. The ring rule takes the outermost tap
+region of the GDS as the primitive's ring, so it is run on each primitive's own GDS, and a block
+needs each of its primitives checked on its own.
