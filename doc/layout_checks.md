@@ -107,17 +107,18 @@ cells and runs `make check-invariants`, which must fail with "ring is one region
 
 ## Run times
 
-These are the times of `make test` on this machine (8 cores) for the five pair cells. The invariant
-time is the check's own line, extraction included, and Python's start adds about 0.3 s a run. The LVS
-time is the script's line, with five cells running at once.
+These times come from `.ci/run` on a clean clone with an empty HOME, at the commit that added the
+checks (ded6a59), on this machine's 8 cores. The invariant time is the check's own line, extraction
+included, and Python's start adds about 0.3 s a run. The LVS time is the script's line, with five
+cells running at once.
 
 | cell | invariants | KLayout LVS |
 |---|---|---|
-| pair_n_1d | 0.04 s | 10.4 s |
-| pair_n_2d | 0.04 s | 9.6 s |
-| pair_n_min | 0.04 s | 9.7 s |
-| pair_p_1d | 0.07 s | 10.0 s |
-| pair_p_buf | 0.08 s | 11.1 s |
+| pair_n_1d | 0.03 s | 9.9 s |
+| pair_n_2d | 0.04 s | 9.5 s |
+| pair_n_min | 0.02 s | 9.7 s |
+| pair_p_1d | 0.03 s | 10.0 s |
+| pair_p_buf | 0.07 s | 10.7 s |
 
 ## Limits
 
