@@ -5,17 +5,12 @@ set rc [catch {
     lappend auto_path [file join $top tomecells]
     package require tomecells
 
-    # dict file to .mag
+    # dict file to .mag and GDS
     set cell $env(CELL)
-    set dictfile [file join $top cells $cell.dict]
-    set magdir [file join $top build mag]
     set gdsdir [file join $top build gds]
     file mkdir $gdsdir
-    set mag [tomecells::cell_from_file $dictfile $magdir]
-
-    # .mag to GDS
-    load [file rootname $mag] -silent
-    gds write [file join $gdsdir $cell.gds]
+    tomecells::gds_from_file [file join $top cells $cell.dict] [file join $top build mag] \
+        [file join $gdsdir $cell.gds]
     puts "built $cell"
 } msg]
 if {$rc} { puts stderr "build_cell: $msg"; exit 1 }

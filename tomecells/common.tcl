@@ -229,3 +229,11 @@ proc tomecells::cell_from_file {dictfile outdir} {
     }
     return [$prim [file rootname [file tail $dictfile]] $params $outdir]
 }
+
+# Cell file to .mag and GDS
+proc tomecells::gds_from_file {dictfile magdir gdsfile} {
+    set mag [cell_from_file $dictfile $magdir]
+    load [file rootname $mag] -silent
+    gds write $gdsfile
+    return $mag
+}

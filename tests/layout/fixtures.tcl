@@ -26,9 +26,7 @@ set rc [catch {
     # Write each fixture
     foreach dictfile [lsort [glob -directory $here *.dict]] {
         set cell [file rootname [file tail $dictfile]]
-        set mag [tomecells::cell_from_file $dictfile [file join $out mag]]
-        load [file rootname $mag] -silent
-        gds write [file join $out $cell.gds]
+        tomecells::gds_from_file $dictfile [file join $out mag] [file join $out $cell.gds]
         puts "fixture $cell"
     }
 } msg]

@@ -30,11 +30,9 @@ def cell_files(cell):
     return ["--dict", f"cells/{cell}.dict", "--netlist", f"cells/{cell}.spice", "--subckt", cell]
 
 
-def fixture(name, cell, dict_file=None):
-    args = ["--gds", f"{FIXTURES}/{name}.gds"] + cell_files(cell)
-    if dict_file:
-        args[args.index("--dict") + 1] = dict_file
-    return args + [name]
+def fixture(name, cell):
+    """A fixture edited from a built cell, judged against that cell's files."""
+    return ["--gds", f"{FIXTURES}/{name}.gds"] + cell_files(cell) + [name]
 
 
 def drawn(name, netlist_cell="pair_n_1d"):
