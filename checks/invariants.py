@@ -33,6 +33,9 @@ class Unreadable(Exception):
 
 def tcl_words(text):
     """Split a Tcl list into words, honouring nested braces."""
+    # Quotes and backslashes are refused rather than read differently from Tcl.
+    if '"' in text or "\\" in text:
+        raise Unreadable("quotes and backslashes are not read, write the dict with braces")
     words, i, n = [], 0, len(text)
     while i < n:
         if text[i].isspace():

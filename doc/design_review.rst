@@ -225,6 +225,7 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
    * - guard_ring_gap
      - the invariant check (a command fault, no corner)
      - caught: ``make check-invariants`` exits 2 with "outer ptap ring is one region with 0 holes"
+       (signoff faults in the clean-clone ``.ci/run`` of ded6a59)
      - not applicable
      - not applicable
    * - mirror_unit_removed

@@ -112,6 +112,8 @@ CASES = [
      [("read", "FAIL", "unbalanced braces")]),
     ("unknown_primitive", ["--dict", f"{HERE}/bad/bad_primitive.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "no layout rules for primitive 'pair_of_pears'")]),
+    ("quoted_dict", ["--dict", f"{HERE}/bad/quoted.dict", "pair_n_1d"], 1,
+     [("read", "FAIL", "quotes and backslashes are not read")]),
     ("dict_without_dummies", ["--dict", f"{HERE}/bad/no_dummies.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "the dummies rule needs a count 'dummies N'")]),
     ("missing_netlist", ["--netlist", f"{HERE}/bad/missing.spice", "pair_n_1d"], 1,

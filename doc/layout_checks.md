@@ -94,7 +94,7 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | dummy_left, dummy_right, dummy_min_left | an end dummy removed | dummies fails |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
-| missing_dict, garbled_dict, unknown_primitive, dict_without_dummies, missing_netlist, netlist_without_subckt | bad cell files and netlists | read fails |
+| missing_dict, garbled_dict, quoted_dict, unknown_primitive, dict_without_dummies, missing_netlist, netlist_without_subckt | bad cell files and netlists | read fails |
 | match_n_1d, match_p_1d | cells against their own netlists | LVS passes |
 | a_finger_short, b_finger_short | A or B with one finger fewer in the netlist | LVS fails |
 | gate_swap | XA1's gate on GB | LVS fails |
