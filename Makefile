@@ -10,8 +10,16 @@ CELLS    := $(patsubst cells/%.dict,%,$(wildcard cells/*.dict))
 MAGS     := $(CELLS:%=build/mag/%.mag)
 PYTHON   := $(or $(PYTHON_EXE),python3)
 export PYTHON_EXE := $(PYTHON)
+CONFIG   := signoff/tomecells.toml
 
-.PHONY: all cells test test-dicts test-layout test-lvs check-invariants check-lvs signoff pending clean
+# cells whose n-well is a plate, and the lowest reverse bias that well sees
+WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12
+WELL_BIAS  := W=0.7
+STUDY      := moscap_cv buffer_window buffer_open_loop
+CORNERS    := tt ff_cold ss_hot
+
+.PHONY: all cells wells study sizing test test-dicts test-layout test-lvs test-wells test-sizing \
+        check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -31,7 +39,8 @@ build/mag/%.mag: cells/%.dict $(LIB)
 # own tests, own layout checks, sign-off, open rows
 test: cells
 	@rc=0; \
-	for target in test-dicts test-layout test-lvs check-invariants check-lvs signoff; do \
+	for target in test-dicts test-layout test-lvs test-wells test-sizing check-invariants check-lvs \
+	              signoff sizing; do \
 	    $(MAKE) --no-print-directory $$target || rc=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
@@ -56,6 +65,53 @@ test-layout: cells
 test-lvs: cells
 	@bash tests/lvs/run.sh
 
+# well-junction adder tests
+test-wells:
+	@$(PYTHON) tests/wells/run.py
+
+# sizing script tests
+test-sizing:
+	@tclsh tests/sizing/run.tcl
+
+# Magic's netlist of each plate-well cell with its well junction added
+wells: $(WELL_CELLS:%=build/wells/%.spice)
+
+build/wells/%.spice: build/mag/%.mag checks/well_junction.py
+	@mkdir -p build/wells
+	@signoff extract -D wells_$*= $(CONFIG) $* >build/wells/$*.extract.log 2>&1 \
+	  || { cat build/wells/$*.extract.log; echo "cell $*: signoff extract failed"; exit 1; }
+	@$(PYTHON) checks/well_junction.py add --gds build/gds/$*.gds --netlist build/extracted/$*.spice \
+	  --cell $* --out $@.tmp --bias $(WELL_BIAS)
+	@$(PYTHON) checks/well_junction.py check --gds build/gds/$*.gds --netlist $@.tmp \
+	  --cell $* --bias $(WELL_BIAS)
+	@mv $@.tmp $@
+
+# study benches at every corner, one run record per bench and corner
+study: cells wells
+	@mkdir -p build/study
+	@rc=0; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	for bench in $(STUDY); do \
+	    for corner in $(CORNERS); do \
+	        out=build/study/$$bench.$$corner; \
+	        /usr/bin/time -o $$out.cpu -f '%U %S' \
+	            signoff sim $(CONFIG) $$bench --corner $$corner >$$out.log 2>&1 || rc=1; \
+	        cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	        cp build/signoff/tomecells.sim.$$bench/spec/$$bench/$$corner/run.log $$out.ngspice.log 2>/dev/null; \
+	        { echo "# run: signoff sim $(CONFIG) $$bench --corner $$corner, extracted netlists, commit $$commit, $$(date +%F)"; \
+	          echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
+	          grep "^$$bench $$corner:" $$out.log; } >$$out.txt; \
+	        if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
+	            echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	        else \
+	            cat $$out.log; echo "study: $$bench at $$corner printed no figures"; rc=1; \
+	        fi; \
+	    done; \
+	done; exit $$rc
+
+# hand sizing beside the study runs
+sizing: study
+	@tclsh sizing/size.tcl build/study | tee build/sizing.txt
+
 # own layout checks on every cell
 check-invariants: cells
 	@$(PYTHON) checks/invariants.py $(CELLS)
@@ -66,8 +122,8 @@ check-lvs: cells
 	sort build/lvs/summary.txt; exit $$rc
 
 # sign-off
-signoff: cells
-	signoff run signoff/tomecells.toml
+signoff: cells wells
+	signoff run $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending: open rows ----"

@@ -23,8 +23,11 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RULES = {
     "guard_ring": ("labels", "ring"),
     "diff_pair": ("labels", "ring", "centroid", "dummies"),
+    "moscap_array": ("labels", "ring", "dummies"),
 }
 PAIR_GATES = {"diff_pair": ("GA", "GB")}
+# A MOSCAP's n-well is a plate, so its ring is a ptap ring outside the well whatever the device.
+RING_KIND = {"moscap_array": "ptap"}
 
 
 class Unreadable(Exception):
@@ -268,7 +271,8 @@ def inside(region, container):
 # ring rule
 def check_ring(ex, spec):
     rings = {kind: list(ex.derived[kind].merged().each()) for kind in ("ptap", "ntap")}
-    wells = list(ex.layer["nwell"].merged().each())
+    # The extraction's own n-well layer keeps device pieces apart, so wells are read flat.
+    wells = list(db.Region(ex.top.begin_shapes_rec(ex.layout.layer(*LAYERS["nwell"]))).merged().each())
     faults = []
 
     # outermost ring
@@ -288,14 +292,25 @@ def check_ring(ex, spec):
         net = ring_net(ex, *outer[0])
         if net not in spec["ports"]:
             faults.append(f"outer {outer[0][0]} ring is on net {net}, which is no port of the cell")
+    fixed = RING_KIND.get(spec["primitive"])
+    if fixed and len(outer) == 1:
+        kind, ring = outer[0]
+        holes = hole_polygons(ring)
+        if kind != fixed:
+            faults.append(f"outer ring is {kind}, expected {fixed} outside the plate wells")
+        loose = [w for w in wells if not any(inside(db.Region(w), h) for h in holes)]
+        if loose:
+            centre = loose[0].bbox().center()
+            faults.append(f"{len(loose)} of {len(wells)} n-wells reach outside the outer ring's hole, first at "
+                          f"({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})")
 
     # every gate in a ring of its kind
     stray = []
     for device in ex.devices:
         nmos = device["model"].endswith("nmos")
-        kind = "ptap" if nmos else "ntap"
+        kind = fixed or ("ptap" if nmos else "ntap")
         gate = device["gate"]
-        well = None if nmos else next((w for w in wells if inside(gate, w)), None)
+        well = None if nmos or fixed else next((w for w in wells if inside(gate, w)), None)
         found = False
         for ring in rings[kind]:
             if well is not None and not inside(db.Region(ring), well):
@@ -306,7 +321,7 @@ def check_ring(ex, spec):
         if not found:
             centre = gate.bbox().center()
             stray.append(f"{device['model']} at ({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})"
-                         + (" needs a ptap ring" if nmos else " needs an ntap ring in its own well"))
+                         + (" needs a ptap ring" if kind == "ptap" else " needs an ntap ring in its own well"))
     if stray:
         faults.append(f"{len(stray)} of {len(ex.devices)} gates lie in no closed ring of their kind, "
                       f"first {stray[0]}")

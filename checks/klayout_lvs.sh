@@ -42,12 +42,14 @@ rm -f "$run_dir/$cell.gds" "$run_dir/$cell.cdl" "$run_dir/$cell.log" "$run_dir/$
 # write the CDL
 # The deck reads a kit MOS called as a subcircuit (XA1 ... sg13_lv_nmos) as nothing at all and then
 # compares against an empty reference, so those calls are turned into M elements (XA1 to MXA1).
+# It also drops a layout transistor whose four terminals share one net (a MOSCAP's dummy) but keeps
+# the same transistor in the reference, so such lines become comments.
 awk '
     function flush() {
         if (!holding) return
         line = held
         sub(/^[ \t]+/, "", line)
-        if (line ~ /^[Xx]/) {
+        if (line ~ /^[XxMm]/) {
             probe = line
             gsub(/[ \t]*=[ \t]*/, "=", probe)
             sub(/[ \t\r]+$/, "", probe)
@@ -55,7 +57,11 @@ awk '
             model = word[count]
             for (i = 2; i <= count; i++)
                 if (index(word[i], "=")) { model = word[i - 1]; break }
-            if (tolower(model) in mos) held = "M" line
+            if (tolower(model) in mos) {
+                if (line ~ /^[Xx]/) held = "M" line
+                if (count >= 6 && word[2] == word[3] && word[2] == word[4] && word[2] == word[5])
+                    held = "* shorted: " held
+            }
         }
         print held
         holding = 0

@@ -178,6 +178,27 @@ if {[catch {
     bad ring_inner_garbled guard_ring [dict merge $ring [list inner "0 0 \{4 3"]] inner  {not a box}
     bad ring_port_octal    guard_ring [dict merge $ring {port 010}]         port    {whole count}
 
+    # moscap_array
+    set cap {device sg13_lv_pmos w 4.0 l 2.0 units 6 pattern CCC/CCC dummies 1}
+    bad cap_unknown_key    moscap_array [dict merge $cap {fingers 2}]        fingers {unknown key}
+    bad cap_nokit          moscap_array [dict merge $cap {device nokit}]     device  {not one of}
+    bad cap_rppd           moscap_array [dict merge $cap {device rppd}]      device  {not one of}
+    bad cap_w_off_grid     moscap_array [dict merge $cap {w 4.002}]          w       {off the 5 nm grid}
+    bad cap_l_off_grid     moscap_array [dict merge $cap {l 2.0001}]         l       {off the 5 nm grid}
+    bad cap_l_under_min    moscap_array [dict merge $cap {l 0.12}]           l       {under the minimum of 0.13}
+    bad cap_w_uncontacted  moscap_array [dict merge $cap {w 0.25}]           w       {under the minimum of 0.3}
+    bad cap_w_nan          moscap_array [dict merge $cap {w NaN}]            w       {not a finite size}
+    bad cap_l_inf          moscap_array [dict merge $cap {l Inf}]            l       {not a finite size}
+    bad cap_units_octal    moscap_array [dict merge $cap {units 06}]         units   {leading zero}
+    bad cap_one_too_many   moscap_array [dict merge $cap {units 5}]          pattern {holds 6 units, not units = 5}
+    bad cap_one_too_few    moscap_array [dict merge $cap {units 7}]          pattern {holds 6 units, not units = 7}
+    bad cap_letter         moscap_array [dict merge $cap {pattern CAC/CCC}]  pattern {rows of the letter C}
+    bad cap_ragged_rows    moscap_array [dict merge $cap {pattern CCCC/CC}]  pattern {differ in length}
+    bad cap_no_dummies     moscap_array [dict merge $cap {dummies 0}]        dummies {at least 1}
+    bad cap_ring_thin      moscap_array [dict merge $cap {ring 0.25}]        ring    {under the minimum of 0.3}
+    bad cap_repeated_l     moscap_array [concat $cap {l 3.0}]               l       {given twice}
+    good cap_nmos          moscap_array [dict merge $cap {device sg13_lv_nmos}]
+
     # repeated keys
     bad pair_repeated_w    diff_pair [concat $pair {w 3.0}]                 w       {given twice}
     bad pair_repeated_same diff_pair [concat $pair {pattern ABBA}]          pattern {given twice}
@@ -186,6 +207,7 @@ if {[catch {
     # empty dict gives the defaults
     good pair_empty        diff_pair {}
     good ring_empty        guard_ring {}
+    good cap_empty         moscap_array {}
 
     # cell files
     bad_file file_repeated_w        w           {given twice}

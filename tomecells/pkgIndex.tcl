@@ -3,5 +3,6 @@ package ifneeded tomecells 0.1 [list apply {{dir} {
     source [file join $dir common.tcl]
     source [file join $dir guard_ring.tcl]
     source [file join $dir diff_pair.tcl]
+    source [file join $dir moscap_array.tcl]
     package provide tomecells 0.1
 }} $dir]

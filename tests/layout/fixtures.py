@@ -60,12 +60,12 @@ def poly_of(layout, top, gate):
 
 
 # ring gaps
-def gap_side():
-    layout, top = load("pair_n_1d")
+def gap_side(cell="pair_n_1d", name="gap_side"):
+    layout, top = load(cell)
     _, outer, _ = tap_ring(layout, top)
     middle = outer.center().y
     cut(layout, top, db.Box(outer.right - RING - 100, middle - 100, outer.right + 100, middle + 100))
-    save(layout, top, "gap_side")
+    save(layout, top, name)
 
 
 def gap_corner():
@@ -141,6 +141,25 @@ def pmos_other_well():
     save(layout, top, "pmos_other_well")
 
 
+# MOSCAP plate well outside its ring
+def cap_well_out():
+    layout, top = load("moscap_p_6")
+    _, outer, _ = tap_ring(layout, top)
+    island = db.Box(outer.right + 1000, outer.bottom, outer.right + 3000, outer.bottom + 2000)
+    replace(layout, top, NWELL, region(layout, top, NWELL) + db.Region(island))
+    save(layout, top, "cap_well_out")
+
+
+# MOSCAP ring made an ntap in a well band
+def cap_ntap_ring():
+    layout, top = load("moscap_p_6")
+    ring, _, hole = tap_ring(layout, top)
+    replace(layout, top, PSD, region(layout, top, PSD) - db.Region(ring))
+    band = db.Region(ring).sized(NWELL_ENCLOSURE) - db.Region(hole).sized(-NWELL_ENCLOSURE)
+    replace(layout, top, NWELL, region(layout, top, NWELL) + band)
+    save(layout, top, "cap_ntap_ring")
+
+
 # end dummies removed
 def dummy_missing(cell, side, name):
     layout, top = load(cell)
@@ -212,6 +231,11 @@ def main():
     dummy_missing("pair_n_1d", "left", "dummy_left")
     dummy_missing("pair_n_1d", "right", "dummy_right")
     dummy_missing("pair_n_min", "left", "dummy_min_left")
+    gap_side("moscap_p_6", "cap_gap_side")
+    cap_well_out()
+    cap_ntap_ring()
+    dummy_missing("moscap_p_6", "left", "cap_dummy_left")
+    dummy_missing("moscap_p_12", "right", "cap_dummy_right")
     labels_removed("no_labels")
     labels_removed("no_ga_label", keep={"DA", "DB", "GB", "S", "B"})
     empty()

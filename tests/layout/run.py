@@ -74,6 +74,23 @@ CASES = [
     ("pmos_other_well", fixture("pmos_other_well", "pair_p_1d"), 1,
      [("ring", "FAIL", "12 of 12 gates lie in no closed ring of their kind")]),
 
+    # MOSCAP rings outside the plate well
+    ("cap_closed", ["moscap_p_6"], 0,
+     [("ring", "PASS", "10 gates in the hole of a closed ring of their kind, outer ptap ring on B with 1 hole")]),
+    ("cap_nmos_closed", ["moscap_n_4"], 0, [("ring", "PASS", "outer ptap ring on B with 1 hole")]),
+    ("cap_gap_side", fixture("cap_gap_side", "moscap_p_6"), 1,
+     [("ring", "FAIL", "2 outermost tap regions, expected one ring"),
+      ("ring", "FAIL", "10 of 10 gates lie in no closed ring of their kind")]),
+    ("cap_well_out", fixture("cap_well_out", "moscap_p_6"), 1,
+     [("ring", "FAIL", "1 of 2 n-wells reach outside the outer ring's hole")]),
+    ("cap_ntap_ring", fixture("cap_ntap_ring", "moscap_p_6"), 1,
+     [("ring", "FAIL", "outer ring is ntap, expected ptap outside the plate wells"),
+      ("ring", "FAIL", "needs a ptap ring")]),
+    ("cap_dummy_left", fixture("cap_dummy_left", "moscap_p_6"), 1,
+     [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
+    ("cap_dummy_right", fixture("cap_dummy_right", "moscap_p_12"), 1,
+     [("dummies", "FAIL", "ends in 1 dummy gates at its start and 0 at its end, expected 1")]),
+
     # common centroid
     ("centroid_2d_hand", ["pair_n_2d"], 0, [("centroid", "PASS", "dx +0.00 dy +0.00 nm")]),
     ("aabb", drawn("fx_aabb"), 1, [("centroid", "FAIL", "dx -3520.00 dy +0.00 nm")]),

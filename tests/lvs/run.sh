@@ -65,12 +65,12 @@ verdict_case() {
 
 # run the check and compare the CDL it wrote
 rewrite_case() {
-    local name=$1 netlist=$2 expected=$3
+    local name=$1 cell=$2 netlist=$3 expected=$4
     local dir=$out/$name
-    LVS_RUN_DIR=$dir/run "$lvs" pair_n_1d "$gds/pair_n_1d.gds" "$netlist" > "$dir/stdout" 2> "$dir/stderr"
-    if [ ! -f "$dir/run/pair_n_1d.cdl" ]; then
+    LVS_RUN_DIR=$dir/run "$lvs" "$cell" "$gds/$cell.gds" "$netlist" > "$dir/stdout" 2> "$dir/stderr"
+    if [ ! -f "$dir/run/$cell.cdl" ]; then
         record "$name" "no CDL written"
-    elif ! diff -u "$expected" "$dir/run/pair_n_1d.cdl" > "$dir/cdl.diff"; then
+    elif ! diff -u "$expected" "$dir/run/$cell.cdl" > "$dir/cdl.diff"; then
         record "$name" "CDL differs from $(basename "$expected"), see $dir/cdl.diff"
     else
         record "$name" ""
@@ -96,11 +96,14 @@ echo "LVS tests in $out"
 # check the matching netlists
 launch verdict_case match_n_1d PASS "netlists match" pair_n_1d "$gds/pair_n_1d.gds" "$root/cells/pair_n_1d.spice"
 launch verdict_case match_p_1d PASS "netlists match" pair_p_1d "$gds/pair_p_1d.gds" "$root/cells/pair_p_1d.spice"
+launch verdict_case match_moscap PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$root/cells/moscap_p_6.spice"
 
 # check the faulty netlists
 launch verdict_case a_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_a_short.spice"
 launch verdict_case b_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_b_short.spice"
 launch verdict_case gate_swap FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_gate_swap.spice"
+launch verdict_case moscap_unit_short FAIL "don't match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_five.spice"
+launch verdict_case moscap_no_dummies PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_no_dummies.spice"
 
 # check the refused inputs
 launch verdict_case missing_netlist FAIL "not found" pair_n_1d "$gds/pair_n_1d.gds" "$out/inputs/absent.spice"
@@ -111,7 +114,8 @@ launch verdict_case missing_gds FAIL "GDS .* not found" pair_n_1d "$out/inputs/a
 launch verdict_case text_gds FAIL "run_lvs.py exit [1-9]" pair_n_1d "$out/inputs/pair_n_1d.gds" "$root/cells/pair_n_1d.spice"
 
 # check the CDL rewrite
-launch rewrite_case cdl_rewrite "$here/pair_n_1d_rewrite.spice" "$here/pair_n_1d_rewrite.cdl"
+launch rewrite_case cdl_rewrite pair_n_1d "$here/pair_n_1d_rewrite.spice" "$here/pair_n_1d_rewrite.cdl"
+launch rewrite_case cdl_shorted moscap_p_6 "$here/moscap_p_6_rewrite.spice" "$here/moscap_p_6_rewrite.cdl"
 
 wait
 

@@ -1,0 +1,24 @@
+* Residue buffer attempt 3, longer and wider load and a 320 uA tail
+.subckt buffer_hg VDD VSS inp inn out ibuf en enb
+
+* input pair, well on the common source
+Xpair dn out inp inn tail tail pair_p_buf
+
+* NMOS mirror load, output on the non-diode side
+Xload_d dn dn VSS VSS sg13_lv_nmos w=16u l=1.5u ng=4 m=6
+Xload_o out dn VSS VSS sg13_lv_nmos w=16u l=1.5u ng=4 m=6
+
+* bias diode and tail, 16 and 64 units of one size
+Xbias ibuf ibuf VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 m=16
+Xtail tail gate VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 m=64
+
+* enable on the tail gate
+Xswitch gate enb ibuf VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+Xpullup VDD en gate VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* The tail gate comes back from VDD at every turn-on. Xkick couples the fall of enb into it
+* to supply most of that charge, and Xhold keeps the bias node from sagging meanwhile.
+* Both are four times the buffer's, as is the tail.
+Xkick enb gate enb VSS sg13_lv_nmos w=24u l=5u ng=1 m=1
+Xhold VDD ibuf VDD VDD sg13_lv_pmos w=40u l=5u ng=1 m=1
+.ends

@@ -1,0 +1,64 @@
+# Stage voltage plan
+set plan {}
+
+# corners
+dict set plan vdd_v tt 1.20
+dict set plan vdd_v ff_cold 1.32
+dict set plan vdd_v ss_hot 1.08
+dict set plan temp_c tt 27
+dict set plan temp_c ff_cold -40
+dict set plan temp_c ss_hot 125
+
+# signal and references
+dict set plan vcm_v 0.30
+dict set plan vb_v 0.90
+dict set plan vref_v 0.40
+dict set plan bits 10
+dict set plan noise_row_bits 8
+dict set plan comparators 2
+dict set plan sample_rate_hz 50e6
+dict set plan phi2_ns 9.0
+
+# sampling capacitors and the parasitics on x and x4
+# Both capacitors of a half put their well on x, and the next stage keeps its wells off
+# its inputs, so x_wells is 2 and load_wells is 0.
+dict set plan cap_cell moscap_p_12
+dict set plan x_wells 2
+
+# switch junctions are estimates until the stage's switches are drawn
+dict set plan switch_x_ff 3.0
+dict set plan switch_x4_ff 2.0
+
+# buffer
+dict set plan buffers 2
+# buffer of blocks/stage/buffer.spice: 80 uA tail, gm 674 uS at tt (buffer_window)
+dict set plan buffer_tail_ua 80
+dict set plan buffer_gm_id 16.9
+dict set plan buffer_turn_on_ns 1.0
+
+# next stage as load, per buffer output
+dict set plan load_caps 2
+dict set plan load_wells 0
+dict set plan load_wiring_ff 30
+dict set plan cox_ff_um2 12.7
+
+# comparators, planned sizes until the sub-ADC is drawn
+dict set plan comparator_w_um 2.0
+dict set plan comparator_l_um 0.5
+dict set plan comparator_ua 10
+
+# matching
+dict set plan avt_mv_um 3.9
+dict set plan abeta_pct_um 0.5
+dict set plan tap_gate_um2 12
+dict set plan tap_overdrive_v 0.20
+
+# bias cell and ladder
+dict set plan taps 4
+# taps 3 and 4 feed the load stage from its own supply
+dict set plan supply_taps 2
+dict set plan tap_share 0.25
+dict set plan bias_branches 2
+dict set plan bias_branch_ua 20
+# ladder of four rppd units across vrefp and vrefn
+dict set plan ladder_ohm 40000

@@ -39,8 +39,9 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 |---|---|---|
 | labels | every port of the netlist's subcircuit is a labelled net of the layout | all |
 | ring | every gate lies in the hole of a closed tap ring of its kind (ptap round NMOS, ntap round PMOS in the same NWell), the outermost tap region is one ring with exactly one hole, and that ring is on a port net | all |
+| ring, plate wells | as above, but every gate, PMOS too, lies in the hole of a ptap ring, the outer ring is ptap, and every n-well lies inside its hole | moscap_array |
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
-| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to, or to its own source or drain | diff_pair |
+| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to, or to its own source or drain | diff_pair, moscap_array |
 
 Only diffusion closes a ring. Metal bridging a gap in the tap diffusion does not, because carriers
 pass under the metal. Centroids are computed exactly from the gate polygons, so the 5 nm limit is not
@@ -64,7 +65,10 @@ The kit's deck reads CDL. A kit transistor called as a subcircuit (`XA1 DA GA S 
 as the netlists in `cells/` are written for ngspice, is read as nothing at all, and the deck then
 reports a mismatch against an empty reference. The script therefore writes a CDL copy of the netlist
 into the run folder, in which each such call becomes an M element (`XA1` to `MXA1`) and every other
-line is kept. `run_lvs.py` exits 0 on a mismatch as well, so the verdict is read from its log: the
+line is kept. The deck also drops a layout transistor whose four terminals are on one net (a MOSCAP
+dummy) but keeps that transistor in the reference, so such lines become comments in the copy. A
+missing MOSCAP dummy is therefore not seen by this LVS (case `moscap_no_dummies` passes), and the
+dummies rule of the invariant check is what catches it. `run_lvs.py` exits 0 on a mismatch as well, so the verdict is read from its log: the
 check passes only on "Congratulations! Netlists match." with a report written, and fails on a
 mismatch, a missing file, a netlist without the cell's subcircuit, a crash or a run over 600 s.
 
@@ -92,14 +96,21 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | a_taller_19nm | two A gates 19 nm taller, dy = 4.77 nm | pass |
 | a_taller_20nm, b_taller_20nm | two gates 20 nm taller, dy = ±5.02 nm | centroid fails |
 | dummy_left, dummy_right, dummy_min_left | an end dummy removed | dummies fails |
+| cap_closed, cap_nmos_closed | moscap_p_6, moscap_n_4 | pass |
+| cap_gap_side | moscap_p_6 with a 0.2 µm gap in the right side of its ring | ring fails, two outermost tap regions (the ring and an ntap stripe) |
+| cap_well_out | moscap_p_6 with a second n-well outside the ring | ring fails, 1 of 2 n-wells outside |
+| cap_ntap_ring | moscap_p_6 with its ring made an ntap ring in an NWell band | ring fails, outer ring is ntap |
+| cap_dummy_left, cap_dummy_right | an end dummy removed from moscap_p_6 or moscap_p_12 | dummies fails |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
 | missing_dict, garbled_dict, quoted_dict, unknown_primitive, dict_without_dummies, missing_netlist, netlist_without_subckt | bad cell files and netlists | read fails |
-| match_n_1d, match_p_1d | cells against their own netlists | LVS passes |
+| match_n_1d, match_p_1d, match_moscap | cells against their own netlists | LVS passes |
+| moscap_unit_short | moscap_p_6 with one unit written as a dummy | LVS fails |
+| moscap_no_dummies | moscap_p_6 against a netlist without its dummies | LVS passes (the deck drops shorted devices) |
 | a_finger_short, b_finger_short | A or B with one finger fewer in the netlist | LVS fails |
 | gate_swap | XA1's gate on GB | LVS fails |
 | missing_netlist, empty_netlist, no_subckt, other_cell_netlist, missing_gds, text_gds | bad inputs | LVS fails |
-| cdl_rewrite | the CDL written for a fixture netlist against a hand-written one | equal |
+| cdl_rewrite, cdl_shorted | the CDL written for a fixture netlist against a hand-written one | equal |
 
 The planted fault `guard_ring_gap` (`tests/faults/guard_ring_gap.patch`) stops the right side of every
 guard ring 0.2 µm short of the top side. The sign-off's faults check applies it to a copy, rebuilds the

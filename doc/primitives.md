@@ -90,6 +90,65 @@ In the hand-written netlist of a pair, a unit is one kit device with `w` equal t
 `ng` equal to fingers, and the dummies at one row end are one device with gate on B and source and
 drain on S.
 
+## moscap_array
+
+A capacitor made of identical MOS units in rows, with one dummy unit or more at both ends of every
+row, inside a ptap ring. Each unit is one gate finger, `w` wide and `l` long, and neighbouring units
+share their diffusion. The gate is one plate (G) and the diffusion the other (W). With
+`sg13_lv_pmos` the array sits in one n-well that is tied to W by an ntap stripe beside each row, so
+the well is part of plate W and the ptap ring lies outside it. With `sg13_lv_nmos` the body is the
+substrate, which is the ring.
+
+| key | default | rule |
+|---|---|---|
+| device | `sg13_lv_pmos` | `sg13_lv_pmos` (plate well) or `sg13_lv_nmos` |
+| w | `5.0` | width of one unit, at least 0.30 µm so that a contact fits across it |
+| l | `2.0` | length of one unit, at least 0.13 µm |
+| units | `4` | units of the capacitor, equal to the number of letters in the pattern |
+| pattern | `CCCC` | rows of the letter C of equal length, joined by `/` |
+| dummies | `1` | dummy units at each end of every row, at least 1 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm |
+
+| port | meaning |
+|---|---|
+| G | gate plate |
+| W | diffusion plate, and the n-well with PMOS units |
+| B | the ptap ring, which is the substrate |
+
+Each row has its gate bar (poly and Metal1 under the units' gates) on one side and its W stripe
+(ntap and Metal1) on the other. Every second row is flipped, so that two rows share one stripe or one
+bar, and several bars or stripes are joined by Metal2 straps over the rows. A dummy's gate is tied to
+W, so the dummy adds no capacitance but keeps the outer units' surroundings equal to the inner ones.
+
+With PMOS units the n-well is a plate, so its junction to the substrate (about 27 fF for the six-unit
+cell) hangs on W. Magic's extraction for the kit leaves that junction out. `make wells` adds it to
+Magic's netlist, and the sign-off simulates that netlist, as described in *Plate wells* below.
+
+In the hand-written netlist, each unit is one kit device with drain and source on W, gate on G and
+body on W (PMOS) or B (NMOS), and each dummy is one device with every terminal on W.
+
+## Plate wells
+
+`checks/well_junction.py` reads a cell's GDS with KLayout, finds every n-well, its area, perimeter
+and the net its ntap ties it to, and adds one capacitor from that net to the substrate net in
+Magic's extracted netlist. The value is the kit's `ddnwpsub` junction model (area, sidewall and
+corner terms of `diodes.lib`, read from the kit) at the reverse bias you give:
+
+    make wells
+
+runs `signoff extract`, then
+
+    $PYTHON_EXE checks/well_junction.py add --gds build/gds/CELL.gds --netlist build/extracted/CELL.spice \
+        --cell CELL --out build/wells/CELL.spice --bias W=0.7
+
+and its `check` mode, which fails unless every drawn well has its capacitor. The configuration signs
+off on `build/wells/CELL.spice` through `extracted =`. A capacitor is used, not the kit's diode,
+because the sign-off refuses a netlist with any device that is not a kit device, resistor or
+capacitor (`ddnwpsub` is a subcircuit it does not know). The bias is the lowest voltage the plate
+well sees in the stage (0.7 V), where the junction is largest. The junction is evaluated at 27 °C,
+and at the other corners the kit's diode gives less (see `doc/voltage-plan.md`), so the fixed value
+is the larger one.
+
 ## Cells
 
 Each cell has a dict file `cells/NAME.dict` and a netlist `cells/NAME.spice` written by hand from the
@@ -105,5 +164,13 @@ kit's KLayout LVS, as described in `doc/layout_checks.md`.
 | pair_p_1d | sg13_lv_pmos | 2.0 / 0.5 | 2 | 2 | ABBA | 2 | 132.39 | 18.19 |
 | pair_p_buf | sg13_lv_pmos | 4.0 / 0.5 | 4 | 4 | ABBAABBA | 2 | 395.56 | 60.93 |
 
+| cell | device | unit W / L (µm) | units | pattern | dummies an end | area (µm²) | wiring (fF) | well junction (fF) |
+|---|---|---|---|---|---|---|---|---|
+| moscap_p_6 | sg13_lv_pmos | 4.0 / 2.0 | 6 | CCC / CCC | 1 | 174.40 | 37.62 | 27.07 |
+| moscap_p_12 | sg13_lv_pmos | 4.0 / 2.0 | 12 | CCCC / CCCC / CCCC | 1 | 289.68 | 55.67 | 37.61 |
+| moscap_n_4 | sg13_lv_nmos | 3.0 / 1.0 | 4 | CC / CC | 1 | 75.88 | 7.90 | none |
+
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
-signoff/tomecells.toml` on the cells built by `make` from this commit.
+signoff/tomecells.toml` on the cells built by `make` from this commit. For the PMOS MOSCAP cells the
+wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse bias. The
+capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
