@@ -29,7 +29,10 @@ design review's own probes and estimates. None of them has been run again by the
        pair is used if 0.4 V a side does not fit.
      - The buffer_window bench at three corners, with the tail current within 10 % and a
        residue-referred bend of 2 mV or less over vcm ± 0.2 V.
-     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+     - Handled at vcm = 0.30 V. The five-transistor buffer with pair_p_narrow holds the tail within
+       7.3 % and the bend within 1.80 mV at every corner (``make study``, ``doc/voltage-plan.md``),
+       so the complementary pair was not needed. Its open-loop gain (21 to 23 dB) is the new limit,
+       carried by DR-12 and the residue_gain row.
    * - DR-2
      - Near zero bias the MOSCAP gives about 19 % of Cox, so its well junction pushes X to 0.24 to 0.36
        and the residue gain under 1.80.
@@ -38,7 +41,11 @@ design review's own probes and estimates. None of them has been run again by the
        8-bit noise row. C2 and C4 are biased in inversion if X ≤ 0.16 cannot hold in depletion.
      - The moscap_cv bench on the drawn array at three corners, and the X budget printed by size.tcl
        with every term.
-     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+     - Handled in part. The MOSCAPs are PMOS in inversion (gate 0.4 to 0.8 V below the well, vb =
+       0.90 V), every well sits on x, and C1 to C4 are moscap_p_12 (0.82 to 1.21 pF). X is 0.10 to
+       0.135 with a spread of 0.026, but the residue gain misses 1.80 (1.725 to 1.763) because the
+       buffer's A0 is 21 to 23 dB. The estimate stands in the residue_gain row of
+       ``signoff/pending``.
    * - DR-3
      - Magic's IHP extraction has no n-well-to-substrate capacitance, so the signed netlist lacks the
        largest term of X.
@@ -47,7 +54,11 @@ design review's own probes and estimates. None of them has been run again by the
        project signs off on that netlist.
      - Own test in which the junction added for one well equals a hand calculation within 5 % and a
        well left out fails.
-     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+     - Handled. The sign-off refuses an added diode (an X call of ``ddnwpsub`` is "not defined", a D
+       element "is no kit device"), so ``checks/well_junction.py`` adds each well as a capacitor at
+       0.7 V reverse bias, and the MOSCAP cells sign off on that netlist through ``extracted =``.
+       ``make test-wells`` holds the hand case (47.92 fF at 0 V, 32.60 fF at 1.2 V, equal to the
+       kit diode in ngspice), a well left out, a value 5 % off and bad inputs.
    * - DR-4
      - Residue points sorted at the ideal ±0.1 V trip points fail the gain and linearity rows under any
        offset the threshold row allows.
@@ -72,10 +83,12 @@ design review's own probes and estimates. None of them has been run again by the
        runs on every primitive and block. The planted gap goes into a primitive's ring.
      - Invariant-check tests with a closed ring, a 0.2 µm gap, a gate outside any ring and a ring of
        the wrong kind.
-     - Handled for the primitives drawn so far. ``make check-invariants`` passes on all five pair
-       cells, ``make test-layout`` holds the cases (``gap_side``, ``gap_corner``, ``gate_out_right``,
-       ``gate_out_left``, ``nmos_in_ntap``, ``pmos_in_ptap``, ``pmos_other_well``), and
-       guard_ring_gap is caught. The MOSCAP and ladder rings and the blocks come with their issues.
+     - Handled for the primitives drawn so far. ``make check-invariants`` passes on every pair and
+       MOSCAP cell, ``make test-layout`` holds the cases (``gap_side``, ``gap_corner``,
+       ``gate_out_right``, ``gate_out_left``, ``nmos_in_ntap``, ``pmos_in_ptap``,
+       ``pmos_other_well``, and for the MOSCAP's ptap ring outside its plate well ``cap_gap_side``,
+       ``cap_well_out``, ``cap_ntap_ring``), and guard_ring_gap is caught. The ladder ring and the
+       blocks come with their issues.
    * - DR-7
      - The ladder current cancels in a signed sum and doubles in an absolute one, and a load stage on
        shared references bills its charge to the DUT.
@@ -116,8 +129,9 @@ design review's own probes and estimates. None of them has been run again by the
      - Each tap has at least 12 µm² of gate in units at least 2 µm wide, and size.tcl prints the
        Pelgrom estimate.
      - Bias Monte Carlo σ within a factor of 1.5 of the estimate.
-     - Open. The tap cell comes with the issue on the mirror array and ladder, the estimate with the
-       sizing script.
+     - Open. size.tcl prints the estimate: 12 µm² gives 2.95 % at 3σ for one tap against the mean of
+       four, but 4.44 % for the tap farthest from the mean, which is the row's figure, so the taps
+       need 26 µm² or more. The tap cell comes with the issue on the mirror array and ladder.
    * - DR-12
      - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
        300 µA tails draw 1.89 mA.
@@ -125,7 +139,10 @@ design review's own probes and estimates. None of them has been run again by the
      - size.tcl sizes the tails from CL and the slew-plus-linear time. Taps carry a quarter of a tail
        and a local mirror of gain 4 or more multiplies it. The supply is budgeted branch by branch.
      - size.tcl's settling estimate beside the settle bench at tt, within 25 %.
-     - Open. Comes with the issue on the voltage-plan study and the sizing script.
+     - In part. size.tcl prints CL (2.25 to 2.48 pF with moscap_p_12), the slew and linear times
+       and the tail they need (290 to 320 µA), and the supply branch by branch (0.87 mA with such
+       tails). Its slew time is within 20 % of buffer_window at tt. The settle bench of the stage
+       comes with the issue on the stage at schematic level.
    * - DR-13
      - The plan's dict examples used keys that no key list declared.
      - low
@@ -133,8 +150,8 @@ design review's own probes and estimates. None of them has been run again by the
        the key and the rule, leaving no file.
      - ``make test-dicts``, with an unknown key, the device ``nokit``, off-grid and sub-minimum sizes and
        non-centroid patterns for each primitive.
-     - Handled for guard_ring and diff_pair. The mirror, MOSCAP and ladder primitives get their cases
-       when they are drawn.
+     - Handled for guard_ring, diff_pair and moscap_array (19 ``cap_`` cases). The mirror and ladder
+       primitives get their cases when they are drawn.
    * - DR-14
      - The start-up row took "final" from the ramp run itself, so a loop stuck at zero current settles
        to leakage and passes at once. A 1 µs ramp can also couple a loop on that a slow ramp leaves off.
@@ -205,6 +222,33 @@ design review's own probes and estimates. None of them has been run again by the
      - medium
      - The outermost ring must be on a port net of the cell.
      - ``make test-layout``, case ``ring_floating``.
+     - Handled.
+
+   * - TC-8
+     - The kit's KLayout LVS deck drops a layout transistor whose four terminals share one net (a
+       MOSCAP dummy) but keeps it in the reference, so every MOSCAP cell failed.
+     - medium
+     - ``checks/klayout_lvs.sh`` turns such lines of the CDL copy into comments, as the sign-off's
+       own LVS drops shorted dummies. A missing MOSCAP dummy is left to the invariant check's
+       dummies rule.
+     - ``make test-lvs``, cases ``match_moscap``, ``cdl_shorted``, ``moscap_unit_short`` and
+       ``moscap_no_dummies`` (passes, by design), and ``make test-layout``, cases
+       ``cap_dummy_left`` and ``cap_dummy_right``.
+     - Handled.
+   * - TC-9
+     - The n-well layer of KLayout's extraction keeps device pieces apart after merging, so the ring
+       rule counted twelve wells in a one-well cell.
+     - low
+     - The ring rule reads the n-wells flat from the layout.
+     - ``make test-layout``, case ``cap_well_out`` (1 of 2 wells outside).
+     - Handled.
+   * - TC-10
+     - ``signoff extract`` refuses a cell whose ``extracted =`` file does not exist yet, which is
+       the very netlist the well-junction adder makes from that extraction.
+     - low
+     - Each plate-well cell's path is a ``[vars]`` entry, and ``make wells`` empties it with
+       ``-D`` while it extracts.
+     - ``make wells`` in every ``.ci/run``.
      - Handled.
 
 Fault figures

@@ -400,10 +400,14 @@ proc size::print_settling {} {
             [dict get $estimate error_pct] [name_of settle] [measured settle $corner]]
         puts [format "  tail needed = %.1f uA            (%s = %g)" \
             [dict get $estimate needed_ua] [name_of itail] [measured itail $corner]]
-        set bench [settling [measured cl $corner] [measured itail $corner] $step \
+        # The enable kick drives the tail above its DC value during the step, so the bench's
+        # mean supply current less the bias diode's share stands for the slewing current.
+        set stepping [expr {[measured idd $corner] - [measured itail $corner] / 4.0}]
+        set bench [settling [measured cl $corner] $stepping $step \
             [planned buffer_gm_id] [planned buffer_turn_on_ns] $phi2 $error_pct]
-        puts [format "  at the bench's own %s = %g and %s: t_slew = %.2f ns (%s = %g), error = %.3f %% (%s = %g)" \
-            [name_of cl] [measured cl $corner] [name_of itail] \
+        puts [format "  at the bench's own %s = %g with %.1f uA in the step (%s less a quarter of %s):" \
+            [name_of cl] [measured cl $corner] $stepping [name_of idd] [name_of itail]]
+        puts [format "    t_slew = %.2f ns (%s = %g), error = %.3f %% (%s = %g)" \
             [dict get $bench slew] [name_of slew] [measured slew $corner] \
             [dict get $bench error_pct] [name_of settle] [measured settle $corner]]
         run_line buffer_window $corner

@@ -2,7 +2,7 @@
 .subckt buffer VDD VSS inp inn out ibuf en enb
 
 * input pair, well on the common source
-Xpair dn out inp inn tail tail pair_p_buf
+Xpair dn out inp inn tail tail pair_p_narrow
 
 * NMOS mirror load, output on the non-diode side
 Xload_d dn dn VSS VSS sg13_lv_nmos w=16u l=0.7u ng=4 m=3

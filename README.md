@@ -6,18 +6,24 @@ fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less 
 Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
 cell.
 
-The guard ring and the differential pair are built so far, with five pair cells that pass DRC, LVS
-and extraction in the sign-off, the project's own layout invariants and the kit's KLayout LVS. `signoff/pending` lists every primitive, block, check, fault and view
-that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the
-layout checks are described in `doc/layout_checks.md`, and the state of every design-review case is
-in `doc/design_review.rst`.
+The guard ring, the differential pair and the MOSCAP array are built so far, with six pair cells and
+four MOSCAP cells that pass DRC, LVS and extraction in the sign-off, the project's own layout
+invariants and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its
+residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
+`sizing/size.tcl`. `signoff/pending` lists every primitive, block, check, fault and view that is not
+built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
+are described in `doc/layout_checks.md`, and the state of every design-review case is in
+`doc/design_review.rst`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict tests, the layout check tests, the layout invariants and KLayout LVS of every cell, then `signoff run signoff/tomecells.toml`, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction and sizing tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
+| `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
+| `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
+| `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and end dummies |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
 
@@ -29,7 +35,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 - a Python with KLayout's module, named by `PYTHON_EXE` (CI installs the module with pip if it is missing)
 - the IHP SG13G2 PDK, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`
 - the sign-off command `signoff` on your PATH
-- GNU make and bc
+- GNU make, bc, GNU time (`/usr/bin/time`) and Tcl with tcllib
 
 ## Using the library in Magic
 
@@ -73,7 +79,10 @@ of the last run are in `build/signoff/tomecells/`.
 |---|---|
 | `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script |
 | `cells/` | the dict file and hand-written netlist of each cell |
-| `checks/` | the layout invariant check and the KLayout LVS script |
-| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests and the planted faults |
+| `checks/` | the layout invariant check, the KLayout LVS script and the well-junction adder |
+| `blocks/stage/` | the residue buffer's netlist and the recorded buffer attempts |
+| `benches/` | the study benches |
+| `sizing/` | the sizing script, its plan entries and the behavioural pipeline |
+| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction and sizing tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the primitives guide, the layout checks guide and the design review table |
+| `doc/` | the primitives guide, the layout checks guide, the voltage-plan record and the design review table |

@@ -163,6 +163,7 @@ kit's KLayout LVS, as described in `doc/layout_checks.md`.
 | pair_n_min | sg13_lv_nmos | 1.0 / 0.13 | 2 | 2 | ABBA | 1 | 64.37 | 10.38 |
 | pair_p_1d | sg13_lv_pmos | 2.0 / 0.5 | 2 | 2 | ABBA | 2 | 132.39 | 18.19 |
 | pair_p_buf | sg13_lv_pmos | 4.0 / 0.5 | 4 | 4 | ABBAABBA | 2 | 395.56 | 60.93 |
+| pair_p_narrow | sg13_lv_pmos | 4.0 / 0.3 | 4 | 2 | ABBA | 2 | 195.23 | 29.98 |
 
 | cell | device | unit W / L (µm) | units | pattern | dummies an end | area (µm²) | wiring (fF) | well junction (fF) |
 |---|---|---|---|---|---|---|---|---|
