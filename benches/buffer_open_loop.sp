@@ -35,5 +35,8 @@ let a0_open_db = db(abs(v(open)))
 let offset_mv = ($vinn - vcm)*1e3
 echo "a0_open_db = $&a0_open_db"
 echo "offset_mv = $&offset_mv"
+
+* CPU time of this ngspice process
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

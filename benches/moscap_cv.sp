@@ -100,5 +100,8 @@ foreach point lo mid hi
   destroy
   let n = n + 1
 end
+
+* CPU time of this ngspice process
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"
 .endc
 .end

@@ -37,8 +37,10 @@ The capacitor is sized so that a buffer of 30 dB (the buffer_gain stretch row) m
 command, the commit, the CPU time and the figure line that `signoff sim` printed. `size.tcl` reads
 those records and the plan entries in `sizing/plan.tcl`, prints each hand figure beside its ngspice
 figure and the run record it came from, and stops with an error on a missing or garbled record.
-Both run in `make test`. Unless a table says otherwise, every figure below comes from `make study`
-and `make sizing` in the clean-clone `.ci/run` of commit COMMIT on 2026-12-20, on the extracted
+Both run in `make test`. In the run named below, `signoff sim` with its ngspice run took 7 to 8 s of
+CPU a corner for `moscap_cv`, 27 to 29 s for `buffer_window` and 6 to 7 s for `buffer_open_loop`,
+and the whole `.ci/run` took 222 s on this machine's 8 cores. Unless a table says otherwise, every figure below comes from `make study`
+and `make sizing` in the clean-clone `.ci/run` of commit c16e896 on 2026-12-20, on the extracted
 netlists (Magic, with the well junctions added by `make wells`).
 
 The script's own tests (`make test-sizing`, 20 cases) check eq. 6.4 at 10 bits, 0.8 V and
@@ -93,11 +95,11 @@ vcm + d and vcm − d, which is what the two buffers of a stage put into the res
 capacitance at 10 kHz, and a 9 ns full-scale step of both signs with the enable switched on at the
 step. The window edges are where the output leaves its tangent at vcm by 2 mV.
 
-| corner | tail (µA) | tail change over vcm ± 0.2 V | bend (mV) | window (V) | closed-loop gain | A0 (dB) | Cin (fF) | step error at 9 ns | CPU (s) |
+| corner | tail (µA) | tail change over vcm ± 0.2 V | bend (mV) | window (V) | closed-loop gain | A0 (dB) | Cin (fF) | step error at 9 ns | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 80.8 | 5.8 % | 0.56 | 0.116 to 0.522 | 0.9252 | 21.97 | 16.2 | 0.20 % | 25 |
-| ff_cold | 84.5 | 5.5 % | 0.25 | 0.108 to 0.520 | 0.9297 | 22.51 | 16.5 | 0.23 % | 23 |
-| ss_hot | 79.1 | 7.3 % | 1.80 | 0.140 to 0.526 | 0.9171 | 21.25 | 15.9 | 0.39 % | 25 |
+| tt | 80.8 | 5.8 % | 0.56 | 0.116 to 0.522 | 0.9252 | 21.97 | 16.2 | 0.20 % | 24.7 |
+| ff_cold | 84.5 | 5.5 % | 0.25 | 0.108 to 0.520 | 0.9297 | 22.51 | 16.5 | 0.23 % | 24.5 |
+| ss_hot | 79.1 | 7.3 % | 1.80 | 0.140 to 0.526 | 0.9171 | 21.25 | 15.9 | 0.39 % | 23.1 |
 
 The tail stays within 10 % and the bend within 2 mV at every corner, so the five-transistor
 buffer holds the window (DR-1) and the complementary-input pair was not needed. The 2 mV tangent
