@@ -6,6 +6,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tally import Tally  # noqa: E402
+
 FIXTURES = "build/tests/layout"
 HERE = "tests/layout"
 CHECK = [sys.executable, "checks/invariants.py"]
@@ -180,31 +183,10 @@ def hand_case(cell, args):
 
 
 def main():
-    misses = set()
-    if os.path.exists(f"{HERE}/known_misses"):
-        with open(f"{HERE}/known_misses") as handle:
-            misses = {line.split("#")[0].strip() for line in handle} - {""}
-
-    passed = failed = listed = 0
-
-    def tally(name, problems):
-        nonlocal passed, failed, listed
-        if not problems:
-            passed += 1
-            print(f"ok   {name}", flush=True)
-        elif name in misses:
-            listed += 1
-            print(f"miss {name} (listed): {'; '.join(problems)}", flush=True)
-        else:
-            failed += 1
-            print(f"FAIL {name}: {'; '.join(problems)}", flush=True)
-
+    tally = Tally(HERE)
     with ThreadPoolExecutor(max_workers=4) as pool:
         for name, problems, output in pool.map(run_case, CASES):
-            tally(name, problems)
-            if problems and name not in misses:
-                tail = output.strip().splitlines()[-8:]
-                print("     " + "\n     ".join(tail), flush=True)
+            tally(name, problems, output, lines=8)
 
     hand_args = {
         "pair_n_2d": ["pair_n_2d"],
@@ -216,8 +198,7 @@ def main():
     for cell, args in hand_args.items():
         tally(f"hand_centroid_{cell}", hand_case(cell, args))
 
-    print(f"{passed} passed, {failed} failed, {listed} listed misses")
-    return 1 if failed else 0
+    return tally.summary()
 
 
 if __name__ == "__main__":

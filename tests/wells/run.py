@@ -6,6 +6,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tally import Tally  # noqa: E402
+
 OUT = "build/tests/wells"
 HERE = "tests/wells"
 TOOL = [sys.executable, "checks/well_junction.py"]
@@ -242,25 +245,7 @@ def main():
         if os.path.exists(f"{OUT}/{name}.spice"):
             os.remove(f"{OUT}/{name}.spice")
 
-    misses = set()
-    if os.path.exists(f"{HERE}/known_misses"):
-        with open(f"{HERE}/known_misses") as handle:
-            misses = {line.split("#")[0].strip() for line in handle} - {""}
-    passed = failed = listed = 0
-
-    def tally(name, problems, output=""):
-        nonlocal passed, failed, listed
-        if not problems:
-            passed += 1
-            print(f"ok   {name}", flush=True)
-        elif name in misses:
-            listed += 1
-            print(f"miss {name} (listed): {'; '.join(problems)}", flush=True)
-        else:
-            failed += 1
-            print(f"FAIL {name}: {'; '.join(problems)}", flush=True)
-            if output:
-                print("     " + "\n     ".join(output.strip().splitlines()[-6:]), flush=True)
+    tally = Tally(HERE)
 
     # adder outputs the later cases read
     one = fixture("wj_one")
@@ -350,8 +335,7 @@ def main():
         problems, output = judge_run(name, args, 1, text)
         tally(name, problems, output)
 
-    print(f"{passed} passed, {failed} failed, {listed} listed misses")
-    return 1 if failed else 0
+    return tally.summary()
 
 
 if __name__ == "__main__":
