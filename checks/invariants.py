@@ -132,6 +132,11 @@ class Extraction:
         top = tops[0]
         if top.name != cell:
             raise Unreadable(f"GDS {gds}: top cell is '{top.name}', expected '{cell}'")
+        count = top.child_instances()
+        if count:
+            what = "1 instance of a subcell" if count == 1 else f"{count} instances of subcells"
+            raise Unreadable(f"GDS {gds}: top cell '{cell}' holds {what}; the check reads flat "
+                             "primitive cells only, and blocks are not checked yet")
         if top.bbox().empty():
             raise Unreadable(f"GDS {gds}: top cell '{cell}' holds no shapes")
         self.layout, self.top, self.dbu = layout, top, layout.dbu
@@ -272,8 +277,25 @@ def inside(region, container):
 def check_ring(ex, spec):
     rings = {kind: list(ex.derived[kind].merged().each()) for kind in ("ptap", "ntap")}
     # The extraction's own n-well layer keeps device pieces apart, so wells are read flat.
-    wells = list(db.Region(ex.top.begin_shapes_rec(ex.layout.layer(*LAYERS["nwell"]))).merged().each())
+    well_region = flat(ex, "nwell")
+    wells = list(well_region.each())
     faults = []
+
+    # rings as drawn: tap diffusion with a hole, whatever well lies over it
+    activ = flat(ex, "activ") - flat(ex, "gatpoly")
+    drawn = {"ptap": list((activ & flat(ex, "psd")).merged().each()),
+             "ntap": list((activ - flat(ex, "psd")).merged().each())}
+    for kind, stray_part, where in (("ptap", lambda r: r & well_region, "inside an n-well"),
+                                    ("ntap", lambda r: r - well_region, "outside its n-well")):
+        for poly in drawn[kind]:
+            if not poly.holes():
+                continue
+            part = stray_part(db.Region(poly)).merged()
+            if not part.is_empty():
+                centre = next(part.each()).decompose_convex()[0].bbox().center()
+                faults.append(f"{kind} ring's tap diffusion lies {where} over "
+                              f"{part.area() * ex.dbu * ex.dbu:.2f} um2, first at "
+                              f"({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})")
 
     # outermost ring
     every = [(kind, poly) for kind in ("ptap", "ntap") for poly in rings[kind]]
@@ -295,7 +317,9 @@ def check_ring(ex, spec):
     fixed = RING_KIND.get(spec["primitive"])
     if fixed and len(outer) == 1:
         kind, ring = outer[0]
-        holes = hole_polygons(ring)
+        # the hole of the ring as drawn, so that a well over the ring does not widen it
+        host = [poly for poly in drawn[kind] if db.Region(poly).interacting(db.Region(ring)).count()]
+        holes = [h for poly in host for h in hole_polygons(poly)] or hole_polygons(ring)
         if kind != fixed:
             faults.append(f"outer ring is {kind}, expected {fixed} outside the plate wells")
         loose = [w for w in wells if not any(inside(db.Region(w), h) for h in holes)]
@@ -330,6 +354,11 @@ def check_ring(ex, spec):
     kind, ring = outer[0]
     return True, (f"{len(ex.devices)} gates in the hole of a closed ring of their kind, "
                   f"outer {kind} ring on {ring_net(ex, kind, ring)} with 1 hole")
+
+
+def flat(ex, name):
+    """One layer of the top cell, merged, read flat."""
+    return db.Region(ex.top.begin_shapes_rec(ex.layout.layer(*LAYERS[name]))).merged()
 
 
 def ring_net(ex, kind, ring):

@@ -251,6 +251,37 @@ design review's own probes and estimates. None of them has been run again by the
      - ``make wells`` in every ``.ci/run``.
      - Handled.
 
+   * - TC-11
+     - A ptap ring pulled in over a MOSCAP's plate well, or the well grown into the ring, passed the
+       ring rule: the kit's derivation cuts the part under the well out of the ptap, and what was
+       left was still a closed ring.
+     - medium
+     - The ring rule also reads each tap ring as drawn and fails a ptap ring that an n-well overlaps
+       (and an ntap ring that leaves its well), naming the overlap; the plate wells are judged
+       against the drawn ring's hole.
+     - ``make test-layout``, cases ``cap_ring_in`` (7.16 µm² inside the well) and
+       ``cap_well_grown``.
+     - Handled.
+   * - TC-12
+     - Sizes and counts had no upper limit: ``moscap_array`` with ``l 1e3`` was accepted and drawn
+       with 1 mm gates, and ``units 100000000`` was refused only by the pattern cross-check.
+     - medium
+     - Every size and count of every primitive has a maximum (the key tables of the primitives'
+       guide), and the gate area of one device is at most 2000 µm². A value past one is refused
+       with its key named and no file left.
+     - ``make test-dicts``, a case just past and one at each limit (``*_over`` and
+       ``*_at_max``), and ``cap_l_1e3`` and ``cap_units_1e8``.
+     - Handled for guard_ring, diff_pair and moscap_array. The mirror and ladder primitives get
+       their limits when they are drawn.
+   * - TC-13
+     - A GDS whose top cell holds instances failed every rule with messages about missing labels
+       and gates, because the check reads the top cell's own shapes.
+     - low
+     - Such a GDS is refused before any rule runs, with one message that says the check reads
+       flat primitive cells only.
+     - ``make test-layout``, cases ``two_pairs`` and ``wrapped_pair``.
+     - Handled until blocks are checked, with the stage and bias layouts.
+
 Fault figures
 =============
 

@@ -199,6 +199,47 @@ if {[catch {
     bad cap_repeated_l     moscap_array [concat $cap {l 3.0}]               l       {given twice}
     good cap_nmos          moscap_array [dict merge $cap {device sg13_lv_nmos}]
 
+    # upper limits: one case at each limit and one just past it
+    bad pair_w_over        diff_pair [dict merge $pair {w 100.005}]          w       {over the maximum of 100}
+    good pair_w_at_max     diff_pair [dict merge $pair {w 100}]
+    bad pair_l_over        diff_pair [dict merge $pair {l 50.005}]           l       {over the maximum of 50}
+    good pair_l_at_max     diff_pair [dict merge $pair {l 50}]
+    bad pair_fingers_over  diff_pair [dict merge $pair {fingers 65}]         fingers {over the maximum of 64}
+    good pair_fingers_at_max diff_pair [dict merge $pair {fingers 64}]
+    bad pair_units_over    diff_pair [dict merge $pair {units 129 fingers 2}] units  {over the maximum of 128}
+    good pair_units_at_max diff_pair [dict merge $pair {units 128 fingers 2}]
+    bad pair_side_over     diff_pair [dict merge $pair {units 43 fingers 6}] units   {258 fingers a side, over the maximum of 256}
+    good pair_side_at_max  diff_pair [dict merge $pair {units 64 fingers 4}]
+    bad pair_area_over     diff_pair [dict merge $pair {w 10.005 l 5 fingers 4 units 10}] units {2001.* um2 of gate a side, over the maximum of 2000}
+    good pair_area_at_max  diff_pair [dict merge $pair {w 10 l 5 fingers 4 units 10}]
+    bad pair_dummies_over  diff_pair [dict merge $pair {dummies 9}]          dummies {over the maximum of 8}
+    good pair_dummies_at_max diff_pair [dict merge $pair {dummies 8}]
+    bad pair_ring_over     diff_pair [dict merge $pair {ring 10.005}]        ring    {over the maximum of 10}
+    good pair_ring_at_max  diff_pair [dict merge $pair {ring 10}]
+    bad cap_l_1e3          moscap_array [dict merge $cap {l 1e3}]            l       {over the maximum of 50}
+    bad cap_units_1e8      moscap_array [dict merge $cap {units 100000000}]  units   {over the maximum of 256}
+    bad cap_w_over         moscap_array [dict merge $cap {w 100.005}]        w       {over the maximum of 100}
+    good cap_w_at_max      moscap_array [dict merge $cap {w 100 l 1}]
+    bad cap_l_over         moscap_array [dict merge $cap {l 50.005}]         l       {over the maximum of 50}
+    good cap_l_at_max      moscap_array [dict merge $cap {l 50 w 1}]
+    set c16 [join [lrepeat 16 [string repeat C 16]] /]
+    bad cap_units_over     moscap_array [dict merge $cap [list units 257 w 1 pattern $c16]] units {over the maximum of 256}
+    good cap_units_at_max  moscap_array [dict merge $cap [list units 256 w 1 pattern $c16]]
+    bad cap_area_over      moscap_array [dict merge $cap {w 10.005 l 20 units 10 pattern CCCCC/CCCCC}] units {2001.* um2 of gate, over the maximum of 2000}
+    good cap_area_at_max   moscap_array [dict merge $cap {w 10 l 20 units 10 pattern CCCCC/CCCCC}]
+    bad cap_dummies_over   moscap_array [dict merge $cap {dummies 9}]        dummies {over the maximum of 8}
+    good cap_dummies_at_max moscap_array [dict merge $cap {dummies 8}]
+    bad cap_ring_over      moscap_array [dict merge $cap {ring 10.005}]      ring    {over the maximum of 10}
+    good cap_ring_at_max   moscap_array [dict merge $cap {ring 10}]
+    bad ring_width_over    guard_ring [dict merge $ring {width 10.005}]     width   {over the maximum of 10}
+    good ring_width_at_max guard_ring [dict merge $ring {width 10}]
+    bad ring_hole_over     guard_ring [dict merge $ring {inner {-500 0 500.005 3}}] inner {over the maximum of 1000}
+    good ring_hole_at_max  guard_ring [dict merge $ring {inner {-500 0 500 3}}]
+    bad ring_corner_over   guard_ring [dict merge $ring {inner {-1000.005 0 -999 3}}] inner {outside .*1000}
+    good ring_corner_at_max guard_ring [dict merge $ring {inner {-1000 0 -999 3}}]
+    bad ring_port_over     guard_ring [dict merge $ring {port 100}]         port    {over the maximum of 99}
+    good ring_port_at_max  guard_ring [dict merge $ring {port 99}]
+
     # repeated keys
     bad pair_repeated_w    diff_pair [concat $pair {w 3.0}]                 w       {given twice}
     bad pair_repeated_same diff_pair [concat $pair {pattern ABBA}]          pattern {given twice}

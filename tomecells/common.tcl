@@ -19,6 +19,19 @@ namespace eval tomecells {
     variable p_ext  0.18    ;# GatPoly past Activ (Gat.c)
     variable nw_enc 0.31    ;# NWell around p+ Activ and its ntap ring
     variable ring_gap 0.40  ;# ring's inner edge to the nearest shape inside
+
+    # upper limits, past anything a pipeline front end needs
+    variable max_w 100.0        ;# finger or unit width, um
+    variable max_l 50.0         ;# gate length, um
+    variable max_ring 10.0      ;# ring width, um
+    variable max_fingers 64     ;# fingers of one unit
+    variable max_units 256      ;# units of one array
+    variable max_side 256       ;# gate fingers of one device
+    variable max_dummies 8      ;# dummies at one row end
+    variable max_area 2000.0    ;# gate area of one device, um2
+    variable max_hole 1000.0    ;# ring hole across, um
+    variable max_xy 1000.0      ;# a coordinate, um from the origin
+    variable max_port 99        ;# port index
 }
 
 # ---------------------------------------------------------------- errors and dicts
@@ -78,9 +91,12 @@ proc tomecells::on_grid {v} {
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
-proc tomecells::check_size {prim key v min why} {
+proc tomecells::check_size {prim key v min why {max ""}} {
     if {![check_number $prim $key $v "size in microns"] || $v <= 0} {
         refuse $prim $key "'$v' is not a positive size in microns"
+    }
+    if {$max ne "" && $v > $max + 1e-9} {
+        refuse $prim $key "$v um is over the maximum of [format %g $max] um"
     }
     if {![on_grid $v]} {
         refuse $prim $key "$v um is off the 5 nm grid"
@@ -91,20 +107,35 @@ proc tomecells::check_size {prim key v min why} {
 }
 
 proc tomecells::check_coordinate {prim key v} {
+    variable max_xy
     if {![check_number $prim $key $v "number in microns"]} {
         refuse $prim $key "'$v' is not a number in microns"
+    }
+    if {abs($v) > $max_xy + 1e-9} {
+        refuse $prim $key "$v um lies outside +-[format %g $max_xy] um of the origin"
     }
     if {![on_grid $v]} {
         refuse $prim $key "$v um is off the 5 nm grid"
     }
 }
 
-proc tomecells::check_count {prim key v min} {
+proc tomecells::check_count {prim key v min {max ""}} {
     if {[regexp {^0[0-9]} $v]} {
         refuse $prim $key "'$v' is not a whole count: it has a leading zero, which Tcl reads as octal"
     }
     if {![regexp {^(0|[1-9][0-9]*)$} $v] || $v < $min} {
         refuse $prim $key "'$v' is not a whole count of at least $min"
+    }
+    if {$max ne "" && $v > $max} {
+        refuse $prim $key "$v is over the maximum of $max"
+    }
+}
+
+# Gate area of one device against the library's maximum
+proc tomecells::check_area {prim key area what} {
+    variable max_area
+    if {$area > $max_area + 1e-6} {
+        refuse $prim $key "[format %.3f $area] um2 of gate$what, over the maximum of [format %g $max_area] um2"
     }
 }
 

@@ -51,16 +51,23 @@ proc tomecells::diff_pair_check {params} {
     variable kit_min
     check_device diff_pair device [dict get $p device] {sg13_lv_nmos sg13_lv_pmos}
     set dev [dict get $p device]
-    check_size diff_pair l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length"
-    check_size diff_pair w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width"
+    variable max_w; variable max_l; variable max_ring; variable max_fingers; variable max_units
+    variable max_side; variable max_dummies
+    check_size diff_pair l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length" $max_l
+    check_size diff_pair w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width" $max_w
     check_size diff_pair w [dict get $p w] 0.30 "a finger contacted over its width needs a contact and 2 x 0.07 of Activ"
-    check_count diff_pair fingers [dict get $p fingers] 2
+    check_count diff_pair fingers [dict get $p fingers] 2 $max_fingers
     if {[dict get $p fingers] % 2} {
         refuse diff_pair fingers "[dict get $p fingers] is odd: a unit must start and end on the common source"
     }
-    check_count diff_pair units [dict get $p units] 1
-    check_count diff_pair dummies [dict get $p dummies] 1
-    check_size diff_pair ring [dict get $p ring] 0.30 "a tap contact and its Activ surround"
+    check_count diff_pair units [dict get $p units] 1 [expr {$max_units / 2}]
+    set side [expr {[dict get $p fingers] * [dict get $p units]}]
+    if {$side > $max_side} {
+        refuse diff_pair units "fingers x units is $side fingers a side, over the maximum of $max_side"
+    }
+    check_area diff_pair units [expr {$side * [dict get $p w] * [dict get $p l]}] " a side"
+    check_count diff_pair dummies [dict get $p dummies] 1 $max_dummies
+    check_size diff_pair ring [dict get $p ring] 0.30 "a tap contact and its Activ surround" $max_ring
     pair_rows diff_pair [dict get $p pattern] [dict get $p units]
     return $p
 }

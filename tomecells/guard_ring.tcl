@@ -20,11 +20,15 @@ proc tomecells::guard_ring_check {params} {
     if {$x1 - $x0 < 0.3 || $y1 - $y0 < 0.3} {
         refuse guard_ring inner "the hole $in is under 0.3 um across"
     }
-    check_size guard_ring width [dict get $p width] [expr {$co + 2*$co_sur}] "a tap contact and its Activ surround"
+    variable max_hole; variable max_ring; variable max_port
+    if {$x1 - $x0 > $max_hole + 1e-9 || $y1 - $y0 > $max_hole + 1e-9} {
+        refuse guard_ring inner "the hole $in is over the maximum of [format %g $max_hole] um across"
+    }
+    check_size guard_ring width [dict get $p width] [expr {$co + 2*$co_sur}] "a tap contact and its Activ surround" $max_ring
     if {![regexp {^[A-Za-z][A-Za-z0-9_!]*$} [dict get $p net]]} {
         refuse guard_ring net "'[dict get $p net]' is not a net name"
     }
-    check_count guard_ring port [dict get $p port] 0
+    check_count guard_ring port [dict get $p port] 0 $max_port
     return $p
 }
 

@@ -29,12 +29,14 @@ proc tomecells::moscap_array_check {params} {
     variable kit_min
     check_device moscap_array device [dict get $p device] {sg13_lv_nmos sg13_lv_pmos}
     set dev [dict get $p device]
-    check_size moscap_array l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length"
-    check_size moscap_array w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width"
+    variable max_w; variable max_l; variable max_ring; variable max_units; variable max_dummies
+    check_size moscap_array l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length" $max_l
+    check_size moscap_array w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width" $max_w
     check_size moscap_array w [dict get $p w] 0.30 "a plate contacted over its width needs a contact and 2 x 0.07 of Activ"
-    check_count moscap_array units [dict get $p units] 1
-    check_count moscap_array dummies [dict get $p dummies] 1
-    check_size moscap_array ring [dict get $p ring] 0.30 "a tap contact and its Activ surround"
+    check_count moscap_array units [dict get $p units] 1 $max_units
+    check_area moscap_array units [expr {[dict get $p units] * [dict get $p w] * [dict get $p l]}] ""
+    check_count moscap_array dummies [dict get $p dummies] 1 $max_dummies
+    check_size moscap_array ring [dict get $p ring] 0.30 "a tap contact and its Activ surround" $max_ring
     moscap_rows [dict get $p pattern] [dict get $p units]
     return $p
 }

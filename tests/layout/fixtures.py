@@ -160,6 +160,37 @@ def cap_ntap_ring():
     save(layout, top, "cap_ntap_ring")
 
 
+# MOSCAP ptap ring pulled in over the plate well on its left, right and top sides
+def cap_ring_in(pull=560):
+    layout, top = load("moscap_p_12")
+    ring, outer, hole = tap_ring(layout, top)
+    band = (db.Region(db.Box(outer.left + pull, outer.bottom, outer.right - pull, outer.top - pull))
+            - db.Region(db.Box(hole.left + pull, hole.bottom, hole.right - pull, hole.top - pull)))
+    replace(layout, top, ACTIV, region(layout, top, ACTIV) - db.Region(ring) + band)
+    replace(layout, top, PSD, region(layout, top, PSD) + band)
+    save(layout, top, "cap_ring_in")
+
+
+# MOSCAP plate well grown into its ptap ring
+def cap_well_grown(grow=600):
+    layout, top = load("moscap_p_12")
+    replace(layout, top, NWELL, region(layout, top, NWELL).sized(grow))
+    save(layout, top, "cap_well_grown")
+
+
+# one cell under a new top cell
+def hierarchy(name, top_name, copies):
+    layout, cell = load("pair_n_1d")
+    if top_name == cell.name:
+        cell.name = cell.name + "_core"
+    parent = layout.create_cell(top_name)
+    step = cell.bbox().width() + 2000
+    for k in range(copies):
+        parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(k * step, 0))))
+    layout.write(os.path.join(OUT, name + ".gds"))
+    print(f"fixture {name}", flush=True)
+
+
 # end dummies removed
 def dummy_missing(cell, side, name):
     layout, top = load(cell)
@@ -234,12 +265,16 @@ def main():
     gap_side("moscap_p_6", "cap_gap_side")
     cap_well_out()
     cap_ntap_ring()
+    cap_ring_in()
+    cap_well_grown()
     dummy_missing("moscap_p_6", "left", "cap_dummy_left")
     dummy_missing("moscap_p_12", "right", "cap_dummy_right")
     labels_removed("no_labels")
     labels_removed("no_ga_label", keep={"DA", "DB", "GB", "S", "B"})
     empty()
     garbled()
+    hierarchy("two_pairs", "two_pairs", 2)
+    hierarchy("wrapped_pair", "pair_n_1d", 1)
 
     # pair_n_1d gates run X X A A B B B B A A X X, so index 2 is on A and index 4 on B
     gate_moved(2, 20, "a_right_20nm")

@@ -40,8 +40,21 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | labels | every port of the netlist's subcircuit is a labelled net of the layout | all |
 | ring | every gate lies in the hole of a closed tap ring of its kind (ptap round NMOS, ntap round PMOS in the same NWell), the outermost tap region is one ring with exactly one hole, and that ring is on a port net | all |
 | ring, plate wells | as above, but every gate, PMOS too, lies in the hole of a ptap ring, the outer ring is ptap, and every n-well lies inside its hole | moscap_array |
+| ring, as drawn | no tap diffusion of a ptap ring lies in an n-well, and all tap diffusion of an ntap ring lies in its n-well | all |
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
 | dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to, or to its own source or drain | diff_pair, moscap_array |
+
+The kit's derivation takes a ptap as pSD Activ outside NWell, so an n-well drawn over part of a ptap
+ring cuts that part out of the derived ring, and what is left may still be closed. The ring rule
+therefore also reads each tap ring as drawn, pSD Activ or Activ without pSD with a hole in it, and
+judges the wells against that: a ptap ring that an n-well overlaps fails, with the overlap in µm² and
+a point on it, and the plate wells must lie inside the hole of the drawn ring.
+
+    moscap_p_12    ring      FAIL  ptap ring's tap diffusion lies inside an n-well over 7.16 um2, first at (-0.230, 7.075); ...
+
+The check reads flat primitive cells only. A GDS whose top cell holds instances of subcells is
+refused before any rule runs, with one line that says so, because the rules would read the top
+cell's own shapes and send you after missing labels and gates.
 
 Only diffusion closes a ring. Metal bridging a gap in the tap diffusion does not, because carriers
 pass under the metal. Centroids are computed exactly from the gate polygons, so the 5 nm limit is not
@@ -100,9 +113,12 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | cap_gap_side | moscap_p_6 with a 0.2 µm gap in the right side of its ring | ring fails, two outermost tap regions (the ring and an ntap stripe) |
 | cap_well_out | moscap_p_6 with a second n-well outside the ring | ring fails, 1 of 2 n-wells outside |
 | cap_ntap_ring | moscap_p_6 with its ring made an ntap ring in an NWell band | ring fails, outer ring is ntap |
+| cap_ring_in | moscap_p_12 with its ptap ring pulled in 0.56 µm on the left, right and top sides, over the plate well | ring fails, 7.16 µm² of the ring inside the n-well |
+| cap_well_grown | moscap_p_12 with its n-well grown 0.6 µm into the ring | ring fails, the ring inside the n-well |
 | cap_dummy_left, cap_dummy_right | an end dummy removed from moscap_p_6 or moscap_p_12 | dummies fails |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
+| two_pairs, wrapped_pair | two pair_n_1d instances under a new top cell, and one under a top cell of its own name | read fails, the top cell holds instances |
 | missing_dict, garbled_dict, quoted_dict, unknown_primitive, dict_without_dummies, missing_netlist, netlist_without_subckt | bad cell files and netlists | read fails |
 | match_n_1d, match_p_1d, match_moscap | cells against their own netlists | LVS passes |
 | moscap_unit_short | moscap_p_6 with one unit written as a dummy | LVS fails |
@@ -136,5 +152,6 @@ cells running at once.
 The centroid and dummy rules know the diff_pair's gate nets (GA and GB). The mirror array's unit
 counts come with that primitive. A row is one diffusion region, so a layout that splits one row of
 units into separate diffusions must end each piece in dummies. The ring rule takes the outermost tap
-region of the GDS as the primitive's ring, so it is run on each primitive's own GDS, and a block
-needs each of its primitives checked on its own.
+region of the GDS as the primitive's ring, so it is run on each primitive's own GDS; a GDS with
+subcells is refused, and a block needs each of its primitives checked on its own until blocks are
+checked with the stage and bias layouts.

@@ -20,12 +20,18 @@ A dict is checked as a whole before anything is drawn. A bad dict raises a Tcl e
 temporary name and renamed only on success. The empty dict `{}` is allowed and gives the defaults, as
 the kit's generators do.
 
+Every size and count has an upper limit as well as a lower one. The limits lie past anything a
+pipeline front end needs (its largest cells are the MOSCAPs of C1 to C4, 96 µm² of gate each), so a
+value past one is a typing slip, such as `l 1e3` for a 1 mm gate, and is refused before Magic draws
+a cell millimetres wide.
+
 | what you give | rule |
 |---|---|
 | a key | must be one of the primitive's keys below, and appear once |
-| a size in microns (w, l, width) | a plain decimal number, finite, on the 5 nm grid, not under the kit's minimum or the contact rule given in the key table |
-| a coordinate in microns (inner) | a plain decimal number, finite, on the 5 nm grid |
-| a count (fingers, units, dummies, port) | a whole decimal number, not under the minimum given in the key table |
+| a size in microns (w, l, width, ring) | a plain decimal number, finite, on the 5 nm grid, not under the kit's minimum or the contact rule and not over the maximum given in the key table |
+| a coordinate in microns (inner) | a plain decimal number, finite, on the 5 nm grid, within ±1000 µm of the origin |
+| a count (fingers, units, dummies, port) | a whole decimal number, not under the minimum and not over the maximum given in the key table |
+| the gate area of one device | at most 2000 µm²: fingers × units × w × l for a side of a pair, units × w × l for a MOSCAP |
 | a device | one of the devices listed for the primitive |
 | the cell name | a letter, then letters, digits or underscores; not the name of a cell from another folder that is open in the session |
 
@@ -45,10 +51,10 @@ edge.
 | key | default | rule |
 |---|---|---|
 | type | `ptap` | `ptap` (around NMOS, rppd and MOSCAP plate wells) or `ntap` (PMOS whose well is a supply or a source) |
-| inner | `{0 0 2 2}` | the hole `{x0 y0 x1 y1}` in microns, at least 0.3 µm across |
-| width | `0.5` | ring width, at least 0.30 µm (a contact and its Activ surround) |
+| inner | `{0 0 2 2}` | the hole `{x0 y0 x1 y1}` in microns, at least 0.3 and at most 1000 µm across, each coordinate within ±1000 µm |
+| width | `0.5` | ring width, at least 0.30 µm (a contact and its Activ surround), at most 10 µm |
 | net | `VSS` | net name of the ring's label |
-| port | `1` | port index of that label, 0 for a plain label |
+| port | `1` | port index of that label, 0 for a plain label, at most 99 |
 
 | port | meaning |
 |---|---|
@@ -64,13 +70,13 @@ the row until A holds `units` units, so `units 4 pattern ABBA` gives the row ABB
 | key | default | rule |
 |---|---|---|
 | device | `sg13_lv_nmos` | `sg13_lv_nmos` (ptap ring) or `sg13_lv_pmos` (ntap ring in the pair's own n-well) |
-| w | `2.0` | width of one finger, at least 0.30 µm so that a contact fits across it |
-| l | `0.5` | gate length, at least 0.13 µm |
-| fingers | `2` | fingers of one unit, even and at least 2, so that every unit starts and ends on the common source |
-| units | `2` | units of each device, a multiple of the A count of the motif |
+| w | `2.0` | width of one finger, at least 0.30 µm so that a contact fits across it, at most 100 µm |
+| l | `0.5` | gate length, at least 0.13 µm, at most 50 µm |
+| fingers | `2` | fingers of one unit, even, at least 2 so that every unit starts and ends on the common source, at most 64 |
+| units | `2` | units of each device, a multiple of the A count of the motif, at most 128; fingers × units at most 256 fingers a side, and fingers × units × w × l at most 2000 µm² a side |
 | pattern | `ABBA` | rows of the letters A and B of equal length, joined by `/`, with as many A as B and the centroids of A and B equal in x and y |
-| dummies | `2` | dummy fingers at each end of every row, at least 1 |
-| ring | `0.5` | guard-ring width, at least 0.30 µm |
+| dummies | `2` | dummy fingers at each end of every row, at least 1, at most 8 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm, at most 10 µm |
 
 | port | meaning |
 |---|---|
@@ -102,12 +108,12 @@ substrate, which is the ring.
 | key | default | rule |
 |---|---|---|
 | device | `sg13_lv_pmos` | `sg13_lv_pmos` (plate well) or `sg13_lv_nmos` |
-| w | `5.0` | width of one unit, at least 0.30 µm so that a contact fits across it |
-| l | `2.0` | length of one unit, at least 0.13 µm |
-| units | `4` | units of the capacitor, equal to the number of letters in the pattern |
+| w | `5.0` | width of one unit, at least 0.30 µm so that a contact fits across it, at most 100 µm |
+| l | `2.0` | length of one unit, at least 0.13 µm, at most 50 µm |
+| units | `4` | units of the capacitor, equal to the number of letters in the pattern, at most 256; units × w × l at most 2000 µm² |
 | pattern | `CCCC` | rows of the letter C of equal length, joined by `/` |
-| dummies | `1` | dummy units at each end of every row, at least 1 |
-| ring | `0.5` | guard-ring width, at least 0.30 µm |
+| dummies | `1` | dummy units at each end of every row, at least 1, at most 8 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm, at most 10 µm |
 
 | port | meaning |
 |---|---|
