@@ -259,8 +259,8 @@ design review's own probes and estimates. None of them has been run again by the
      - The ring rule also reads each tap ring as drawn and fails a ptap ring that an n-well overlaps
        (and an ntap ring that leaves its well), naming the overlap; the plate wells are judged
        against the drawn ring's hole.
-     - ``make test-layout``, cases ``cap_ring_in`` (7.16 µm² inside the well) and
-       ``cap_well_grown``.
+     - ``make test-layout``, cases ``cap_ring_in`` (7.16 µm² inside the well in the clean-clone
+       ``.ci/run`` at a161456) and ``cap_well_grown``.
      - Handled.
    * - TC-12
      - Sizes and counts had no upper limit: ``moscap_array`` with ``l 1e3`` was accepted and drawn

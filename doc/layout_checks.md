@@ -52,6 +52,11 @@ a point on it, and the plate wells must lie inside the hole of the drawn ring.
 
     moscap_p_12    ring      FAIL  ptap ring's tap diffusion lies inside an n-well over 7.16 um2, first at (-0.230, 7.075); ...
 
+That line is the fixture `cap_ring_in` in `make test-layout`, from the clean-clone `.ci/run` at a161456.
+The overlap agrees with the drawing: the ring moves 0.56 µm in, 0.16 µm past the 0.40 µm gap to the
+well, along the well's left and right sides (14.93 µm each) and its top (15.20 µm less the two
+corners already counted), 0.16 × (14.93 + 14.93 + 14.88) = 7.16 µm².
+
 The check reads flat primitive cells only. A GDS whose top cell holds instances of subcells is
 refused before any rule runs, with one line that says so, because the rules would read the top
 cell's own shapes and send you after missing labels and gates.
