@@ -319,7 +319,7 @@ def check_ring(ex, spec):
         kind, ring = outer[0]
         # the hole of the ring as drawn, so that a well over the ring does not widen it
         host = [poly for poly in drawn[kind] if db.Region(poly).interacting(db.Region(ring)).count()]
-        holes = [h for poly in host for h in hole_polygons(poly)] or hole_polygons(ring)
+        holes = [h for poly in host for h in hole_polygons(poly)]
         if kind != fixed:
             faults.append(f"outer ring is {kind}, expected {fixed} outside the plate wells")
         loose = [w for w in wells if not any(inside(db.Region(w), h) for h in holes)]

@@ -26,6 +26,7 @@ namespace eval tomecells {
     variable max_ring 10.0      ;# ring width, um
     variable max_fingers 64     ;# fingers of one unit
     variable max_units 256      ;# units of one array
+    variable max_pair_units 128 ;# units of one side of a pair
     variable max_side 256       ;# gate fingers of one device
     variable max_dummies 8      ;# dummies at one row end
     variable max_area 2000.0    ;# gate area of one device, um2
@@ -129,6 +130,15 @@ proc tomecells::check_count {prim key v min {max ""}} {
     if {$max ne "" && $v > $max} {
         refuse $prim $key "$v is over the maximum of $max"
     }
+}
+
+# Width and length of one gate finger, between the kit's minimum and the library's maximum
+proc tomecells::check_gate_size {prim p what} {
+    variable kit_min; variable max_w; variable max_l
+    set dev [dict get $p device]
+    check_size $prim l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length" $max_l
+    check_size $prim w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width" $max_w
+    check_size $prim w [dict get $p w] 0.30 "$what contacted over its width needs a contact and 2 x 0.07 of Activ"
 }
 
 # Gate area of one device against the library's maximum

@@ -48,19 +48,14 @@ proc tomecells::pair_rows {prim pattern units} {
 
 proc tomecells::diff_pair_check {params} {
     set p [merge diff_pair [diff_pair_defaults] $params]
-    variable kit_min
+    variable max_ring; variable max_fingers; variable max_pair_units; variable max_side; variable max_dummies
     check_device diff_pair device [dict get $p device] {sg13_lv_nmos sg13_lv_pmos}
-    set dev [dict get $p device]
-    variable max_w; variable max_l; variable max_ring; variable max_fingers; variable max_units
-    variable max_side; variable max_dummies
-    check_size diff_pair l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length" $max_l
-    check_size diff_pair w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width" $max_w
-    check_size diff_pair w [dict get $p w] 0.30 "a finger contacted over its width needs a contact and 2 x 0.07 of Activ"
+    check_gate_size diff_pair $p "a finger"
     check_count diff_pair fingers [dict get $p fingers] 2 $max_fingers
     if {[dict get $p fingers] % 2} {
         refuse diff_pair fingers "[dict get $p fingers] is odd: a unit must start and end on the common source"
     }
-    check_count diff_pair units [dict get $p units] 1 [expr {$max_units / 2}]
+    check_count diff_pair units [dict get $p units] 1 $max_pair_units
     set side [expr {[dict get $p fingers] * [dict get $p units]}]
     if {$side > $max_side} {
         refuse diff_pair units "fingers x units is $side fingers a side, over the maximum of $max_side"

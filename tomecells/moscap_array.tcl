@@ -26,13 +26,9 @@ proc tomecells::moscap_rows {pattern units} {
 
 proc tomecells::moscap_array_check {params} {
     set p [merge moscap_array [moscap_array_defaults] $params]
-    variable kit_min
+    variable max_ring; variable max_units; variable max_dummies
     check_device moscap_array device [dict get $p device] {sg13_lv_nmos sg13_lv_pmos}
-    set dev [dict get $p device]
-    variable max_w; variable max_l; variable max_ring; variable max_units; variable max_dummies
-    check_size moscap_array l [dict get $p l] [dict get $kit_min $dev l] "the kit's minimum gate length" $max_l
-    check_size moscap_array w [dict get $p w] [dict get $kit_min $dev w] "the kit's minimum width" $max_w
-    check_size moscap_array w [dict get $p w] 0.30 "a plate contacted over its width needs a contact and 2 x 0.07 of Activ"
+    check_gate_size moscap_array $p "a plate"
     check_count moscap_array units [dict get $p units] 1 $max_units
     check_area moscap_array units [expr {[dict get $p units] * [dict get $p w] * [dict get $p l]}] ""
     check_count moscap_array dummies [dict get $p dummies] 1 $max_dummies
