@@ -18,7 +18,7 @@ WELL_BIAS  := W=0.7
 STUDY      := moscap_cv buffer_window buffer_open_loop
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study sizing test test-dicts test-layout test-lvs test-wells test-sizing \
+.PHONY: all cells wells study sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -26,20 +26,23 @@ all: cells
 
 cells: $(MAGS)
 
-build/mag/%.mag: cells/%.dict $(LIB)
+# Magic writes rppd without EXTBlock, so extblock.py adds it to the GDS.
+build/mag/%.mag: cells/%.dict $(LIB) tomecells/extblock.py
 	@mkdir -p build/mag build/gds
 	@t0=$$(date +%s.%N); \
 	CELL=$* $(MAGIC) tomecells/build_cell.tcl </dev/null >build/$*.build.log 2>&1 \
 	  || { cat build/$*.build.log; echo "cell $*: build failed"; exit 1; }; \
 	test -s build/mag/$*.mag && test -s build/gds/$*.gds \
 	  || { cat build/$*.build.log; echo "cell $*: no .mag or .gds written"; exit 1; }; \
+	$(PYTHON) tomecells/extblock.py build/gds/$*.gds >>build/$*.build.log 2>&1 \
+	  || { cat build/$*.build.log; rm -f build/gds/$*.gds; echo "cell $*: EXTBlock not added"; exit 1; }; \
 	t1=$$(date +%s.%N); \
 	printf 'built %-12s %6.2f s\n' $* $$(echo "$$t1 - $$t0" | bc -l)
 
 # own tests, own layout checks, sign-off, open rows
 test: cells
 	@rc=0; \
-	for target in test-dicts test-layout test-lvs test-wells test-sizing check-invariants check-lvs \
+	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock check-invariants check-lvs \
 	              signoff sizing; do \
 	    $(MAKE) --no-print-directory $$target || rc=1; \
 	done; \
@@ -68,6 +71,10 @@ test-lvs: cells
 # well-junction adder tests
 test-wells:
 	@$(PYTHON) tests/wells/run.py
+
+# EXTBlock build step tests
+test-extblock: cells
+	@$(PYTHON) tests/extblock/run.py
 
 # sizing script tests
 test-sizing:

@@ -13,7 +13,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
     "metal2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0),
     "nwell": (31, 0), "thickgateox": (44, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "polyres": (128, 0), "res": (24, 0),
+    "via4": (66, 0), "metal5": (67, 0), "polyres": (128, 0), "res": (24, 0), "extblock": (111, 0),
 }
 TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25),
          "metal5": (67, 25)}
@@ -24,10 +24,17 @@ RULES = {
     "guard_ring": ("labels", "ring"),
     "diff_pair": ("labels", "ring", "centroid", "dummies"),
     "moscap_array": ("labels", "ring", "dummies"),
+    "mirror_array": ("labels", "ring", "units", "centroid", "dummies"),
+    "resistor_ladder": ("labels", "ring", "ladder"),
 }
 PAIR_GATES = {"diff_pair": ("GA", "GB")}
 # A MOSCAP's n-well is a plate, so its ring is a ptap ring outside the well whatever the device.
-RING_KIND = {"moscap_array": "ptap"}
+RING_KIND = {"moscap_array": "ptap", "resistor_ladder": "ptap"}
+# Keys each rule reads from the cell file; the library's defaults are not assumed
+NEEDS = {
+    "units": ("w", "l", "fingers", "ratio", "cascode"),
+    "ladder": ("w", "l", "units", "taps", "dummies"),
+}
 
 
 class Unreadable(Exception):
@@ -110,7 +117,7 @@ def read_netlist(path, cell):
             nodes = [w for w in words[1:] if "=" not in w]
             if len(nodes) == 5 and nodes[4] in MOS_MODELS:
                 drain, gate, source, bulk = nodes[:4]
-                if gate in (drain, source, bulk):
+                if gate in (source, bulk):
                     dummy_nets.add(gate)
     if ports is None:
         raise Unreadable(f"netlist {path}: no '.subckt {cell}' line")
@@ -349,10 +356,22 @@ def check_ring(ex, spec):
     if stray:
         faults.append(f"{len(stray)} of {len(ex.devices)} gates lie in no closed ring of their kind, "
                       f"first {stray[0]}")
+
+    # every resistor body in a ptap ring
+    bodies = list(flat(ex, "polyres").each())
+    loose = [body for body in bodies
+             if not any(inside(db.Region(body), hole) for ring in rings["ptap"] for hole in hole_polygons(ring))]
+    if loose:
+        centre = loose[0].bbox().center()
+        faults.append(f"{len(loose)} of {len(bodies)} resistor bodies lie in no closed ptap ring, first at "
+                      f"({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})")
     if faults:
         return False, "; ".join(faults)
     kind, ring = outer[0]
-    return True, (f"{len(ex.devices)} gates in the hole of a closed ring of their kind, "
+    held = f"{len(ex.devices)} gates"
+    if bodies:
+        held = f"{len(bodies)} resistor bodies" if not ex.devices else f"{held} and {len(bodies)} resistor bodies"
+    return True, (f"{held} in the hole of a closed ring of their kind, "
                   f"outer {kind} ring on {ring_net(ex, kind, ring)} with 1 hole")
 
 
@@ -433,7 +452,252 @@ def check_dummies(ex, spec):
 
 def is_dummy(device, dummy_nets):
     nets = device["nets"]
-    return nets["G"] in dummy_nets or nets["G"] in (nets["S"], nets["D"])
+    return nets["G"] in dummy_nets or nets["G"] == nets["S"] == nets["D"]
+
+# mirror cell file
+def mirror_spec(params):
+    """Unit and cascode sizes and the ratio of a mirror cell file, in um and counts."""
+    def number(text, what):
+        if not re.fullmatch(r"[0-9]+(\.[0-9]*)?", text):
+            raise Unreadable(f"cell file: {what} '{text}' is not a plain number")
+        return float(text)
+    words = tcl_words(params["ratio"])
+    if len(words) % 2 or not words:
+        raise Unreadable(f"cell file: ratio '{params['ratio']}' is not a list of letter and count")
+    ratio = {}
+    for letter, count in zip(words[0::2], words[1::2]):
+        if not re.fullmatch(r"[A-Z]", letter) or not re.fullmatch(r"[1-9][0-9]*", count) or letter in ratio:
+            raise Unreadable(f"cell file: ratio '{params['ratio']}' is not a list of letter and count")
+        ratio[letter] = int(count)
+    if "R" not in ratio:
+        raise Unreadable(f"cell file: ratio '{params['ratio']}' has no reference R")
+    fingers = params["fingers"]
+    if not re.fullmatch(r"[1-9][0-9]*", fingers):
+        raise Unreadable(f"cell file: fingers '{fingers}' is not a count")
+    unit = (number(params["w"], "w"), number(params["l"], "l"))
+    if params["cascode"] == "none":
+        cascode = None
+    else:
+        items = tcl_words(params["cascode"])
+        given = dict(zip(items[0::2], items[1::2]))
+        if len(items) % 2 or set(given) - {"w", "l"}:
+            raise Unreadable(f"cell file: cascode '{params['cascode']}' is neither none nor a dict of w and l")
+        cascode = (number(given.get("w", params["w"]), "cascode w"),
+                   number(given.get("l", params["l"]), "cascode l"))
+    return {"ratio": ratio, "fingers": int(fingers), "unit": unit, "cascode": cascode}
+
+
+def mirror_units(ex, spec):
+    """Bottom and cascode fingers of each output, traced through the nets from the shared gate R."""
+    mirror = mirror_spec(spec["params"])
+    ports = set(spec["ports"])
+    live = [dev for dev in ex.devices if not is_dummy(dev, spec["dummy_nets"])]
+    bottom = [dev for dev in live if dev["nets"]["G"] == "R"]
+    cascodes = [dev for dev in live if dev["nets"]["G"] == "VC"]
+    strays = [dev for dev in live if dev["nets"]["G"] not in ("R", "VC")]
+    faults = []
+    if strays:
+        faults.append(f"{len(strays)} gates on neither R nor VC, first {where(strays[0], ex)}")
+    units, upper = {}, {}
+    for dev in bottom:
+        sd = [dev["nets"]["S"], dev["nets"]["D"]]
+        if sd.count("SRC") != 1:
+            faults.append(f"unit gate {where(dev, ex)} lies between {sd[0]} and {sd[1]}, not SRC and a drain")
+            continue
+        node = sd[1 - sd.index("SRC")]
+        if mirror["cascode"] is None:
+            letter = node if node in ports else None
+        else:
+            far = {other for cas in cascodes for other in far_side(cas, node)}
+            letter = far.pop() if len(far) == 1 and not far & {"SRC"} else None
+        if letter is None:
+            faults.append(f"unit gate {where(dev, ex)} drains onto net {node}, which reaches no single output")
+            continue
+        units.setdefault(letter, []).append(dev)
+    for cas in cascodes:
+        sd = [cas["nets"]["S"], cas["nets"]["D"]]
+        letter = next((net for net in sd if net in mirror["ratio"]), None)
+        if letter is None:
+            faults.append(f"cascode gate {where(cas, ex)} lies between {sd[0]} and {sd[1]}, on no output")
+            continue
+        upper.setdefault(letter, []).append(cas)
+    return mirror, units, upper, faults
+
+
+def far_side(device, node):
+    nets = device["nets"]
+    if nets["S"] == node:
+        return [nets["D"]]
+    if nets["D"] == node:
+        return [nets["S"]]
+    return []
+
+
+def where(device, ex):
+    centre = device["gate"].bbox().center()
+    return f"at ({um(centre.x, ex.dbu):.3f}, {um(centre.y, ex.dbu):.3f})"
+
+
+# unit-count rule
+def check_units(ex, spec):
+    mirror, units, upper, faults = mirror_units(ex, spec)
+    f = mirror["fingers"]
+    counts = []
+    for letter in sorted(set(units) | set(upper) | set(mirror["ratio"]), key=lambda c: (c != "R", c)):
+        want = mirror["ratio"].get(letter)
+        got = len(units.get(letter, []))
+        if want is None:
+            faults.append(f"{letter} holds {got} unit fingers, and the dict's ratio has no {letter}")
+            continue
+        if got != want * f:
+            held = f"{got // f} units" if got % f == 0 else f"{got / f:g} units"
+            faults.append(f"{letter} holds {held} ({got} fingers), the dict gives {want}")
+        counts.append(f"{letter} {got / f:g}")
+        if mirror["cascode"] is not None:
+            top = len(upper.get(letter, []))
+            if top != want * f:
+                faults.append(f"{letter} has {top} cascode fingers, the dict gives {want} units of {f}")
+    for group, size, what in ((units, mirror["unit"], "unit"), (upper, mirror["cascode"], "cascode")):
+        for devices in group.values():
+            for dev in devices:
+                if size is None:
+                    continue
+                if abs(dev["w"] - size[0]) > 1e-4 or abs(dev["l"] - size[1]) > 1e-4:
+                    faults.append(f"{what} finger {where(dev, ex)} is W/L {dev['w']:.3f}/{dev['l']:.3f} um, "
+                                  f"not {size[0]:.3f}/{size[1]:.3f}")
+                    break
+    if faults:
+        return False, "; ".join(faults)
+    sizes = f"fingers of {mirror['unit'][0]:.3f}/{mirror['unit'][1]:.3f} um"
+    if mirror["cascode"]:
+        sizes += f", cascodes alike of {mirror['cascode'][0]:.3f}/{mirror['cascode'][1]:.3f} um"
+    return True, f"units {', '.join(counts)} of {f} {sizes}"
+
+
+# centroid rule of a mirror
+def check_mirror_centroid(ex, spec):
+    nm = Fraction(ex.dbu).limit_denominator(10**9) * 1000
+    grid = Fraction(5) / nm
+    mirror, units, _, faults = mirror_units(ex, spec)
+    if faults:
+        return False, "units not traced: " + faults[0]
+    every = [dev for devices in units.values() for dev in devices]
+    if not every:
+        return False, "no unit gates on R"
+    xs = sorted({dev["gate"].bbox().center().x for dev in every})
+    ys = sorted({dev["gate"].bbox().center().y for dev in every})
+    steps = {b - a for a, b in zip(xs, xs[1:])}
+    pitch_x = min(steps) * mirror["fingers"] if steps else 0
+    rows, cols = len(ys), len(xs) // mirror["fingers"]
+    pitch_y = (ys[-1] - ys[0]) / (rows - 1) if rows > 1 else 0
+    centre = centroid(dev["gate"] for dev in every)
+    parts = []
+    for letter in sorted(units, key=lambda c: (c != "R", c)):
+        count = len(units[letter]) // mirror["fingers"]
+        point = centroid(dev["gate"] for dev in units[letter])
+        text = []
+        for axis, size, pitch in ((0, cols, pitch_x), (1, rows, pitch_y)):
+            offset = point[axis] - centre[axis]
+            least = Fraction(0) if count % 2 == 0 or size % 2 else Fraction(1, 2 * count) * pitch
+            name = "dx" if axis == 0 else "dy"
+            text.append(f"{name} {float(offset * nm):+.2f}")
+            if abs(abs(offset) - least) > grid:
+                why = ("its count can sit on the centre" if least == 0 else
+                       f"the least for {count} in {size} is {float(least * nm):.2f} nm")
+                faults.append(f"{letter} {name} {float(offset * nm):+.2f} nm from the centre, {why}")
+        parts.append(f"{letter} {' '.join(text)}")
+    summary = "; ".join(parts) + " nm"
+    if faults:
+        return False, "; ".join(faults) + " (" + summary + ")"
+    return True, summary
+
+
+# ladder rule: units in series, taps at their nodes, dummies on the ring
+def check_ladder(ex, spec):
+    params = spec["params"]
+    for key in ("units", "dummies"):
+        if not re.fullmatch(r"[1-9][0-9]*", params[key]):
+            raise Unreadable(f"cell file: {key} '{params[key]}' is not a count")
+    units, dummies = int(params["units"]), int(params["dummies"])
+    taps = [int(t) for t in tcl_words(params["taps"]) if re.fullmatch(r"[0-9]+", t)]
+    if len(taps) != len(tcl_words(params["taps"])):
+        raise Unreadable(f"cell file: taps '{params['taps']}' is not a list of node indices")
+    size = sorted((float(params["w"]), float(params["l"])))
+    bodies = list(flat(ex, "polyres").each())
+    if not bodies:
+        return False, "no resistor body (PolyRes marker)"
+    heads_all = ex.derived["poly"]
+    across = max(b.bbox().center().x for b in bodies) - min(b.bbox().center().x for b in bodies)
+    down = max(b.bbox().center().y for b in bodies) - min(b.bbox().center().y for b in bodies)
+    axis = 0 if across >= down else 1
+    bodies.sort(key=lambda b: (b.bbox().center().x, b.bbox().center().y)[axis])
+    ring = ring_of(ex)
+    faults, ends = [], []
+    extblock = flat(ex, "extblock")
+    bare = [k + 1 for k, body in enumerate(bodies) if not (db.Region(body) - extblock).is_empty()]
+    if bare:
+        faults.append(f"{len(bare)} of {len(bodies)} bodies lie outside EXTBlock (111/0), first body {bare[0]}")
+    for k, body in enumerate(bodies):
+        box = body.bbox()
+        dims = sorted((um(box.width(), ex.dbu), um(box.height(), ex.dbu)))
+        if abs(dims[0] - size[0]) > 1e-4 or abs(dims[1] - size[1]) > 1e-4:
+            faults.append(f"body {k + 1} is {dims[0]:.3f} x {dims[1]:.3f} um, not {size[0]:.3f} x {size[1]:.3f}")
+        heads = heads_all.interacting(db.Region(body).sized(1))
+        nets = []
+        for head in heads.each():
+            point = head.decompose_convex()[0].bbox().center()
+            net = ex.l2n.probe_net(ex.derived["poly"], point)
+            nets.append((net.name or net.expanded_name()) if net else "(none)")
+        if len(nets) != 2:
+            faults.append(f"body {k + 1} has {len(nets)} heads, expected 2")
+            nets = (nets + ["(none)", "(none)"])[:2]
+        ends.append(nets)
+    if len(bodies) != units + 2 * dummies:
+        faults.append(f"{len(bodies)} bodies, the dict gives {units} units and {dummies} dummies at each end")
+    if faults:
+        return False, "; ".join(faults)
+
+    # dummies on the ring, units chained from BOT to TOP
+    for k in list(range(dummies)) + list(range(len(bodies) - dummies, len(bodies))):
+        if set(ends[k]) != {ring}:
+            faults.append(f"dummy body {k + 1} has its heads on {ends[k][0]} and {ends[k][1]}, not both on {ring}")
+    chain = ends[dummies:len(bodies) - dummies]
+    nodes = []
+    for k, pair in enumerate(chain):
+        if k == 0:
+            later = set(chain[1]) if len(chain) > 1 else {"TOP"}
+            first = [net for net in pair if net not in later]
+            nodes.append(first[0] if len(first) == 1 else pair[0])
+        previous = nodes[-1]
+        if previous not in pair:
+            faults.append(f"unit {k + 1} has its heads on {pair[0]} and {pair[1]}, not joined to unit {k}")
+            break
+        nodes.append(pair[1] if pair[0] == previous else pair[0])
+    if not faults:
+        if nodes[0] != "BOT" or nodes[-1] != "TOP":
+            faults.append(f"the chain runs from {nodes[0]} to {nodes[-1]}, not BOT to TOP")
+        for tap in taps:
+            found = [k for k, net in enumerate(nodes) if net == f"T{tap}"]
+            if found != [tap]:
+                at = "nowhere" if not found else "node " + " ".join(map(str, found))
+                faults.append(f"T{tap} is at {at}, not node {tap}")
+        if ring in nodes:
+            faults.append(f"the chain touches the ring net {ring}")
+    if faults:
+        return False, "; ".join(faults)
+    tap_text = " ".join(f"T{t}" for t in taps) or "no taps"
+    return True, (f"{units} units of {size[0]:.3f} x {size[1]:.3f} um in series from BOT to TOP, "
+                  f"{tap_text} at their nodes, {dummies} dummy at each end on {ring}")
+
+
+def ring_of(ex):
+    """Net of the outermost tap ring."""
+    rings = [(kind, poly) for kind in ("ptap", "ntap") for poly in ex.derived[kind].merged().each()
+             if poly.holes()]
+    if not rings:
+        return "(none)"
+    kind, ring = max(rings, key=lambda item: item[1].bbox().area())
+    return ring_net(ex, kind, ring)
 
 
 # labels rule
@@ -444,8 +708,14 @@ def check_labels(ex, spec):
     return True, "ports " + " ".join(spec["ports"]) + " labelled"
 
 
-CHECKS = {"labels": check_labels, "ring": check_ring, "centroid": check_centroid,
-          "dummies": check_dummies}
+def check_any_centroid(ex, spec):
+    if spec["primitive"] == "mirror_array":
+        return check_mirror_centroid(ex, spec)
+    return check_centroid(ex, spec)
+
+
+CHECKS = {"labels": check_labels, "ring": check_ring, "centroid": check_any_centroid,
+          "dummies": check_dummies, "units": check_units, "ladder": check_ladder}
 
 
 def run_cell(cell, gds, cell_file, netlist, subckt):
@@ -460,9 +730,13 @@ def run_cell(cell, gds, cell_file, netlist, subckt):
         primitive, params = read_cell_file(cell_file)
         if primitive not in RULES:
             raise Unreadable(f"cell file {cell_file}: no layout rules for primitive '{primitive}'")
-        # The dummy count is judged against the cell file, so it must be given there.
+        # Rules are judged against the cell file, so what they read must be given there.
         if "dummies" in RULES[primitive] and not re.fullmatch(r"[1-9][0-9]*", params.get("dummies", "")):
             raise Unreadable(f"cell file {cell_file}: the dummies rule needs a count 'dummies N'")
+        for rule in RULES[primitive]:
+            for key in NEEDS.get(rule, ()):
+                if key not in params:
+                    raise Unreadable(f"cell file {cell_file}: the {rule} rule needs the key '{key}'")
         ports, dummy_nets = read_netlist(netlist, subckt)
         ex = Extraction(gds, cell)
     except Unreadable as err:

@@ -43,7 +43,9 @@ rm -f "$run_dir/$cell.gds" "$run_dir/$cell.cdl" "$run_dir/$cell.log" "$run_dir/$
 # The deck reads a kit MOS called as a subcircuit (XA1 ... sg13_lv_nmos) as nothing at all and then
 # compares against an empty reference, so those calls are turned into M elements (XA1 to MXA1).
 # It also drops a layout transistor whose four terminals share one net (a MOSCAP's dummy) but keeps
-# the same transistor in the reference, so such lines become comments.
+# the same transistor in the reference, so such lines become comments. Kit poly resistors called as
+# subcircuits (XR1 ... rppd) are read as nothing too, so they become R elements (RXR1), and a
+# resistor with both ends and its body on one net (a ladder's dummy) becomes a comment.
 awk '
     function flush() {
         if (!holding) return
@@ -62,6 +64,11 @@ awk '
                 if (count >= 6 && word[2] == word[3] && word[2] == word[4] && word[2] == word[5])
                     held = "* shorted: " held
             }
+            if (tolower(model) in res) {
+                if (line ~ /^[Xx]/) held = "R" line
+                if (count >= 5 && word[2] == word[3] && word[2] == word[4])
+                    held = "* shorted: " held
+            }
         }
         print held
         holding = 0
@@ -69,6 +76,7 @@ awk '
     BEGIN {
         mos["sg13_lv_nmos"]; mos["sg13_lv_pmos"]
         mos["sg13_hv_nmos"]; mos["sg13_hv_pmos"]
+        res["rppd"]; res["rsil"]; res["rhigh"]
     }
     /^[ \t]*\+/ && holding {
         rest = $0

@@ -87,8 +87,9 @@ design review's own probes and estimates. None of them has been run again by the
        MOSCAP cell, ``make test-layout`` holds the cases (``gap_side``, ``gap_corner``,
        ``gate_out_right``, ``gate_out_left``, ``nmos_in_ntap``, ``pmos_in_ptap``,
        ``pmos_other_well``, and for the MOSCAP's ptap ring outside its plate well ``cap_gap_side``,
-       ``cap_well_out``, ``cap_ntap_ring``), and guard_ring_gap is caught. The ladder ring and the
-       blocks come with their issues.
+       ``cap_well_out``, ``cap_ntap_ring``), and guard_ring_gap is caught. The ladders' resistor
+       bodies must lie in their ptap ring too (``ladder_gap``), and the mirrors' rings are checked
+       (``mirror_gap``). The blocks come with their issues.
    * - DR-7
      - The ladder current cancels in a signed sum and doubles in an absolute one, and a load stage on
        shared references bills its charge to the DUT.
@@ -112,8 +113,10 @@ design review's own probes and estimates. None of them has been run again by the
        pattern change together. Each fault has a build step and is proved at every corner first. The
        design is never slowed so that a fault fails.
      - signoff faults, and each fault's figure at each corner in the fault table below.
-     - In part. guard_ring_gap is planted and caught. The other three come with the stage and bias
-       layouts.
+     - In part. guard_ring_gap is planted and caught, and so is mirror_unit_taken, the unit-count
+       check's own fault. The mirror's dict check refuses a ratio and pattern one unit apart in
+       either direction, so a tap's fault must change both. The other three come with the stage and
+       bias layouts.
    * - DR-10
      - The threshold Monte Carlo alone takes 67 to 133 minutes on 2 cores with a 500-device bench.
      - medium
@@ -131,7 +134,9 @@ design review's own probes and estimates. None of them has been run again by the
      - Bias Monte Carlo σ within a factor of 1.5 of the estimate.
      - Open. size.tcl prints the estimate: 12 µm² gives 2.95 % at 3σ for one tap against the mean of
        four, but 4.44 % for the tap farthest from the mean, which is the row's figure, so the taps
-       need 26 µm² or more. The tap cell comes with the issue on the mirror array and ladder.
+       need 26 µm² or more. The tap cell mirror_taps now holds 32 µm² a tap (four units of two
+       2.0/2.0 µm fingers), for which size.tcl gives 1.81 % against the mean and 2.72 % for the
+       farthest tap at 3σ. The Monte Carlo comes with the bias cell.
    * - DR-12
      - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
        300 µA tails draw 1.89 mA.
@@ -141,7 +146,8 @@ design review's own probes and estimates. None of them has been run again by the
      - size.tcl's settling estimate beside the settle bench at tt, within 25 %.
      - In part. size.tcl prints CL (2.25 to 2.48 pF with moscap_p_12), the slew and linear times
        and the tail they need (290 to 320 µA), and the supply branch by branch (0.87 mA with such
-       tails). Its slew time is within 20 % of buffer_window at tt. The settle bench of the stage
+       tails). Its slew time is within 20 % of buffer_window at tt. The local mirror of gain 4 is
+       the cell mirror_tail (one reference unit, four output units). The settle bench of the stage
        comes with the issue on the stage at schematic level.
    * - DR-13
      - The plan's dict examples used keys that no key list declared.
@@ -150,8 +156,7 @@ design review's own probes and estimates. None of them has been run again by the
        the key and the rule, leaving no file.
      - ``make test-dicts``, with an unknown key, the device ``nokit``, off-grid and sub-minimum sizes and
        non-centroid patterns for each primitive.
-     - Handled for guard_ring, diff_pair and moscap_array (19 ``cap_`` cases). The mirror and ladder
-       primitives get their cases when they are drawn.
+     - Handled for all five primitives (19 ``cap_``, 49 ``mirror_`` and 43 ``lad_`` cases).
    * - DR-14
      - The start-up row took "final" from the ramp run itself, so a loop stuck at zero current settles
        to leakage and passes at once. A 1 µs ramp can also couple a loop on that a slow ramp leaves off.
@@ -271,8 +276,7 @@ design review's own probes and estimates. None of them has been run again by the
        with its key named and no file left.
      - ``make test-dicts``, a case just past and one at each limit (``*_over`` and
        ``*_at_max``), and ``cap_l_1e3`` and ``cap_units_1e8``.
-     - Handled for guard_ring, diff_pair and moscap_array. The mirror and ladder primitives get
-       their limits when they are drawn.
+     - Handled for all five primitives. The mirror's and the ladder's limits came with them.
    * - TC-13
      - A GDS whose top cell holds instances failed every rule with messages about missing labels
        and gates, because the check reads the top cell's own shapes.
@@ -281,6 +285,24 @@ design review's own probes and estimates. None of them has been run again by the
        flat primitive cells only.
      - ``make test-layout``, cases ``two_pairs`` and ``wrapped_pair``.
      - Handled until blocks are checked, with the stage and bias layouts.
+   * - TC-14
+     - The dummies rule took any gate tied to its own drain for a dummy, so the diode-connected
+       reference of a simple mirror would have been read as dummies and its units left uncounted.
+     - medium
+     - A dummy gate is tied to its own source or body in the netlist, or to both its source and
+       drain in the layout. A gate on its drain alone is a diode, not a dummy.
+     - ``make test-layout``, case ``mirror_tail_diode``, and ``make check-invariants`` on
+       mirror_tail.
+     - Handled.
+   * - TC-15
+     - Magic writes rppd without EXTBlock (111/0). Such a GDS passes the kit's DRC, but Magic reads
+       it back with no resistor and the kit's KLayout LVS finds none.
+     - high
+     - ``tomecells/extblock.py`` adds EXTBlock to every GDS that Magic writes, the sign-off judges
+       the ladders on that GDS, and the ladder rule of the layout check fails a body without
+       EXTBlock over it.
+     - ``make test-layout`` and ``make test-lvs``, cases ``ladder_no_extblock`` in each.
+     - Handled.
 
 Fault figures
 =============
@@ -301,6 +323,12 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
      - the invariant check (a command fault, no corner)
      - caught: ``make check-invariants`` exits 2 with "outer ptap ring is one region with 0 holes"
        (signoff faults in the clean-clone ``.ci/run`` of ded6a59)
+     - not applicable
+     - not applicable
+   * - mirror_unit_taken
+     - the invariant check (a command fault, no corner)
+     - caught: ``make check-invariants`` fails with "A holds 3 units (6 fingers), the dict gives 4"
+       (FAULT_RUN)
      - not applicable
      - not applicable
    * - mirror_unit_removed

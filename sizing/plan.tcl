@@ -50,7 +50,8 @@ dict set plan comparator_ua 10
 # matching
 dict set plan avt_mv_um 3.9
 dict set plan abeta_pct_um 0.5
-dict set plan tap_gate_um2 12
+# mirror_taps: four units of two 2.0/2.0 um fingers a tap
+dict set plan tap_gate_um2 32
 dict set plan tap_overdrive_v 0.20
 
 # bias cell and ladder

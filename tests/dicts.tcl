@@ -240,6 +240,61 @@ if {[catch {
     bad ring_port_over     guard_ring [dict merge $ring {port 100}]         port    {over the maximum of 99}
     good ring_port_at_max  guard_ring [dict merge $ring {port 99}]
 
+    # mirror_array
+    set mir {device sg13_lv_nmos w 2.0 l 1.0 fingers 2 ratio {R 2 A 2 B 2} pattern ABRRBA dummies 1 cascode {w 2.0 l 0.5}}
+    bad mirror_unknown_key   mirror_array [dict merge $mir {widht 2.0}]         widht   {unknown key}
+    bad mirror_nokit         mirror_array [dict merge $mir {device nokit}]      device  {not one of}
+    bad mirror_rppd          mirror_array [dict merge $mir {device rppd}]       device  {not one of}
+    bad mirror_w_off_grid    mirror_array [dict merge $mir {w 2.001}]           w       {off the 5 nm grid}
+    bad mirror_l_under_min   mirror_array [dict merge $mir {l 0.12}]            l       {under the minimum of 0.13}
+    bad mirror_w_under_min   mirror_array [dict merge $mir {w 0.25}]            w       {under the minimum of 0.3}
+    bad mirror_w_nan         mirror_array [dict merge $mir {w NaN}]             w       {not a finite}
+    bad mirror_l_inf         mirror_array [dict merge $mir {l Inf}]             l       {not a finite}
+    bad mirror_fingers_odd   mirror_array [dict merge $mir {fingers 3}]         fingers {odd}
+    bad mirror_pattern_a_more mirror_array [dict merge $mir {pattern AABRRBA}]  pattern {holds 3 units of A where the ratio gives 2}
+    bad mirror_pattern_a_less mirror_array [dict merge $mir {pattern BRRBA}]    pattern {holds 1 unit of A where the ratio gives 2}
+    bad mirror_ratio_a_more  mirror_array [dict merge $mir {ratio {R 2 A 3 B 2}}] pattern {holds 2 units of A where the ratio gives 3}
+    bad mirror_ratio_a_less  mirror_array [dict merge $mir {ratio {R 2 A 1 B 2}}] pattern {holds 2 units of A where the ratio gives 1}
+    bad mirror_ratio_no_r    mirror_array [dict merge $mir {ratio {A 2 B 2}}]   ratio   {no reference R}
+    bad mirror_ratio_alone   mirror_array [dict merge $mir {ratio {R 2} pattern RR}] ratio {no output besides}
+    bad mirror_ratio_letter  mirror_array [dict merge $mir {ratio {R 2 a 2}}]   ratio   {not a single capital letter}
+    bad mirror_ratio_twice   mirror_array [dict merge $mir {ratio {R 2 A 2 A 2}}] ratio {given twice}
+    bad mirror_ratio_zero    mirror_array [dict merge $mir {ratio {R 2 A 0 B 2}}] ratio {whole count of at least 1}
+    bad mirror_ratio_odd_words mirror_array [dict merge $mir {ratio {R 2 A}}]   ratio   {not a dict}
+    bad mirror_unknown_letter mirror_array [dict merge $mir {pattern ABRRBC}]   pattern {letter C, which the ratio does not name}
+    bad mirror_ragged        mirror_array [dict merge $mir {pattern ABR/RBA/A}] pattern {differ in length}
+    bad mirror_not_centroid  mirror_array [dict merge $mir {pattern RAABBR}]    pattern {centroid of A 1 unit left of the centre, and its count of 2 can sit on the centre}
+    bad mirror_odd_far       mirror_array [dict merge $mir {ratio {R 2 A 3 B 3} pattern AAARRBBB}] pattern {odd count of 3 in 8 can come to 1/6 unit}
+    good mirror_odd_least    mirror_array [dict merge $mir {ratio {R 2 A 3 B 3} pattern BAARRBBA}]
+    bad mirror_cascode_key   mirror_array [dict merge $mir {cascode {w 2.0 q 1}}] cascode {unknown key 'q'}
+    bad mirror_cascode_word  mirror_array [dict merge $mir {cascode yes}]       cascode {neither none nor a dict}
+    bad mirror_cascode_l_min mirror_array [dict merge $mir {cascode {l 0.1}}]   cascode {l 0.1 um is under the minimum of 0.13}
+    bad mirror_cascode_nan   mirror_array [dict merge $mir {cascode {w NaN}}]   cascode {not a finite}
+    bad mirror_repeated_w    mirror_array [concat $mir {w 3.0}]                w       {given twice}
+    good mirror_no_cascode   mirror_array [dict merge $mir {cascode none}]
+    good mirror_pmos         mirror_array [dict merge $mir {device sg13_lv_pmos}]
+    good mirror_empty        mirror_array {}
+
+    # mirror_array limits
+    bad mirror_w_over        mirror_array [dict merge $mir {w 100.005}]         w       {over the maximum of 100}
+    good mirror_w_at_max     mirror_array [dict merge $mir {w 100 l 1 fingers 2 ratio {R 2 A 2} pattern ARRA}]
+    bad mirror_l_over        mirror_array [dict merge $mir {l 50.005}]          l       {over the maximum of 50}
+    good mirror_l_at_max     mirror_array [dict merge $mir {l 50 w 1 ratio {R 2 A 2} pattern ARRA}]
+    bad mirror_fingers_over  mirror_array [dict merge $mir {fingers 66}]        fingers {over the maximum of 64}
+    good mirror_fingers_at_max mirror_array [dict merge $mir {fingers 64 w 1 ratio {R 2 A 2} pattern ARRA}]
+    bad mirror_side_over     mirror_array [dict merge $mir {fingers 64 w 1 ratio {R 1 A 4} pattern AARAA}] pattern {320 gate fingers, over the maximum of 256}
+    bad mirror_count_over    mirror_array [dict merge $mir {ratio {R 2 A 257}}] ratio   {over the maximum of 256}
+    set a16 [join [lrepeat 8 [string repeat AR 8]] /]/[join [lrepeat 8 [string repeat RA 8]] /]
+    bad mirror_total_over    mirror_array [dict merge $mir [list w 1 ratio {R 128 A 129} pattern $a16]] ratio {257 units in all, over the maximum of 256}
+    good mirror_total_at_max mirror_array [dict merge $mir [list w 1 ratio {R 128 A 128} pattern $a16 cascode none]]
+    bad mirror_area_over     mirror_array [dict merge $mir {w 10.005 l 50 ratio {R 2 A 2} pattern ARRA}] ratio {2001.* um2 of gate for R, over the maximum of 2000}
+    good mirror_area_at_max  mirror_array [dict merge $mir {w 10 l 50 ratio {R 2 A 2} pattern ARRA}]
+    bad mirror_dummies_over  mirror_array [dict merge $mir {dummies 9}]         dummies {over the maximum of 8}
+    good mirror_dummies_at_max mirror_array [dict merge $mir {dummies 8}]
+    bad mirror_ring_over     mirror_array [dict merge $mir {ring 10.005}]       ring    {over the maximum of 10}
+    good mirror_ring_at_max  mirror_array [dict merge $mir {ring 10}]
+    bad mirror_cascode_w_over mirror_array [dict merge $mir {cascode {w 100.005}}] cascode {over the maximum of 100}
+
     # repeated keys
     bad pair_repeated_w    diff_pair [concat $pair {w 3.0}]                 w       {given twice}
     bad pair_repeated_same diff_pair [concat $pair {pattern ABBA}]          pattern {given twice}
@@ -263,6 +318,52 @@ if {[catch {
     set elsewhere [file join $out session_elsewhere]
     tomecells::diff_pair session_clash {} $elsewhere
     bad session_clash      diff_pair {}                                      (cell)  {open in this session} session_clash
+
+    # resistor_ladder
+    set lad {device rppd w 1.0 l 10.0 units 4 taps {1 2 3} dummies 1 ring 0.5}
+    bad lad_unknown_key    resistor_ladder [dict merge $lad {tap 1}]         tap     {unknown key}
+    bad lad_nokit          resistor_ladder [dict merge $lad {device nokit}]  device  {not one of: rppd}
+    bad lad_nmos           resistor_ladder [dict merge $lad {device sg13_lv_nmos}] device {not one of: rppd}
+    bad lad_w_off_grid     resistor_ladder [dict merge $lad {w 1.002}]       w       {off the 5 nm grid}
+    bad lad_l_off_grid     resistor_ladder [dict merge $lad {l 10.001}]      l       {off the 5 nm grid}
+    bad lad_w_under_min    resistor_ladder [dict merge $lad {w 0.45}]        w       {under the minimum of 0.5}
+    bad lad_l_under_min    resistor_ladder [dict merge $lad {l 0.45}]        l       {under the minimum of 0.5}
+    bad lad_w_nan          resistor_ladder [dict merge $lad {w NaN}]         w       {not a finite size}
+    bad lad_l_inf          resistor_ladder [dict merge $lad {l Inf}]         l       {not a finite size}
+    bad lad_w_minus_inf    resistor_ladder [dict merge $lad {w -Inf}]        w       {not a finite size}
+    bad lad_tap_bottom     resistor_ladder [dict merge $lad {taps {0 1}}]    taps    {tap 0 is outside the inner nodes 1 to 3}
+    bad lad_tap_top        resistor_ladder [dict merge $lad {taps {1 4}}]    taps    {tap 4 is outside the inner nodes 1 to 3}
+    bad lad_one_unit_tap   resistor_ladder [dict merge $lad {units 1 taps {1}}] taps {one unit has no inner node}
+    bad lad_taps_order     resistor_ladder [dict merge $lad {taps {2 1}}]    taps    {increasing order}
+    bad lad_taps_repeated  resistor_ladder [dict merge $lad {taps {1 1 2}}]  taps    {tap 1 is repeated}
+    bad lad_tap_word       resistor_ladder [dict merge $lad {taps {1 two}}]  taps    {not a whole node index}
+    bad lad_tap_octal      resistor_ladder [dict merge $lad {taps {01 2}}]   taps    {not a whole node index}
+    bad lad_taps_garbled   resistor_ladder [dict merge $lad [list taps "1 \{2"]] taps {not a Tcl list}
+    bad lad_units_zero     resistor_ladder [dict merge $lad {units 0 taps {}}] units {whole count of at least 1}
+    bad lad_no_dummies     resistor_ladder [dict merge $lad {dummies 0}]     dummies {whole count of at least 1}
+    bad lad_ring_thin      resistor_ladder [dict merge $lad {ring 0.25}]     ring    {under the minimum of 0.3}
+    bad lad_repeated_w     resistor_ladder [concat $lad {w 2.0}]             w       {given twice}
+    bad lad_repeated_taps  resistor_ladder [concat $lad {taps {1}}]          taps    {given twice}
+    bad lad_garbled        resistor_ladder {device rppd w}                   (dict)  {not a Tcl dict}
+    bad lad_w_over         resistor_ladder [dict merge $lad {w 100.005}]     w       {over the maximum of 100}
+    good lad_w_at_max      resistor_ladder [dict merge $lad {w 100 l 5}]
+    bad lad_l_over         resistor_ladder [dict merge $lad {l 50.005}]      l       {over the maximum of 50}
+    good lad_l_at_max      resistor_ladder [dict merge $lad {l 50}]
+    bad lad_units_over     resistor_ladder [dict merge $lad {units 257 taps {}}] units {over the maximum of 256}
+    good lad_units_at_max  resistor_ladder [dict merge $lad {units 256 l 7.8 taps {1 128 255}}]
+    bad lad_area_over      resistor_ladder [dict merge $lad {units 200 l 10.005 taps {}}] units {2001.000 um2 of resistor body, over the maximum of 2000}
+    good lad_area_at_max   resistor_ladder [dict merge $lad {units 200 l 10 taps {}}]
+    bad lad_row_over       resistor_ladder [dict merge $lad {w 49.525 l 0.5 units 18 dummies 1 taps {}}] units {row of bars is 1000.10 um long, over the maximum of 1000}
+    good lad_row_at_max    resistor_ladder [dict merge $lad {w 49.52 l 0.5 units 18 dummies 1 taps {}}]
+    bad lad_dummies_over   resistor_ladder [dict merge $lad {dummies 9}]     dummies {over the maximum of 8}
+    good lad_dummies_at_max resistor_ladder [dict merge $lad {dummies 8}]
+    bad lad_ring_over      resistor_ladder [dict merge $lad {ring 10.005}]   ring    {over the maximum of 10}
+    good lad_ring_at_max   resistor_ladder [dict merge $lad {ring 10}]
+    good lad_good          resistor_ladder $lad
+    good lad_empty         resistor_ladder {}
+    good lad_no_taps       resistor_ladder [dict merge $lad {taps {}}]
+    good lad_one_unit      resistor_ladder [dict merge $lad {units 1 taps {}}]
+    good lad_min_odd_grid  resistor_ladder [dict merge $lad {w 0.505 l 0.5 units 3 taps {2}}]
 } msg]} {
     puts "FAIL (crash): $msg"
     incr failed

@@ -92,6 +92,12 @@ proc tomecells::on_grid {v} {
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
+# Nearest point of the 5 nm grid
+proc tomecells::snap {v} {
+    variable grid
+    return [expr {round($v / $grid) * $grid}]
+}
+
 proc tomecells::check_size {prim key v min why {max ""}} {
     if {![check_number $prim $key $v "size in microns"] || $v <= 0} {
         refuse $prim $key "'$v' is not a positive size in microns"

@@ -9,6 +9,7 @@ SOURCE = "build/gds"
 OUT = "build/tests/layout"
 
 ACTIV, GATPOLY, CONT, PSD, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (31, 0)
+POLYRES = (128, 0)
 TEXT_LAYERS = [(8, 25), (10, 25), (30, 25)]
 RING = 500
 NWELL_ENCLOSURE = 310
@@ -247,6 +248,50 @@ def gates_taller(indices, grow, name):
     save(layout, top, name)
 
 
+# one mirror finger made 10 nm longer, in the bottom row or the cascode row
+def finger_longer(row_of, name, cell="mirror_odd"):
+    layout, top = load(cell)
+    channels = gates(layout, top)
+    ys = sorted({g.bbox().center().y for g in channels})
+    row = sorted((g for g in channels if g.bbox().center().y == ys[row_of]), key=lambda g: g.bbox().center().x)
+    box = row[1].bbox()
+    grown = region(layout, top, GATPOLY) + db.Region(db.Box(box.right, box.bottom, box.right + 10, box.top))
+    replace(layout, top, GATPOLY, grown.merged())
+    save(layout, top, name)
+
+
+# ladder labels swapped between two taps
+def labels_swapped(cell, first, second, name):
+    layout, top = load(cell)
+    for spec in TEXT_LAYERS:
+        shapes = top.shapes(layout.layer(*spec))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text_string in (first, second):
+                text = shape.text
+                text.string = second if text.string == first else first
+                shapes.replace(shape, text)
+    save(layout, top, name)
+
+
+# one ladder body marker shortened, or one removed
+def body_changed(cell, index, trim, name):
+    layout, top = load(cell)
+    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
+    box = bodies[index].bbox()
+    rest = region(layout, top, POLYRES) - db.Region(box)
+    if trim is not None:
+        rest += db.Region(db.Box(box.left, box.bottom, box.right, box.top - trim))
+    replace(layout, top, POLYRES, rest)
+    save(layout, top, name)
+
+
+# ladder without its EXTBlock
+def extblock_removed(cell, name):
+    layout, top = load(cell)
+    top.shapes(layout.layer(111, 0)).clear()
+    save(layout, top, name)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     gap_side()
@@ -284,6 +329,19 @@ def main():
     gates_taller((2, 9), 19, "a_taller_19nm")
     gates_taller((2, 9), 20, "a_taller_20nm")
     gates_taller((4, 7), 20, "b_taller_20nm")
+
+    # mirrors
+    finger_longer(0, "mirror_unit_long")
+    finger_longer(-1, "mirror_cascode_long")
+    gap_side("mirror_tail", "mirror_tail_gap")
+    dummy_missing("mirror_tail", "left", "mirror_dummy_left")
+
+    # ladders
+    labels_swapped("ladder_vth", "T1", "T2", "ladder_taps_swapped")
+    body_changed("ladder_vth", 3, 100, "ladder_unit_short")
+    body_changed("ladder_vth", 0, None, "ladder_dummy_gone")
+    gap_side("ladder_min", "ladder_gap")
+    extblock_removed("ladder_vth", "ladder_no_extblock")
     return 0
 
 

@@ -23,6 +23,11 @@ set rc [catch {
         return $rows
     }
 
+    # Draw mirror patterns whose counts or centroids disagree with the ratio
+    proc tomecells::mirror_rows {ratio pattern} {
+        return [list [split $pattern /] {}]
+    }
+
     # Write each fixture
     foreach dictfile [lsort [glob -directory $here *.dict]] {
         set cell [file rootname [file tail $dictfile]]

@@ -89,6 +89,13 @@ launch() {
 # make the inputs that are not committed
 mkdir -p "$out/inputs"
 echo "this is a text file, not a GDS" > "$out/inputs/pair_n_1d.gds"
+"$PYTHON_EXE" -c '
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+layout.top_cell().shapes(layout.layer(111, 0)).clear()
+layout.write(sys.argv[2])
+' "$gds/ladder_vth.gds" "$out/inputs/ladder_vth.gds" || echo "cannot write the ladder without EXTBlock"
 : > "$out/inputs/empty.spice"
 
 echo "LVS tests in $out"
@@ -97,12 +104,17 @@ echo "LVS tests in $out"
 launch verdict_case match_n_1d PASS "netlists match" pair_n_1d "$gds/pair_n_1d.gds" "$root/cells/pair_n_1d.spice"
 launch verdict_case match_p_1d PASS "netlists match" pair_p_1d "$gds/pair_p_1d.gds" "$root/cells/pair_p_1d.spice"
 launch verdict_case match_moscap PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$root/cells/moscap_p_6.spice"
+launch verdict_case match_mirror PASS "netlists match" mirror_taps "$gds/mirror_taps.gds" "$root/cells/mirror_taps.spice"
+launch verdict_case match_ladder PASS "netlists match" ladder_vth "$gds/ladder_vth.gds" "$root/cells/ladder_vth.spice"
 
 # check the faulty netlists
 launch verdict_case a_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_a_short.spice"
 launch verdict_case b_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_b_short.spice"
 launch verdict_case gate_swap FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_gate_swap.spice"
 launch verdict_case moscap_unit_short FAIL "don't match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_five.spice"
+launch verdict_case mirror_a_short FAIL "don't match" mirror_tail "$gds/mirror_tail.gds" "$here/mirror_tail_a_short.spice"
+launch verdict_case ladder_taps_swapped FAIL "don't match" ladder_vth "$gds/ladder_vth.gds" "$here/ladder_vth_taps_swapped.spice"
+launch verdict_case ladder_no_extblock FAIL "don't match" ladder_vth "$out/inputs/ladder_vth.gds" "$root/cells/ladder_vth.spice"
 launch verdict_case moscap_no_dummies PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_no_dummies.spice"
 
 # check the refused inputs
@@ -116,6 +128,7 @@ launch verdict_case text_gds FAIL "run_lvs.py exit [1-9]" pair_n_1d "$out/inputs
 # check the CDL rewrite
 launch rewrite_case cdl_rewrite pair_n_1d "$here/pair_n_1d_rewrite.spice" "$here/pair_n_1d_rewrite.cdl"
 launch rewrite_case cdl_shorted moscap_p_6 "$here/moscap_p_6_rewrite.spice" "$here/moscap_p_6_rewrite.cdl"
+launch rewrite_case cdl_resistor ladder_min "$here/ladder_min_rewrite.spice" "$here/ladder_min_rewrite.cdl"
 
 wait
 

@@ -149,6 +149,9 @@ report x_budget_unequal_caps [near X [size::x_factor 500.0 400.0 30.0 10.0] 0.10
 lassign [run_script $fixtures] code stdout stderr
 set problems {}
 if {$code != 0} { lappend problems "exit $code: [string trim $stderr]" }
+# By hand for a 32 um2 tap: sigma VT = 3.9/sqrt(32) = 0.689 mV, which gm/I = 10 /V makes 0.689 %,
+# with sigma beta = 0.5/sqrt(32) = 0.088 % that is 0.695 %, and against the mean of four taps
+# 3 x 0.695 x sqrt(3/4) = 1.81 %.
 foreach item {
     "1. Sampling capacitor against kT/C (eq. 6.4"
     "2. First-stage DNL against buffer gain (eq. 6.13"
@@ -158,7 +161,8 @@ foreach item {
     "5. Buffer window, supply and mismatch"
     "Supply budget against"
     "Comparator pair"
-    "Tap of 12 um2"
+    "Tap of 32 um2"
+    "one tap against the mean of 4: 3 sigma = 1.81 %"
 } {
     if {[string first $item $stdout] < 0} { lappend problems "no '$item'" }
 }

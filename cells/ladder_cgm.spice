@@ -1,0 +1,9 @@
+* Constant-gm reference resistor, four 1.27 kohm units with every inner node tapped
+.subckt ladder_cgm TOP BOT T1 T2 T3 B
+XR1 BOT T1 B rppd w=2.0u l=9.5u m=1 b=0
+XR2 T1 T2 B rppd w=2.0u l=9.5u m=1 b=0
+XR3 T2 T3 B rppd w=2.0u l=9.5u m=1 b=0
+XR4 T3 TOP B rppd w=2.0u l=9.5u m=1 b=0
+XR5 B B B rppd w=2.0u l=9.5u m=1 b=0
+XR6 B B B rppd w=2.0u l=9.5u m=1 b=0
+.ends

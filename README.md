@@ -6,12 +6,11 @@ fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less 
 Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
 cell.
 
-The guard ring, the differential pair and the MOSCAP array are built so far, with six pair cells and
-four MOSCAP cells that pass DRC, LVS and extraction in the sign-off, the project's own layout
-invariants and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its
+All five primitives are built, with six pair cells, four MOSCAP cells, four mirror cells and three
+ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
+and the kit's KLayout LVS. The stage and the bias cell that use them are not built yet. The stage's voltage plan, its sampling capacitor and its
 residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
-`sizing/size.tcl`. `signoff/pending` lists every primitive, block, check, fault and view that is not
-built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
+`sizing/size.tcl`. `signoff/pending` lists every block, fault and view that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
 
@@ -20,11 +19,11 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction and sizing tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing and EXTBlock tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
-| `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and end dummies |
+| `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty HOME.
@@ -77,7 +76,7 @@ of the last run are in `build/signoff/tomecells/`.
 
 | folder | contents |
 |---|---|
-| `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script |
+| `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script and the GDS step that adds EXTBlock over rppd |
 | `cells/` | the dict file and hand-written netlist of each cell |
 | `checks/` | the layout invariant check, the KLayout LVS script and the well-junction adder |
 | `blocks/stage/` | the residue buffer's netlist and the recorded buffer attempts |

@@ -3,7 +3,7 @@
 Two checks of the project's own read each cell's GDS as Magic writes it and judge the layout itself,
 never the generator's record of what it meant to draw. `checks/invariants.py` enforces the invariants
 that R and C extraction cannot see: closed guard rings of the right kind, common-centroid pairs and
-end dummies. `checks/klayout_lvs.sh` matches each cell against its hand-written netlist on the kit's
+mirrors, end dummies, the unit count of every mirror output and the chain of every resistor ladder. `checks/klayout_lvs.sh` matches each cell against its hand-written netlist on the kit's
 KLayout LVS deck, as a second LVS beside the sign-off's Magic and netgen match.
 
 Both run on every cell of `cells/` in `make test`, before `signoff run`, and both fail on a file they
@@ -41,8 +41,27 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | ring | every gate lies in the hole of a closed tap ring of its kind (ptap round NMOS, ntap round PMOS in the same NWell), the outermost tap region is one ring with exactly one hole, and that ring is on a port net | all |
 | ring, plate wells | as above, but every gate, PMOS too, lies in the hole of a ptap ring, the outer ring is ptap, and every n-well lies inside its hole | moscap_array |
 | ring, as drawn | no tap diffusion of a ptap ring lies in an n-well, and all tap diffusion of an ntap ring lies in its n-well | all |
+| ring, resistors | every resistor body (PolyRes) lies in the hole of a closed ptap ring, and the outer ring is ptap | resistor_ladder |
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
-| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to, or to its own source or drain | diff_pair, moscap_array |
+| centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the centroid of all units in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch | mirror_array |
+| units | every output holds exactly its ratio's count × `fingers` unit gates and, with cascodes, as many cascode gates; every unit gate has the dict's `w` and `l` and every cascode gate the cascode's | mirror_array |
+| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array |
+| ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP, and each tap Ti is the node i of that chain | resistor_ladder |
+
+A mirror unit is found by its connections, not by where it was drawn. Its gate is on R, one side of
+its channel is on SRC, and the other side is either an output port or, with cascodes, an inner net
+that only cascode gates (gate on VC) lead on to an output port. The output so reached is the unit's
+letter. A unit that drains onto SRC or onto a net that reaches no single output fails the units rule
+with its place. The letters come from the netlist's ports, so the rule needs the dict's `w`, `l`,
+`fingers`, `ratio` and `cascode` written in the cell file; the library's defaults are not assumed.
+A diode-connected reference without cascodes has its gate on its drain, which is why a dummy is a
+gate on its own source or body, or on both source and drain, and not merely on its drain.
+
+A ladder body is the PolyRes marker (128/0), because IHP draws no GatPoly under an rppd body. The
+rule also asks for EXTBlock over every body, because Magic writes rppd without it, the build adds it,
+and the kit's DRC passes a ladder that lacks it (its LVS then finds no resistor at all). Its
+heads are the GatPoly pieces that touch it, and their nets come from the same extraction as the
+gates' nets, through contacts and Metal1.
 
 The kit's derivation takes a ptap as pSD Activ outside NWell, so an n-well drawn over part of a ptap
 ring cuts that part out of the derived ring, and what is left may still be closed. The ring rule
@@ -70,6 +89,12 @@ Each cell prints one line a rule and its run time:
     pair_n_2d      ring      PASS  24 gates in the hole of a closed ring of their kind, outer ptap ring on B with 1 hole
     pair_n_2d      centroid  PASS  A (5.4300, 4.4800) B (5.4300, 4.4800) um, dx +0.00 dy +0.00 nm
 
+The odd-count offset of mirror_odd (BAARRBBA, fingers 2, l 0.5 µm) was worked out by hand. A unit is
+two fingers at a gate pitch of 0.5 + 2 × 0.19 = 0.88 µm, so the unit pitch is 1.76 µm. A sits at
+units 1, 2 and 7, whose mean 10/3 lies 1/6 unit left of the centre 3.5, and B at 0, 5 and 6, 1/6 unit
+right. That is 0.2933 µm, which the check prints as `A dx -293.33` and `B dx +293.33` (case
+`mirror_odd_least`).
+
 The centroid of pair_n_2d was worked out by hand from the drawn coordinates. Gate i of a row (dummies
 included) is centred at x = 0.59 + 0.88 i µm, so both A and B average i = 5.5 and x = 5.43 µm. Row 0
 is centred at y = 1.00 µm and row 1 at y = 7.96 µm, so each side has four gates in each row and
@@ -86,15 +111,19 @@ into the run folder, in which each such call becomes an M element (`XA1` to `MXA
 line is kept. The deck also drops a layout transistor whose four terminals are on one net (a MOSCAP
 dummy) but keeps that transistor in the reference, so such lines become comments in the copy. A
 missing MOSCAP dummy is therefore not seen by this LVS (case `moscap_no_dummies` passes), and the
-dummies rule of the invariant check is what catches it. `run_lvs.py` exits 0 on a mismatch as well, so the verdict is read from its log: the
+dummies rule of the invariant check is what catches it. The deck reads a kit resistor called as a
+subcircuit (`XR1 BOT T1 B rppd ...`) as nothing too, so such a call becomes an R element (`RXR1`),
+and a resistor with both ends and its body on one net (a ladder's dummy) becomes a comment, because
+the deck drops it from the layout. The deck finds an rppd only where EXTBlock covers it, which is why
+a ladder GDS without EXTBlock fails this LVS (case `ladder_no_extblock`). `run_lvs.py` exits 0 on a mismatch as well, so the verdict is read from its log: the
 check passes only on "Congratulations! Netlists match." with a report written, and fails on a
 mismatch, a missing file, a netlist without the cell's subcircuit, a crash or a run over 600 s.
 
 ## Tests
 
 The fixtures are GDS files made at test time by two generators, because the project commits no GDS.
-`tests/layout/fixtures.tcl` draws pairs through the library in Magic, with the pattern reader replaced
-so that it draws the off-centre patterns the dict check refuses. `tests/layout/fixtures.py` edits
+`tests/layout/fixtures.tcl` draws pairs and mirrors through the library in Magic, with the pattern
+readers replaced so that it draws the off-centre patterns and wrong counts the dict check refuses. `tests/layout/fixtures.py` edits
 copies of the built cells in KLayout. A case that fails and is listed in `tests/layout/known_misses`
 or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both lists are empty.
 
@@ -121,6 +150,20 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | cap_ring_in | moscap_p_12 with its ptap ring pulled in 0.56 µm on the left, right and top sides, over the plate well | ring fails, 7.16 µm² of the ring inside the n-well |
 | cap_well_grown | moscap_p_12 with its n-well grown 0.6 µm into the ring | ring fails, the ring inside the n-well |
 | cap_dummy_left, cap_dummy_right | an end dummy removed from moscap_p_6 or moscap_p_12 | dummies fails |
+| mirror_taps_counts, mirror_odd_least, mirror_tail_ring | mirror_taps, mirror_odd, mirror_tail | pass; mirror_odd at the least offset, ±293.33 nm |
+| mirror_tail_diode | mirror_tail, whose reference is diode-connected | pass; R counts as a unit, not a dummy |
+| mirror_a_more, mirror_b_more | ratio R 2 A 2 B 2 drawn ABRARBA (A has one unit more than B) and BARBRAB (B one more than A) | units fails, naming A or B with 3 units where the dict gives 2 |
+| mirror_a_left, mirror_a_right | ratio R 2 A 2 drawn AARR and RRAA | centroid fails, A at −1760 and +1760 nm |
+| mirror_odd_far | ratio R 2 A 3 B 3 drawn AAARRBBB | centroid fails, A at −4400 nm where the least is 293.33 nm |
+| mirror_unit_long, mirror_cascode_long | mirror_odd with one unit gate, or one cascode gate, 10 nm longer | units fails, naming the gate and its W/L |
+| mirror_gap, mirror_dummy_left | mirror_tail with a 0.2 µm gap in its ntap ring, or its left dummy removed | ring or dummies fails |
+| mirror_missing_dict, mirror_garbled_gds, mirror_no_ratio, mirror_garbled_ratio | mirror_taps with a missing cell file, a garbled GDS, a cell file without `ratio`, or a ratio without its last count | read or units fails |
+| ladder_vth_chain | ladder_vth | pass |
+| ladder_taps_swapped | ladder_vth with the labels T1 and T2 swapped | ladder fails, T1 at node 2 and T2 at node 1 |
+| ladder_unit_short | ladder_vth with one unit's body 0.1 µm shorter | ladder fails, naming the body and its size |
+| ladder_dummy_gone | ladder_vth with its first dummy body removed | ladder fails, 5 bodies |
+| ladder_no_extblock | ladder_vth with its EXTBlock removed | ladder fails, 6 of 6 bodies outside EXTBlock |
+| ladder_gap | ladder_min with a 0.2 µm gap in its ring | ring fails, 0 holes and 4 of 4 resistor bodies in no ring |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
 | two_pairs, wrapped_pair | two pair_n_1d instances under a new top cell, and one under a top cell of its own name | read fails, the top cell holds instances |
@@ -131,11 +174,18 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | a_finger_short, b_finger_short | A or B with one finger fewer in the netlist | LVS fails |
 | gate_swap | XA1's gate on GB | LVS fails |
 | missing_netlist, empty_netlist, no_subckt, other_cell_netlist, missing_gds, text_gds | bad inputs | LVS fails |
-| cdl_rewrite, cdl_shorted | the CDL written for a fixture netlist against a hand-written one | equal |
+| match_mirror, match_ladder | mirror_taps and ladder_vth against their own netlists | LVS passes |
+| mirror_a_short | mirror_tail against a netlist with one A unit fewer | LVS fails |
+| ladder_taps_swapped | ladder_vth against a netlist with T1 and T2 swapped | LVS fails |
+| ladder_no_extblock | ladder_vth with EXTBlock removed, against its own netlist | LVS fails |
+| cdl_rewrite, cdl_shorted, cdl_resistor | the CDL written for a fixture netlist (MOS, MOSCAP dummies, rppd units and dummies) against a hand-written one | equal |
 
 The planted fault `guard_ring_gap` (`tests/faults/guard_ring_gap.patch`) stops the right side of every
 guard ring 0.2 µm short of the top side. The sign-off's faults check applies it to a copy, rebuilds the
 cells and runs `make check-invariants`, which must fail with "ring is one region with 0 holes".
+The fault `mirror_unit_taken` (`tests/faults/mirror_unit_taken.patch`) drains the first A unit of a
+mirror's first row onto SRC, so A holds one unit less than its dict gives, and `make check-invariants`
+must fail with "A holds 3 units (6 fingers), the dict gives 4" (mirror_taps and mirror_tail).
 
 ## Run times
 
@@ -154,8 +204,8 @@ cells running at once.
 
 ## Limits
 
-The centroid and dummy rules know the diff_pair's gate nets (GA and GB). The mirror array's unit
-counts come with that primitive. A row is one diffusion region, so a layout that splits one row of
+The centroid and dummy rules know the diff_pair's gate nets (GA and GB), and the mirror rules the
+mirror's fixed nets (R, VC and SRC). A ladder's bodies must stand in one row. A row is one diffusion region, so a layout that splits one row of
 units into separate diffusions must end each piece in dummies. The ring rule takes the outermost tap
 region of the GDS as the primitive's ring, so it is run on each primitive's own GDS; a GDS with
 subcells is refused, and a block needs each of its primitives checked on its own until blocks are

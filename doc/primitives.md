@@ -28,10 +28,10 @@ a cell millimetres wide.
 | what you give | rule |
 |---|---|
 | a key | must be one of the primitive's keys below, and appear once |
-| a size in microns (w, l, width, ring) | a plain decimal number, finite, on the 5 nm grid, not under the kit's minimum or the contact rule and not over the maximum given in the key table |
+| a size in microns (w, l, width, ring, the cascode's w and l) | a plain decimal number, finite, on the 5 nm grid, not under the kit's minimum or the contact rule and not over the maximum given in the key table |
 | a coordinate in microns (inner) | a plain decimal number, finite, on the 5 nm grid, within ±1000 µm of the origin |
-| a count (fingers, units, dummies, port) | a whole decimal number, not under the minimum and not over the maximum given in the key table |
-| the gate area of one device | at most 2000 µm²: fingers × units × w × l for a side of a pair, units × w × l for a MOSCAP |
+| a count (fingers, units, dummies, port, a ratio's unit count, a tap index) | a whole decimal number, not under the minimum and not over the maximum given in the key table |
+| the gate area of one device | at most 2000 µm²: fingers × units × w × l for a side of a pair, units × w × l for a MOSCAP, count × fingers × w × l for each letter of a mirror, and units × w × l of a ladder's bodies |
 | a device | one of the devices listed for the primitive |
 | the cell name | a letter, then letters, digits or underscores; not the name of a cell from another folder that is open in the session |
 
@@ -155,12 +155,161 @@ well sees in the stage (0.7 V), where the junction is largest. The junction is e
 and at the other corners the kit's diode gives less (see `doc/voltage-plan.md`), so the fixed value
 is the larger one.
 
+## resistor_ladder
+
+A ladder of identical straight rppd bars standing side by side, joined in series, with dummy bars at
+both ends of the row and a ptap ring around it. Each bar is a body `w` wide and `l` long with a poly
+head at each end. A head is 0.43 µm long and holds a row of square contacts that starts exactly
+0.20 µm past the body (Rppd.c), under a Metal1 pad. The bars stand at a pitch of `w` + 0.48 µm.
+Neighbouring units are joined by Metal1 links between their heads, at the top and the bottom in turn,
+so the current runs up one bar and down the next. Node 0 is the bottom head of the first unit (BOT)
+and node `units` is the free head of the last unit (TOP), which lies at the top for an odd unit
+count and at the bottom for an even one.
+
+| key | default | rule |
+|---|---|---|
+| device | `rppd` | `rppd` only |
+| w | `1.0` | body width, at least 0.5 µm, at most 100 µm |
+| l | `10.0` | body length, at least 0.5 µm, at most 50 µm |
+| units | `4` | units in series, at least 1, at most 256; units × w × l at most 2000 µm² of body, and the row of units and dummies, (units + 2 × dummies) × (w + 0.48 µm), at most 1000 µm long |
+| taps | `{1 2 3}` | a Tcl list of the nodes that become ports, each a whole number from 1 to units − 1, in increasing order and given once; `{}` gives no tap |
+| dummies | `1` | dummy bars at each end of the row, at least 1, at most 8 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm, at most 10 µm |
+
+| port | meaning |
+|---|---|
+| TOP | node `units`, the upper end (vrefp in the threshold ladder) |
+| BOT | node 0, the lower end (vrefn) |
+| T1, T2, ... | node i for each tap i, in the order the taps are given |
+| B | the ptap ring, which is the substrate and the bars' body terminal |
+
+Both heads of every dummy are tied to B, the outermost dummies by Metal1 out to the ring and the
+others by links to their neighbours. The ring sits 0.60 µm from the poly, further than in the other
+primitives, because the bars' pSD must stay clear of the ring's pSD (Magic merges pSD across gaps under
+0.37 µm) and EXTBlock must stay 0.31 µm from the ring's pSD (EXTB.c).
+
+Magic writes rppd without EXTBlock (111/0), and without it Magic reads the GDS back with no resistor
+and the kit's KLayout LVS finds none either. The kit's DRC does not notice the missing layer. `make`
+therefore runs `tomecells/extblock.py` on each GDS right after Magic writes it. The script finds every
+rppd body as the kit's LVS deck does (PolyRes 128/0 inside pSD 14/0 and SalBlock 28/0, not under nSD
+7/0), and adds EXTBlock 0.20 µm past the body's sides and 0.18 µm around each poly head, as in the
+kit's rppd cell. It fills gaps under 0.31 µm (EXTB.b), so one shape covers the whole row. A GDS
+without rppd is left as it is, and a missing or unreadable GDS stops the build. For the same reason
+the sign-off configuration judges a ladder on `build/gds/CELL.gds`, not on its `.mag`.
+`make test-extblock` runs the step on copies of the built ladders with EXTBlock removed. For
+ladder_min it must give the hand figure of 12.316 µm² (3.80 × 3.22 µm around the heads, plus
+0.02 µm at each outer body side over the 2.0 µm bodies), for the other ladders what the build gave,
+and it must leave a cell without rppd unchanged and fail on a missing, empty or garbled GDS.
+
+In the hand-written netlist, each unit and each dummy is one kit device
+`XRk a b B rppd w=..u l=..u m=1 b=0`, and a dummy has all three terminals on B.
+
+The threshold ladder was checked by hand against the kit's model. With the typical sheet resistance
+of 260 Ω/sq, an effective width of `w` + 0.006 µm and 35 Ω·µm / `w` at each end, a unit is
+R = 260 · l / (w + 0.006) + 2 · 35 / w.
+
+| ladder_vth unit, w 1.0 µm, l 38.5 µm | R (Ω) |
+|---|---|
+| hand calculation | 10020 |
+| ngspice operating point, schematic netlist | 9961.3 |
+| ngspice operating point, Magic's extracted netlist | 9961.3 |
+
+The simulated unit is 0.6 % under the hand figure. With 0.4 V across the ladder (vrefp 0.50 V, vrefn
+0.10 V), the taps sit at 200, 300 and 400 mV, so a tap one unit off moves a trip point by 100 mV.
+The figures are from `signoff sim signoff/tomecells.toml rppd_unit --corner tt --schematic` and the
+same command without `--schematic`, on the commit that added the ladder, on 2026-12-20. The testbench is `benches/rppd_unit.sp`.
+
+## mirror_array
+
+A current mirror made of identical units: a reference R and outputs named by single capital letters,
+each a whole number of units, placed in rows of a common-centroid pattern, with the cascode devices
+in a row of their own above them and a guard ring around all. A unit is `fingers` gate fingers of
+`w` by `l` that share their drains and start and end on the source rail. The ratio of an output to
+the reference is the ratio of their unit counts, never of widths:
+
+    tomecells::mirror_array mirror_taps {device sg13_lv_nmos w 2.0 l 2.0 fingers 2 ratio {R 4 A 4 B 4 C 4 D 4}
+        pattern ABRCD/DCRBA/CDRAB/BARDC dummies 1 cascode {w 2.0 l 0.3}} mag
+
+The pattern gives the rows of units, lowest first, joined by `/`, and its letter counts must equal the
+ratio. Each letter's centroid must lie on the centre of the array in x and in y wherever its count
+allows, which is always for an even count and, for an odd count, only along a row or column of odd
+length. Where it cannot, the pattern must bring it as close as an odd count can, 1/(2n) of a unit
+for a count of n, and the dict check prints that offset when the cell is drawn:
+
+    tomecells::mirror_array: A lies 1/6 unit left of the centre, the least an odd count of 3 in a row of 8 allows
+
+With cascodes, the mirror is the low-voltage cascode form. R is the drain of the reference's cascode
+and the gate of every unit, and each output's units drain into the sources of that output's cascode
+units. Every letter has as many cascode units as units, each of `fingers` fingers of the cascode's
+size, so that all cascodes run at one current density. The cascode row holds one diffusion island
+a letter, the reference's in the middle, each with its own dummies at both ends. With `cascode none`
+the mirror is a simple one and R is the drain of the diode-connected reference.
+
+| key | default | rule |
+|---|---|---|
+| device | `sg13_lv_nmos` | `sg13_lv_nmos` (ptap ring) or `sg13_lv_pmos` (ntap ring, the array in the ring's own n-well) |
+| w | `2.0` | width of one finger, at least 0.30 µm, at most 100 µm |
+| l | `1.0` | gate length, at least 0.13 µm, at most 50 µm |
+| fingers | `2` | fingers of one unit, even, at least 2, at most 64; fingers × letters of a row at most 256 |
+| ratio | `{R 2 A 2}` | single capital letters with their unit counts, the reference R and at least one output, each count from 1 to 256 and 256 units in all; count × fingers × w × l at most 2000 µm² for every letter |
+| pattern | `ARRA` | rows of the ratio's letters of equal length, joined by `/`, with exactly the ratio's counts and the centroids described above |
+| dummies | `1` | dummy fingers at each end of every row and of every cascode island, at least 1, at most 8 |
+| cascode | `{w 2.0 l 0.5}` | `none`, or the cascode unit's `w` and `l` as a dict (a size left out is the unit's), in the limits of `w` and `l` |
+| ring | `0.5` | guard-ring width, at least 0.30 µm, at most 10 µm |
+
+| port | meaning |
+|---|---|
+| R | reference input, the gate of every unit |
+| A, B, ... | the drain of each output, in the order of the ratio |
+| VC | cascode gate, only with cascodes |
+| SRC | source rail of every unit |
+| BULK | the ring: the substrate (NMOS) or the array's n-well (PMOS), which the level above ties to a supply |
+
+The ring is BULK and not B, as in the other primitives, because B can be an output.
+
+Each row has the gate bar of its units below it (poly and Metal1 over a contact bar) and its tracks
+above it in Metal2, one for SRC and one for each letter's drain. Dummy gates are tied to their row's
+source through the end contacts, so a dummy is off whatever the rails. Metal3 straps join the SRC
+tracks of all rows at both sides. With cascodes, a Metal3 strap from each island's source track runs
+down through the rows to that letter's drain tracks, and one from the reference island's drain track
+reaches every gate bar. Without cascodes the output tracks are strapped at both sides and one strap
+in the middle joins R's tracks to the gate bars.
+
+In the hand-written netlist each unit is one kit device with `w` equal to fingers × w and `ng` equal
+to fingers, and so is each cascode unit. Each dummy finger is one device with gate, source and drain
+on SRC, or, in a cascode island, on the island's inner net. A cell with an odd count states its
+offset in a comment, as `cells/mirror_odd.spice` does.
+
+The ratio of every output was simulated on Magic's extracted netlist with wire resistance
+(`parasitics = "rc"`), by `benches/mirror_ratio.sp`. The reference takes 20 µA in mirror_taps and
+mirror_tail and 10 µA in the other two, every output is held at 0.60 V from a 1.2 V supply, and the
+cascode gates are at 0.55 V (NMOS) and 0.35 V (PMOS).
+
+| cell | output | unit counts | current ratio at tt | error |
+|---|---|---|---|---|
+| mirror_taps | A, B, C, D | 4 : 4 | 1.0083 to 1.0086 | +0.83 to +0.86 % |
+| mirror_odd | A, B | 3 : 2 | 1.5154 and 1.5153 | +1.03 % |
+| mirror_tail | A | 4 : 1 | 3.9789 | −0.53 % |
+| mirror_p_casc | A, B | 2 : 2 | 1.0002 and 1.0000 | +0.02 % and 0.00 % |
+
+The figures are from `signoff sim signoff/tomecells.toml mirror_ratio --corner tt` on the commit
+that added the mirror array, on 2026-12-20, and the hand figure is the ratio of unit counts. Every
+output is within 2 % of it. The NMOS errors come from the units' drain voltages, which the cascodes set.
+The reference's cascode has only R's own voltage (about 0.35 V in mirror_taps) on its drain while an
+output's cascode has 0.60 V, so their gate-source voltages, and with them the units' drains, differ
+a little. A cascode gate too low pushes the units towards triode and one too high pushes the
+reference's cascode there. Over a sweep of the NMOS cascode gate on the schematic, the error of
+mirror_taps was 7.8 % at 0.40 V, 3.9 % at 0.45 V, 1.4 % at 0.50 V, 0.8 % from 0.55 to 0.65 V and
+1.3 % at 0.70 V, so the bias cell must hold VC between about 0.55 and 0.65 V at this current. The
+error is the same for every tap, so it does not enter the tap-to-tap mismatch.
+
 ## Cells
 
 Each cell has a dict file `cells/NAME.dict` and a netlist `cells/NAME.spice` written by hand from the
 design intent. The sign-off matches the layout against that netlist, so LVS checks the generator.
-Every cell also passes the layout invariants (closed ring, common centroid, end dummies) and the
-kit's KLayout LVS, as described in `doc/layout_checks.md`.
+Every cell also passes the layout invariants (closed ring, common centroid, end dummies, and the
+unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as described in
+`doc/layout_checks.md`.
 
 | cell | device | finger W / L (µm) | fingers | units a side | row pattern | dummies an end | area (µm²) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|
@@ -177,7 +326,29 @@ kit's KLayout LVS, as described in `doc/layout_checks.md`.
 | moscap_p_12 | sg13_lv_pmos | 4.0 / 2.0 | 12 | CCCC / CCCC / CCCC | 1 | 289.68 | 55.67 | 37.61 |
 | moscap_n_4 | sg13_lv_nmos | 3.0 / 1.0 | 4 | CC / CC | 1 | 75.88 | 7.90 | none |
 
+| cell | device | unit W / L (µm) | units | taps | dummies an end | unit, hand (Ω) | area (µm²) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|
+| ladder_vth | rppd | 1.0 / 38.5 | 4 | 1 2 3 | 1 | 10020 | 443.67 | 40.16 |
+| ladder_cgm | rppd | 2.0 / 9.5 | 4 | 1 2 3 | 1 | 1266 | 210.25 | 18.33 |
+| ladder_min | rppd | 0.5 / 2.0 | 2 | 1 | 1 | 1168 | 29.18 | 1.71 |
+
+| cell | device | finger W / L (µm) | fingers | ratio | pattern | cascode W / L (µm) | gate a tap (µm²) | area (µm²) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| mirror_taps | sg13_lv_nmos | 2.0 / 2.0 | 2 | R 4, A to D 4 each | ABRCD / DCRBA / CDRAB / BARDC | 2.0 / 0.3 | 32 | 1297.91 | 245.19 |
+| mirror_tail | sg13_lv_pmos | 2.0 / 1.0 | 2 | R 1, A 4 | AARAA | none | 4 (R), 16 (A) | 130.53 | 19.12 |
+| mirror_p_casc | sg13_lv_pmos | 1.0 / 1.0 | 2 | R 2, A 2, B 2 | ABRRBA | 1.0 / 0.5 | 4 | 208.72 | 38.50 |
+| mirror_odd | sg13_lv_nmos | 1.0 / 0.5 | 2 | R 2, A 3, B 3 | BAARRBBA | 1.0 / 0.5 | 3 | 207.78 | 40.61 |
+
+mirror_taps is the bias cell's tap array (four taps of 32 µm², DR-11), mirror_tail the 1:4 local
+mirror of a PMOS-input buffer's tail (DR-12), mirror_p_casc a PMOS cascode source, and mirror_odd a
+mirror with odd counts in an even row, whose A and B lie 1/6 unit either side of the centre.
+
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
 signoff/tomecells.toml` on the cells built by `make` from this commit. For the PMOS MOSCAP cells the
 wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse bias. The
 capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
+
+The wiring figure of a ladder includes each bar's body capacitance to the substrate (about 5 fF a bar
+in ladder_vth, 33 of its 40 fF), which Magic extracts on a floating net of its own. The kit's rppd
+model holds that capacitance as well, and each floating net couples to the ladder's nodes by less
+than 0.05 fF.
