@@ -186,6 +186,21 @@ proc tomecells::via_at {kind x y} {
     rect $kind [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
+# Poly bar at ybar under gates from x0 to x1, widened to hold a contact, with its contact bar;
+# returns the bar's ends and the ends of the Metal1 over the contact
+proc tomecells::gate_bar {x0 x1 ybar} {
+    variable co; variable co_sur; variable m1_end
+    set hp [expr {$co/2.0 + $co_sur}]
+    set mid [snap [expr {($x0 + $x1) / 2.0}]]
+    set x0 [expr {min($x0, $mid - $hp)}]
+    set x1 [expr {max($x1, $mid + $hp)}]
+    rect poly $x0 [expr {$ybar - 0.15}] $x1 [expr {$ybar + 0.15}]
+    set c0 [expr {$x0 + $co_sur}]
+    set c1 [expr {$x1 - $co_sur}]
+    rect pc $c0 [expr {$ybar - $co/2.0}] $c1 [expr {$ybar + $co/2.0}]
+    return [list $x0 $x1 [expr {$c0 - $m1_end}] [expr {$c1 + $m1_end}]]
+}
+
 # Port label on metal
 proc tomecells::port_label {name layer x0 y0 x1 y1 index} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]

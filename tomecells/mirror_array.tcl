@@ -215,21 +215,10 @@ proc tomecells::mirror_row {diff cont x0 yb w l gates nets tracks} {
             set start $i
         }
     }
-    set hp [expr {$co/2.0 + $co_sur}]
     set bar {}
     foreach run $runs {
         lassign $run kind i0 i1
-        set x0b [lindex $gx $i0]
-        set x1b [expr {[lindex $gx $i1] + $l}]
-        set mid [snap [expr {($x0b + $x1b) / 2.0}]]
-        set x0b [expr {min($x0b, $mid - $hp)}]
-        set x1b [expr {max($x1b, $mid + $hp)}]
-        rect poly $x0b [expr {$ybar - 0.15}] $x1b [expr {$ybar + 0.15}]
-        set c0 [expr {$x0b + $co_sur}]
-        set c1 [expr {$x1b - $co_sur}]
-        rect pc $c0 [expr {$ybar - $co/2.0}] $c1 [expr {$ybar + $co/2.0}]
-        set m0 [expr {$c0 - $m1_end}]
-        set m1 [expr {$c1 + $m1_end}]
+        lassign [gate_bar [lindex $gx $i0] [expr {[lindex $gx $i1] + $l}] $ybar] x0b x1b m0 m1
         if {$kind eq "X"} {
             if {$i0 == 0} { set m0 [expr {$x0 + $e - $gc - $m1w/2.0}] }
             if {$i1 == $n - 1} { set m1 [expr {$x0 + $rw - $e + $gc + $m1w/2.0}] }

@@ -79,23 +79,12 @@ proc tomecells::moscap_row {p n yb flip} {
     }
 
     # gate bar over the units, one pad for the dummies at each end
-    set hp [expr {$co/2.0 + $co_sur}]
     set spans [list [list G $d [expr {$n - $d - 1}]] \
                    [list W 0 [expr {$d - 1}]] \
                    [list W [expr {$n - $d}] [expr {$n - 1}]]]
     foreach span $spans {
         lassign $span net i0 i1
-        set x0 [lindex $gx $i0]
-        set x1 [expr {[lindex $gx $i1] + $l}]
-        set mid [expr {($x0 + $x1) / 2.0}]
-        set x0 [expr {min($x0, $mid - $hp)}]
-        set x1 [expr {max($x1, $mid + $hp)}]
-        rect poly $x0 [expr {$ybar - 0.15}] $x1 [expr {$ybar + 0.15}]
-        set c0 [expr {$x0 + $co_sur}]
-        set c1 [expr {$x1 - $co_sur}]
-        rect pc $c0 [expr {$ybar - $co/2.0}] $c1 [expr {$ybar + $co/2.0}]
-        set m0 [expr {$c0 - $m1_end}]
-        set m1 [expr {$c1 + $m1_end}]
+        lassign [gate_bar [lindex $gx $i0] [expr {[lindex $gx $i1] + $l}] $ybar] x0 x1 m0 m1
         if {$net eq "W"} {
             # dummy gates to the outer plate strip
             if {$i0 == 0} { set m0 [expr {$e - $gc - $m1w/2.0}] } else { set m1 [expr {$rw - $e + $gc + $m1w/2.0}] }
