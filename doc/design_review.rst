@@ -136,7 +136,8 @@ design review's own probes and estimates. None of them has been run again by the
        four, but 4.44 % for the tap farthest from the mean, which is the row's figure, so the taps
        need 26 µm² or more. The tap cell mirror_taps now holds 32 µm² a tap (four units of two
        2.0/2.0 µm fingers), for which size.tcl gives 1.81 % against the mean and 2.72 % for the
-       farthest tap at 3σ. The Monte Carlo comes with the bias cell.
+       farthest tap at 3σ (``make sizing`` in the clean-clone ``.ci/run`` of b0ece0c). The Monte
+       Carlo comes with the bias cell.
    * - DR-12
      - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
        300 µA tails draw 1.89 mA.
@@ -328,7 +329,7 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
    * - mirror_unit_taken
      - the invariant check (a command fault, no corner)
      - caught: ``make check-invariants`` fails with "A holds 3 units (6 fingers), the dict gives 4"
-       (FAULT_RUN)
+       (signoff faults in the clean-clone ``.ci/run`` of b0ece0c)
      - not applicable
      - not applicable
    * - mirror_unit_removed

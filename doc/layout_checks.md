@@ -93,7 +93,7 @@ The odd-count offset of mirror_odd (BAARRBBA, fingers 2, l 0.5 µm) was worked o
 two fingers at a gate pitch of 0.5 + 2 × 0.19 = 0.88 µm, so the unit pitch is 1.76 µm. A sits at
 units 1, 2 and 7, whose mean 10/3 lies 1/6 unit left of the centre 3.5, and B at 0, 5 and 6, 1/6 unit
 right. That is 0.2933 µm, which the check prints as `A dx -293.33` and `B dx +293.33` (case
-`mirror_odd_least`).
+`mirror_odd_least` in the clean-clone `.ci/run` of b0ece0c).
 
 The centroid of pair_n_2d was worked out by hand from the drawn coordinates. Gate i of a row (dummies
 included) is centred at x = 0.59 + 0.88 i µm, so both A and B average i = 5.5 and x = 5.43 µm. Row 0

@@ -217,7 +217,8 @@ R = 260 · l / (w + 0.006) + 2 · 35 / w.
 The simulated unit is 0.6 % under the hand figure. With 0.4 V across the ladder (vrefp 0.50 V, vrefn
 0.10 V), the taps sit at 200, 300 and 400 mV, so a tap one unit off moves a trip point by 100 mV.
 The figures are from `signoff sim signoff/tomecells.toml rppd_unit --corner tt --schematic` and the
-same command without `--schematic`, on the commit that added the ladder, on 2026-12-20. The testbench is `benches/rppd_unit.sp`.
+same command without `--schematic`, on a clean clone of b0ece0c after its `.ci/run`, on 2026-12-20.
+The testbench is `benches/rppd_unit.sp`.
 
 ## mirror_array
 
@@ -292,13 +293,14 @@ cascode gates are at 0.55 V (NMOS) and 0.35 V (PMOS).
 | mirror_tail | A | 4 : 1 | 3.9789 | −0.53 % |
 | mirror_p_casc | A, B | 2 : 2 | 1.0002 and 1.0000 | +0.02 % and 0.00 % |
 
-The figures are from `signoff sim signoff/tomecells.toml mirror_ratio --corner tt` on the commit
-that added the mirror array, on 2026-12-20, and the hand figure is the ratio of unit counts. Every
+The figures are from `signoff sim signoff/tomecells.toml mirror_ratio --corner tt` on a clean clone
+of b0ece0c after its `.ci/run`, on 2026-12-20, and the hand figure is the ratio of unit counts. Every
 output is within 2 % of it. The NMOS errors come from the units' drain voltages, which the cascodes set.
 The reference's cascode has only R's own voltage (about 0.35 V in mirror_taps) on its drain while an
 output's cascode has 0.60 V, so their gate-source voltages, and with them the units' drains, differ
 a little. A cascode gate too low pushes the units towards triode and one too high pushes the
-reference's cascode there. Over a sweep of the NMOS cascode gate on the schematic, the error of
+reference's cascode there. Over a sweep of the bench's `vcn` on the schematic netlists of b0ece0c
+(`signoff sim ... --schematic`, one run a value), the error of
 mirror_taps was 7.8 % at 0.40 V, 3.9 % at 0.45 V, 1.4 % at 0.50 V, 0.8 % from 0.55 to 0.65 V and
 1.3 % at 0.70 V, so the bias cell must hold VC between about 0.55 and 0.65 V at this current. The
 error is the same for every tap, so it does not enter the tap-to-tap mismatch.
@@ -344,9 +346,10 @@ mirror of a PMOS-input buffer's tail (DR-12), mirror_p_casc a PMOS cascode sourc
 mirror with odd counts in an even row, whose A and B lie 1/6 unit either side of the centre.
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
-signoff/tomecells.toml` on the cells built by `make` from this commit. For the PMOS MOSCAP cells the
-wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse bias. The
-capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
+signoff/tomecells.toml` on the cells built by `make`, in the clean-clone `.ci/run` of b0ece0c for
+the mirrors and ladders and of the commits that added the other cells before them. For the PMOS
+MOSCAP cells the wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse
+bias. The capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
 
 The wiring figure of a ladder includes each bar's body capacitance to the substrate (about 5 fF a bar
 in ladder_vth, 33 of its 40 fF), which Magic extracts on a floating net of its own. The kit's rppd

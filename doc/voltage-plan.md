@@ -176,7 +176,9 @@ By Pelgrom with A_VT = 3.9 mV·µm, a comparator pair of 2.0 × 0.5 µm has σ =
 current. One tap against the mean of four gives 2.95 % at 3σ, but the row's figure is the tap
 farthest from the mean, which `size.tcl` draws 20,000 times with a fixed seed: 4.44 % at 3σ against
 ±3 %. The tap cells of the mirror array therefore need about 2.2 times more gate, 26 µm² or more
-(DR-11). The Monte Carlo figures come with the threshold and bias benches.
+(DR-11). The tap cell that was then drawn, mirror_taps, has 32 µm² a tap, and `plan.tcl` now holds
+that size, for which `size.tcl` gives 2.72 % at 3σ for the farthest tap (`make sizing` in the
+clean-clone `.ci/run` of b0ece0c). The Monte Carlo figures come with the threshold and bias benches.
 
 ## What this leaves unmet
 
