@@ -13,12 +13,12 @@ export PYTHON_EXE := $(PYTHON)
 CONFIG   := signoff/tomecells.toml
 
 # cells whose n-well is a plate, and the lowest reverse bias that well sees
-WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12
+WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12 moscap_p_dense
 WELL_BIAS  := W=0.7
-STUDY      := moscap_cv buffer_window buffer_open_loop
+STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock \
+.PHONY: all cells wells study attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -94,11 +94,13 @@ build/wells/%.spice: build/mag/%.mag checks/well_junction.py
 	@mv $@.tmp $@
 
 # study benches at every corner, one run record per bench and corner
+# Each bench runs its corners in turn, because signoff sim empties the bench's run folder, and
+# the benches run side by side.
 study: cells wells
 	@mkdir -p build/study
-	@rc=0; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
 	for bench in $(STUDY); do \
-	    for corner in $(CORNERS); do \
+	    ( rc=0; for corner in $(CORNERS); do \
 	        out=build/study/$$bench.$$corner; \
 	        /usr/bin/time -o $$out.cpu -f '%U %S' \
 	            signoff sim $(CONFIG) $$bench --corner $$corner >$$out.log 2>&1 || rc=1; \
@@ -112,6 +114,36 @@ study: cells wells
 	        else \
 	            cat $$out.log; echo "study: $$bench at $$corner printed no figures"; rc=1; \
 	        fi; \
+	    done; exit $$rc ) & pids="$$pids $$!"; \
+	done; \
+	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+
+# buffer attempts on the study benches, one record an attempt, bench and corner
+ATTEMPTS := $(patsubst blocks/stage/attempts/%.spice,%,$(wildcard blocks/stage/attempts/buffer_2s_*.spice))
+ATTEMPT_BENCHES := buffer_window buffer_step
+
+attempts: cells wells
+	@mkdir -p build/attempts
+	@echo 'include = "$(CONFIG)"' >build/attempts/attempts.toml
+	@for attempt in $(ATTEMPTS); do \
+	    for bench in $(ATTEMPT_BENCHES); do \
+	        sed "s#^.include \$$ROOT/blocks/stage/buffer.spice#.include \$$ROOT/blocks/stage/attempts/$$attempt.spice#" \
+	            benches/$$bench.sp >build/attempts/$$bench.$$attempt.sp; \
+	        printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$bench-$$attempt \
+	            build/attempts/$$bench.$$attempt.sp >>build/attempts/attempts.toml; \
+	    done; \
+	done
+	@rc=0; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	for attempt in $(ATTEMPTS); do \
+	    for bench in $(ATTEMPT_BENCHES); do \
+	        for corner in $(CORNERS); do \
+	            out=build/attempts/$$attempt.$$bench.$$corner; \
+	            signoff sim build/attempts/attempts.toml $$bench-$$attempt --corner $$corner --schematic \
+	                >$$out.log 2>&1 || rc=1; \
+	            { echo "# run: signoff sim build/attempts/attempts.toml $$bench-$$attempt --corner $$corner --schematic, commit $$commit, $$(date +%F)"; \
+	              grep "^$$bench-$$attempt $$corner:" $$out.log; } >$$out.txt; \
+	            sed -n 2p $$out.txt | grep . || { cat $$out.log; rc=1; }; \
+	        done; \
 	    done; \
 	done; exit $$rc
 

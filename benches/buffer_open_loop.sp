@@ -1,40 +1,63 @@
-Residue buffer open-loop gain with the loop broken
+Residue buffer open-loop gain with the loop broken, in phi2 after a phi1 preset
 .include $ROOT/blocks/stage/buffer.spice
-.param vcm=0.30 itail=80u
+.options reltol=1e-4
+
+.param vcm=0.30 vb=0.90 itap=25u delta=0.5m
+.param cgates=25.4f cwire=30f
+.param tfirst=11n tr=100p tread=600n
 .csparam vcm={vcm}
+.csparam delta={delta}
+.csparam tread={tfirst + tread}
+
+Vss vss 0 0
+Vb vbw 0 {vb}
+
+* real load of one output, as in buffer_window
+.subckt load out vbw
+Xc1 out vbw 0 moscap_p_dense
+Xc4 out vbw 0 moscap_p_dense
+Cgates out 0 {cgates}
+Cwire out 0 {cwire}
+.ends
+
+* buffer off for one phi1, then on for 600 ns, six time constants of the dominant pole
+Ven en 0 pwl(0 0 {tfirst} 0 {tfirst+tr} {vdd})
+Venb enb 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tr} 0)
 
 * closed-loop copy sets the output level
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-Venb enb 0 0
-Vin in 0 dc {vcm}
-Ibias1 ibuf1 0 {itail/4}
-Xclosed vdd vss in closed closed ibuf1 en enb buffer
+Vddc vddc 0 {vdd}
+Vin in 0 {vcm}
+Ic ibc 0 {itap}
+Xclosed vddc vss in closed closed ibc en enb buffer
+Xlc closed vbw load
 
-* open-loop copy: the inverting input is a source trimmed to that level
-Vinp inp 0 dc {vcm} ac 1
-Vinn inn 0 dc {vcm}
-Ibias2 ibuf2 0 {itail/4}
-Xopen vdd vss inp inn open ibuf2 en enb buffer
+* open-loop copies: the inverting input follows the closed copy's output, and the
+* non-inverting input sits delta above or below vcm, so both copies share its offset
+Einn inn 0 closed 0 1
+Vinp inp 0 {vcm+delta}
+Vinm inm 0 {vcm-delta}
+Vddp vddp 0 {vdd}
+Ip ibp 0 {itap}
+Xplus vddp vss inp inn outp ibp en enb buffer
+Xlp outp vbw load
+Vddm vddm 0 {vdd}
+Im ibm 0 {itap}
+Xminus vddm vss inm inn outm ibm en enb buffer
+Xlm outm vbw load
 
 .control
-op
-let level = v(closed)
-set level = "$&level"
+tran 100p $&tread
 
-* find the inverting input that gives the closed-loop output level
-dc Vinn 0.25 0.35 0.05m
-meas dc vinn when v(open)=$level > /dev/null
-set vinn = "$&vinn"
-alter Vinn dc = $vinn
-
-* gain from the non-inverting input at 10 kHz
-ac lin 1 10k 10k
-let a0_open_db = db(abs(v(open)))
-let offset_mv = ($vinn - vcm)*1e3
+* gain from the two open outputs, offset from the closed copy
+meas tran vp find v(outp) at=$&tread > /dev/null
+meas tran vm find v(outm) at=$&tread > /dev/null
+meas tran vc find v(closed) at=$&tread > /dev/null
+let a0_open_db = db((vp - vm)/(2*delta))
+let offset_mv = (vc - vcm)*1e3
+let swing_mv = (vp - vm)*1e3
 echo "a0_open_db = $&a0_open_db"
 echo "offset_mv = $&offset_mv"
+echo "swing_mv = $&swing_mv"
 
 * CPU time of this ngspice process
 shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"

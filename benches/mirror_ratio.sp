@@ -31,6 +31,12 @@ Vpc_b bp 0 dc {vout}
 Vpc_vc vcp 0 dc {vcp}
 Xpc rp ap bp vcp vdd vdd mirror_p_casc
 
+* mirror_buf: the 25 uA tap out of the two-unit reference, outputs at the tail's voltage
+Ibuf rb 0 25u
+Vbuf_a ab 0 dc {vout}
+Vbuf_b bb 0 dc {vout}
+Xbuf rb ab bb vdd vdd mirror_buf
+
 Vdd vdd 0 dc 1.2
 
 .control
@@ -46,6 +52,8 @@ let odd_b = -i(Vodd_b)/10u
 let tail_a = i(Vtail_a)/20u
 let pc_a = i(Vpc_a)/10u
 let pc_b = i(Vpc_b)/10u
+let buf_a = i(Vbuf_a)/25u
+let buf_b = i(Vbuf_b)/25u
 echo "taps_a_ratio = $&taps_a"
 echo "taps_b_ratio = $&taps_b"
 echo "taps_c_ratio = $&taps_c"
@@ -55,6 +63,8 @@ echo "odd_b_ratio = $&odd_b"
 echo "tail_a_ratio = $&tail_a"
 echo "p_casc_a_ratio = $&pc_a"
 echo "p_casc_b_ratio = $&pc_b"
+echo "buf_a_ratio = $&buf_a"
+echo "buf_b_ratio = $&buf_b"
 
 * error against the count ratio, in %
 let e1 = 100*(taps_a - 1)
@@ -64,7 +74,11 @@ let e4 = 100*(pc_a - 1)
 echo "taps_a_error_pct = $&e1"
 echo "odd_a_error_pct = $&e2"
 echo "tail_a_error_pct = $&e3"
+let e5 = 100*(buf_a/6 - 1)
+let e6 = 100*(buf_b/0.5 - 1)
 echo "p_casc_a_error_pct = $&e4"
+echo "buf_a_error_pct = $&e5"
+echo "buf_b_error_pct = $&e6"
 
 * reference voltages
 let v_taps_r = v(rt)

@@ -5,6 +5,7 @@ MOSCAP C(V) study of the sampling capacitor arrays
 
 * well size as drawn, from checks/well_junction.py on each GDS
 .param a6=123.585e-12 p6=44.92e-6 a9=191.403e-12 p9=55.5e-6 a12=226.936e-12 p12=60.26e-6
+.param adn=187.431e-12 pdn=55.86e-6
 
 * moscap_p_6: AC on the gate, then AC on the well
 Vg6 g6 0 dc {vcm} ac 1
@@ -30,6 +31,14 @@ Vh12 h12 0 dc {vcm}
 Vx12 x12 0 dc {vb} ac 1
 XW12 h12 x12 0 moscap_p_12
 
+* moscap_p_dense
+Vgdn gdn 0 dc {vcm} ac 1
+Vwdn wdn 0 dc {vb}
+Xdn gdn wdn 0 moscap_p_dense
+Vhdn hdn 0 dc {vcm}
+Vxdn xdn 0 dc {vb} ac 1
+XWdn hdn xdn 0 moscap_p_dense
+
 * kit n-well diode of each drawn well at the lowest well voltage
 Vd6 d6 0 dc {vwell_min} ac 1
 XD6 d6 0 ddnwpsub ab={a6} pb={p6}
@@ -37,24 +46,28 @@ Vd9 d9 0 dc {vwell_min} ac 1
 XD9 d9 0 ddnwpsub ab={a9} pb={p9}
 Vd12 d12 0 dc {vwell_min} ac 1
 XD12 d12 0 ddnwpsub ab={a12} pb={p12}
+Vddn ddn 0 dc {vwell_min} ac 1
+XDdn ddn 0 ddnwpsub ab={adn} pb={pdn}
 
 .control
 let f = 100e3
 let k = 1e15/(2*pi*f)
 
 * C(V) table, gate voltage against the well
-echo "vin_v  vgw_v  c6_fF  c9_fF  c12_fF"
+echo "vin_v  vgw_v  c6_fF  c9_fF  c12_fF  cd_fF"
 let vin = 0.30 - 0.60
 while vin < 0.30 + 0.41
   alter Vg6 dc = vin
   alter Vg9 dc = vin
   alter Vg12 dc = vin
+  alter Vgdn dc = vin
   ac lin 1 $&f $&f
   let c6 = abs(imag(i(Vg6)))*k
   let c9 = abs(imag(i(Vg9)))*k
   let c12 = abs(imag(i(Vg12)))*k
+  let cdn = abs(imag(i(Vgdn)))*k
   let vgw = vin - 0.90
-  echo "$&vin $&vgw $&c6 $&c9 $&c12"
+  echo "$&vin $&vgw $&c6 $&c9 $&c12 $&cdn"
   destroy
   let vin = vin + 0.05
 end
@@ -67,19 +80,24 @@ foreach point lo mid hi
   alter Vg6 dc = vin
   alter Vg9 dc = vin
   alter Vg12 dc = vin
+  alter Vgdn dc = vin
   alter Vh6 dc = vin
   alter Vh9 dc = vin
   alter Vh12 dc = vin
+  alter Vhdn dc = vin
   ac lin 1 $&f $&f
   let c6 = abs(imag(i(Vg6)))*k
   let c9 = abs(imag(i(Vg9)))*k
   let c12 = abs(imag(i(Vg12)))*k
+  let cdn = abs(imag(i(Vgdn)))*k
   let x6 = abs(imag(i(Vx6)))*k
   let x9 = abs(imag(i(Vx9)))*k
   let x12 = abs(imag(i(Vx12)))*k
+  let xdn = abs(imag(i(Vxdn)))*k
   echo "c6_$point$unit = $&c6"
   echo "c9_$point$unit = $&c9"
   echo "c12_$point$unit = $&c12"
+  echo "cd_$point$unit = $&cdn"
 
   * well plate to substrate, and the kit diode, at vcm
   * the well's own source minus what its gate source returns
@@ -87,15 +105,19 @@ foreach point lo mid hi
     let well6 = x6 - abs(imag(i(Vh6)))*k
     let well9 = x9 - abs(imag(i(Vh9)))*k
     let well12 = x12 - abs(imag(i(Vh12)))*k
+    let welldn = xdn - abs(imag(i(Vhdn)))*k
     let d6 = abs(imag(i(Vd6)))*k
     let d9 = abs(imag(i(Vd9)))*k
     let d12 = abs(imag(i(Vd12)))*k
+    let ddn = abs(imag(i(Vddn)))*k
     echo "well6_ff = $&well6"
     echo "well9_ff = $&well9"
     echo "well12_ff = $&well12"
+    echo "welld_ff = $&welldn"
     echo "diode6_ff = $&d6"
     echo "diode9_ff = $&d9"
     echo "diode12_ff = $&d12"
+    echo "dioded_ff = $&ddn"
   end
   destroy
   let n = n + 1

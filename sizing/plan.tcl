@@ -22,7 +22,7 @@ dict set plan phi2_ns 9.0
 # sampling capacitors and the parasitics on x and x4
 # Both capacitors of a half put their well on x, and the next stage keeps its wells off
 # its inputs, so x_wells is 2 and load_wells is 0.
-dict set plan cap_cell moscap_p_12
+dict set plan cap_cell moscap_p_dense
 dict set plan x_wells 2
 
 # switch junctions are estimates until the stage's switches are drawn
@@ -31,9 +31,17 @@ dict set plan switch_x4_ff 2.0
 
 # buffer
 dict set plan buffers 2
-# buffer of blocks/stage/buffer.spice: 80 uA tail, gm 674 uS at tt (buffer_window)
-dict set plan buffer_tail_ua 80
-dict set plan buffer_gm_id 16.9
+# two-stage buffer of blocks/stage/buffer.spice: a 150 uA first-stage tail from the 25 uA
+# tap through the local x6 mirror, and 20 x 12.5 uA in the output stage
+dict set plan buffer_tail_ua 150
+dict set plan buffer_mirror_gain 6
+dict set plan buffer_output_ua 250
+# Cc is two moscap_p_12 in depletion near 0 V, about 270 to 330 fF each. The 600 fF is an
+# estimate until the buffer's own C(V) is simulated.
+dict set plan buffer_miller_ff 600
+# First-stage gm/Id of pair_p_narrow at 75 uA a side and tt, from an ngspice operating point
+# of the pair alone with 0.3 V on its gates and drains (10.4 /V at ss_hot, 14.3 /V at ff_cold)
+dict set plan buffer_gm_id 12.5
 dict set plan buffer_turn_on_ns 1.0
 
 # next stage as load, per buffer output
@@ -56,9 +64,9 @@ dict set plan tap_overdrive_v 0.20
 
 # bias cell and ladder
 dict set plan taps 4
-# taps 3 and 4 feed the load stage from its own supply
+# Taps 1 and 2 bias the stage's buffers and are counted in the buffers' measured current.
+# Taps 3 and 4 feed the load stage from its own supply.
 dict set plan supply_taps 2
-dict set plan tap_share 0.25
 dict set plan bias_branches 2
 dict set plan bias_branch_ua 20
 # ladder of four rppd units across vrefp and vrefn

@@ -10,25 +10,44 @@ namespace eval size {
     variable runs {}
 
     # figures read from the study runs: bench, key used here, name in the run record
+    # Both MOSCAP cells are read, so the one the plan does not hold can be shown beside it.
     variable figures {
-        moscap_cv     c_lo       c12_lo_ff
-        moscap_cv     c_mid      c12_mid_ff
-        moscap_cv     c_hi       c12_hi_ff
-        moscap_cv     well       well12_ff
-        moscap_cv     diode      diode12_ff
-        buffer_window itail      itail_ua
-        buffer_window itail_dev  itail_dev_pct
-        buffer_window gain       gain
-        buffer_window a0_db      a0_db
-        buffer_window bend       bend_mv
-        buffer_window lo         lo_v
-        buffer_window hi         hi_v
-        buffer_window cin        cin_ff
-        buffer_window settle     settle_pct
-        buffer_window slew       t_slew_ns
-        buffer_window idd        idd_ua
-        buffer_window cl         cl_ff
+        moscap_cv        moscap_p_12.c_lo      c12_lo_ff
+        moscap_cv        moscap_p_12.c_mid     c12_mid_ff
+        moscap_cv        moscap_p_12.c_hi      c12_hi_ff
+        moscap_cv        moscap_p_12.well      well12_ff
+        moscap_cv        moscap_p_12.diode     diode12_ff
+        moscap_cv        moscap_p_dense.c_lo   cd_lo_ff
+        moscap_cv        moscap_p_dense.c_mid  cd_mid_ff
+        moscap_cv        moscap_p_dense.c_hi   cd_hi_ff
+        moscap_cv        moscap_p_dense.well   welld_ff
+        moscap_cv        moscap_p_dense.diode  dioded_ff
+        buffer_window    lo                    lo_v
+        buffer_window    hi                    hi_v
+        buffer_window    gain                  gain
+        buffer_window    bend                  bend_mv
+        buffer_window    a0_db                 a0_db
+        buffer_window    cin                   cin_ff
+        buffer_window    tau                   tau_ns
+        buffer_window    ion                   ion_ua
+        buffer_window    cl                    cl_ff
+        buffer_step      settle_dn             settle_dn_pct
+        buffer_step      settle_up             settle_up_pct
+        buffer_step      settle                settle_pct
+        buffer_step      t_on                  t_on_ns
+        buffer_step      slew                  t_slew_ns
+        buffer_step      ioff                  ioff_ua
+        buffer_step      idd                   idd_ua
+        buffer_open_loop a0_open_db            a0_open_db
+        buffer_open_loop offset                offset_mv
+        buffer_open_loop swing                 swing_mv
     }
+
+    # capacitor cells the plan may name
+    variable cap_cells {moscap_p_12 moscap_p_dense}
+
+    # figures that divide or set a time constant, so zero or less is garbled
+    variable positive_figures {c12_lo_ff c12_mid_ff c12_hi_ff cd_lo_ff cd_mid_ff cd_hi_ff tau_ns}
 
     # bounds from the specification and the design review
     variable bounds {
@@ -39,16 +58,17 @@ namespace eval size {
         offset_mv        50
         tap_pct          3
         supply_ma        1.2
-        tail_dev_pct     10
+        buffer_supply_ma 0.9
         bend_mv          2
     }
 
     # plan entries that must be numbers
     variable plan_numbers {
         vcm_v vb_v vref_v bits noise_row_bits comparators sample_rate_hz phi2_ns
-        x_wells switch_x_ff switch_x4_ff buffers buffer_tail_ua buffer_gm_id buffer_turn_on_ns
+        x_wells switch_x_ff switch_x4_ff buffers buffer_tail_ua buffer_mirror_gain
+        buffer_output_ua buffer_miller_ff buffer_gm_id buffer_turn_on_ns
         load_caps load_wells load_wiring_ff cox_ff_um2 comparator_w_um comparator_l_um
-        comparator_ua avt_mv_um abeta_pct_um tap_gate_um2 tap_overdrive_v taps tap_share
+        comparator_ua avt_mv_um abeta_pct_um tap_gate_um2 tap_overdrive_v taps
         bias_branches bias_branch_ua ladder_ohm supply_taps
     }
 
@@ -89,23 +109,59 @@ proc size::stage_gain {buffer_gain x} {
     return [expr {$buffer_gain * (2.0 + $x) / (1.0 + $x)}]
 }
 
-# Estimate one buffer output's settling in Phi2, times in ns
-# The step slews at I_tail/CL, then settles with tau = CL/gm, gm from gm/Id at half the tail.
-proc size::settling {load_ff tail_ua step_v gm_id turn_on_ns phi2_ns error_pct} {
-    set load [expr {$load_ff * 1e-15}]
-    set tail [expr {$tail_ua * 1e-6}]
-    set gm [expr {$gm_id * $tail / 2.0}]
-    set tau [expr {$load / $gm * 1e9}]
-    set periods [expr {log(100.0 / $error_pct)}]
-    set slew [expr {$step_v * $load / $tail * 1e9}]
-    set linear [expr {$tau * $periods}]
-    set total [expr {$turn_on_ns + $slew + $linear}]
-    set left [expr {$phi2_ns - $turn_on_ns - $slew}]
-    set error [expr {$left > 0 ? 100.0 * exp(-$left / $tau) : 100.0}]
-    set needed [expr {$load * ($step_v + 2.0 * $periods / $gm_id)
-                      / (($phi2_ns - $turn_on_ns) * 1e-9) * 1e6}]
-    return [dict create gm_ms [expr {$gm * 1e3}] tau $tau slew $slew linear $linear \
-                total $total error_pct $error needed_ua $needed]
+# Give X and the residue gain at d = -0.2, 0 and +0.2 V, with the worst X and least gain
+# C1 holds vinp - vb with vinp = vcm + d and C2 holds vb - vinn with vinn = vcm - d, so
+# C1 = C(vcm + d) and C2 = C(vcm - d).
+proc size::x_over_input {c_lo c_mid c_hi cpx cpx4 buffer_gain} {
+    set rows {}
+    set xs {}
+    set gains {}
+    foreach {side c1 c2} [list -1 $c_lo $c_hi 0 $c_mid $c_mid 1 $c_hi $c_lo] {
+        set x [x_factor $c1 $c2 $cpx $cpx4]
+        set gain [stage_gain $buffer_gain $x]
+        lappend rows [list $side $c1 $c2 $x $gain]
+        lappend xs $x
+        lappend gains $gain
+    }
+    return [dict create rows $rows worst_x [tcl::mathfunc::max {*}$xs] \
+                least_gain [tcl::mathfunc::min {*}$gains] \
+                spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
+}
+
+# Give the buffer gain and open-loop A0 that a residue gain needs at X
+# A_needed = G (1 + X)/(2 + X) and A0 = A_needed/(1 - A_needed). From X = 0.25 at G = 1.80,
+# A_needed reaches 1 and no A0 is enough, so a0 is left empty.
+proc size::a0_needed {residue_gain x} {
+    set needed [expr {$residue_gain * (1.0 + $x) / (2.0 + $x)}]
+    if {$needed >= 1.0} { return [dict create a_needed $needed a0 {}] }
+    return [dict create a_needed $needed a0 [expr {$needed / (1.0 - $needed)}]]
+}
+
+# Give the first stage's slew time over a step, in ns
+# The tail current charges Cc, so the output moves at I_tail/Cc.
+proc size::slew_time {step_v miller_ff tail_ua} {
+    return [expr {$step_v * $miller_ff * 1e-15 / ($tail_ua * 1e-6) * 1e9}]
+}
+
+# Give the closed-loop time constant Cc/gm1 of the buffer in unity gain, in ns
+# gm1 belongs to one side of the pair at half the tail. The output pole is taken as far
+# above the unity-gain frequency.
+proc size::miller_tau {miller_ff tail_ua gm_id} {
+    set gm [expr {$gm_id * $tail_ua * 1e-6 / 2.0}]
+    return [expr {$miller_ff * 1e-15 / $gm * 1e9}]
+}
+
+# Add turn-on, slew and linear settling against Phi2, times in ns
+# The linear part takes the whole step down to the allowed error, t_lin = tau ln(step/error),
+# which overstates it by what the slew already covered. The error at the end of Phi2 is the
+# step decayed over the time left after turn-on and slew.
+proc size::settling_budget {turn_on_ns slew_ns tau_ns step_v allowed_v phi2_ns} {
+    set linear [expr {$tau_ns * log($step_v / $allowed_v)}]
+    set total [expr {$turn_on_ns + $slew_ns + $linear}]
+    set left [expr {$phi2_ns - $turn_on_ns - $slew_ns}]
+    set error [expr {$left > 0.0 ? $step_v * exp(-$left / $tau_ns) : $step_v}]
+    return [dict create linear $linear total $total fits [expr {$total <= $phi2_ns}] \
+                error_v $error]
 }
 
 # Give one device's sigma of VT in mV (Pelgrom)
@@ -146,6 +202,7 @@ proc size::load_plan {path} {
     variable plan
     variable plan_numbers
     variable corners
+    variable cap_cells
     if {![file readable $path]} { refuse "$path: plan not found" }
 
     set plan [apply {{path} { set plan {}; source $path; return $plan }} $path]
@@ -167,6 +224,9 @@ proc size::load_plan {path} {
         }
     }
     if {![dict exists $plan cap_cell]} { refuse "$path: plan has no entry cap_cell" }
+    if {[dict get $plan cap_cell] ni $cap_cells} {
+        refuse "$path: plan entry cap_cell = '[dict get $plan cap_cell]' is none of $cap_cells"
+    }
 }
 
 # Convert one printed value, refusing anything but a plain finite decimal
@@ -214,6 +274,7 @@ proc size::read_record {path bench corner} {
 proc size::load_runs {folder} {
     variable figures
     variable corners
+    variable positive_figures
     variable runs {}
     set problems {}
 
@@ -230,6 +291,8 @@ proc size::load_runs {folder} {
             foreach name $names {
                 if {![dict exists $record values $name]} {
                     lappend problems "$path: figure $name is missing"
+                } elseif {$name in $positive_figures && [dict get $record values $name] <= 0.0} {
+                    lappend problems "$path: $name must be above zero, not [dict get $record values $name]"
                 }
             }
             dict set runs $bench $corner $record
@@ -267,6 +330,17 @@ proc size::name_of {key} {
         if {$known eq $key} { return $name }
     }
     error "no figure with key $key"
+}
+
+# Give a figure of a capacitor cell, the plan's cell unless another is named
+proc size::cap {key corner {cell {}}} {
+    if {$cell eq ""} { set cell [planned cap_cell] }
+    return [measured $cell.$key $corner]
+}
+
+proc size::cap_name {key {cell {}}} {
+    if {$cell eq ""} { set cell [planned cap_cell] }
+    return [name_of $cell.$key]
 }
 
 proc size::run_line {bench corner} {
@@ -307,21 +381,20 @@ proc size::print_ktc {} {
     puts [format "Measured C of %s between its plates at vin = %.2f, %.2f, %.2f V (vb %.2f V)" \
         [planned cap_cell] [expr {[planned vcm_v] - $swing}] [planned vcm_v] \
         [expr {[planned vcm_v] + $swing}] [planned vb_v]]
-    puts [format "%-8s %9s %9s %9s %13s %14s" corner [name_of c_lo] [name_of c_mid] \
-        [name_of c_hi] "C/bound n=$low" "C/bound n=$high"]
+    puts [format "%-8s %9s %9s %9s %13s %14s" corner [cap_name c_lo] [cap_name c_mid] \
+        [cap_name c_hi] "C/bound n=$low" "C/bound n=$high"]
     foreach corner $corners {
         set kelvin [expr {[planned temp_c $corner] + 273.15}]
-        set least [expr {min([measured c_lo $corner], [measured c_mid $corner],
-                             [measured c_hi $corner]) * 1e-15}]
+        set least [expr {min([cap c_lo $corner], [cap c_mid $corner], [cap c_hi $corner]) * 1e-15}]
         puts [format "%-8s %9.1f %9.1f %9.1f %13.2f %14.2f" $corner \
-            [measured c_lo $corner] [measured c_mid $corner] [measured c_hi $corner] \
+            [cap c_lo $corner] [cap c_mid $corner] [cap c_hi $corner] \
             [expr {$least / [ktc_capacitor $kelvin $low $full_scale]}] \
             [expr {$least / [ktc_capacitor $kelvin $high $full_scale]}]]
         run_line moscap_cv $corner
     }
 }
 
-# Print eq. 6.13 over A0 and from the measured buffer gain
+# Print eq. 6.13 over A0, then for the three measured figures of A0
 proc size::print_dnl {} {
     variable corners
     set bits [planned bits]
@@ -335,8 +408,9 @@ proc size::print_dnl {} {
             [dnl_of_a0 $a0 $comparators $bits] [expr {$scale / $a0}]]
     }
 
+    # closed loop
     puts ""
-    puts "From the measured buffer (A0 from [name_of a0_db], and from the closed-loop gain g as g/(1 - g))"
+    puts "Closed loop: A0 from [name_of a0_db], and from the gain g as g/(1 - g)"
     puts [format "%-8s %7s %8s %10s %9s %10s %10s" corner [name_of a0_db] A0 "DNL (LSB)" \
         [name_of gain] "g/(1-g)" "DNL (LSB)"]
     foreach corner $corners {
@@ -353,111 +427,148 @@ proc size::print_dnl {} {
             [dnl_of_a0 $a0 $comparators $bits] $gain $loop]
         run_line buffer_window $corner
     }
+
+    # open loop
+    puts ""
+    puts "Open loop: A0 from [name_of a0_open_db], with the output swing and the offset"
+    puts [format "%-8s %10s %8s %10s %9s %10s" corner [name_of a0_open_db] A0 "DNL (LSB)" \
+        [name_of swing] [name_of offset]]
+    foreach corner $corners {
+        set decibels [measured a0_open_db $corner]
+        set a0 [expr {10.0 ** ($decibels / 20.0)}]
+        puts [format "%-8s %10.2f %8.1f %10.3f %9.2f %10.3f" $corner $decibels $a0 \
+            [dnl_of_a0 $a0 $comparators $bits] [measured swing $corner] [measured offset $corner]]
+        run_line buffer_open_loop $corner
+    }
     puts "The stage's own residue gain comes from the residue testbench (residue.gain), not run yet."
 }
 
-# Print the load, slew and linear settling of a buffer output
+# Print the load and the two-stage settling budget of a buffer output
 proc size::print_settling {} {
     variable corners
     set phi2 [planned phi2_ns]
-    set error_pct [bound settle_error_pct]
-    set periods [expr {log(100.0 / $error_pct)}]
-    set tau_max [expr {$phi2 / $periods}]
     set step [planned vref_v]
+    set residue [expr {$step / 2.0}]
+    set allowed [expr {[bound settle_error_pct] / 100.0 * $residue}]
     set tail [planned buffer_tail_ua]
+    set miller [planned buffer_miller_ff]
+    set gm_id [planned buffer_gm_id]
+    set turn_on [planned buffer_turn_on_ns]
     set gates_ff [expr {[planned comparators] * [planned comparator_w_um]
                         * [planned comparator_l_um] * [planned cox_ff_um2]}]
-    heading "3. Settling of one buffer output in Phi2 ([format %.1f $phi2] ns, error <= $error_pct %)"
+    heading [format "3. Settling of one buffer output in Phi2 (%.1f ns, error <= %g %% of the %.2f V residue)" \
+        $phi2 [bound settle_error_pct] $residue]
 
     set ugb [expr {[planned bits] * log(2.0) * [planned sample_rate_hz] / acos(-1.0)}]
     puts [format "UGB of eq. 6.10 for reference: %.1f MHz" [expr {$ugb / 1e6}]]
-    puts [format "tau without slewing <= %.3f ns, closed-loop bandwidth >= %.1f MHz" \
-        $tau_max [expr {1e3 / (2.0 * acos(-1.0) * $tau_max)}]]
-    puts [format "Step %.2f V at one output, tail %.1f uA, gm/Id %.1f /V, turn-on %.2f ns" \
-        $step $tail [planned buffer_gm_id] [planned buffer_turn_on_ns]]
+    puts [format "Step %.2f V at one output, allowed error %.2f mV, ln(step/error) = %.2f" \
+        $step [expr {$allowed * 1e3}] [expr {log($step / $allowed)}]]
+    puts [format "Two stages: tail %.0f uA, Cc %.0f fF (estimate), gm/Id %.1f /V (gm1 %.3f mS),\
+        turn-on budget %.2f ns" $tail $miller $gm_id [expr {$gm_id * $tail / 2.0 * 1e-3}] $turn_on]
     puts "Load: next stage's [planned load_caps] capacitors at their largest C, [planned load_wells]\
           wells, [planned comparators] comparator gates, wiring"
+    puts "Hand figures are CL, slew = step Cc/I_tail, tau = Cc/gm1 and t_lin = tau ln(step/error).\
+          Every figure shown by its run-record name is measured, and 'from [name_of tau]' puts the\
+          measured tau into the hand sums."
 
+    set slew [slew_time $step $miller $tail]
+    set tau [miller_tau $miller $tail $gm_id]
+    set hand [settling_budget $turn_on $slew $tau $step $allowed $phi2]
     foreach corner $corners {
-        set cap [expr {max([measured c_lo $corner], [measured c_mid $corner],
-                           [measured c_hi $corner])}]
-        set wells_ff [expr {[planned load_wells] * [measured well $corner]}]
+        set cap [expr {max([cap c_lo $corner], [cap c_mid $corner], [cap c_hi $corner])}]
+        set wells_ff [expr {[planned load_wells] * [cap well $corner]}]
         set load [expr {[planned load_caps] * $cap + $wells_ff + $gates_ff + [planned load_wiring_ff]}]
-        set estimate [settling $load $tail $step [planned buffer_gm_id] \
-            [planned buffer_turn_on_ns] $phi2 $error_pct]
+        set bench [settling_budget $turn_on $slew [measured tau $corner] $step $allowed $phi2]
 
         puts ""
         puts $corner
-        puts [format "  CL = %d x %.1f + %.1f well + %.1f gates + %.1f wiring = %.1f fF" \
-            [planned load_caps] $cap $wells_ff $gates_ff [planned load_wiring_ff] $load]
-        puts [format "  t_slew = %.2f ns                (%s = %g)" \
-            [dict get $estimate slew] [name_of slew] [measured slew $corner]]
-        puts [format "  gm = %.3f mS, tau = %.3f ns, t_lin = %.2f ns" \
-            [dict get $estimate gm_ms] [dict get $estimate tau] [dict get $estimate linear]]
-        puts [format "  total = %.2f ns of %.1f ns, %s" [dict get $estimate total] $phi2 \
-            [verdict [expr {[dict get $estimate total] <= $phi2}]]]
-        puts [format "  error at %.1f ns = %.3f %%       (%s = %g)" $phi2 \
-            [dict get $estimate error_pct] [name_of settle] [measured settle $corner]]
-        puts [format "  tail needed = %.1f uA            (%s = %g)" \
-            [dict get $estimate needed_ua] [name_of itail] [measured itail $corner]]
-        # The enable kick drives the tail above its DC value during the step, so the bench's
-        # mean supply current less the bias diode's share stands for the slewing current.
-        set stepping [expr {[measured idd $corner] - [measured itail $corner] / 4.0}]
-        set bench [settling [measured cl $corner] $stepping $step \
-            [planned buffer_gm_id] [planned buffer_turn_on_ns] $phi2 $error_pct]
-        puts [format "  at the bench's own %s = %g with %.1f uA in the step (%s less a quarter of %s):" \
-            [name_of cl] [measured cl $corner] $stepping [name_of idd] [name_of itail]]
-        puts [format "    t_slew = %.2f ns (%s = %g), error = %.3f %% (%s = %g)" \
-            [dict get $bench slew] [name_of slew] [measured slew $corner] \
-            [dict get $bench error_pct] [name_of settle] [measured settle $corner]]
+        puts [format "  CL = %d x %.1f + %.1f well + %.1f gates + %.1f wiring = %.1f fF   (%s = %g)" \
+            [planned load_caps] $cap $wells_ff $gates_ff [planned load_wiring_ff] $load \
+            [name_of cl] [measured cl $corner]]
+        puts [format "  turn-on  %s = %g against %.2f ns, %s" [name_of t_on] [measured t_on $corner] \
+            $turn_on [verdict [expr {[measured t_on $corner] <= $turn_on}]]]
+        puts [format "  slew     %.2f ns by hand                 (%s = %g, Phi2 to 90 %%)" \
+            $slew [name_of slew] [measured slew $corner]]
+        puts [format "  tau      %.3f ns by hand                (%s = %g)" \
+            $tau [name_of tau] [measured tau $corner]]
+        puts [format "  t_lin    %.2f ns by hand, %.2f ns from %s" \
+            [dict get $hand linear] [dict get $bench linear] [name_of tau]]
+        puts [format "  total    %.2f ns by hand (%s), %.2f ns from %s (%s), against %.1f ns" \
+            [dict get $hand total] [verdict [dict get $hand fits]] \
+            [dict get $bench total] [name_of tau] [verdict [dict get $bench fits]] $phi2]
+        puts [format "  error at %.1f ns  %.3f %% by hand, %.3f %% from %s   (%s = %g, %s = %g, %s = %g)" \
+            $phi2 [expr {100.0 * [dict get $hand error_v] / $residue}] \
+            [expr {100.0 * [dict get $bench error_v] / $residue}] [name_of tau] \
+            [name_of settle] [measured settle $corner] [name_of settle_dn] [measured settle_dn $corner] \
+            [name_of settle_up] [measured settle_up $corner]]
         run_line buffer_window $corner
+        run_line buffer_step $corner
     }
-    puts "The stage with its real load is measured by the settle testbench (settle.error_pct), not run yet."
+    puts "The stage with its real switches is measured by the settle testbench (settle.error_pct), not run yet."
 }
 
 # Print X of eq. 4.14 term by term at the input extremes and mid
 proc size::print_x_budget {} {
     variable corners
+    variable cap_cells
     set swing [expr {[planned vref_v] / 2.0}]
+    set cell [planned cap_cell]
+    set other [lsearch -inline -not -exact $cap_cells $cell]
     heading "4. Parasitic factor X and residue gain (eq. 4.14)"
-    puts "Cpx = [planned x_wells] wells on x + switch [planned switch_x_ff] fF,\
+    puts "Cpx = [planned x_wells] wells of $cell on x + switch [planned switch_x_ff] fF,\
           Cpx4 = buffer input ([name_of cin]) + switch [planned switch_x4_ff] fF"
     puts "At a differential input 2d, C1 holds vinp - vb with vinp = vcm + d, and C2 holds\
           vb - vinn with vinn = vcm - d, so C1 = C(vcm + d) and C2 = C(vcm - d)."
 
     foreach corner $corners {
-        set well [measured well $corner]
-        set diode [measured diode $corner]
+        set well [cap well $corner]
+        set diode [cap diode $corner]
         set cpx [expr {[planned x_wells] * $well + [planned switch_x_ff]}]
         set cpx4 [expr {[measured cin $corner] + [planned switch_x4_ff]}]
         set buffer_gain [measured gain $corner]
+        set sweep [x_over_input [cap c_lo $corner] [cap c_mid $corner] [cap c_hi $corner] \
+            $cpx $cpx4 $buffer_gain]
 
         puts ""
         puts [format "%s: %s = %.1f fF (kit ddnwpsub %s = %.1f fF, ratio %.3f), %s = %.1f fF, A_buff = %.4f" \
-            $corner [name_of well] $well [name_of diode] $diode [expr {$well / $diode}] \
+            $corner [cap_name well] $well [cap_name diode] $diode [expr {$well / $diode}] \
             [name_of cin] [measured cin $corner] $buffer_gain]
         puts [format "  %6s %8s %8s %8s %8s %8s %8s %8s %7s %7s" "d (V)" "C1 (fF)" "C2 (fF)" \
             "Cpx" "Cpx4" Cpx/C1 Cpx4/C2 Cpx4/C1 X gain]
-        set xs {}
-        set gains {}
-        foreach {key1 key2 offset} {c_lo c_hi -1 c_mid c_mid 0 c_hi c_lo 1} {
-            set c1 [measured $key1 $corner]
-            set c2 [measured $key2 $corner]
-            set x [x_factor $c1 $c2 $cpx $cpx4]
-            set gain [stage_gain $buffer_gain $x]
-            lappend xs $x
-            lappend gains $gain
+        foreach row [dict get $sweep rows] {
+            lassign $row side c1 c2 x gain
             puts [format "  %+6.2f %8.1f %8.1f %8.1f %8.1f %8.4f %8.4f %8.4f %7.4f %7.4f" \
-                [expr {$offset * $swing}] $c1 $c2 $cpx $cpx4 \
+                [expr {$side * $swing}] $c1 $c2 $cpx $cpx4 \
                 [expr {$cpx / $c1}] [expr {$cpx4 / $c2}] [expr {$cpx4 / $c1}] $x $gain]
         }
-        set spread [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
-        set worst_x [tcl::mathfunc::max {*}$xs]
-        set worst_gain [tcl::mathfunc::min {*}$gains]
-        puts [format "  X <= %.2f: %s, spread %.4f <= %.2f: %s, gain %.4f >= %.2f: %s" \
+        set worst_x [dict get $sweep worst_x]
+        set spread [dict get $sweep spread]
+        set least_gain [dict get $sweep least_gain]
+        puts [format "  X <= %.2f: %s, spread %.4f <= %.2f: %s, least gain %.4f >= %.2f: %s" \
             [bound x_max] [verdict [expr {$worst_x <= [bound x_max]}]] \
             $spread [bound x_spread] [verdict [expr {$spread <= [bound x_spread]}]] \
-            $worst_gain [bound residue_gain] [verdict [expr {$worst_gain >= [bound residue_gain]}]]]
+            $least_gain [bound residue_gain] [verdict [expr {$least_gain >= [bound residue_gain]}]]]
+
+        # buffer gain that the residue gain row needs at the worst X
+        set needed [a0_needed [bound residue_gain] $worst_x]
+        if {[dict get $needed a0] eq ""} {
+            puts [format "  residue gain %.2f at X = %.4f needs A_buff >= %.4f, which no A0 reaches, %s" \
+                [bound residue_gain] $worst_x [dict get $needed a_needed] [verdict 0]]
+        } else {
+            set needed_db [expr {20.0 * log10([dict get $needed a0])}]
+            puts [format "  residue gain %.2f at X = %.4f needs A_buff >= %.6f, A0 >= %.1f = %.2f dB   (%s = %g), %s" \
+                [bound residue_gain] $worst_x [dict get $needed a_needed] [dict get $needed a0] \
+                $needed_db [name_of a0_db] [measured a0_db $corner] \
+                [verdict [expr {[measured a0_db $corner] >= $needed_db}]]]
+        }
+
+        # the other capacitor cell in the same place
+        set compared [x_over_input [cap c_lo $corner $other] [cap c_mid $corner $other] \
+            [cap c_hi $corner $other] \
+            [expr {[planned x_wells] * [cap well $corner $other] + [planned switch_x_ff]}] \
+            $cpx4 $buffer_gain]
+        puts [format "  worst X %.4f with %s, against %.4f with %s" \
+            $worst_x $cell [dict get $compared worst_x] $other]
         run_line moscap_cv $corner
         run_line buffer_window $corner
     }
@@ -467,52 +578,67 @@ proc size::print_x_budget {} {
 proc size::print_window_supply_matching {} {
     variable corners
     set swing [expr {[planned vref_v] / 2.0}]
-    set low [expr {[planned vcm_v] - $swing}]
-    set high [expr {[planned vcm_v] + $swing}]
+
+    # Round the edges to the microvolt, because 0.30 - 0.20 is a hair under 0.10 in binary
+    # and would fail a window edge read as exactly 0.10.
+    set low [expr {round(([planned vcm_v] - $swing) * 1e6) / 1e6}]
+    set high [expr {round(([planned vcm_v] + $swing) * 1e6) / 1e6}]
     heading "5. Buffer window, supply and mismatch"
 
-    puts [format "Buffer window against vin %.2f .. %.2f V" $low $high]
-    puts [format "%-8s %6s %6s %7s %14s %8s %11s %8s" corner [name_of lo] [name_of hi] window \
-        [name_of itail_dev] [name_of bend] "tail, bend" vdd]
+    puts [format "Buffer window against vin %.2f .. %.2f V, bend within %g mV" $low $high [bound bend_mv]]
+    puts [format "%-8s %6s %6s %8s %7s %8s" corner [name_of lo] [name_of hi] [name_of bend] window vdd]
     foreach corner $corners {
         set lo [measured lo $corner]
         set hi [measured hi $corner]
-        set covered [expr {$lo <= $low && $hi >= $high}]
-        set steady [expr {abs([measured itail_dev $corner]) <= [bound tail_dev_pct]
-                          && [measured bend $corner] <= [bound bend_mv]}]
-        puts [format "%-8s %6.3f %6.3f %7s %14.1f %8.2f %11s %8.2f" $corner $lo $hi \
-            [verdict $covered] [measured itail_dev $corner] [measured bend $corner] \
-            [verdict $steady] [planned vdd_v $corner]]
+        set bend [measured bend $corner]
+        set fits [expr {$lo <= $low && $hi >= $high && $bend <= [bound bend_mv]}]
+        puts [format "%-8s %6.3f %6.3f %8.2f %7s %8.2f" $corner $lo $hi $bend [verdict $fits] \
+            [planned vdd_v $corner]]
         run_line buffer_window $corner
     }
-    puts "Tail within [bound tail_dev_pct] % and bend within [bound bend_mv] mV over the window."
 
-    # supply branches
+    # branches besides the buffers
     set tail [planned buffer_tail_ua]
-    set tap [expr {$tail * [planned tap_share]}]
+    set tap [expr {$tail / [planned buffer_mirror_gain]}]
+    set output [planned buffer_output_ua]
     set ladder [expr {[planned vref_v] / [planned ladder_ohm] * 1e6}]
     set branches [list \
-        "buffer tail" [planned buffers] $tail \
-        "bias tap through the stage" [planned supply_taps] $tap \
         "comparator" [planned comparators] [planned comparator_ua] \
         "ladder, vref/[planned ladder_ohm] ohm" 1 $ladder \
         "bias cell branch" [planned bias_branches] [planned bias_branch_ua]]
     puts ""
-    puts "Supply budget against [bound supply_ma] mA"
+    puts [format "Supply of the %d buffers against %g mA (DR-15), and of the stage with the bias cell\
+        against %g mA" [planned buffers] [bound buffer_supply_ma] [bound supply_ma]]
     puts [format "%-28s %6s %10s %11s" branch count "each (uA)" "total (uA)"]
-    set sum 0.0
+    set others 0.0
     foreach {branch count each} $branches {
         set total [expr {$count * $each}]
-        set sum [expr {$sum + $total}]
+        set others [expr {$others + $total}]
         puts [format "%-28s %6d %10.1f %11.1f" $branch $count $each $total]
     }
-    puts [format "%-28s %6s %10s %11.1f  = %.3f mA, %s" sum "" "" $sum [expr {$sum / 1e3}] \
-        [verdict [expr {$sum / 1e3 <= [bound supply_ma]}]]]
-    set per_buffer [expr {$tail + $tap}]
+    puts [format "%-28s %6s %10s %11.1f" "sum besides the buffers" "" "" $others]
+    puts [format "One buffer on by the plan: tail %.0f + tap %.0f + output %.0f = %.0f uA.\
+        The %d supply taps run through the buffers and are inside %s." \
+        $tail $tap $output [expr {$tail + $tap + $output}] [planned supply_taps] [name_of idd]]
+
+    # measured buffers, and the mean their on and off currents give over a cycle
+    set period_ns [expr {1e9 / [planned sample_rate_hz]}]
+    set duty [expr {[planned phi2_ns] / $period_ns}]
+    puts [format "Duty mean = %.2f %s + %.2f %s" $duty [name_of ion] [expr {1.0 - $duty}] [name_of ioff]]
+    puts [format "%-8s %8s %8s %9s %8s %9s %7s %9s %7s" corner [name_of ion] [name_of ioff] \
+        "duty mean" [name_of idd] "buffers" \
+        "[format %g [bound buffer_supply_ma]] mA" stage "[format %g [bound supply_ma]] mA"]
     foreach corner $corners {
-        puts [format "one buffer with its tap %.1f uA    (%s %s = %g)" $per_buffer $corner \
-            [name_of idd] [measured idd $corner]]
+        set buffers [expr {[planned buffers] * [measured idd $corner]}]
+        set stage [expr {$buffers + $others}]
+        puts [format "%-8s %8.1f %8.1f %9.1f %8.1f %9.1f %7s %9.1f %7s" $corner \
+            [measured ion $corner] [measured ioff $corner] \
+            [expr {$duty * [measured ion $corner] + (1.0 - $duty) * [measured ioff $corner]}] \
+            [measured idd $corner] $buffers \
+            [verdict [expr {$buffers / 1e3 <= [bound buffer_supply_ma]}]] \
+            $stage [verdict [expr {$stage / 1e3 <= [bound supply_ma]}]]]
         run_line buffer_window $corner
+        run_line buffer_step $corner
     }
     puts "The whole supply is measured by the supply testbench (supply.current_ma), not run yet."
 

@@ -1,24 +1,44 @@
-* Residue buffer, PMOS-input five-transistor amplifier
+* Residue buffer, two stages with a class-AB output
 .subckt buffer VDD VSS inp inn out ibuf en enb
 
-* input pair, well on the common source
-Xpair dn out inp inn tail tail pair_p_narrow
+* local mirror: ibuf diode R, tail A at 6x, bias leg B
+Xmirror ibuf tail leg VDD VDD mirror_buf
 
-* NMOS mirror load, output on the non-diode side
-Xload_d dn dn VSS VSS sg13_lv_nmos w=16u l=0.7u ng=4 m=3
-Xload_o out dn VSS VSS sg13_lv_nmos w=16u l=0.7u ng=4 m=3
+* tail switch, closed in phi2
+Xtail_sw cs enb tail VDD sg13_lv_pmos w=20u l=0.13u ng=4
 
-* bias diode and tail, 4 and 16 units of one size
-Xbias ibuf ibuf VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 m=4
-Xtail tail gate VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 m=16
+* input pair, inn on the diode side, well on the common source
+Xpair dn v1 inn inp cs cs pair_p_narrow
 
-* enable on the tail gate
-Xswitch gate enb ibuf VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-Xpullup VDD en gate VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* first-stage mirror load
+Xload_d dn dn VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
+Xload_o v1 dn VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4
 
-* The tail gate comes back from VDD at every turn-on, and ibuf alone would take several ns
-* to pull it down. Xkick couples the fall of enb into the tail gate to supply most of that
-* charge, and Xhold keeps the bias node from sagging while the switch closes.
-Xkick enb gate enb VSS sg13_lv_nmos w=6u l=5u ng=1 m=1
-Xhold VDD ibuf VDD VDD sg13_lv_pmos w=10u l=5u ng=1 m=1
+* output stage, its current cut by series switches at the drains in phi1
+Xout_n dn5 v1 VSS VSS sg13_lv_nmos w=300u l=0.2u ng=60
+Xsw_n out en dn5 VSS sg13_lv_nmos w=100u l=0.13u ng=8
+Xout_p dp6 g6 VDD VDD sg13_lv_pmos w=1u l=0.15u ng=1 m=20
+Xsw_p out en dp6 VSS sg13_lv_nmos w=100u l=0.13u ng=8
+
+* The output source's gate floats on Xbattery in phi2 and follows V1, which gives the
+* class-AB push. Xbattery is recharged in phi1 to the source's bias against the replica.
+Xbattery g6 v1 VSS moscap_p_6
+Xsw_g6 g6 enb bias_p VSS sg13_lv_nmos w=2u l=0.13u
+
+* bias leg: NMOS diode and sink, then the output source's PMOS diode
+Xleg_d leg leg VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+Xleg_s bias_p leg VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+Xbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=1u l=0.15u ng=1
+
+* replica of the output stage at 1/20, and the V1 hold in phi1
+Xrep_p rep_p bias_p VDD VDD sg13_lv_pmos w=1u l=0.15u ng=1
+Xrep_sw_p vrep VDD rep_p VSS sg13_lv_nmos w=5u l=0.13u ng=1
+Xrep_sw_n vrep VDD rep_n VSS sg13_lv_nmos w=5u l=0.13u ng=1
+Xrep_n rep_n vrep VSS VSS sg13_lv_nmos w=15u l=0.2u ng=3
+Xhold v1 enb vrep VSS sg13_lv_nmos w=1u l=0.13u
+
+* Miller compensation, Rz an rppd unit
+Xrz v1 vc VSS rppd w=0.5u l=2u m=1 b=0
+Xcc1 vc out VSS moscap_p_12
+Xcc2 vc out VSS moscap_p_12
 .ends
