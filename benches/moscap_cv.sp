@@ -49,6 +49,14 @@ XD12 d12 0 ddnwpsub ab={a12} pb={p12}
 Vddn ddn 0 dc {vwell_min} ac 1
 XDdn ddn 0 ddnwpsub ab={adn} pb={pdn}
 
+* buffer's Miller capacitor and battery near zero bias, well at vcm
+Vgm gm 0 dc {vcm} ac 1
+Vwm wm 0 dc {vcm}
+XM gm wm 0 moscap_p_12
+Vgb gb 0 dc {vcm} ac 1
+Vwb wb 0 dc {vcm}
+XB gb wb 0 moscap_p_6
+
 .control
 let f = 100e3
 let k = 1e15/(2*pi*f)
@@ -118,6 +126,22 @@ foreach point lo mid hi
     echo "diode9_ff = $&d9"
     echo "diode12_ff = $&d12"
     echo "dioded_ff = $&ddn"
+  end
+  destroy
+  let n = n + 1
+end
+
+* Cc cell at a gate 0.2 V below, at and 0.2 V above its well, battery cell 0.3 V above
+let n = 0
+foreach point lo mid hi
+  alter Vgm dc = 0.30 - 0.20 + 0.20*n
+  alter Vgb dc = 0.60
+  ac lin 1 $&f $&f
+  let cm = abs(imag(i(Vgm)))*k
+  echo "c12_dep_$point$unit = $&cm"
+  if n eq 0
+    let cb = abs(imag(i(Vgb)))*k
+    echo "c6_dep_ff = $&cb"
   end
   destroy
   let n = n + 1

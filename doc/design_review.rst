@@ -2,8 +2,9 @@
 Design review table
 ===================
 
-This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14) and each
-case the project found later (TC-1 onwards) from the failing case to the test or run that covers it.
+This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14), of its
+review of the buffer-class change (DR-15 to DR-17), and each case the project found later (TC-1
+onwards) from the failing case to the test or run that covers it.
 *The plan* is *tomecells — architecture of the first release*. When you close a case, or when an issue
 changes its state, you update its row here. Severity is high where a row of the specification or a
 planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
@@ -29,10 +30,12 @@ design review's own probes and estimates. None of them has been run again by the
        pair is used if 0.4 V a side does not fit.
      - The buffer_window bench at three corners, with the tail current within 10 % and a
        residue-referred bend of 2 mV or less over vcm ± 0.2 V.
-     - Handled at vcm = 0.30 V. The five-transistor buffer with pair_p_narrow holds the tail within
-       7.3 % and the bend within 1.80 mV at every corner (``make study``, ``doc/voltage-plan.md``),
-       so the complementary pair was not needed. Its open-loop gain (21 to 23 dB) is the new limit,
-       carried by DR-12 and the residue_gain row.
+     - Handled at vcm = 0.30 V. The five-transistor buffer held the window, and the two-stage
+       buffer that replaced it (DR-15) covers 0.08 to 0.50 V at ss_hot and 0.06 V to beyond 0.56 V at
+       tt and ff_cold, with the bend under 0.25 mV, on ``buffer_window`` at the stage's clock into
+       the real load (``make study`` in the clean-clone ``.ci/run`` of 758eb22). The tail-current
+       criterion belonged to the five-transistor buffer, and the two-stage buffer's tail is
+       switched, so the window edges and the bend now carry this case.
    * - DR-2
      - Near zero bias the MOSCAP gives about 19 % of Cox, so its well junction pushes X to 0.24 to 0.36
        and the residue gain under 1.80.
@@ -41,11 +44,12 @@ design review's own probes and estimates. None of them has been run again by the
        8-bit noise row. C2 and C4 are biased in inversion if X ≤ 0.16 cannot hold in depletion.
      - The moscap_cv bench on the drawn array at three corners, and the X budget printed by size.tcl
        with every term.
-     - Handled in part. The MOSCAPs are PMOS in inversion (gate 0.4 to 0.8 V below the well, vb =
-       0.90 V), every well sits on x, and C1 to C4 are moscap_p_12 (0.82 to 1.21 pF). X is 0.10 to
-       0.135 with a spread of 0.026, but the residue gain misses 1.80 (1.725 to 1.763) because the
-       buffer's A0 is 21 to 23 dB. The estimate stands in the residue_gain row of
-       ``signoff/pending``.
+     - Handled at schematic level. The MOSCAPs are PMOS in inversion (gate 0.4 to 0.8 V below the
+       well, vb = 0.90 V), every well sits on x, and C1 to C4 are moscap_p_dense, which has 8.5 %
+       less well junction per pF than moscap_p_12. X is 0.093 to 0.131 with a spread of at most
+       0.025, and with the two-stage buffer (A0 39 to 43 dB) size.tcl puts the least residue gain
+       at 1.870 to 1.885 (``make sizing`` in the clean-clone ``.ci/run`` of 758eb22). The stage's
+       residue bench, then the layout, must confirm it.
    * - DR-3
      - Magic's IHP extraction has no n-well-to-substrate capacitance, so the signed netlist lacks the
        largest term of X.
@@ -145,11 +149,14 @@ design review's own probes and estimates. None of them has been run again by the
      - size.tcl sizes the tails from CL and the slew-plus-linear time. Taps carry a quarter of a tail
        and a local mirror of gain 4 or more multiplies it. The supply is budgeted branch by branch.
      - size.tcl's settling estimate beside the settle bench at tt, within 25 %.
-     - In part. size.tcl prints CL (2.25 to 2.48 pF with moscap_p_12), the slew and linear times
-       and the tail they need (290 to 320 µA), and the supply branch by branch (0.87 mA with such
-       tails). Its slew time is within 20 % of buffer_window at tt. The local mirror of gain 4 is
-       the cell mirror_tail (one reference unit, four output units). The settle bench of the stage
-       comes with the issue on the stage at schematic level.
+     - In part. size.tcl prints CL by hand (2.23 to 2.46 pF with moscap_p_dense, equal to the
+       load that ``buffer_window`` measures), the turn-on, slew and linear times of the two-stage
+       buffer, and the supply branch by branch. Its slew time is within 18 % of ``buffer_step`` at
+       tt and its τ within 22 % of ``buffer_window``'s. The local mirror has gain 6 (mirror_buf, two
+       reference units and twelve tail units), 6.085 on the extracted cell by ``mirror_ratio`` at
+       tt. The two buffers draw 0.59 to 0.81 mA over whole cycles, and the stage with the bias cell
+       is budgeted at 0.66 to 0.88 mA against 1.2 mA (``make study`` and ``make sizing`` in the
+       clean-clone ``.ci/run`` of 758eb22). The stage's settle bench comes with the stage netlist.
    * - DR-13
      - The plan's dict examples used keys that no key list declared.
      - low
@@ -169,6 +176,44 @@ design review's own probes and estimates. None of them has been run again by the
        that removes the start-up branch and must fail it.
      - Open. The rule stands in the reason of the bias_startup row of ``signoff/pending`` until the bias
        cell and its startup bench exist.
+   * - DR-15
+     - A buffer switched off in Φ1 restarts its Miller loop from V1 = 0 V at every Φ2, so settling
+       and supply cannot both close.
+     - high
+     - V1 is held at a replica of its operating voltage in Φ1 and the output current is cut by series
+       switches. The turn-on is budgeted at 1 ns or less in size.tcl, and the two buffers' mean
+       current is at most 0.9 mA.
+     - The settle bench with a full-scale residue of the opposite sign before the step and the buffer
+       off for the whole Φ1, at every corner, with size.tcl's turn-on, slew and linear times beside
+       it. Until the stage netlist exists, the study bench ``buffer_step`` stands in: the same
+       preconditioning on the buffer alone into the real load, its output held at the opposite
+       residue through Φ1.
+     - In part. V1 is held at ``vrep``, a 1/20 replica of the output stage, and both output drains
+       are cut by series switches in Φ1 (``blocks/stage/buffer.spice``). On ``buffer_step`` the
+       turn-on is under 0.1 ns, the error at 9 ns is 0.024 to 0.106 % and the two buffers draw 0.59
+       to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 758eb22), with size.tcl's
+       turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. The stage's settle
+       bench comes with the stage netlist.
+   * - DR-16
+     - A first stage left on with a free V1 in Φ1 puts a code-dependent charge on x4 through the
+       input pair's gate-drain capacitance.
+     - high
+     - The option is dropped unless V1 is held at a fixed, code-independent level in Φ1.
+     - The residue bench reports each segment's gain, and the middle segment at tt and ss_hot.
+     - In part. The tail switch opens in Φ1, so the first stage carries no current, and V1 is held
+       at ``vrep``, which does not depend on the input. The residue bench that shows the middle
+       segment comes with the stage netlist.
+   * - DR-17
+     - An escape clause that let row 3 stand unmet would leave the fault buffer_tail_quarter
+       unprovable.
+     - high
+     - Row 3 stays met. Only row 1 may stand unmet after three recorded attempts, with its best
+       figure, and the fault is proved at every corner where row 3 passes.
+     - ``signoff faults`` with buffer_tail_quarter at every corner, once the stage layout exists.
+     - Open. The buffer's tail is the A letter of mirror_buf, twelve units, so a quarter of it is
+       three units. The buffer alone settles to 0.106 % at ss_hot on ``buffer_step``, a fifth of the
+       bound (``doc/voltage-plan.md``), so the fault has a passing item to turn. The fault row stays
+       in ``signoff/pending`` until the stage layout exists.
    * - TC-1
      - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN
        and Inf as doubles.

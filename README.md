@@ -6,10 +6,10 @@ fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less 
 Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
 cell.
 
-All five primitives are built, with six pair cells, four MOSCAP cells, four mirror cells and three
+All five primitives are built, with six pair cells, five MOSCAP cells, five mirror cells and three
 ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
 and the kit's KLayout LVS. The stage and the bias cell that use them are not built yet. The stage's voltage plan, its sampling capacitor and its
-residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
+two-stage residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
 `sizing/size.tcl`. `signoff/pending` lists every block, fault and view that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
@@ -23,6 +23,7 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
+| `make attempts` | runs each buffer attempt of `blocks/stage/attempts/` on the buffer_window and buffer_step benches at the three corners, by hand, and writes one record each to `build/attempts/` |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
 

@@ -292,10 +292,12 @@ cascode gates are at 0.55 V (NMOS) and 0.35 V (PMOS).
 | mirror_odd | A, B | 3 : 2 | 1.5154 and 1.5153 | +1.03 % |
 | mirror_tail | A | 4 : 1 | 3.9789 | −0.53 % |
 | mirror_p_casc | A, B | 2 : 2 | 1.0002 and 1.0000 | +0.02 % and 0.00 % |
+| mirror_buf | A, B | 12 : 2 and 1 : 2 | 6.0854 and 0.50798 | +1.42 % and +1.60 % |
 
 The figures are from `signoff sim signoff/tomecells.toml mirror_ratio --corner tt` on a clean clone
-of b0ece0c after its `.ci/run`, on 2026-12-20, and the hand figure is the ratio of unit counts. Every
-output is within 2 % of it. The NMOS errors come from the units' drain voltages, which the cascodes set.
+of b0ece0c after its `.ci/run`, on 2026-12-20, and for mirror_buf, whose reference takes the 25 µA
+tap, from the same command on the cells of 758eb22. The hand figure is the ratio of unit counts.
+Every output is within 2 % of it. The NMOS errors come from the units' drain voltages, which the cascodes set.
 The reference's cascode has only R's own voltage (about 0.35 V in mirror_taps) on its drain while an
 output's cascode has 0.60 V, so their gate-source voltages, and with them the units' drains, differ
 a little. A cascode gate too low pushes the units towards triode and one too high pushes the
@@ -326,6 +328,7 @@ unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as
 |---|---|---|---|---|---|---|---|---|
 | moscap_p_6 | sg13_lv_pmos | 4.0 / 2.0 | 6 | CCC / CCC | 1 | 174.40 | 37.62 | 27.07 |
 | moscap_p_12 | sg13_lv_pmos | 4.0 / 2.0 | 12 | CCCC / CCCC / CCCC | 1 | 289.68 | 55.67 | 37.61 |
+| moscap_p_dense | sg13_lv_pmos | 10.0 / 1.2 | 8 | CCCCCCCC | 1 | 246.37 | 51.59 | 34.14 |
 | moscap_n_4 | sg13_lv_nmos | 3.0 / 1.0 | 4 | CC / CC | 1 | 75.88 | 7.90 | none |
 
 | cell | device | unit W / L (µm) | units | taps | dummies an end | unit, hand (Ω) | area (µm²) | wiring (fF) |
@@ -340,14 +343,20 @@ unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as
 | mirror_tail | sg13_lv_pmos | 2.0 / 1.0 | 2 | R 1, A 4 | AARAA | none | 4 (R), 16 (A) | 130.53 | 19.12 |
 | mirror_p_casc | sg13_lv_pmos | 1.0 / 1.0 | 2 | R 2, A 2, B 2 | ABRRBA | 1.0 / 0.5 | 4 | 208.72 | 38.50 |
 | mirror_odd | sg13_lv_nmos | 1.0 / 0.5 | 2 | R 2, A 3, B 3 | BAARRBBA | 1.0 / 0.5 | 3 | 207.78 | 40.61 |
+| mirror_buf | sg13_lv_pmos | 4.0 / 0.5 | 2 | R 2, A 12, B 1 | AAAAAARBRAAAAAA | none | 8 (R), 48 (A), 4 (B) | 289.35 | 48.74 |
 
 mirror_taps is the bias cell's tap array (four taps of 32 µm², DR-11), mirror_tail the 1:4 local
 mirror of a PMOS-input buffer's tail (DR-12), mirror_p_casc a PMOS cascode source, and mirror_odd a
 mirror with odd counts in an even row, whose A and B lie 1/6 unit either side of the centre.
+mirror_buf is the two-stage residue buffer's local mirror: the tap into R, a tail of twelve units
+(gain 6) on A and a one-unit bias leg on B, with B and R at the centre of one row.
+moscap_p_dense holds the plate area of moscap_p_12 in one row of wide units, which leaves 8.5 %
+less well junction per pF, and is the stage's sampling capacitor.
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
-signoff/tomecells.toml` on the cells built by `make`, in the clean-clone `.ci/run` of b0ece0c for
-the mirrors and ladders and of the commits that added the other cells before them. For the PMOS
+signoff/tomecells.toml` on the cells built by `make`, in the clean-clone `.ci/run` of 758eb22 for
+moscap_p_dense and mirror_buf, of b0ece0c for the other mirrors and the ladders, and of the commits
+that added the other cells before them. For the PMOS
 MOSCAP cells the wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse
 bias. The capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
 

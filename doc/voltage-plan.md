@@ -1,8 +1,8 @@
 # Voltage plan of the stage
 
 This is the decision record for the stage's voltages, its sampling capacitors and its residue buffer,
-settled by the study benches `moscap_cv`, `buffer_window` and `buffer_open_loop` and by
-`sizing/size.tcl`. The stage itself (thesis section 4.2.2) is drawn in a later issue on this plan.
+settled by the study benches `moscap_cv`, `buffer_window`, `buffer_step` and `buffer_open_loop` and
+by `sizing/size.tcl`. The stage itself (thesis section 4.2.2) is drawn in a later issue on this plan.
 
 ## The plan
 
@@ -13,8 +13,8 @@ settled by the study benches `moscap_cv`, `buffer_window` and `buffer_open_loop`
 | vb (x2, x3, y2, y3 in Φ1) | 0.90 V, so x swings 0.725 to 1.075 V in Φ2 |
 | MOSCAP device | `sg13_lv_pmos` in inversion, each capacitor in its own n-well tied to its source and drain |
 | orientation | C1: gate on x1, well on x2. C2: gate on x4, well on x3. C3 and C4 the same on y1 and y4. Every well sits on x (or y) and no well sits on x4 (y4) |
-| C1 to C4 | `moscap_p_12`: twelve units of 4.0 × 2.0 µm in three rows, one dummy at each row end, 0.82 to 1.21 pF over the signal and the corners |
-| residue buffer | five-transistor PMOS-input amplifier in unity gain (`blocks/stage/buffer.spice`): pair `pair_p_narrow` (4.0 × 0.3 µm fingers, 32 µm a side) with its well on the common source, NMOS mirror load, 80 µA tail from ibuf through a ×4 PMOS mirror, enable on the tail gate |
+| C1 to C4 | `moscap_p_dense`: eight units of 10.0 × 1.2 µm in one row, one dummy at each end, 0.81 to 1.20 pF over the signal and the corners |
+| residue buffer | two-stage amplifier in unity gain with a class-AB output, on only in Φ2 (`blocks/stage/buffer.spice`, described under *Residue buffer*) |
 
 Each capacitor holds vin − vb in both phases, so its gate sits 0.4 to 0.8 V below its well
 (Vgw = −0.8 to −0.4 V). That keeps every unit inverted, and because the charge pump ignores C(V)
@@ -23,34 +23,46 @@ x, where a parasitic counts once in X, and never on x4, where it would count twi
 the rails because it moves only about ±0.175 V around vb in Φ2 (vb + vdacp − vinp). The vb and SA
 switches must therefore be PMOS, and the input switches can be NMOS.
 
-With this plan the residue gain row (1.80 to 2.00) cannot be met with the five-transistor buffer.
-The estimate is 1.72 to 1.76, because the buffer's open-loop gain is only 21 to 23 dB. Three
-attempts at a higher-gain five-transistor buffer reached 26.5 dB at most (see *Buffer gain* below).
-The capacitor is sized so that a buffer of 30 dB (the buffer_gain stretch row) meets the row.
+With this plan `size.tcl` estimates the least residue gain at 1.870 to 1.885 over the corners,
+against the row's 1.80, because the two-stage buffer's open-loop gain is 39 to 43 dB. The
+five-transistor buffer of the first study reached 21 to 23 dB and an estimate of 1.72 to 1.76, and
+three attempts inside that class reached 26.5 dB at most (*Five-transistor buffer* below). The
+estimate is the buffer's own, on the study benches. The stage's residue bench, with its switches
+and comparators, comes with the stage netlist.
 
 ## How you rerun it
 
-    make study     # signoff sim of each study bench at tt, ff_cold and ss_hot
-    make sizing    # tclsh sizing/size.tcl build/study
+    make study      # signoff sim of each study bench at tt, ff_cold and ss_hot
+    make sizing     # tclsh sizing/size.tcl build/study
+    make attempts   # the buffer attempts of blocks/stage/attempts/ on buffer_window and buffer_step
 
 `make study` writes one run record a bench and corner to `build/study/BENCH.CORNER.txt`, with the
-command, the commit, the CPU time and the figure line that `signoff sim` printed. `size.tcl` reads
-those records and the plan entries in `sizing/plan.tcl`, prints each hand figure beside its ngspice
-figure and the run record it came from, and stops with an error on a missing or garbled record.
-Both run in `make test`. In the run named below, `signoff sim` with its ngspice run took 7 to 8 s of
-CPU a corner for `moscap_cv`, 27 to 29 s for `buffer_window` and 6 to 7 s for `buffer_open_loop`,
-and the whole `.ci/run` took 222 s on this machine's 8 cores. Unless a table says otherwise, every figure below comes from `make study`
-and `make sizing` in the clean-clone `.ci/run` of commit c16e896 on 2026-12-20, on the extracted
-netlists (Magic, with the well junctions added by `make wells`).
+command, the commit, the CPU time and the figure line that `signoff sim` printed. The benches run
+side by side and each runs its corners in turn. `size.tcl` reads those records and the plan entries
+in `sizing/plan.tcl`, prints each hand figure beside its ngspice figure and the run record it came
+from, and stops with an error on a missing or garbled record. Both run in `make test`. `make
+attempts` is run by hand. It writes a copy of each bench that includes an attempt's netlist in place
+of the buffer, and records to `build/attempts/`.
 
-The script's own tests (`make test-sizing`, 20 cases) check eq. 6.4 at 10 bits, 0.8 V and
+Unless a table says otherwise, every figure below comes from `make study` and `make sizing` in the
+clean-clone `.ci/run` of commit 758eb22 on 2026-12-20, on the extracted netlists of the cells (Magic,
+with the well junctions added by `make wells`). The buffer's own netlist is hand-written, so only
+its cells are extracted. In that run `signoff sim` with its ngspice run took 10 to 12 s of CPU a
+corner for `moscap_cv`, 109 to 174 s for `buffer_window`, 98 to 153 s for `buffer_step` and 79 to
+103 s for `buffer_open_loop`, with the four benches running side by side on 8 cores, and the whole
+`.ci/run` took 591 s.
+
+The script's own tests (`make test-sizing`, 51 cases) check eq. 6.4 at 10 bits, 0.8 V and
 300.15 K against 325.6 fF within 0.5 % (it gives 325.9 fF), eq. 6.13 at A0 = 32 against 8 LSB, and a
 behavioural 10-bit pipeline coded apart from the formula (`sizing/pipeline.tcl`, first-stage gain
 2(1 − 1/A0), ideal later stages): its code gaps at the two thresholds are 7.96 LSB at A0 = 32 and
 3.98 LSB at A0 = 64, within 10 % of eq. 6.13. X is checked against a hand figure (C = 500 fF,
-Cpx = 30 fF, Cpx4 = 10 fF give X = 1.06 × 1.02 − 0.98 = 0.1012, and C2 = 400 fF gives 0.1065).
-A missing record, a missing run line, a garbled, empty, NaN, infinite or repeated value each stop
-the script with an error.
+Cpx = 30 fF, Cpx4 = 10 fF give X = 1.06 × 1.02 − 0.98 = 0.1012, and C2 = 400 fF gives 0.1065), and
+the A0 that row 1 needs against another (X = 0.10 needs A_buff = 1.80 × 1.10/2.10 = 0.9429, so
+A0 = 16.5 or 24.35 dB). Each limit the script judges (turn-on, window edges, bend, the two buffers'
+current, the stage's current) has a case just inside and one just past it. A missing record, a
+missing run line, a missing figure, a garbled, empty, NaN, infinite, repeated or non-positive value,
+and a capacitor cell other than the two below each stop the script with an error.
 
 ## Sampling capacitor
 
@@ -69,6 +81,9 @@ substrate and the kit's `ddnwpsub` diode of the same well at 0.70 V.
 | moscap_p_12 | tt | 1154.3 | 1103.3 | 850.7 | 37.61 | 37.61 |
 | moscap_p_12 | ff_cold | 1210.5 | 1176.3 | 974.8 | 37.61 | 34.74 |
 | moscap_p_12 | ss_hot | 1096.0 | 1036.8 | 819.2 | 37.61 | 33.96 |
+| moscap_p_dense | tt | 1144.5 | 1093.6 | 836.9 | 34.14 | 34.14 |
+| moscap_p_dense | ff_cold | 1200.1 | 1165.6 | 956.3 | 34.14 | 31.62 |
+| moscap_p_dense | ss_hot | 1087.0 | 1028.5 | 811.0 | 34.14 | 31.22 |
 
 The bench also prints C against Vgw from −1.2 to −0.2 V (in `build/study/moscap_cv.CORNER.ngspice.log`).
 At tt, moscap_p_12 gives 1169 fF at −1.2 V, 1103 fF at −0.6 V, 851 fF at −0.4 V, 433 fF at −0.3 V
@@ -83,17 +98,158 @@ kit's model gives 10.29 fF (area) + 23.00 fF (sidewall) + 4.32 fF (the corner di
 14.4 µm) = 37.61 fF by hand, equal to the adder's figure. The kit diode gives less at the other
 corners (34.0 fF at ss_hot), so the fixed value is the larger one, as X wants.
 
+moscap_p_dense cuts that junction where the layout allows. Its eight units of 10.0 × 1.2 µm have
+the same 96 µm² of gate as moscap_p_12, in one row, so its well is 16.72 × 11.21 µm (187.43 µm²,
+55.86 µm perimeter). By the same hand sum, 8.50 fF (area) + 21.32 fF (sidewall) + 4.32 fF = 34.14 fF,
+equal to the adder's figure. Per pF of plate at vin = 0.10 V that is 29.8, 28.5 and 31.4 fF at tt,
+ff_cold and ss_hot, against 32.6, 31.1 and 34.3 fF for moscap_p_12, so 8.5 % less. One dummy at each
+row end is the least the primitive draws, and the well's enclosure and row spacing are fixed, so a
+larger cut would need a larger capacitor. C1 to C4 are now moscap_p_dense.
+
 Eq. 6.4 asks for 325.9 fF at 10 bits and 20.4 fF at 8 bits at 27 °C (432.3 and 27.0 fF at 125 °C).
-The smallest C of moscap_p_12 (819 fF at ss_hot) is 1.9 times the 10-bit bound and 30 times the
+The smallest C of moscap_p_dense (811 fF at ss_hot) is 1.9 times the 10-bit bound and 30 times the
 8-bit bound, so noise does not size the capacitor. X does.
 
-## Buffer window
+## Residue buffer
 
-`buffer_window` runs the buffer in unity gain with a 0.9 pF load. It sweeps the input, reads the
-tail current, the closed-loop slope, the bend (the largest difference of the line-fit error at
-vcm + d and vcm − d, which is what the two buffers of a stage put into the residue), the input
-capacitance at 10 kHz, and a 9 ns full-scale step of both signs with the enable switched on at the
-step. The window edges are where the output leaves its tangent at vcm by 2 mV.
+The buffer is a two-stage amplifier in unity gain, on only in Φ2. Its first stage is the PMOS pair
+pair_p_narrow on an NMOS mirror load. Its second stage is an NMOS common source (gate V1) with a PMOS
+source whose gate floats on a battery capacitor from V1 in Φ2, so the source pushes harder when V1
+falls and the output is class AB. Rz and Cc compensate the loop from V1 to the output.
+
+| port | connects to |
+|---|---|
+| VDD, VSS | the stage's supply |
+| inp | x4 (or y4), the non-inverting input |
+| inn | the output, for unity gain |
+| out | resn (or resp) |
+| ibuf | ibufn (or ibufp), the bias tap that sinks 25 µA |
+| en, enb | Φ2 and its complement |
+
+| part | devices | role |
+|---|---|---|
+| local mirror | mirror_buf: R 2, A 12 and B 1 units of 8.0/0.5 µm | the 25 µA tap sets a 150 µA tail (gain 6) and a 12.5 µA bias leg |
+| tail switch | PMOS 20/0.13 µm | closed in Φ2, open in Φ1 |
+| input pair | pair_p_narrow, well on the common source | inn on the diode side |
+| first-stage load | NMOS mirror 30/0.3 µm | |
+| output NMOS | 300/0.2 µm in 60 fingers | gate V1, wide so that the output reaches 0.10 V |
+| output PMOS | 20 × 1/0.15 µm, 250 µA quiescent | gate g6 on the battery |
+| series switches | NMOS 100/0.13 µm at both output drains | open in Φ1, so no output current flows |
+| battery | moscap_p_6, gate on g6, well on V1 | recharged in Φ1 to the PMOS bias through an NMOS 2/0.13 µm switch |
+| bias leg | NMOS diode and sink 8/1 µm, PMOS diode 1/0.15 µm | 12.5 µA, the output PMOS's bias |
+| replica | PMOS 1/0.15 µm, NMOS 15/0.2 µm, two switches 5/0.13 µm | the output stage at 1/20, sets vrep |
+| V1 hold | NMOS 1/0.13 µm | V1 to vrep in Φ1 |
+| Miller compensation | Rz, rppd 0.5/2 µm (about 1.1 kΩ), and Cc, two moscap_p_12 in parallel | Cc's gate on Rz, its well on the output |
+
+In Φ1 the tail switch opens, so the first stage carries no current and never runs open loop. V1 is
+held at vrep, which the replica sets to the output NMOS's gate voltage at the output PMOS's
+current, and both output drains are cut from the output by their series switches. The battery is
+recharged at the same time to the difference between the PMOS bias and vrep. When Φ2 starts the
+loop therefore resumes from its own operating point, as DR-15 and DR-16 require, and vrep does not
+depend on the input. The buffer draws 62 to 69 µA in Φ1, where the tap (25 µA), the bias leg, the
+PMOS diode and the replica (12.5 µA each) make 62.5 µA by hand, and 585 to 797 µA settled in Φ2.
+
+Cc sits near zero bias, so each moscap_p_12 is in depletion. `moscap_cv` reads the cell with its
+well at vcm and its gate 0.2 V below, at and 0.2 V above the well, which covers V1 against the
+output swing: 258, 261 and 285 fF at tt, 251, 258 and 278 fF at ff_cold, and 302, 271 and 299 fF at
+ss_hot. The two cells therefore make 0.50 to 0.60 pF, which the plan takes as 600 fF, and their
+wells hang on the output, where the load is 2.2 pF. The battery, moscap_p_6 with its gate 0.3 V
+above its well, reads 152, 148 and 162 fF, four times the 38 fF of the output PMOS's gate oxide
+(3 µm² at 12.7 fF/µm²).
+
+## Buffer window and gain
+
+`buffer_window` runs the buffer in unity gain at the stage's clock (Φ2 for 9 ns of each 20 ns) into
+the real load, which is the next stage's C1 and C4 (two moscap_p_dense with their wells on vb), two
+comparator gates (25.4 fF) and 30 fF of wiring. The input climbs a staircase from 0.04 to 0.56 V in
+20 mV steps, one step a cycle, and the output is read at the end of each Φ2. The window edges are
+where the output leaves its tangent at vcm by 2 mV. The bend is the largest difference of the
+line-fit error at vcm + d and vcm − d over vcm ± 0.2 V, which is what the two buffers of a stage put
+into the residue. A0 is g/(1 − g) from the slope at vcm. A second copy, held in Φ2, takes a 20 mV
+input step for the input capacitance (the charge into the input) and the small-signal time
+constant (the 63 % point). `buffer_open_loop` measures A0 a second way. Two copies with the loop
+broken share the inverting input with a closed-loop copy's output, and their non-inverting inputs
+sit 0.5 mV above and below vcm, so A0 is their output difference over 1 mV after 600 ns in Φ2.
+
+| corner | window (V) | bend (mV) | closed-loop gain | A0, buffer_window (dB) | A0, buffer_open_loop (dB) | Cin (fF) | τ (ns) | load (pF) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.06 to 0.56 or more | 0.15 | 0.9907 | 41.08 | 41.18 | 15.9 | 0.82 | 2.34 |
+| ff_cold | 0.06 to 0.56 or more | 0.19 | 0.9915 | 42.08 | 43.10 | 16.1 | 0.67 | 2.46 |
+| ss_hot | 0.08 to 0.50 | 0.23 | 0.9923 | 40.62 | 38.99 | 17.3 | 1.07 | 2.23 |
+
+The window covers 0.10 to 0.50 V at every corner with the bend under 0.25 mV, and A0 is 39 to 43 dB
+by both benches, which agree within 1.6 dB. The upper edge at ss_hot is the one with the least
+margin: the 0.52 V step already leaves the tangent. The staircase ends at 0.56 V, so "or more"
+marks an edge that the bench did not reach. The open-loop copies give a systematic offset of 2.3,
+3.0 and 0.8 mV, which is the same for both buffers of a stage and so leaves the residue.
+
+## Settling and supply
+
+`buffer_step` drives the same load with residues of alternating sign at the stage's clock. In Φ1
+the buffer is off, and a bench switch holds its output and load at the previous residue, which is
+full scale and of the opposite sign. The error is read 9 ns after Φ2 rises, against copies that
+hold that Φ2 for 200 ns, in % of the final residue |V − vcm| (0.2 V at one output, so 0.5 % is
+1 mV). The turn-on is the time from Φ2 to 10 % of the rising step, and the slew time to 90 %.
+
+| corner | error, falling (%) | error, rising (%) | turn-on (ns) | slew to 90 % (ns) | Φ1 current (µA) | mean current of one buffer (µA) | two buffers (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.045 | 0.008 | 0.07 | 1.95 | 64.6 | 344.6 | 0.689 |
+| ff_cold | 0.024 | 0.0002 | 0.06 | 1.53 | 68.6 | 406.3 | 0.813 |
+| ss_hot | 0.106 | 0.081 | 0.07 | 2.58 | 62.4 | 294.8 | 0.590 |
+
+Every corner settles to within 0.11 %, a fifth of the 0.5 % that row 3 allows, and the two buffers
+draw 0.59 to 0.81 mA over whole cycles, under the 0.9 mA of the plan. The mean current includes the
+two bias taps, which flow through the buffers' diodes. A hand check of the mean, 0.45 of the Φ2
+current plus 0.55 of the Φ1 current, gives 339, 396 and 298 µA, within 3 % of the bench. With
+70 µA for the comparators, the ladder and the bias cell, `size.tcl` puts the stage and the bias cell
+at 0.66 to 0.88 mA against 1.2 mA.
+
+The turn-on is under 0.1 ns, against the 1 ns that `size.tcl` budgets, because V1 and the battery
+start Φ2 at their operating voltages. `size.tcl` sums the settling by hand as turn-on, slew at the
+first stage's limit (step × Cc/I_tail = 0.4 V × 600 fF/150 µA = 1.60 ns) and linear settling over
+ln(0.4 V/1 mV) = 5.99 time constants, with τ = Cc/gm1 = 0.64 ns from gm/Id = 12.5 /V. That gives
+6.43 ns against 9 ns. The hand slew time is 18 % under the bench at tt, 5 % over at ff_cold and 38 %
+under at ss_hot. The hand τ is 22 % under the bench's 0.82 ns at tt, because Cc in depletion and
+the second pole add to it. With the bench's own τ the same sum gives 7.51, 6.62 and 8.99 ns and an
+error of 0.081, 0.014 and 0.497 %, so the single-pole sum is pessimistic, by up to five times at
+ss_hot, where the class-AB output slews faster than the first stage's limit.
+
+## X and the residue gain
+
+`size.tcl` takes X of eq. 4.14 term by term. Cpx is the two wells on x (2 × 34.1 fF with
+moscap_p_dense) and the switch junctions (3 fF, an estimate until the switches are drawn). Cpx4 is
+the buffer's input capacitance and 2 fF of switch. At a differential input 2d, C1 = C(vcm + d) and
+C2 = C(vcm − d). A_buff is the closed-loop gain of `buffer_window`.
+
+| corner | X at d = −0.2, 0, +0.2 V | spread of X | A_buff | A_buff·(2+X)/(1+X), least | A0 that row 1 needs | worst X with moscap_p_12 |
+|---|---|---|---|---|---|---|
+| tt | 0.101, 0.099, 0.124 | 0.025 | 0.9907 | 1.8725 | 26.0 dB | 0.130 |
+| ff_cold | 0.095, 0.093, 0.110 | 0.017 | 0.9915 | 1.8850 | 25.0 dB | 0.115 |
+| ss_hot | 0.109, 0.108, 0.131 | 0.023 | 0.9923 | 1.8695 | 26.6 dB | 0.138 |
+
+The least gain is 1.870 at ss_hot, against 1.80, and the buffer's 40.6 dB there is 14 dB above
+the A0 that the row then needs. moscap_p_dense lowers the worst X by 0.005 to 0.007 against
+moscap_p_12, which lowers that A0 by about 0.3 dB. The spread of X is within the 0.05 that the
+linearity row allows.
+
+## Buffer attempts
+
+Each attempt with the two-stage class has its netlist in `blocks/stage/attempts/` and ran on
+`buffer_window` and `buffer_step` through `make attempts` at commit 758eb22, on the schematic
+netlists of the cells. The chosen buffer's row is from `make study` above.
+
+| attempt | what changed | A0 tt / ff_cold / ss_hot (dB) | window at ss_hot (V) | error at 9 ns tt / ff_cold / ss_hot (%) | mean current of one buffer tt / ff_cold / ss_hot (µA) | what limited it |
+|---|---|---|---|---|---|---|
+| buffer_2s_1 | class A, the output PMOS on the tail's bias node, V1 and the diode node held at the replica | 59.4 / 59.4 / none | none | 0.24 / 0.094 / 0.62 | 273 / 273 / 256 | The output drains' switching kicks the shared bias node, which recovers over several ns, so the output creeps through Φ2. At ss_hot the slope at vcm read at 9 ns comes out above 1, so A0 = g/(1 − g) has no value and the bench stops, and the error misses 0.5 %. |
+| buffer_2s_2 | the output PMOS on its own diode, a wide 1:4 tail mirror, the diode-node hold dropped, one moscap_p_12 as Cc | 41.6 / 42.1 / 43.3 | 0.08 to 0.56 | 0.11 / 0.061 / 0.25 | 391 / 461 / 337 | Two buffers draw 0.92 mA at ff_cold, because the PMOS diode is fed through a 0.2 µm NMOS mirror whose output conductance lifts the current. The kick on the PMOS gate still recovers during Φ2, and the class-A output rises at no more than its quiescent current over the load. |
+| buffer (chosen) | class AB through the battery, the PMOS bias recharged in Φ1, a 150 µA tail from mirror_buf, two moscap_p_12 as Cc | 41.1 / 42.1 / 40.6 | 0.08 to 0.50 | 0.045 / 0.024 / 0.106 | 345 / 406 / 295 | Meets the plan at every corner. The upper window edge at ss_hot has the least margin. |
+
+## Five-transistor buffer
+
+The first study used the thesis's five-transistor buffer (now `blocks/stage/attempts/buffer_5t.spice`):
+the pair pair_p_narrow on an NMOS mirror load, an 80 µA tail from ibuf through a ×4 PMOS mirror and
+the enable on the tail gate. Into a 0.9 pF load (the clean-clone `.ci/run` of commit c16e896) it
+gave:
 
 | corner | tail (µA) | tail change over vcm ± 0.2 V | bend (mV) | window (V) | closed-loop gain | A0 (dB) | Cin (fF) | step error at 9 ns | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -101,42 +257,12 @@ step. The window edges are where the output leaves its tangent at vcm by 2 mV.
 | ff_cold | 84.5 | 5.5 % | 0.25 | 0.108 to 0.520 | 0.9297 | 22.51 | 16.5 | 0.23 % | 24.5 |
 | ss_hot | 79.1 | 7.3 % | 1.80 | 0.140 to 0.526 | 0.9171 | 21.25 | 15.9 | 0.39 % | 23.1 |
 
-The tail stays within 10 % and the bend within 2 mV at every corner, so the five-transistor
-buffer holds the window (DR-1) and the complementary-input pair was not needed. The 2 mV tangent
-edges are stricter than the bend and miss 0.10 V at every corner. At ss_hot the bend falls with
-vcm: 3.02 mV at 0.28 V, 1.80 mV at 0.30 V and 0.79 mV at 0.33 V (`signoff sim ... --schematic --at
-vcm=...` runs made with pair_p_buf while the buffer was designed, whose bend at 0.30 V is the same
-1.80 mV), so vcm = 0.30 V is the floor and 0.33 V the most the MOSCAPs allow. The buffer was first
-drawn with pair_p_buf (64 µm a side). That pair gives 1 to 1.5 dB more A0 but 36 fF of input
-capacitance, twice the narrow pair's, and Cpx4 costs more in X than the gain returns (below).
 
-A0 in `buffer_window` is g/(1 − g) from the closed-loop gain. `buffer_open_loop` measures it a second
-way, with the loop broken and the inverting input held by a source at the closed-loop output level:
-22.00, 22.51 and 21.24 dB at tt, ff_cold and ss_hot, within 0.04 dB of the first figure.
-
-## X and the residue gain
-
-`size.tcl` takes X of eq. 4.14 term by term. Cpx is the two wells on x (2 × 37.6 fF) and the switch
-junctions (3 fF, an estimate until the switches are drawn). Cpx4 is the buffer's input capacitance
-and 2 fF of switch. At a differential input 2d, C1 = C(vcm + d) and C2 = C(vcm − d).
-
-| corner | X at d = −0.2, 0, +0.2 V | spread of X | A_buff | A_buff·(2+X)/(1+X), least |
-|---|---|---|---|---|
-| tt | 0.106, 0.105, 0.131 | 0.026 | 0.9252 | 1.744 |
-| ff_cold | 0.100, 0.099, 0.116 | 0.017 | 0.9297 | 1.763 |
-| ss_hot | 0.111, 0.111, 0.135 | 0.024 | 0.9171 | 1.725 |
-
-The spread of X is within the 0.05 that the linearity row allows, but the gain misses 1.80 at every
-corner. With this capacitor, A_buff must reach 0.957 (A0 27.0 dB) at ss_hot for the row, and a
-30 dB buffer gives 1.823. Smaller capacitors make X larger: with moscap_p_9 the same sum gives
-X = 0.17 at ss_hot, where even 30 dB gives only 1.796. With pair_p_buf in the buffer (the `.ci/run`
-of commit 09b2f13) X reaches 0.18 and the least gain is 1.712, so the narrow pair is kept.
-
-### Buffer gain
-
-Three attempts at a higher open-loop gain, all with pair_p_buf, were run into the real load of the
-chosen capacitor (cl = 2.4 pF) with `signoff sim signoff/tomecells.toml buffer_window_hg --corner C --schematic`,
-the deck including each netlist of `blocks/stage/attempts/` in turn, before commit 09b2f13.
+It held the window and the bend, but its A0 of 21 to 23 dB gave a least residue gain of 1.725 to
+1.763 with moscap_p_12. Three attempts at a higher open-loop gain inside that class, all with
+pair_p_buf, ran into the real load of 2.4 pF with `signoff sim signoff/tomecells.toml
+buffer_window_hg --corner C --schematic`, the deck including each of `blocks/stage/attempts/buffer_hg_*.spice`
+in turn, before commit 09b2f13:
 
 | attempt | what changed | tail | A0 tt / ff_cold / ss_hot (dB) | step error at 9 ns | what limited it |
 |---|---|---|---|---|---|
@@ -144,30 +270,9 @@ the deck including each netlist of `blocks/stage/attempts/` in turn, before comm
 | 2 | current bleeding, load carries about 23 µA | 240 µA | 26.4 / 26.5 / 25.3 | 3.2 / 1.1 / 4.2 % | the sinks' own conductance, and the window shrinks to 0.17 to 0.22 V at its low edge |
 | 3 | load 16/1.5 µm × 6 | 320 µA | 23.5 / 23.6 / 23.1 | 0.94 / 0.96 / 0.17 % | load conductance again, and the tail loses headroom at ss_hot (tail change 20 %) |
 
-A cascoded load does not fit, because the output must reach 0.10 V, and a load with positive
-feedback would have to hold over an output swing of 0.1 to 0.5 V against a diode side near 0.28 V.
-A single-stage buffer at 1.2 V with this output range stays near 23 to 26 dB, so the next attempt
-for the residue gain row must change the buffer class (a second gain stage, or gain boosting of the
-pair's output), which is outside the thesis's five-transistor buffer.
 
-## Settling and supply
-
-The load of one buffer is the next stage's C1 and C4 at their largest C, with two comparator gates
-and 30 fF of wiring: 2.25 to 2.48 pF. By the single-pole estimate of `size.tcl` (slew at I_tail/CL,
-then τ = CL/gm with the measured gm/Id of 16.9), a full-scale step settles to 0.5 % in 9 ns only
-with a tail of 290 to 320 µA. The buffer of this study, at 80 µA, settles its own 0.9 pF bench load
-to 0.20 to 0.39 %. At 240 µA into 2.4 pF (attempt 1) it reaches 0.52 %, 0.48 % and 1.16 %. The
-settle row therefore needs the stage's tails near 320 µA and is at risk at ss_hot.
-
-The hand slew time agrees with the bench to 20 % at tt, 17 % at ff_cold and 35 % at ss_hot, once
-the slewing current is taken as the mean supply current in the step less the bias diode (140, 184
-and 118 µA): the enable's kick capacitor drives the tail above its DC value while it turns on.
-
-The supply row counts the stage and the bias cell. With two tails of 320 µA, their two bias taps at
-a quarter (80 µA each), two comparators of 10 µA, a ladder of four rppd units of 10 kΩ (10 µA) and two
-bias-cell branches of 20 µA, the sum is 0.87 mA against 1.2 mA. Taps 3 and 4 feed the load stage from
-its own supply and are not counted. `plan.tcl` still holds the study buffer's 80 µA, for which
-`size.tcl` prints 0.27 mA.
+A cascoded load does not fit, because the output must reach 0.10 V, and a single stage at 1.2 V
+with this output range stays near 23 to 26 dB. That is why the buffer changed class.
 
 ## Mismatch
 
@@ -182,12 +287,15 @@ clean-clone `.ci/run` of b0ece0c). The Monte Carlo figures come with the thresho
 
 ## What this leaves unmet
 
-| row | estimate on this plan | what the next attempt changes |
+| row | estimate on this plan | what is still missing |
 |---|---|---|
-| residue_gain | 1.725 (ss_hot) to 1.763 (ff_cold) | a buffer of 30 dB or more, which a single stage at 1.2 V did not reach in three attempts |
-| residue_settling | 0.5 % needs tails near 320 µA into 2.4 pF; 1.16 % at ss_hot with 240 µA | the stage's own settle bench with the real switches and tail |
-| tap_mismatch | 4.4 % at 3σ with 12 µm² taps | taps of 26 µm² or more in the mirror array |
-| buffer_gain (stretch) | 21.3 to 22.5 dB, 26.5 dB at best (attempt 2) | as residue_gain |
+| residue_gain | 1.870 (ss_hot) to 1.885 (ff_cold), buffer alone | the stage netlist and its residue bench, then the layout |
+| residue_settling | 0.106 % at 9 ns at ss_hot, buffer alone into the real load | the stage's settle bench with its switches, then the layout |
+| supply_current | two buffers 0.59 to 0.81 mA, stage and bias 0.66 to 0.88 mA by the budget | the supply bench on the stage and the bias cell |
+| tap_mismatch | 2.72 % at 3σ for the farthest of four 32 µm² taps | the bias cell and its Monte Carlo |
+| buffer_gain (stretch) | 39.0 to 43.1 dB | the buffer bench on the stage |
 
-The residue linearity (spread of X 0.03, bend under 2 mV), the supply budget, the noise bound of
-eq. 6.4 and the comparator offset estimate all fit this plan.
+The residue linearity (spread of X 0.025, bend under 0.25 mV), the noise bound of eq. 6.4 and the
+comparator offset estimate also fit this plan. One risk is carried to the stage: the pair's gate
+charge changes when the tail turns on at the start of Φ2, and x4 floats then, so the residue bench
+must show that this charge does not bend the middle segment.
