@@ -1,9 +1,9 @@
 Residue buffer open-loop gain with the loop broken, in phi2 after a phi1 preset
 .include $ROOT/blocks/stage/buffer.spice
+.include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
 .param vcm=0.30 vb=0.90 itap=25u delta=0.5m
-.param cgates=25.4f cwire=30f
 .param tfirst=11n tr=100p tread=600n
 .csparam vcm={vcm}
 .csparam delta={delta}
@@ -11,14 +11,6 @@ Residue buffer open-loop gain with the loop broken, in phi2 after a phi1 preset
 
 Vss vss 0 0
 Vb vbw 0 {vb}
-
-* real load of one output, as in buffer_window
-.subckt load out vbw
-Xc1 out vbw 0 moscap_p_dense
-Xc4 out vbw 0 moscap_p_dense
-Cgates out 0 {cgates}
-Cwire out 0 {cwire}
-.ends
 
 * buffer off for one phi1, then on for 600 ns, six time constants of the dominant pole
 Ven en 0 pwl(0 0 {tfirst} 0 {tfirst+tr} {vdd})
@@ -29,7 +21,7 @@ Vddc vddc 0 {vdd}
 Vin in 0 {vcm}
 Ic ibc 0 {itap}
 Xclosed vddc vss in closed closed ibc en enb buffer
-Xlc closed vbw load
+Xlc closed vbw buffer_load
 
 * open-loop copies: the inverting input follows the closed copy's output, and the
 * non-inverting input sits delta above or below vcm, so both copies share its offset
@@ -39,11 +31,11 @@ Vinm inm 0 {vcm-delta}
 Vddp vddp 0 {vdd}
 Ip ibp 0 {itap}
 Xplus vddp vss inp inn outp ibp en enb buffer
-Xlp outp vbw load
+Xlp outp vbw buffer_load
 Vddm vddm 0 {vdd}
 Im ibm 0 {itap}
 Xminus vddm vss inm inn outm ibm en enb buffer
-Xlm outm vbw load
+Xlm outm vbw buffer_load
 
 .control
 tran 100p $&tread

@@ -1,9 +1,9 @@
 Residue buffer settling after a full-scale residue of the opposite sign
 .include $ROOT/blocks/stage/buffer.spice
+.include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
 .param vcm=0.30 span=0.2 vb=0.90 itap=25u
-.param cgates=25.4f cwire=30f
 .csparam vcm={vcm}
 .csparam span={span}
 
@@ -21,15 +21,6 @@ Residue buffer settling after a full-scale residue of the opposite sign
 Vss vss 0 0
 Vb vbw 0 {vb}
 
-* real load of one output: the next stage's C1 and C4 with their wells on vb, two
-* comparator gates and the wiring
-.subckt load out vbw
-Xc1 out vbw 0 moscap_p_dense
-Xc4 out vbw 0 moscap_p_dense
-Cgates out 0 {cgates}
-Cwire out 0 {cwire}
-.ends
-
 * In phi1 the buffer is off and a bench switch holds its output and load at the previous
 * residue, which is full scale and of the opposite sign to the next one.
 .model hold_sw sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
@@ -42,7 +33,7 @@ Vins ins 0 pulse({vcm-span} {vcm+span} {tfirst} {tr} {tr} {per-tr} {2*per})
 Vdds vdds 0 {vdd}
 Is ibs 0 {itap}
 Xs vdds vss ins outs outs ibs en enb buffer
-Xls outs vbw load
+Xls outs vbw buffer_load
 Ss outs old enb 0 hold_sw
 
 * copy that holds the fourth phi2 (falling residue) for 200 ns
@@ -62,7 +53,7 @@ Vin3 in3 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 Vdd3 vdd3 0 {vdd}
 I3 ib3 0 {itap}
 X3 vdd3 vss in3 out3 out3 ib3 en3 enb3 buffer
-Xl3 out3 vbw load
+Xl3 out3 vbw buffer_load
 S3 out3 old enb3 0 hold_sw
 
 * copy that holds the fifth phi2 (rising residue) for 200 ns
@@ -85,7 +76,7 @@ Vin4 in4 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 Vdd4 vdd4 0 {vdd}
 I4 ib4 0 {itap}
 X4 vdd4 vss in4 out4 out4 ib4 en4 enb4 buffer
-Xl4 out4 vbw load
+Xl4 out4 vbw buffer_load
 S4 out4 old enb4 0 hold_sw
 
 .control

@@ -1,9 +1,9 @@
 Residue buffer window and gain in unity gain at the stage's clock
 .include $ROOT/blocks/stage/buffer.spice
+.include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
 .param vcm=0.30 span=0.2 vb=0.90 itap=25u
-.param cgates=25.4f cwire=30f
 .csparam vcm={vcm}
 .csparam span={span}
 
@@ -24,15 +24,6 @@ Residue buffer window and gain in unity gain at the stage's clock
 Vss vss 0 0
 Vb vbw 0 {vb}
 
-* real load of one output: the next stage's C1 and C4 with their wells on vb, two
-* comparator gates and the wiring
-.subckt load out vbw
-Xc1 out vbw 0 moscap_p_dense
-Xc4 out vbw 0 moscap_p_dense
-Cgates out 0 {cgates}
-Cwire out 0 {cwire}
-.ends
-
 * clock
 Ven en 0 pulse(0 {vdd} {tfirst} {tr} {tr} {tp2} {per})
 Venb enb 0 pulse({vdd} 0 {tfirst} {tr} {tr} {tp2} {per})
@@ -42,11 +33,11 @@ Vddw vddw 0 {vdd}
 Bw inw 0 v = {vstart} + {vstep}*floor((time + {per/2})/{per})
 Iw ibw 0 {itap}
 Xw vddw vss inw outw outw ibw en enb buffer
-Xlw outw vbw load
+Xlw outw vbw buffer_load
 
 * load alone, for its capacitance
 Vlm lm 0 dc {vcm-span} ac 1
-Xlm lm vbw load
+Xlm lm vbw buffer_load
 
 * input capacitance copy: phi2 held, a 20 mV input step after 60 ns
 .param tcin=60n dvin=20m
@@ -58,7 +49,7 @@ Vinc inc 0 pwl(0 {vcm} {tcin} {vcm} {tcin+tr} {vcm+dvin})
 Vddc vddc 0 {vdd}
 Ic ibc 0 {itap}
 Xc vddc vss inc outc outc ibc enc enbc buffer
-Xlc outc vbw load
+Xlc outc vbw buffer_load
 
 .control
 tran 50p $&tend

@@ -37,8 +37,10 @@ Xrep_sw_n vrep VDD rep_n VSS sg13_lv_nmos w=5u l=0.13u ng=1
 Xrep_n rep_n vrep VSS VSS sg13_lv_nmos w=15u l=0.2u ng=3
 Xhold v1 enb vrep VSS sg13_lv_nmos w=1u l=0.13u
 
-* Miller compensation, Rz an rppd unit
+* Miller compensation, Rz an rppd unit. Cc has its gate on the output and its well on vc, so
+* that it stays in depletion. The other way round, a low V1 and a high output invert it at ff
+* and 125 C, and its capacitance then doubles and halves the loop's bandwidth.
 Xrz v1 vc VSS rppd w=0.5u l=2u m=1 b=0
-Xcc1 vc out VSS moscap_p_12
-Xcc2 vc out VSS moscap_p_12
+Xcc1 out vc VSS moscap_p_12
+Xcc2 out vc VSS moscap_p_12
 .ends
