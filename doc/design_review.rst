@@ -31,9 +31,10 @@ design review's own probes and estimates. None of them has been run again by the
      - The buffer_window bench at three corners, with the tail current within 10 % and a
        residue-referred bend of 2 mV or less over vcm ± 0.2 V.
      - Handled at vcm = 0.30 V. The five-transistor buffer held the window, and the two-stage
-       buffer that replaced it (DR-15) covers 0.08 to 0.50 V at ss_hot and 0.06 V to beyond 0.56 V at
-       tt and ff_cold, with the bend under 0.25 mV, on ``buffer_window`` at the stage's clock into
-       the real load (``make study`` in the clean-clone ``.ci/run`` of 758eb22). The tail-current
+       buffer that replaced it (DR-15) covers 0.06 to 0.50 V at ss_hot and 0.06 V to beyond 0.56 V at
+       tt and ff_cold, with the bend under 0.35 mV, on ``buffer_window`` at the stage's clock into
+       the real load (``make study`` in the clean-clone ``.ci/run`` of bfae38a), and 0.06 to 0.54 V
+       or more at both crossings of architecture section 6. The tail-current
        criterion belonged to the five-transistor buffer, and the two-stage buffer's tail is
        switched, so the window edges and the bend now carry this case.
    * - DR-2
@@ -48,7 +49,7 @@ design review's own probes and estimates. None of them has been run again by the
        well, vb = 0.90 V), every well sits on x, and C1 to C4 are moscap_p_dense, which has 8.5 %
        less well junction per pF than moscap_p_12. X is 0.093 to 0.131 with a spread of at most
        0.025, and with the two-stage buffer (A0 39 to 43 dB) size.tcl puts the least residue gain
-       at 1.870 to 1.885 (``make sizing`` in the clean-clone ``.ci/run`` of 758eb22). The stage's
+       at 1.871 to 1.885 (``make sizing`` in the clean-clone ``.ci/run`` of bfae38a). The stage's
        residue bench, then the layout, must confirm it.
    * - DR-3
      - Magic's IHP extraction has no n-well-to-substrate capacitance, so the signed netlist lacks the
@@ -151,12 +152,12 @@ design review's own probes and estimates. None of them has been run again by the
      - size.tcl's settling estimate beside the settle bench at tt, within 25 %.
      - In part. size.tcl prints CL by hand (2.23 to 2.46 pF with moscap_p_dense, equal to the
        load that ``buffer_window`` measures), the turn-on, slew and linear times of the two-stage
-       buffer, and the supply branch by branch. Its slew time is within 18 % of ``buffer_step`` at
-       tt and its τ within 22 % of ``buffer_window``'s. The local mirror has gain 6 (mirror_buf, two
+       buffer, and the supply branch by branch. Its slew time is within 15 % of ``buffer_step`` at
+       tt and its τ within 20 % of ``buffer_window``'s. The local mirror has gain 6 (mirror_buf, two
        reference units and twelve tail units), 6.085 on the extracted cell by ``mirror_ratio`` at
-       tt. The two buffers draw 0.59 to 0.81 mA over whole cycles, and the stage with the bias cell
-       is budgeted at 0.66 to 0.88 mA against 1.2 mA (``make study`` and ``make sizing`` in the
-       clean-clone ``.ci/run`` of 758eb22). The stage's settle bench comes with the stage netlist.
+       tt (at 758eb22). The two buffers draw 0.59 to 0.81 mA over whole cycles, and the stage with
+       the bias cell is budgeted at 0.66 to 0.88 mA against 1.2 mA (``make study`` and ``make
+       sizing`` in the clean-clone ``.ci/run`` of bfae38a). The stage's settle bench comes with the stage netlist.
    * - DR-13
      - The plan's dict examples used keys that no key list declared.
      - low
@@ -190,8 +191,8 @@ design review's own probes and estimates. None of them has been run again by the
        residue through Φ1.
      - In part. V1 is held at ``vrep``, a 1/20 replica of the output stage, and both output drains
        are cut by series switches in Φ1 (``blocks/stage/buffer.spice``). On ``buffer_step`` the
-       turn-on is under 0.1 ns, the error at 9 ns is 0.024 to 0.106 % and the two buffers draw 0.59
-       to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 758eb22), with size.tcl's
+       turn-on is under 0.1 ns, the error at 9 ns is 0.069 to 0.303 % and the two buffers draw 0.59
+       to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of bfae38a), with size.tcl's
        turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. The stage's settle
        bench comes with the stage netlist.
    * - DR-16
@@ -211,8 +212,8 @@ design review's own probes and estimates. None of them has been run again by the
        figure, and the fault is proved at every corner where row 3 passes.
      - ``signoff faults`` with buffer_tail_quarter at every corner, once the stage layout exists.
      - Open. The buffer's tail is the A letter of mirror_buf, twelve units, so a quarter of it is
-       three units. The buffer alone settles to 0.106 % at ss_hot on ``buffer_step``, a fifth of the
-       bound (``doc/voltage-plan.md``), so the fault has a passing item to turn. The fault row stays
+       three units. The buffer alone settles to 0.303 % at ss_hot on ``buffer_step``, against 0.5 %
+       (``doc/voltage-plan.md``), so the fault has a passing item to turn. The fault row stays
        in ``signoff/pending`` until the stage layout exists.
    * - TC-1
      - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN

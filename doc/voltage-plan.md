@@ -23,7 +23,7 @@ x, where a parasitic counts once in X, and never on x4, where it would count twi
 the rails because it moves only about ±0.175 V around vb in Φ2 (vb + vdacp − vinp). The vb and SA
 switches must therefore be PMOS, and the input switches can be NMOS.
 
-With this plan `size.tcl` estimates the least residue gain at 1.870 to 1.885 over the corners,
+With this plan `size.tcl` estimates the least residue gain at 1.871 to 1.885 over the corners,
 against the row's 1.80, because the two-stage buffer's open-loop gain is 39 to 43 dB. The
 five-transistor buffer of the first study reached 21 to 23 dB and an estimate of 1.72 to 1.76, and
 three attempts inside that class reached 26.5 dB at most (*Five-transistor buffer* below). The
@@ -45,12 +45,12 @@ attempts` is run by hand. It writes a copy of each bench that includes an attemp
 of the buffer, and records to `build/attempts/`.
 
 Unless a table says otherwise, every figure below comes from `make study` and `make sizing` in the
-clean-clone `.ci/run` of commit 758eb22 on 2026-12-20, on the extracted netlists of the cells (Magic,
+clean-clone `.ci/run` of commit bfae38a on 2026-12-20, on the extracted netlists of the cells (Magic,
 with the well junctions added by `make wells`). The buffer's own netlist is hand-written, so only
-its cells are extracted. In that run `signoff sim` with its ngspice run took 10 to 12 s of CPU a
-corner for `moscap_cv`, 109 to 174 s for `buffer_window`, 98 to 153 s for `buffer_step` and 79 to
-103 s for `buffer_open_loop`, with the four benches running side by side on 8 cores, and the whole
-`.ci/run` took 591 s.
+its cells are extracted. In that run `signoff sim` with its ngspice run took 7 to 8 s of CPU a
+corner for `moscap_cv`, 81 to 104 s for `buffer_window`, 80 to 92 s for `buffer_step` and 53 to
+60 s for `buffer_open_loop`, with the four benches running side by side on 8 cores, and the whole
+`.ci/run` took 409 s.
 
 The script's own tests (`make test-sizing`, 51 cases) check eq. 6.4 at 10 bits, 0.8 V and
 300.15 K against 325.6 fF within 0.5 % (it gives 325.9 fF), eq. 6.13 at A0 = 32 against 8 LSB, and a
@@ -139,7 +139,7 @@ falls and the output is class AB. Rz and Cc compensate the loop from V1 to the o
 | bias leg | NMOS diode and sink 8/1 µm, PMOS diode 1/0.15 µm | 12.5 µA, the output PMOS's bias |
 | replica | PMOS 1/0.15 µm, NMOS 15/0.2 µm, two switches 5/0.13 µm | the output stage at 1/20, sets vrep |
 | V1 hold | NMOS 1/0.13 µm | V1 to vrep in Φ1 |
-| Miller compensation | Rz, rppd 0.5/2 µm (about 1.1 kΩ), and Cc, two moscap_p_12 in parallel | Cc's gate on Rz, its well on the output |
+| Miller compensation | Rz, rppd 0.5/2 µm (about 1.1 kΩ), and Cc, two moscap_p_12 in parallel | Cc's gate on the output, its well on vc between Rz and Cc |
 
 In Φ1 the tail switch opens, so the first stage carries no current and never runs open loop. V1 is
 held at vrep, which the replica sets to the output NMOS's gate voltage at the output PMOS's
@@ -152,10 +152,12 @@ PMOS diode and the replica (12.5 µA each) make 62.5 µA by hand, and 585 to 797
 Cc sits near zero bias, so each moscap_p_12 is in depletion. `moscap_cv` reads the cell with its
 well at vcm and its gate 0.2 V below, at and 0.2 V above the well, which covers V1 against the
 output swing: 258, 261 and 285 fF at tt, 251, 258 and 278 fF at ff_cold, and 302, 271 and 299 fF at
-ss_hot. The two cells therefore make 0.50 to 0.60 pF, which the plan takes as 600 fF, and their
-wells hang on the output, where the load is 2.2 pF. The battery, moscap_p_6 with its gate 0.3 V
-above its well, reads 152, 148 and 162 fF, four times the 38 fF of the output PMOS's gate oxide
-(3 µm² at 12.7 fF/µm²).
+ss_hot. The two cells therefore make 0.50 to 0.60 pF, which the plan takes as 600 fF. Their gates
+are on the output and their wells on vc, because V1 sits 0.1 to 0.3 V below the output at the top of
+the window. The other way round, with the well on the output, the gate falls far enough below the
+well at ff and 125 °C to invert the cell (attempt buffer_2s_3 below), so Cc doubles and the loop's
+bandwidth halves. The battery, moscap_p_6 with its gate 0.3 V above its well, reads 152, 148 and
+162 fF, four times the 38 fF of the output PMOS's gate oxide (3 µm² at 12.7 fF/µm²).
 
 ## Buffer window and gain
 
@@ -173,12 +175,12 @@ sit 0.5 mV above and below vcm, so A0 is their output difference over 1 mV after
 
 | corner | window (V) | bend (mV) | closed-loop gain | A0, buffer_window (dB) | A0, buffer_open_loop (dB) | Cin (fF) | τ (ns) | load (pF) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.06 to 0.56 or more | 0.15 | 0.9907 | 41.08 | 41.18 | 15.9 | 0.82 | 2.34 |
-| ff_cold | 0.06 to 0.56 or more | 0.19 | 0.9915 | 42.08 | 43.10 | 16.1 | 0.67 | 2.46 |
-| ss_hot | 0.08 to 0.50 | 0.23 | 0.9923 | 40.62 | 38.99 | 17.3 | 1.07 | 2.23 |
+| tt | 0.06 to 0.56 or more | 0.11 | 0.9906 | 40.92 | 41.18 | 15.9 | 0.80 | 2.34 |
+| ff_cold | 0.06 to 0.56 or more | 0.13 | 0.9915 | 41.94 | 43.11 | 16.1 | 0.66 | 2.46 |
+| ss_hot | 0.06 to 0.50 | 0.33 | 0.9922 | 40.38 | 38.99 | 16.3 | 1.05 | 2.23 |
 
-The window covers 0.10 to 0.50 V at every corner with the bend under 0.25 mV, and A0 is 39 to 43 dB
-by both benches, which agree within 1.6 dB. The upper edge at ss_hot is the one with the least
+The window covers 0.10 to 0.50 V at every corner with the bend under 0.35 mV, and A0 is 39 to 43 dB
+by both benches, which agree within 1.4 dB. The upper edge at ss_hot is the one with the least
 margin: the 0.52 V step already leaves the tangent. The staircase ends at 0.56 V, so "or more"
 marks an edge that the bench did not reach. The open-loop copies give a systematic offset of 2.3,
 3.0 and 0.8 mV, which is the same for both buffers of a stage and so leaves the residue.
@@ -193,12 +195,13 @@ hold that Φ2 for 200 ns, in % of the final residue |V − vcm| (0.2 V at one ou
 
 | corner | error, falling (%) | error, rising (%) | turn-on (ns) | slew to 90 % (ns) | Φ1 current (µA) | mean current of one buffer (µA) | two buffers (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.045 | 0.008 | 0.07 | 1.95 | 64.6 | 344.6 | 0.689 |
-| ff_cold | 0.024 | 0.0002 | 0.06 | 1.53 | 68.6 | 406.3 | 0.813 |
-| ss_hot | 0.106 | 0.081 | 0.07 | 2.58 | 62.4 | 294.8 | 0.590 |
+| tt | 0.105 | 0.039 | 0.07 | 1.88 | 64.7 | 344.9 | 0.690 |
+| ff_cold | 0.069 | 0.017 | 0.06 | 1.47 | 68.7 | 406.7 | 0.813 |
+| ss_hot | 0.303 | 0.175 | 0.07 | 2.53 | 62.5 | 295.0 | 0.590 |
 
-Every corner settles to within 0.11 %, a fifth of the 0.5 % that row 3 allows, and the two buffers
-draw 0.59 to 0.81 mA over whole cycles, under the 0.9 mA of the plan. The mean current includes the
+Every corner settles to within 0.31 %, against the 0.5 % that row 3 allows, and the two buffers
+draw 0.59 to 0.81 mA over whole cycles, under the 0.9 mA of the plan. ss_hot has the least margin,
+and the falling step is the slower one there. The mean current includes the
 two bias taps, which flow through the buffers' diodes. A hand check of the mean, 0.45 of the Φ2
 current plus 0.55 of the Φ1 current, gives 339, 396 and 298 µA, within 3 % of the bench. With
 70 µA for the comparators, the ladder and the bias cell, `size.tcl` puts the stage and the bias cell
@@ -208,11 +211,11 @@ The turn-on is under 0.1 ns, against the 1 ns that `size.tcl` budgets, because V
 start Φ2 at their operating voltages. `size.tcl` sums the settling by hand as turn-on, slew at the
 first stage's limit (step × Cc/I_tail = 0.4 V × 600 fF/150 µA = 1.60 ns) and linear settling over
 ln(0.4 V/1 mV) = 5.99 time constants, with τ = Cc/gm1 = 0.64 ns from gm/Id = 12.5 /V. That gives
-6.43 ns against 9 ns. The hand slew time is 18 % under the bench at tt, 5 % over at ff_cold and 38 %
-under at ss_hot. The hand τ is 22 % under the bench's 0.82 ns at tt, because Cc in depletion and
-the second pole add to it. With the bench's own τ the same sum gives 7.51, 6.62 and 8.99 ns and an
-error of 0.081, 0.014 and 0.497 %, so the single-pole sum is pessimistic, by up to five times at
-ss_hot, where the class-AB output slews faster than the first stage's limit.
+6.43 ns against 9 ns. The hand slew time is 15 % under the bench at tt, 9 % over at ff_cold and 37 %
+under at ss_hot. The hand τ is 20 % under the bench's 0.80 ns at tt, because the second pole adds to
+it. With the bench's own τ the same sum gives 7.41, 6.56 and 8.88 ns and an error of 0.070, 0.012
+and 0.445 %, against the bench's 0.105, 0.069 and 0.303 %. The single-pole sum is therefore within
+a factor of six of the bench's error, and it does not see the second pole's ringing.
 
 ## X and the residue gain
 
@@ -223,11 +226,11 @@ C2 = C(vcm − d). A_buff is the closed-loop gain of `buffer_window`.
 
 | corner | X at d = −0.2, 0, +0.2 V | spread of X | A_buff | A_buff·(2+X)/(1+X), least | A0 that row 1 needs | worst X with moscap_p_12 |
 |---|---|---|---|---|---|---|
-| tt | 0.101, 0.099, 0.124 | 0.025 | 0.9907 | 1.8725 | 26.0 dB | 0.130 |
+| tt | 0.101, 0.099, 0.124 | 0.025 | 0.9906 | 1.8724 | 26.0 dB | 0.130 |
 | ff_cold | 0.095, 0.093, 0.110 | 0.017 | 0.9915 | 1.8850 | 25.0 dB | 0.115 |
-| ss_hot | 0.109, 0.108, 0.131 | 0.023 | 0.9923 | 1.8695 | 26.6 dB | 0.138 |
+| ss_hot | 0.106, 0.106, 0.129 | 0.023 | 0.9922 | 1.8712 | 26.4 dB | 0.136 |
 
-The least gain is 1.870 at ss_hot, against 1.80, and the buffer's 40.6 dB there is 14 dB above
+The least gain is 1.871 at ss_hot, against 1.80, and the buffer's 40.4 dB there is 14 dB above
 the A0 that the row then needs. moscap_p_dense lowers the worst X by 0.005 to 0.007 against
 moscap_p_12, which lowers that A0 by about 0.3 dB. The spread of X is within the 0.05 that the
 linearity row allows.
@@ -235,14 +238,28 @@ linearity row allows.
 ## Buffer attempts
 
 Each attempt with the two-stage class has its netlist in `blocks/stage/attempts/` and ran on
-`buffer_window` and `buffer_step` through `make attempts` at commit 758eb22, on the schematic
-netlists of the cells. The chosen buffer's row is from `make study` above.
+`buffer_window` and `buffer_step` through `make attempts`, on the schematic netlists of the cells,
+at commit 758eb22 (buffer_2s_1 and buffer_2s_2) and bfae38a (buffer_2s_3). The chosen buffer's row
+is from `make study` above.
 
 | attempt | what changed | A0 tt / ff_cold / ss_hot (dB) | window at ss_hot (V) | error at 9 ns tt / ff_cold / ss_hot (%) | mean current of one buffer tt / ff_cold / ss_hot (µA) | what limited it |
 |---|---|---|---|---|---|---|
 | buffer_2s_1 | class A, the output PMOS on the tail's bias node, V1 and the diode node held at the replica | 59.4 / 59.4 / none | none | 0.24 / 0.094 / 0.62 | 273 / 273 / 256 | The output drains' switching kicks the shared bias node, which recovers over several ns, so the output creeps through Φ2. At ss_hot the slope at vcm read at 9 ns comes out above 1, so A0 = g/(1 − g) has no value and the bench stops, and the error misses 0.5 %. |
 | buffer_2s_2 | the output PMOS on its own diode, a wide 1:4 tail mirror, the diode-node hold dropped, one moscap_p_12 as Cc | 41.6 / 42.1 / 43.3 | 0.08 to 0.56 | 0.11 / 0.061 / 0.25 | 391 / 461 / 337 | Two buffers draw 0.92 mA at ff_cold, because the PMOS diode is fed through a 0.2 µm NMOS mirror whose output conductance lifts the current. The kick on the PMOS gate still recovers during Φ2, and the class-A output rises at no more than its quiescent current over the load. |
-| buffer (chosen) | class AB through the battery, the PMOS bias recharged in Φ1, a 150 µA tail from mirror_buf, two moscap_p_12 as Cc | 41.1 / 42.1 / 40.6 | 0.08 to 0.50 | 0.045 / 0.024 / 0.106 | 345 / 406 / 295 | Meets the plan at every corner. The upper window edge at ss_hot has the least margin. |
+| buffer_2s_3 | class AB through the battery, the PMOS bias recharged in Φ1, a 150 µA tail from mirror_buf, two moscap_p_12 as Cc with their wells on the output | 41.1 / 42.1 / 40.7 | 0.06 to 0.50 | 0.040 / 0.022 / 0.097 | 346 / 408 / 296 | Meets the plan at the three corners, but at ff and 125 °C with 1.08 V its window ends at 0.44 V and the rising step misses with 3.85 %, because a low V1 under a high output inverts Cc. |
+| buffer (chosen) | buffer_2s_3 with Cc's gate on the output and its well on vc | 40.9 / 41.9 / 40.4 | 0.06 to 0.50 | 0.105 / 0.069 / 0.303 | 345 / 407 / 295 | Meets the plan at the three corners and at both crossings. ss_hot keeps the least margin in settling and at the window's upper edge. |
+
+The crossings of architecture section 6 were run on the buffer with `signoff sim
+signoff/tomecells.toml BENCH --corner ss_hot --at temp=-40 --schematic` (ss, −40 °C, 1.08 V) and
+`--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C, 1.08 V), for buffer_2s_3
+at commit 4196de1 and for the chosen buffer at bfae38a.
+
+| buffer | crossing | window (V) | A0 (dB) | error at 9 ns (%) | mean current (µA) |
+|---|---|---|---|---|---|
+| buffer_2s_3 | ss, −40 °C, 1.08 V | 0.06 to 0.54 | 43.67 | 0.137 | 276 |
+| buffer_2s_3 | ff, 125 °C, 1.08 V | 0.06 to 0.44 | 37.76 | 3.851 | 341 |
+| buffer (chosen) | ss, −40 °C, 1.08 V | 0.06 to 0.54 | 43.61 | 0.118 | 276 |
+| buffer (chosen) | ff, 125 °C, 1.08 V | 0.06 to 0.56 or more | 38.84 | 0.197 | 337 |
 
 ## Five-transistor buffer
 
@@ -289,13 +306,13 @@ clean-clone `.ci/run` of b0ece0c). The Monte Carlo figures come with the thresho
 
 | row | estimate on this plan | what is still missing |
 |---|---|---|
-| residue_gain | 1.870 (ss_hot) to 1.885 (ff_cold), buffer alone | the stage netlist and its residue bench, then the layout |
-| residue_settling | 0.106 % at 9 ns at ss_hot, buffer alone into the real load | the stage's settle bench with its switches, then the layout |
+| residue_gain | 1.871 (ss_hot) to 1.885 (ff_cold), buffer alone | the stage netlist and its residue bench, then the layout |
+| residue_settling | 0.303 % at 9 ns at ss_hot, buffer alone into the real load | the stage's settle bench with its switches, then the layout |
 | supply_current | two buffers 0.59 to 0.81 mA, stage and bias 0.66 to 0.88 mA by the budget | the supply bench on the stage and the bias cell |
 | tap_mismatch | 2.72 % at 3σ for the farthest of four 32 µm² taps | the bias cell and its Monte Carlo |
 | buffer_gain (stretch) | 39.0 to 43.1 dB | the buffer bench on the stage |
 
-The residue linearity (spread of X 0.025, bend under 0.25 mV), the noise bound of eq. 6.4 and the
+The residue linearity (spread of X 0.025, bend under 0.35 mV), the noise bound of eq. 6.4 and the
 comparator offset estimate also fit this plan. One risk is carried to the stage: the pair's gate
 charge changes when the tail turns on at the start of Φ2, and x4 floats then, so the residue bench
 must show that this charge does not bend the middle segment.
