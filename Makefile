@@ -18,7 +18,7 @@ WELL_BIAS  := W=0.7
 STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock \
+.PHONY: all cells wells study attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -42,7 +42,8 @@ build/mag/%.mag: cells/%.dict $(LIB) tomecells/extblock.py
 # own tests, own layout checks, sign-off, open rows
 test: cells
 	@rc=0; \
-	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock check-invariants check-lvs \
+	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+	              check-invariants check-lvs \
 	              signoff sizing; do \
 	    $(MAKE) --no-print-directory $$target || rc=1; \
 	done; \
@@ -75,6 +76,10 @@ test-wells:
 # EXTBlock build step tests
 test-extblock: cells
 	@$(PYTHON) tests/extblock/run.py
+
+# buffer bench measurements on test netlists with hand figures
+test-benches: cells
+	@$(PYTHON) tests/benches/run.py
 
 # sizing script tests
 test-sizing:

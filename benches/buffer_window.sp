@@ -8,11 +8,10 @@ Residue buffer window and gain in unity gain at the stage's clock
 .csparam span={span}
 
 * clock: phi2 high for 9 ns of every 20 ns, first at 10 ns
-.param per=20n tp2=9n tr=100p tfirst=10n hold=200n
+.param per=20n tp2=9n tr=100p tfirst=10n
 .csparam per={per}
 .csparam tp2={tp2}
 .csparam tfirst={tfirst}
-.csparam hold={hold}
 
 * window staircase from 0.04 V in 20 mV steps, one level a cycle
 .param vstart=0.04 vstep=0.02 levels=27
@@ -30,7 +29,7 @@ Venb enb 0 pulse({vdd} 0 {tfirst} {tr} {tr} {tp2} {per})
 
 * window copy: the input steps in the middle of phi1
 Vddw vddw 0 {vdd}
-Bw inw 0 v = {vstart} + {vstep}*floor((time + {per/2})/{per})
+Bw inw 0 v = {vstart} + {vstep}*floor((time - {tfirst} + {per/2})/{per})
 Iw ibw 0 {itap}
 Xw vddw vss inw outw outw ibw en enb buffer
 Xlw outw vbw buffer_load

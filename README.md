@@ -19,7 +19,7 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing and EXTBlock tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and buffer-bench tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
