@@ -31,10 +31,10 @@ design review's own probes and estimates. None of them has been run again by the
      - The buffer_window bench at three corners, with the tail current within 10 % and a
        residue-referred bend of 2 mV or less over vcm ± 0.2 V.
      - Handled at vcm = 0.30 V. The five-transistor buffer held the window, and the two-stage
-       buffer that replaced it (DR-15) covers 0.06 to 0.50 V at ss_hot and 0.06 V to beyond 0.56 V at
-       tt and ff_cold, with the bend under 0.35 mV, on ``buffer_window`` at the stage's clock into
-       the real load (``make study`` in the clean-clone ``.ci/run`` of bfae38a), and 0.06 to 0.54 V
-       or more at both crossings of architecture section 6. The tail-current
+       buffer that replaced it (DR-15) covers 0.08 to 0.52 V at ss_hot and 0.06 V to beyond 0.56 V at
+       tt and ff_cold, with the bend under 0.25 mV, on ``buffer_window`` at the stage's clock into
+       the real load (``make study`` in the clean-clone ``.ci/run`` of 37cdeb3), and 0.06 V to beyond
+       0.56 V at both crossings of architecture section 6. The tail-current
        criterion belonged to the five-transistor buffer, and the two-stage buffer's tail is
        switched, so the window edges and the bend now carry this case.
    * - DR-2
@@ -49,7 +49,7 @@ design review's own probes and estimates. None of them has been run again by the
        well, vb = 0.90 V), every well sits on x, and C1 to C4 are moscap_p_dense, which has 8.5 %
        less well junction per pF than moscap_p_12. X is 0.093 to 0.131 with a spread of at most
        0.025, and with the two-stage buffer (A0 39 to 43 dB) size.tcl puts the least residue gain
-       at 1.871 to 1.885 (``make sizing`` in the clean-clone ``.ci/run`` of bfae38a). The stage's
+       at 1.869 to 1.884 (``make sizing`` in the clean-clone ``.ci/run`` of 37cdeb3). The stage's
        residue bench, then the layout, must confirm it.
    * - DR-3
      - Magic's IHP extraction has no n-well-to-substrate capacitance, so the signed netlist lacks the
@@ -157,7 +157,7 @@ design review's own probes and estimates. None of them has been run again by the
        reference units and twelve tail units), 6.085 on the extracted cell by ``mirror_ratio`` at
        tt (at 758eb22). The two buffers draw 0.59 to 0.81 mA over whole cycles, and the stage with
        the bias cell is budgeted at 0.66 to 0.88 mA against 1.2 mA (``make study`` and ``make
-       sizing`` in the clean-clone ``.ci/run`` of bfae38a). The stage's settle bench comes with the stage netlist.
+       sizing`` in the clean-clone ``.ci/run`` of 37cdeb3). The stage's settle bench comes with the stage netlist.
    * - DR-13
      - The plan's dict examples used keys that no key list declared.
      - low
@@ -192,7 +192,7 @@ design review's own probes and estimates. None of them has been run again by the
      - In part. V1 is held at ``vrep``, a 1/20 replica of the output stage, and both output drains
        are cut by series switches in Φ1 (``blocks/stage/buffer.spice``). On ``buffer_step`` the
        turn-on is under 0.1 ns, the error at 9 ns is 0.069 to 0.303 % and the two buffers draw 0.59
-       to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of bfae38a), with size.tcl's
+       to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 37cdeb3), with size.tcl's
        turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. The stage's settle
        bench comes with the stage netlist.
    * - DR-16
@@ -350,6 +350,14 @@ design review's own probes and estimates. None of them has been run again by the
        EXTBlock over it.
      - ``make test-layout`` and ``make test-lvs``, cases ``ladder_no_extblock`` in each.
      - Handled.
+   * - TC-16
+     - The window staircase of ``buffer_window`` read each level in the Φ2 after its own, so every
+       window edge, the fit and the slope at vcm were taken one 20 mV step off.
+     - medium
+     - The staircase's level changes in the middle of the Φ1 before the Φ2 that reads it.
+     - ``make test-benches``, in which a test follower with known bends must give the hand window
+       edges, gain and bend.
+     - Handled at 37cdeb3. The figures of ``doc/voltage-plan.md`` come from that commit on.
 
 Fault figures
 =============

@@ -23,7 +23,7 @@ x, where a parasitic counts once in X, and never on x4, where it would count twi
 the rails because it moves only about ±0.175 V around vb in Φ2 (vb + vdacp − vinp). The vb and SA
 switches must therefore be PMOS, and the input switches can be NMOS.
 
-With this plan `size.tcl` estimates the least residue gain at 1.871 to 1.885 over the corners,
+With this plan `size.tcl` estimates the least residue gain at 1.869 to 1.884 over the corners,
 against the row's 1.80, because the two-stage buffer's open-loop gain is 39 to 43 dB. The
 five-transistor buffer of the first study reached 21 to 23 dB and an estimate of 1.72 to 1.76, and
 three attempts inside that class reached 26.5 dB at most (*Five-transistor buffer* below). The
@@ -45,12 +45,22 @@ attempts` is run by hand. It writes a copy of each bench that includes an attemp
 of the buffer, and records to `build/attempts/`.
 
 Unless a table says otherwise, every figure below comes from `make study` and `make sizing` in the
-clean-clone `.ci/run` of commit bfae38a on 2026-12-20, on the extracted netlists of the cells (Magic,
+clean-clone `.ci/run` of commit 37cdeb3 on 2026-12-20, on the extracted netlists of the cells (Magic,
 with the well junctions added by `make wells`). The buffer's own netlist is hand-written, so only
-its cells are extracted. In that run `signoff sim` with its ngspice run took 7 to 8 s of CPU a
-corner for `moscap_cv`, 81 to 104 s for `buffer_window`, 80 to 92 s for `buffer_step` and 53 to
+its cells are extracted. In that run `signoff sim` with its ngspice run took 6 to 7 s of CPU a
+corner for `moscap_cv`, 89 to 93 s for `buffer_window`, 89 to 93 s for `buffer_step` and 56 to
 60 s for `buffer_open_loop`, with the four benches running side by side on 8 cores, and the whole
-`.ci/run` took 409 s.
+`.ci/run` took 498 s.
+
+The measurements inside the three buffer benches have their own tests (`make test-benches`, 6
+cases). Each bench runs on a test netlist in place of the buffer whose figures are known by hand:
+a follower with a transfer of slope 0.99 that bends to 0.9375 past a corner, a 1.5 ns time constant,
+20 fF at its input and a supply current of 50 µA plus 450 µA in Φ2, and an amplifier of gain 100.
+The window edges fall one step inside a 2.1 mV deviation (so 2.1 mV is judged outside and 1.05 mV
+inside), the bend and the settling error come from a bend at the upper end and, in a second
+follower, at the lower end, so the larger of the two errors is taken in both orders, and a missing
+netlist must stop the bench. These tests found the staircase reading each level one cycle late,
+which the benches of bfae38a and before still did.
 
 The script's own tests (`make test-sizing`, 51 cases) check eq. 6.4 at 10 bits, 0.8 V and
 300.15 K against 325.6 fF within 0.5 % (it gives 325.9 fF), eq. 6.13 at A0 = 32 against 8 LSB, and a
@@ -175,13 +185,13 @@ sit 0.5 mV above and below vcm, so A0 is their output difference over 1 mV after
 
 | corner | window (V) | bend (mV) | closed-loop gain | A0, buffer_window (dB) | A0, buffer_open_loop (dB) | Cin (fF) | τ (ns) | load (pF) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.06 to 0.56 or more | 0.11 | 0.9906 | 40.92 | 41.18 | 15.9 | 0.80 | 2.34 |
-| ff_cold | 0.06 to 0.56 or more | 0.13 | 0.9915 | 41.94 | 43.11 | 16.1 | 0.66 | 2.46 |
-| ss_hot | 0.06 to 0.50 | 0.33 | 0.9922 | 40.38 | 38.99 | 16.3 | 1.05 | 2.23 |
+| tt | 0.06 to 0.56 or more | 0.16 | 0.9900 | 40.51 | 41.18 | 15.9 | 0.80 | 2.34 |
+| ff_cold | 0.06 to 0.56 or more | 0.14 | 0.9910 | 41.50 | 43.11 | 16.1 | 0.66 | 2.46 |
+| ss_hot | 0.08 to 0.52 | 0.21 | 0.9907 | 39.68 | 38.99 | 16.3 | 1.05 | 2.23 |
 
-The window covers 0.10 to 0.50 V at every corner with the bend under 0.35 mV, and A0 is 39 to 43 dB
-by both benches, which agree within 1.4 dB. The upper edge at ss_hot is the one with the least
-margin: the 0.52 V step already leaves the tangent. The staircase ends at 0.56 V, so "or more"
+The window covers 0.10 to 0.50 V at every corner with the bend under 0.25 mV, and A0 is 39 to 43 dB
+by both benches, which agree within 1.7 dB. The upper edge at ss_hot is the one with the least
+margin: the 0.54 V step already leaves the tangent. The staircase ends at 0.56 V, so "or more"
 marks an edge that the bench did not reach. The open-loop copies give a systematic offset of 2.3,
 3.0 and 0.8 mV, which is the same for both buffers of a stage and so leaves the residue.
 
@@ -226,40 +236,41 @@ C2 = C(vcm − d). A_buff is the closed-loop gain of `buffer_window`.
 
 | corner | X at d = −0.2, 0, +0.2 V | spread of X | A_buff | A_buff·(2+X)/(1+X), least | A0 that row 1 needs | worst X with moscap_p_12 |
 |---|---|---|---|---|---|---|
-| tt | 0.101, 0.099, 0.124 | 0.025 | 0.9906 | 1.8724 | 26.0 dB | 0.130 |
-| ff_cold | 0.095, 0.093, 0.110 | 0.017 | 0.9915 | 1.8850 | 25.0 dB | 0.115 |
-| ss_hot | 0.106, 0.106, 0.129 | 0.023 | 0.9922 | 1.8712 | 26.4 dB | 0.136 |
+| tt | 0.101, 0.099, 0.124 | 0.025 | 0.9900 | 1.8712 | 26.0 dB | 0.130 |
+| ff_cold | 0.095, 0.093, 0.110 | 0.017 | 0.9910 | 1.8841 | 25.0 dB | 0.115 |
+| ss_hot | 0.106, 0.106, 0.129 | 0.023 | 0.9907 | 1.8685 | 26.4 dB | 0.136 |
 
-The least gain is 1.871 at ss_hot, against 1.80, and the buffer's 40.4 dB there is 14 dB above
+The least gain is 1.869 at ss_hot, against 1.80, and the buffer's 39.7 dB there is 13 dB above
 the A0 that the row then needs. moscap_p_dense lowers the worst X by 0.005 to 0.007 against
 moscap_p_12, which lowers that A0 by about 0.3 dB. The spread of X is within the 0.05 that the
 linearity row allows.
 
 ## Buffer attempts
 
-Each attempt with the two-stage class has its netlist in `blocks/stage/attempts/` and ran on
-`buffer_window` and `buffer_step` through `make attempts`, on the schematic netlists of the cells,
-at commit 758eb22 (buffer_2s_1 and buffer_2s_2) and bfae38a (buffer_2s_3). The chosen buffer's row
-is from `make study` above.
+Each attempt with the two-stage class has its netlist in `blocks/stage/attempts/` and ran through
+`make attempts`, on the schematic netlists of the cells: on `buffer_window` at commit 37cdeb3, and on
+`buffer_step` at 758eb22 (buffer_2s_1 and buffer_2s_2) and bfae38a (buffer_2s_3), whose step bench is
+the same. The chosen buffer's row is from `make study` above.
 
 | attempt | what changed | A0 tt / ff_cold / ss_hot (dB) | window at ss_hot (V) | error at 9 ns tt / ff_cold / ss_hot (%) | mean current of one buffer tt / ff_cold / ss_hot (µA) | what limited it |
 |---|---|---|---|---|---|---|
-| buffer_2s_1 | class A, the output PMOS on the tail's bias node, V1 and the diode node held at the replica | 59.4 / 59.4 / none | none | 0.24 / 0.094 / 0.62 | 273 / 273 / 256 | The output drains' switching kicks the shared bias node, which recovers over several ns, so the output creeps through Φ2. At ss_hot the slope at vcm read at 9 ns comes out above 1, so A0 = g/(1 − g) has no value and the bench stops, and the error misses 0.5 %. |
-| buffer_2s_2 | the output PMOS on its own diode, a wide 1:4 tail mirror, the diode-node hold dropped, one moscap_p_12 as Cc | 41.6 / 42.1 / 43.3 | 0.08 to 0.56 | 0.11 / 0.061 / 0.25 | 391 / 461 / 337 | Two buffers draw 0.92 mA at ff_cold, because the PMOS diode is fed through a 0.2 µm NMOS mirror whose output conductance lifts the current. The kick on the PMOS gate still recovers during Φ2, and the class-A output rises at no more than its quiescent current over the load. |
-| buffer_2s_3 | class AB through the battery, the PMOS bias recharged in Φ1, a 150 µA tail from mirror_buf, two moscap_p_12 as Cc with their wells on the output | 41.1 / 42.1 / 40.7 | 0.06 to 0.50 | 0.040 / 0.022 / 0.097 | 346 / 408 / 296 | Meets the plan at the three corners, but at ff and 125 °C with 1.08 V its window ends at 0.44 V and the rising step misses with 3.85 %, because a low V1 under a high output inverts Cc. |
-| buffer (chosen) | buffer_2s_3 with Cc's gate on the output and its well on vc | 40.9 / 41.9 / 40.4 | 0.06 to 0.50 | 0.105 / 0.069 / 0.303 | 345 / 407 / 295 | Meets the plan at the three corners and at both crossings. ss_hot keeps the least margin in settling and at the window's upper edge. |
+| buffer_2s_1 | class A, the output PMOS on the tail's bias node, V1 and the diode node held at the replica | 58.4 / 59.5 / none | none | 0.24 / 0.094 / 0.62 | 273 / 273 / 256 | The output drains' switching kicks the shared bias node, which recovers over several ns, so the output creeps through Φ2. At ss_hot the slope at vcm read at 9 ns comes out above 1, so A0 = g/(1 − g) has no value and the bench stops, and the error misses 0.5 %. |
+| buffer_2s_2 | the output PMOS on its own diode, a wide 1:4 tail mirror, the diode-node hold dropped, one moscap_p_12 as Cc | 41.0 / 41.5 / 42.2 | 0.10 to 0.56 | 0.11 / 0.061 / 0.25 | 391 / 461 / 337 | Two buffers draw 0.92 mA at ff_cold, because the PMOS diode is fed through a 0.2 µm NMOS mirror whose output conductance lifts the current. The kick on the PMOS gate still recovers during Φ2, and the class-A output rises at no more than its quiescent current over the load. |
+| buffer_2s_3 | class AB through the battery, the PMOS bias recharged in Φ1, a 150 µA tail from mirror_buf, two moscap_p_12 as Cc with their wells on the output | 40.7 / 41.7 / 40.0 | 0.08 to 0.52 | 0.040 / 0.022 / 0.097 | 346 / 408 / 296 | Meets the plan at the three corners, but at ff and 125 °C with 1.08 V its window ends at 0.44 V and the rising step misses with 3.85 %, because a low V1 under a high output inverts Cc. |
+| buffer (chosen) | buffer_2s_3 with Cc's gate on the output and its well on vc | 40.5 / 41.5 / 39.7 | 0.08 to 0.52 | 0.105 / 0.069 / 0.303 | 345 / 407 / 295 | Meets the plan at the three corners and at both crossings. ss_hot keeps the least margin in settling and at the window's upper edge. |
 
 The crossings of architecture section 6 were run on the buffer with `signoff sim
 signoff/tomecells.toml BENCH --corner ss_hot --at temp=-40 --schematic` (ss, −40 °C, 1.08 V) and
-`--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C, 1.08 V), for buffer_2s_3
-at commit 4196de1 and for the chosen buffer at bfae38a.
+`--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C, 1.08 V). The window and A0
+are from `buffer_window` at commit 37cdeb3, the error and current from `buffer_step` at 4196de1 for
+buffer_2s_3 and at bfae38a for the chosen buffer.
 
 | buffer | crossing | window (V) | A0 (dB) | error at 9 ns (%) | mean current (µA) |
 |---|---|---|---|---|---|
-| buffer_2s_3 | ss, −40 °C, 1.08 V | 0.06 to 0.54 | 43.67 | 0.137 | 276 |
-| buffer_2s_3 | ff, 125 °C, 1.08 V | 0.06 to 0.44 | 37.76 | 3.851 | 341 |
-| buffer (chosen) | ss, −40 °C, 1.08 V | 0.06 to 0.54 | 43.61 | 0.118 | 276 |
-| buffer (chosen) | ff, 125 °C, 1.08 V | 0.06 to 0.56 or more | 38.84 | 0.197 | 337 |
+| buffer_2s_3 | ss, −40 °C, 1.08 V | 0.08 to 0.56 or more | 42.79 | 0.137 | 276 |
+| buffer_2s_3 | ff, 125 °C, 1.08 V | 0.08 to 0.44 | 38.08 | 3.851 | 341 |
+| buffer (chosen) | ss, −40 °C, 1.08 V | 0.06 to 0.56 or more | 42.72 | 0.118 | 276 |
+| buffer (chosen) | ff, 125 °C, 1.08 V | 0.06 to 0.56 or more | 38.55 | 0.197 | 337 |
 
 ## Five-transistor buffer
 
@@ -306,13 +317,13 @@ clean-clone `.ci/run` of b0ece0c). The Monte Carlo figures come with the thresho
 
 | row | estimate on this plan | what is still missing |
 |---|---|---|
-| residue_gain | 1.871 (ss_hot) to 1.885 (ff_cold), buffer alone | the stage netlist and its residue bench, then the layout |
+| residue_gain | 1.869 (ss_hot) to 1.884 (ff_cold), buffer alone | the stage netlist and its residue bench, then the layout |
 | residue_settling | 0.303 % at 9 ns at ss_hot, buffer alone into the real load | the stage's settle bench with its switches, then the layout |
 | supply_current | two buffers 0.59 to 0.81 mA, stage and bias 0.66 to 0.88 mA by the budget | the supply bench on the stage and the bias cell |
 | tap_mismatch | 2.72 % at 3σ for the farthest of four 32 µm² taps | the bias cell and its Monte Carlo |
-| buffer_gain (stretch) | 39.0 to 43.1 dB | the buffer bench on the stage |
+| buffer_gain (stretch) | 39.0 to 43.1 dB by the two benches | the buffer bench on the stage |
 
-The residue linearity (spread of X 0.025, bend under 0.35 mV), the noise bound of eq. 6.4 and the
+The residue linearity (spread of X 0.025, bend under 0.25 mV), the noise bound of eq. 6.4 and the
 comparator offset estimate also fit this plan. One risk is carried to the stage: the pair's gate
 charge changes when the tail turns on at the start of Φ2, and x4 floats then, so the residue bench
 must show that this charge does not bend the middle segment.
