@@ -36,8 +36,8 @@ dict set plan buffers 2
 dict set plan buffer_tail_ua 150
 dict set plan buffer_mirror_gain 6
 dict set plan buffer_output_ua 250
-# Cc is two moscap_p_12 in depletion near 0 V, about 270 to 330 fF each. The 600 fF is an
-# estimate until the buffer's own C(V) is simulated.
+# Cc is two moscap_p_12 in depletion near 0 V. moscap_cv reads 251 to 302 fF a cell over the
+# corners with the gate within 0.2 V of the well (c12_dep_*), so the pair is 0.50 to 0.60 pF.
 dict set plan buffer_miller_ff 600
 # First-stage gm/Id of pair_p_narrow at 75 uA a side and tt, from an ngspice operating point
 # of the pair alone with 0.3 V on its gates and drains (10.4 /V at ss_hot, 14.3 /V at ff_cold)
