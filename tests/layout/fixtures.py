@@ -1,6 +1,8 @@
 # Layout check fixtures edited from built cells
 
+import glob
 import os
+import subprocess
 import sys
 
 import klayout.db as db
@@ -9,15 +11,21 @@ SOURCE = "build/gds"
 OUT = "build/tests/layout"
 
 ACTIV, GATPOLY, CONT, PSD, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (31, 0)
-POLYRES = (128, 0)
+POLYRES, HEATRES = (128, 0), (52, 0)
 TEXT_LAYERS = [(8, 25), (10, 25), (30, 25)]
 RING = 500
 NWELL_ENCLOSURE = 310
 
 
-def load(cell):
+# four rotations, each also mirrored
+ORIENTATIONS = {"r0": db.Trans.R0, "r90": db.Trans.R90, "r180": db.Trans.R180, "r270": db.Trans.R270,
+                "m0": db.Trans.M0, "m45": db.Trans.M45, "m90": db.Trans.M90, "m135": db.Trans.M135}
+ORIENTED_PRIMITIVES = ("diff_pair", "mirror_array", "moscap_array", "resistor_ladder")
+
+
+def load(cell, source=SOURCE):
     layout = db.Layout()
-    layout.read(os.path.join(SOURCE, cell + ".gds"))
+    layout.read(os.path.join(source, cell + ".gds"))
     return layout, layout.top_cell()
 
 
@@ -292,8 +300,76 @@ def extblock_removed(cell, name):
     save(layout, top, name)
 
 
+# one ladder body narrowed over part of its length, its outline box kept
+def body_narrowed(cell, index, cut, length, name):
+    layout, top = load(cell)
+    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
+    box = bodies[index].bbox()
+    middle = box.center().y
+    notches = db.Region()
+    for x0, x1 in ((box.left, box.left + cut), (box.right - cut, box.right)):
+        notches += db.Region(db.Box(x0, middle - length // 2, x1, middle + length // 2))
+    for spec in (POLYRES, HEATRES):
+        replace(layout, top, spec, region(layout, top, spec) - notches)
+    save(layout, top, name)
+
+
+# Metal1 strap over one ladder unit from its bottom head to its top head
+def unit_strapped(cell, index, name):
+    layout, top = load(cell, OUT)
+    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
+    box = bodies[index].bbox()
+    strap = db.Box(box.left + 20, box.bottom - 430, box.right - 20, box.top + 430)
+    replace(layout, top, METAL1, region(layout, top, METAL1) + db.Region(strap))
+    save(layout, top, name)
+
+
+# Magic writes rppd without EXTBlock, so drawn ladder fixtures get it as the cells do.
+def drawn_extblock():
+    for path in sorted(glob.glob("tests/layout/cells/*.dict")):
+        with open(path) as handle:
+            if "resistor_ladder" not in handle.read():
+                continue
+        gds = os.path.join(OUT, os.path.basename(path)[:-5] + ".gds")
+        subprocess.run([sys.executable, "tomecells/extblock.py", gds], check=True, stdout=subprocess.DEVNULL)
+        print(f"fixture {os.path.basename(gds)[:-4]} with EXTBlock", flush=True)
+
+
+def primitive_of(path):
+    with open(path) as handle:
+        body = [line for line in handle if not line.lstrip().startswith("#")]
+    return "".join(body).split()[0]
+
+
+def oriented_subjects():
+    """Every pair, mirror, MOSCAP and ladder cell, as (fixture name, source GDS)."""
+    subjects = []
+    for path in sorted(glob.glob("cells/*.dict")):
+        if primitive_of(path) in ORIENTED_PRIMITIVES:
+            cell = os.path.basename(path)[:-5]
+            subjects.append((cell, os.path.join(SOURCE, cell + ".gds")))
+    return subjects
+
+
+# failing fixtures that must fail alike in every orientation
+ORIENTED_FAULTS = ("gap_side", "fx_mirror_odd_far", "fx_aabb", "ladder_taps_swapped",
+                   "ladder_body_narrowed", "ladder_unit_strapped")
+
+
+def oriented(name, source):
+    """One GDS in each of the eight orientations, top cell name kept."""
+    os.makedirs(os.path.join(OUT, "orient"), exist_ok=True)
+    for tag, code in ORIENTATIONS.items():
+        layout = db.Layout()
+        layout.read(source)
+        layout.top_cell().transform(db.Trans(code))
+        layout.write(os.path.join(OUT, "orient", f"{name}.{tag}.gds"))
+    print(f"fixture {name} in {len(ORIENTATIONS)} orientations", flush=True)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
+    drawn_extblock()
     gap_side()
     gap_corner()
     ring_floating()
@@ -342,6 +418,14 @@ def main():
     body_changed("ladder_vth", 0, None, "ladder_dummy_gone")
     gap_side("ladder_min", "ladder_gap")
     extblock_removed("ladder_vth", "ladder_no_extblock")
+    body_narrowed("ladder_vth", 1, 250, 4000, "ladder_body_narrowed")
+    unit_strapped("fx_ladder_sparse", 4, "ladder_unit_strapped")
+
+    # every cell and some failing fixtures turned and mirrored
+    for name, source in oriented_subjects():
+        oriented(name, source)
+    for name in ORIENTED_FAULTS:
+        oriented(name, os.path.join(OUT, name + ".gds"))
     return 0
 
 

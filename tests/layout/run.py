@@ -9,6 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fixtures import ORIENTATIONS, ORIENTED_FAULTS, oriented_subjects  # noqa: E402
+
 FIXTURES = "build/tests/layout"
 HERE = "tests/layout"
 CHECK = [sys.executable, "checks/invariants.py"]
@@ -46,6 +49,23 @@ def drawn(name, netlist_cell="pair_n_1d"):
     else:
         args += ["--netlist", f"cells/{netlist_cell}.spice", "--subckt", netlist_cell]
     return args + [name]
+
+
+def drawn_edit(name, drawn_cell):
+    """A fixture edited from a drawn fixture, judged against that fixture's files."""
+    return ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{HERE}/cells/{drawn_cell}.dict",
+            "--netlist", f"{HERE}/cells/{drawn_cell}.spice", "--subckt", drawn_cell, name]
+
+
+# arguments of each failing fixture that is also turned and mirrored
+FAULT_ARGS = {
+    "gap_side": fixture("gap_side", "pair_n_1d"),
+    "fx_mirror_odd_far": drawn("fx_mirror_odd_far"),
+    "fx_aabb": drawn("fx_aabb"),
+    "ladder_taps_swapped": fixture("ladder_taps_swapped", "ladder_vth"),
+    "ladder_body_narrowed": fixture("ladder_body_narrowed", "ladder_vth"),
+    "ladder_unit_strapped": drawn_edit("ladder_unit_strapped", "fx_ladder_sparse"),
+}
 
 
 # name, arguments, expected exit status, expected lines (rule, verdict, text in the line)
@@ -171,6 +191,19 @@ CASES = [
     ("ladder_gap", fixture("ladder_gap", "ladder_min"), 1,
      [("ring", "FAIL", "outer ptap ring is one region with 0 holes"),
       ("ring", "FAIL", "4 of 4 resistor bodies lie in no closed ptap ring")]),
+    ("ladder_body_narrowed", fixture("ladder_body_narrowed", "ladder_vth"), 1,
+     [("ladder", "FAIL", "body 2 is not a plain 1.000 x 38.500 um rectangle: 36.500 um2, "
+                         "42.500 squares where the dict gives 38.500 (+10.39 %)")]),
+    ("ladder_sparse_taps", drawn("fx_ladder_sparse"), 0,
+     [("ladder", "PASS", "5 units of 0.500 x 4.000 um in series from BOT to TOP, T2 at their nodes")]),
+    ("ladder_unit_strapped", drawn_edit("ladder_unit_strapped", "fx_ladder_sparse"), 1,
+     [("ladder", "FAIL", "unit 4 is shorted, both its heads on net")]),
+
+    # a mirror letter with one unit too many names that letter only
+    ("mirror_a_end", drawn("fx_mirror_a_end"), 1,
+     [("units", "FAIL", "A holds 3 units (6 fingers), the dict gives 2"),
+      ("centroid", "FAIL", "A dx +1173.33 nm from the centre"),
+      ("centroid", "NOT", r"[RB] d[xy] [-+][0-9.]+ nm from the centre")]),
 
     # labels and files
     ("no_labels", fixture("no_labels", "pair_n_1d"), 1,
@@ -220,6 +253,10 @@ def run_case(case):
     if result.returncode != want_rc:
         problems.append(f"exit {result.returncode}, expected {want_rc}")
     for rule, verdict, text in lines:
+        if verdict == "NOT":
+            if re.search(rf"^\S+\s+{rule}\s+\S+\s+.*{text}", output, re.M):
+                problems.append(f"a '{rule}' line matches '{text}'")
+            continue
         pattern = re.compile(rf"^\S+\s+{rule}\s+{verdict}\s+.*{re.escape(text)}", re.M)
         if not pattern.search(output):
             problems.append(f"no '{rule} {verdict}' line with '{text}'")
@@ -242,11 +279,47 @@ def hand_case(cell, args):
     return problems
 
 
+def verdicts(args):
+    """Exit status and each rule's verdict of one check run."""
+    result = subprocess.run(CHECK + args, capture_output=True, text=True, timeout=300)
+    rules = dict(re.findall(r"^\S+\s+(\w+)\s+(PASS|FAIL)\s", result.stdout, re.M))
+    crashed = "Traceback" in result.stdout + result.stderr or "the check stopped" in result.stdout
+    return result.returncode, rules, crashed
+
+
+def orient_case(subject):
+    """Every orientation of one layout must get the unrotated verdict, rule by rule."""
+    name, args = subject
+    gds = args.index("--gds") + 1
+    want_rc, want, crashed = verdicts(args)
+    if crashed or not want:
+        return f"orient_{name}", [f"the unrotated run gave no verdicts (exit {want_rc})"]
+    problems = []
+    for tag in ORIENTATIONS:
+        turned = list(args)
+        turned[gds] = f"{FIXTURES}/orient/{name}.{tag}.gds"
+        rc, got, crashed = verdicts(turned)
+        if crashed:
+            problems.append(f"{tag}: the check crashed")
+        elif rc != want_rc or got != want:
+            changed = [f"{rule} {got.get(rule, 'none')}" for rule in want if got.get(rule) != want[rule]]
+            problems.append(f"{tag}: exit {rc}, {', '.join(changed) or 'rules differ'} "
+                            f"where unrotated gives exit {want_rc}")
+    return f"orient_{name}", problems
+
+
 def main():
     tally = Tally(HERE)
     with ThreadPoolExecutor(max_workers=4) as pool:
         for name, problems, output in pool.map(run_case, CASES):
             tally(name, problems, output, lines=8)
+
+    # eight orientations of every cell and of the failing fixtures
+    subjects = [(cell, ["--gds", gds, cell]) for cell, gds in oriented_subjects()]
+    subjects += [(name, FAULT_ARGS[name]) for name in ORIENTED_FAULTS]
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        for name, problems in pool.map(orient_case, subjects):
+            tally(name, problems)
 
     hand_args = {
         "pair_n_2d": ["pair_n_2d"],
