@@ -217,6 +217,7 @@ class Extraction:
         circuit = l2n.netlist().top_circuit()
         self.net_names = {net.name for net in circuit.each_net() if net.name}
         self.devices = []
+        diffusion = self._flat("activ") - self._flat("gatpoly")
         for device in circuit.each_device():
             cls = device.device_class()
             nets = {}
@@ -225,7 +226,11 @@ class Extraction:
                 nets[term] = (net.name or net.expanded_name()) if net else None
             gate = self._gate_region(device, cls)
             self.devices.append({"model": cls.name, "nets": nets, "gate": gate,
-                                 "w": device.parameter("W"), "l": device.parameter("L")})
+                                 "w": device.parameter("W"), "l": device.parameter("L"),
+                                 "axis": channel_axis(gate, diffusion)})
+
+    def _flat(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name]))).merged()
 
     def _gate_region(self, device, cls):
         """Gate area of one device, from its gate terminal's shapes over the channel."""
@@ -243,6 +248,19 @@ class Extraction:
         if gate.is_empty():
             raise Unreadable(f"device {device.expanded_name()}: no gate area found")
         return gate
+
+
+def channel_axis(gate, diffusion):
+    """Axis along which source and drain flank a gate: 0 for x, 1 for y, None if unclear."""
+    box = gate.bbox()
+    sides = ((db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1),
+              db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1)),
+             (db.Box(box.left + 1, box.bottom - 1, box.right - 1, box.bottom),
+              db.Box(box.left + 1, box.top, box.right - 1, box.top + 1)))
+    flanks = [any(not (diffusion & db.Region(side)).is_empty() for side in pair) for pair in sides]
+    if flanks.count(True) != 1:
+        return None
+    return flanks.index(True)
 
 
 def um(value, dbu):
@@ -584,32 +602,59 @@ def check_mirror_centroid(ex, spec):
     every = [dev for devices in units.values() for dev in devices]
     if not every:
         return False, "no unit gates on R"
-    xs = sorted({dev["gate"].bbox().center().x for dev in every})
-    ys = sorted({dev["gate"].bbox().center().y for dev in every})
-    steps = {b - a for a, b in zip(xs, xs[1:])}
-    pitch_x = min(steps) * mirror["fingers"] if steps else 0
-    rows, cols = len(ys), len(xs) // mirror["fingers"]
-    pitch_y = (ys[-1] - ys[0]) / (rows - 1) if rows > 1 else 0
-    centre = centroid(dev["gate"] for dev in every)
+    f = mirror["fingers"]
+
+    # Rows run along the channel length, whatever the cell's orientation.
+    axes = {dev["axis"] for dev in every}
+    if len(axes) != 1 or None in axes:
+        return False, "the unit gates do not all have source and drain on one axis, so the rows are unknown"
+    along = axes.pop()
+    size, pitch = {}, {}
+    for axis in (0, 1):
+        spots = sorted({gate_centre(dev, axis) for dev in every})
+        if axis == along:
+            steps = [b - a for a, b in zip(spots, spots[1:])]
+            size[axis] = len(spots) // f
+            pitch[axis] = min(steps) * f if steps else 0
+        else:
+            size[axis] = len(spots)
+            pitch[axis] = Fraction(spots[-1] - spots[0], len(spots) - 1) if len(spots) > 1 else 0
+
+    # The centre comes from letters of the dict's count that can sit on it, so that a letter
+    # with a finger too many or too few does not move it.
+    counts = {letter: len(devices) // f for letter, devices in units.items()}
+    right = [letter for letter, devices in units.items() if len(devices) == mirror["ratio"].get(letter, 0) * f]
+    centre = []
+    for axis in (0, 1):
+        centred = [letter for letter in right if counts[letter] % 2 == 0 or size[axis] % 2]
+        base = centred or right or list(units)
+        centre.append(centroid(dev["gate"] for letter in base for dev in units[letter])[axis])
+
     parts = []
     for letter in sorted(units, key=lambda c: (c != "R", c)):
-        count = len(units[letter]) // mirror["fingers"]
+        count = counts[letter]
         point = centroid(dev["gate"] for dev in units[letter])
         text = []
-        for axis, size, pitch in ((0, cols, pitch_x), (1, rows, pitch_y)):
+        for axis in (0, 1):
             offset = point[axis] - centre[axis]
-            least = Fraction(0) if count % 2 == 0 or size % 2 else Fraction(1, 2 * count) * pitch
+            least = (Fraction(0) if count == 0 or count % 2 == 0 or size[axis] % 2
+                     else Fraction(1, 2 * count) * pitch[axis])
             name = "dx" if axis == 0 else "dy"
             text.append(f"{name} {float(offset * nm):+.2f}")
             if abs(abs(offset) - least) > grid:
                 why = ("its count can sit on the centre" if least == 0 else
-                       f"the least for {count} in {size} is {float(least * nm):.2f} nm")
+                       f"the least for {count} in {size[axis]} is {float(least * nm):.2f} nm")
                 faults.append(f"{letter} {name} {float(offset * nm):+.2f} nm from the centre, {why}")
         parts.append(f"{letter} {' '.join(text)}")
     summary = "; ".join(parts) + " nm"
     if faults:
         return False, "; ".join(faults) + " (" + summary + ")"
     return True, summary
+
+
+def gate_centre(device, axis):
+    centre = device["gate"].bbox().center()
+    return centre.x if axis == 0 else centre.y
 
 
 # ladder rule: units in series, taps at their nodes, dummies on the ring
@@ -640,7 +685,15 @@ def check_ladder(ex, spec):
     for k, body in enumerate(bodies):
         box = body.bbox()
         dims = sorted((um(box.width(), ex.dbu), um(box.height(), ex.dbu)))
-        if abs(dims[0] - size[0]) > 1e-4 or abs(dims[1] - size[1]) > 1e-4:
+        if not body.is_box():
+            # a notch or a bulge leaves the outline box alone, so the body is judged by its squares
+            area = body.area() * ex.dbu * ex.dbu
+            squares = body_squares(body)
+            want = size[1] / size[0]
+            faults.append(f"body {k + 1} is not a plain {size[0]:.3f} x {size[1]:.3f} um rectangle: "
+                          f"{area:.3f} um2, {squares:.3f} squares where the dict gives {want:.3f} "
+                          f"({100 * (squares / want - 1):+.2f} %)")
+        elif abs(dims[0] - size[0]) > 1e-4 or abs(dims[1] - size[1]) > 1e-4:
             faults.append(f"body {k + 1} is {dims[0]:.3f} x {dims[1]:.3f} um, not {size[0]:.3f} x {size[1]:.3f}")
         heads = heads_all.interacting(db.Region(body).sized(1))
         nets = []
@@ -662,6 +715,10 @@ def check_ladder(ex, spec):
         if set(ends[k]) != {ring}:
             faults.append(f"dummy body {k + 1} has its heads on {ends[k][0]} and {ends[k][1]}, not both on {ring}")
     chain = ends[dummies:len(bodies) - dummies]
+
+    # walk from the BOT end, whichever way the cell is turned
+    if len(chain) > 1 and "BOT" in chain[-1] and "BOT" not in chain[0]:
+        chain.reverse()
     nodes = []
     for k, pair in enumerate(chain):
         if k == 0:
@@ -674,6 +731,14 @@ def check_ladder(ex, spec):
             break
         nodes.append(pair[1] if pair[0] == previous else pair[0])
     if not faults:
+        for k in range(1, len(nodes)):
+            if nodes[k] == nodes[k - 1]:
+                faults.append(f"unit {k} is shorted, both its heads on net {nodes[k]}")
+                continue
+            earlier = nodes.index(nodes[k])
+            if earlier < k - 1:
+                faults.append(f"node {k} is on net {nodes[k]} like node {earlier}, "
+                              f"so units {earlier + 1} to {k} are shorted")
         if nodes[0] != "BOT" or nodes[-1] != "TOP":
             faults.append(f"the chain runs from {nodes[0]} to {nodes[-1]}, not BOT to TOP")
         for tap in taps:
@@ -688,6 +753,19 @@ def check_ladder(ex, spec):
     tap_text = " ".join(f"T{t}" for t in taps) or "no taps"
     return True, (f"{units} units of {size[0]:.3f} x {size[1]:.3f} um in series from BOT to TOP, "
                   f"{tap_text} at their nodes, {dummies} dummy at each end on {ring}")
+
+
+def body_squares(body):
+    """Squares of a resistor body along its longer side, slice by slice."""
+    box = body.bbox()
+    along_y = box.height() >= box.width()
+    mode = db.Polygon.TD_htrapezoids if along_y else db.Polygon.TD_vtrapezoids
+    squares = 0.0
+    for piece in body.decompose_trapezoids(mode):
+        span = piece.bbox().height() if along_y else piece.bbox().width()
+        if span:
+            squares += span * span / piece.area()
+    return squares
 
 
 def ring_of(ex):

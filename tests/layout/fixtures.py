@@ -324,6 +324,17 @@ def unit_strapped(cell, index, name):
     save(layout, top, name)
 
 
+# Metal1 across the gap between the heads of two neighbouring ladder bars, at their top or bottom
+def heads_bridged(cell, left, top, name):
+    layout, top_cell = load(cell, OUT)
+    bodies = sorted(region(layout, top_cell, POLYRES).each(), key=lambda p: p.bbox().center().x)
+    a, b = bodies[left].bbox(), bodies[left + 1].bbox()
+    y0, y1 = (a.top + 130, a.top + 430) if top else (a.bottom - 430, a.bottom - 130)
+    bridge = db.Box(a.right - 20, y0, b.left + 20, y1)
+    replace(layout, top_cell, METAL1, region(layout, top_cell, METAL1) + db.Region(bridge))
+    save(layout, top_cell, name)
+
+
 # Magic writes rppd without EXTBlock, so drawn ladder fixtures get it as the cells do.
 def drawn_extblock():
     for path in sorted(glob.glob("tests/layout/cells/*.dict")):
@@ -419,7 +430,11 @@ def main():
     gap_side("ladder_min", "ladder_gap")
     extblock_removed("ladder_vth", "ladder_no_extblock")
     body_narrowed("ladder_vth", 1, 250, 4000, "ladder_body_narrowed")
+    body_narrowed("ladder_vth", 1, 5, 1000, "ladder_body_notch_5nm")
     unit_strapped("fx_ladder_sparse", 4, "ladder_unit_strapped")
+
+    # fx_ladder_sparse has node 1 at the top of bars 1 and 2 and node 3 at the top of bars 3 and 4
+    heads_bridged("fx_ladder_sparse", 2, True, "ladder_units_bridged")
 
     # every cell and some failing fixtures turned and mirrored
     for name, source in oriented_subjects():

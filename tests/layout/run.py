@@ -194,16 +194,24 @@ CASES = [
     ("ladder_body_narrowed", fixture("ladder_body_narrowed", "ladder_vth"), 1,
      [("ladder", "FAIL", "body 2 is not a plain 1.000 x 38.500 um rectangle: 36.500 um2, "
                          "42.500 squares where the dict gives 38.500 (+10.39 %)")]),
+    ("ladder_body_notch_5nm", fixture("ladder_body_notch_5nm", "ladder_vth"), 1,
+     [("ladder", "FAIL", "body 2 is not a plain 1.000 x 38.500 um rectangle: 38.490 um2")]),
     ("ladder_sparse_taps", drawn("fx_ladder_sparse"), 0,
      [("ladder", "PASS", "5 units of 0.500 x 4.000 um in series from BOT to TOP, T2 at their nodes")]),
     ("ladder_unit_strapped", drawn_edit("ladder_unit_strapped", "fx_ladder_sparse"), 1,
      [("ladder", "FAIL", "unit 4 is shorted, both its heads on net")]),
+    ("ladder_units_bridged", drawn_edit("ladder_units_bridged", "fx_ladder_sparse"), 1,
+     [("ladder", "FAIL", "like node 1, so units 2 to 3 are shorted")]),
 
     # a mirror letter with one unit too many names that letter only
     ("mirror_a_end", drawn("fx_mirror_a_end"), 1,
      [("units", "FAIL", "A holds 3 units (6 fingers), the dict gives 2"),
-      ("centroid", "FAIL", "A dx +1173.33 nm from the centre"),
+      ("centroid", "FAIL", "A dx +2053.33 nm from the centre"),
       ("centroid", "NOT", r"[RB] d[xy] [-+][0-9.]+ nm from the centre")]),
+    ("mirror_b_start", drawn("fx_mirror_b_start"), 1,
+     [("units", "FAIL", "B holds 3 units (6 fingers), the dict gives 2"),
+      ("centroid", "FAIL", "B dx -2053.33 nm from the centre"),
+      ("centroid", "NOT", r"[RA] d[xy] [-+][0-9.]+ nm from the centre")]),
 
     # labels and files
     ("no_labels", fixture("no_labels", "pair_n_1d"), 1,
