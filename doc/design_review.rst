@@ -3,8 +3,9 @@ Design review table
 ===================
 
 This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14), of its
-review of the buffer-class change (DR-15 to DR-17), and each case the project found later (TC-1
-onwards) from the failing case to the test or run that covers it.
+review of the buffer-class change (DR-15 to DR-17) and of its review of the block-layout change
+(DR-18 to DR-22), and each case the project found later (TC-1 onwards) from the failing case to the
+test or run that covers it.
 *The plan* is *tomecells — architecture of the first release*. When you close a case, or when an issue
 changes its state, you update its row here. Severity is high where a row of the specification or a
 planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
@@ -215,6 +216,52 @@ design review's own probes and estimates. None of them has been run again by the
        three units. The buffer alone settles to 0.303 % at ss_hot on ``buffer_step``, against 0.5 %
        (``doc/voltage-plan.md``), so the fault has a passing item to turn. The fault row stays
        in ``signoff/pending`` until the stage layout exists.
+   * - DR-18
+     - The next release's rows kept out of ``signoff/pending`` would leave the printed list short of
+       every part not built, and rows the project adds itself fail the lock check.
+     - medium
+     - The lead adds the four ``next:`` rows to the locked list, and the project copies them into its
+       own, so the first release waits for the whole list, a cost taken knowingly.
+     - ``signoff run`` says lock PASS with the ``next:`` rows in the project's list.
+     - Handled. ``signoff/pending`` holds ``next:stage:cap_cmim``, ``next:stage:2p5bit``,
+       ``next:model:gain_calibration`` and ``next:tile:pipeline_10bit`` as locked, and the lock
+       check passes with them (``signoff run`` in the clean-clone ``.ci/run`` of ca9bbd2).
+   * - DR-19
+     - A block that places an rppd cell loses EXTBlock, or breaks the block check by carrying the
+       marker in its top cell.
+     - high
+     - EXTBlock goes into the cell that draws the resistor at every level of the block's GDS, never
+       into the top cell.
+     - A block test with a ladder placed rotated: DRC clean, and the ladder rule passes in the
+       ladder's own frame.
+     - Open. The ladder rule already gives the unrotated verdict in all eight orientations (TC-17);
+       the block test comes with the first block that places a ladder.
+   * - DR-20
+     - The stage fails its own block check, because its two buffers and the sub-ADC are blocks with
+       no dict.
+     - high
+     - The block check is recursive: an instance is a library cell checked by its rules or a block
+       that passes the block check, and the top-layer and ring-overlap rules hold at every level.
+     - Block-check tests with a device drawn in a sub-block's own cell inside the stage, and a ring
+       gap in a cell two levels down.
+     - Open. Comes with the block check and the residue buffer's layout.
+   * - DR-21
+     - A fault's copy is simulated on a stale well-junction netlist, so buffer_tail_quarter survives.
+     - high
+     - Each fault's build is the target CI builds before ``signoff run``, a patch edits the
+       hand-written netlist with the dict, and the adder's netlist records its GDS and its check
+       refuses a netlist made from another GDS.
+     - An adder test in which a netlist made from a different GDS fails, and each fault proved with
+       its build on a copy.
+     - Open. Comes with the block layouts.
+   * - DR-22
+     - In a block the well-junction adder would name every MOSCAP well by the label W, which merges
+       the buffers' wells and stops the match.
+     - high
+     - In a block the adder takes each well's net from its devices' bulk in Magic's flat netlist.
+     - An adder test in which two instances of one MOSCAP cell on different nets give two capacitors
+       on two nets.
+     - Open. Comes with the residue buffer's layout.
    * - TC-1
      - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN
        and Inf as doubles.
@@ -358,6 +405,50 @@ design review's own probes and estimates. None of them has been run again by the
      - ``make test-benches``, in which a test follower with known bends must give the hand window
        edges, gain and bend.
      - Handled at 37cdeb3. The figures of ``doc/voltage-plan.md`` come from that commit on.
+   * - TC-17
+     - mirror_odd turned by 90° failed a correct layout with "A dy -293.33 nm from the centre, the
+       least for 3 in 16 is 146.67 nm". Across the rows the rule took the gate pitch as the unit
+       pitch, without the fingers, so its least offset was half the true one. The mirrors mirror_buf
+       and mirror_tail failed the same way, and every ladder failed when turned by 180° or 270° or
+       mirrored, because its chain was walked from TOP.
+     - high
+     - The mirror's rows run along the axis on which source and drain flank its unit gates, and
+       each axis takes its own pitch. A ladder's chain is walked from the end that holds BOT.
+     - ``make test-layout``, cases ``orient_CELL`` for all 19 pair, mirror, MOSCAP and ladder cells
+       and six failing fixtures, each in eight orientations against its unrotated verdict. Before
+       the fix 8 of the 25 failed (at 5aecafc).
+     - Handled at ca9bbd2.
+   * - TC-18
+     - A ladder body cut to half width over 4 µm at mid-length on both sides, its outline box kept,
+       passed as "4 units of 1.000 x 38.500 um", although that unit is 10.4 % high. The body's size
+       came from its bounding box.
+     - high
+     - Each body must be a plain rectangle of the dict's ``w`` and ``l``, and one that is not fails
+       with its area and its squares against the dict's.
+     - ``make test-layout``, cases ``ladder_body_narrowed`` (42.500 squares against 38.500, +10.39 %,
+       equal to the hand figure) and ``ladder_body_notch_5nm`` (one grid step deep). Both passed
+       before the fix (at 5aecafc).
+     - Handled at ca9bbd2.
+   * - TC-19
+     - The ladder's chain walk did not ask for distinct nodes, so a strap across a unit whose ends
+       carry no tap label passed.
+     - high
+     - A unit with both heads on one net fails as shorted, and a node on the net of an earlier node
+       fails naming the units between them.
+     - ``make test-layout``, cases ``ladder_sparse_taps`` (five units, only T2 labelled, passes),
+       ``ladder_unit_strapped`` (unit 4 shorted) and ``ladder_units_bridged`` (nodes 1 and 3
+       joined). The two faults passed before the fix (at 5aecafc).
+     - Handled at ca9bbd2.
+   * - TC-20
+     - A mirror letter with a unit too many moved the centre of all units, so the centroid rule
+       named every letter, and the right ones sent you after a fault they do not have.
+     - low
+     - The centre is the centroid of the letters that hold the dict's count and can sit on it.
+     - ``make test-layout``, cases ``mirror_a_end`` and ``mirror_b_start``, in which only the extra
+       letter is named, at +2053.33 and −2053.33 nm (7/6 of a 1.76 µm unit, by hand). The library
+       refuses one-finger mirror units, so the cases add a whole unit of two fingers, which moves
+       the centre in the same way. Before the fix both named every letter (at 5aecafc).
+     - Handled at ca9bbd2.
 
 Fault figures
 =============

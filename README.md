@@ -10,7 +10,7 @@ All five primitives are built, with six pair cells, five MOSCAP cells, five mirr
 ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
 and the kit's KLayout LVS. The stage and the bias cell that use them are not built yet. The stage's voltage plan, its sampling capacitor and its
 two-stage residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
-`sizing/size.tcl`. `signoff/pending` lists every block, fault and view that is not built yet. The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
+`sizing/size.tcl`. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
 

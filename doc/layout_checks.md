@@ -43,10 +43,10 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | ring, as drawn | no tap diffusion of a ptap ring lies in an n-well, and all tap diffusion of an ntap ring lies in its n-well | all |
 | ring, resistors | every resistor body (PolyRes) lies in the hole of a closed ptap ring, and the outer ring is ptap | resistor_ladder |
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
-| centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the centroid of all units in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch | mirror_array |
+| centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the array's centre in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch along the row, or of the row pitch across the rows | mirror_array |
 | units | every output holds exactly its ratio's count × `fingers` unit gates and, with cascodes, as many cascode gates; every unit gate has the dict's `w` and `l` and every cascode gate the cascode's | mirror_array |
 | dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array |
-| ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP, and each tap Ti is the node i of that chain | resistor_ladder |
+| ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies, each a plain rectangle of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP through distinct nodes, and each tap Ti is the node i of that chain | resistor_ladder |
 
 A mirror unit is found by its connections, not by where it was drawn. Its gate is on R, one side of
 its channel is on SRC, and the other side is either an output port or, with cascodes, an inner net
@@ -57,11 +57,31 @@ with its place. The letters come from the netlist's ports, so the rule needs the
 A diode-connected reference without cascodes has its gate on its drain, which is why a dummy is a
 gate on its own source or body, or on both source and drain, and not merely on its drain.
 
+Every rule gives the same verdict in all eight orientations of a cell, because blocks place cells
+turned and mirrored. A mirror's rows are found from its unit gates, along the axis on which source
+and drain flank each gate, so the unit pitch (the finger pitch times `fingers`) and the row pitch
+are each taken on their own axis. The array's centre is the centroid of the letters that hold the
+dict's count and can sit on the centre, so a letter with a unit too many or too few is the only one
+named, and the others keep their verdict. A ladder's chain is walked from whichever end holds BOT.
+
 A ladder body is the PolyRes marker (128/0), because IHP draws no GatPoly under an rppd body. The
 rule also asks for EXTBlock over every body, because Magic writes rppd without it, the build adds it,
 and the kit's DRC passes a ladder that lacks it (its LVS then finds no resistor at all). Its
 heads are the GatPoly pieces that touch it, and their nets come from the same extraction as the
 gates' nets, through contacts and Metal1.
+
+A body is judged as drawn, not by its outline box, because a notch or a neck changes the
+resistance and leaves the box alone. A body that is not a plain rectangle fails with its area and
+its resistance in squares, summed slice by slice along its length:
+
+    ladder_vth     ladder    FAIL  body 2 is not a plain 1.000 x 38.500 um rectangle: 36.500 um2, 42.500 squares where the dict gives 38.500 (+10.39 %)
+
+That line is the fixture `ladder_body_narrowed` of `make test-layout` (clean-clone `.ci/run` of
+ca9bbd2), in which the first unit is cut to half its width over 4 µm at mid-length. By hand the body
+holds 34.5 µm at 1.0 µm wide and 4 µm at 0.5 µm, 34.5 + 8 = 42.5 squares and 38.5 − 2 = 36.5 µm², so
+the unit is 10.4 % high. The chain's nodes must be distinct nets. A unit with both heads on one net
+fails as shorted, and a node on the net of an earlier node fails with the units between them, even
+where the nets carry no tap label.
 
 The kit's derivation takes a ptap as pSD Activ outside NWell, so an n-well drawn over part of a ptap
 ring cuts that part out of the derived ring, and what is left may still be closed. The ring rule
@@ -93,7 +113,10 @@ The odd-count offset of mirror_odd (BAARRBBA, fingers 2, l 0.5 µm) was worked o
 two fingers at a gate pitch of 0.5 + 2 × 0.19 = 0.88 µm, so the unit pitch is 1.76 µm. A sits at
 units 1, 2 and 7, whose mean 10/3 lies 1/6 unit left of the centre 3.5, and B at 0, 5 and 6, 1/6 unit
 right. That is 0.2933 µm, which the check prints as `A dx -293.33` and `B dx +293.33` (case
-`mirror_odd_least` in the clean-clone `.ci/run` of b0ece0c).
+`mirror_odd_least` in the clean-clone `.ci/run` of b0ece0c), and as `dy` with the same least offset
+when the cell is turned by 90° (case `orient_mirror_odd` at ca9bbd2). In fx_mirror_a_end (ABRRBAA)
+R and B average unit 2.5, the centre of ABRRBA, and A sits at units 0, 5 and 6, 7/6 unit right of
+it, 2.0533 µm.
 
 The centroid of pair_n_2d was worked out by hand from the drawn coordinates. Gate i of a row (dummies
 included) is centred at x = 0.59 + 0.88 i µm, so both A and B average i = 5.5 and x = 5.43 µm. Row 0
@@ -124,7 +147,8 @@ mismatch, a missing file, a netlist without the cell's subcircuit, a crash or a 
 The fixtures are GDS files made at test time by two generators, because the project commits no GDS.
 `tests/layout/fixtures.tcl` draws pairs and mirrors through the library in Magic, with the pattern
 readers replaced so that it draws the off-centre patterns and wrong counts the dict check refuses. `tests/layout/fixtures.py` edits
-copies of the built cells in KLayout. A case that fails and is listed in `tests/layout/known_misses`
+copies of the built cells in KLayout, and writes every pair, mirror, MOSCAP and ladder cell and six
+failing fixtures in eight orientations to `build/tests/layout/orient/`. A case that fails and is listed in `tests/layout/known_misses`
 or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both lists are empty.
 
 | case | layout | expected |
@@ -164,6 +188,14 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | ladder_dummy_gone | ladder_vth with its first dummy body removed | ladder fails, 5 bodies |
 | ladder_no_extblock | ladder_vth with its EXTBlock removed | ladder fails, 6 of 6 bodies outside EXTBlock |
 | ladder_gap | ladder_min with a 0.2 µm gap in its ring | ring fails, 0 holes and 4 of 4 resistor bodies in no ring |
+| ladder_body_narrowed | ladder_vth with its first unit cut to half width over 4 µm at mid-length, outline box kept | ladder fails, body 2 at 42.500 squares against 38.500 (+10.39 %) |
+| ladder_body_notch_5nm | the same cut 5 nm deep over 1 µm, one grid step | ladder fails, body 2 at 38.490 µm² |
+| ladder_sparse_taps | fx_ladder_sparse, five units with only T2 labelled | pass |
+| ladder_unit_strapped | fx_ladder_sparse with Metal1 from the bottom to the top head of unit 4, whose nodes carry no label | ladder fails, unit 4 shorted |
+| ladder_units_bridged | fx_ladder_sparse with Metal1 joining nodes 1 and 3 | ladder fails, units 2 to 3 shorted |
+| mirror_a_end, mirror_b_start | ratio R 2 A 2 B 2 drawn ABRRBA with one more A unit at the right end, or one more B unit at the left | units fails; centroid fails naming only the extra letter, at +2053.33 or −2053.33 nm |
+| orient_CELL | every pair, mirror, MOSCAP and ladder cell turned by 0, 90, 180 and 270°, each also mirrored | each rule's verdict and the exit status equal the unrotated run's |
+| orient_gap_side, orient_fx_mirror_odd_far, orient_fx_aabb, orient_ladder_taps_swapped, orient_ladder_body_narrowed, orient_ladder_unit_strapped | those failing fixtures in the same eight orientations | each rule's verdict equal to the unrotated run's |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
 | two_pairs, wrapped_pair | two pair_n_1d instances under a new top cell, and one under a top cell of its own name | read fails, the top cell holds instances |
