@@ -217,7 +217,7 @@ class Extraction:
         circuit = l2n.netlist().top_circuit()
         self.net_names = {net.name for net in circuit.each_net() if net.name}
         self.devices = []
-        diffusion = self._flat("activ") - self._flat("gatpoly")
+        diffusion = flat(self, "activ") - flat(self, "gatpoly")
         for device in circuit.each_device():
             cls = device.device_class()
             nets = {}
@@ -228,9 +228,6 @@ class Extraction:
             self.devices.append({"model": cls.name, "nets": nets, "gate": gate,
                                  "w": device.parameter("W"), "l": device.parameter("L"),
                                  "axis": channel_axis(gate, diffusion)})
-
-    def _flat(self, name):
-        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name]))).merged()
 
     def _gate_region(self, device, cls):
         """Gate area of one device, from its gate terminal's shapes over the channel."""

@@ -220,8 +220,8 @@ design review's own probes and estimates. None of them has been run again by the
      - The next release's rows kept out of ``signoff/pending`` would leave the printed list short of
        every part not built, and rows the project adds itself fail the lock check.
      - medium
-     - The lead adds the four ``next:`` rows to the locked list, and the project copies them into its
-       own, so the first release waits for the whole list, a cost taken knowingly.
+     - The four ``next:`` rows stand in the locked list, and the project copies them into its own,
+       so the first release waits for the whole list, a cost taken knowingly.
      - ``signoff run`` says lock PASS with the ``next:`` rows in the project's list.
      - Handled. ``signoff/pending`` holds ``next:stage:cap_cmim``, ``next:stage:2p5bit``,
        ``next:model:gain_calibration`` and ``next:tile:pipeline_10bit`` as locked, and the lock
