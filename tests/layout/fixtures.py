@@ -64,6 +64,11 @@ def gates(layout, top):
     return sorted(channel.each(), key=lambda p: (p.bbox().center().y, p.bbox().center().x))
 
 
+def bodies(layout, top):
+    """Ladder bodies, left to right."""
+    return sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
+
+
 def poly_of(layout, top, gate):
     return region(layout, top, GATPOLY).interacting(db.Region(gate))
 
@@ -284,8 +289,7 @@ def labels_swapped(cell, first, second, name):
 # one ladder body marker shortened, or one removed
 def body_changed(cell, index, trim, name):
     layout, top = load(cell)
-    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
-    box = bodies[index].bbox()
+    box = bodies(layout, top)[index].bbox()
     rest = region(layout, top, POLYRES) - db.Region(box)
     if trim is not None:
         rest += db.Region(db.Box(box.left, box.bottom, box.right, box.top - trim))
@@ -303,8 +307,7 @@ def extblock_removed(cell, name):
 # one ladder body narrowed over part of its length, its outline box kept
 def body_narrowed(cell, index, cut, length, name):
     layout, top = load(cell)
-    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
-    box = bodies[index].bbox()
+    box = bodies(layout, top)[index].bbox()
     middle = box.center().y
     notches = db.Region()
     for x0, x1 in ((box.left, box.left + cut), (box.right - cut, box.right)):
@@ -317,8 +320,7 @@ def body_narrowed(cell, index, cut, length, name):
 # Metal1 strap over one ladder unit from its bottom head to its top head
 def unit_strapped(cell, index, name):
     layout, top = load(cell, OUT)
-    bodies = sorted(region(layout, top, POLYRES).each(), key=lambda p: p.bbox().center().x)
-    box = bodies[index].bbox()
+    box = bodies(layout, top)[index].bbox()
     strap = db.Box(box.left + 20, box.bottom - 430, box.right - 20, box.top + 430)
     replace(layout, top, METAL1, region(layout, top, METAL1) + db.Region(strap))
     save(layout, top, name)
@@ -327,8 +329,8 @@ def unit_strapped(cell, index, name):
 # Metal1 across the gap between the heads of two neighbouring ladder bars, at their top or bottom
 def heads_bridged(cell, left, top, name):
     layout, top_cell = load(cell, OUT)
-    bodies = sorted(region(layout, top_cell, POLYRES).each(), key=lambda p: p.bbox().center().x)
-    a, b = bodies[left].bbox(), bodies[left + 1].bbox()
+    row = bodies(layout, top_cell)
+    a, b = row[left].bbox(), row[left + 1].bbox()
     y0, y1 = (a.top + 130, a.top + 430) if top else (a.bottom - 430, a.bottom - 130)
     bridge = db.Box(a.right - 20, y0, b.left + 20, y1)
     replace(layout, top_cell, METAL1, region(layout, top_cell, METAL1) + db.Region(bridge))
@@ -338,9 +340,8 @@ def heads_bridged(cell, left, top, name):
 # Magic writes rppd without EXTBlock, so drawn ladder fixtures get it as the cells do.
 def drawn_extblock():
     for path in sorted(glob.glob("tests/layout/cells/*.dict")):
-        with open(path) as handle:
-            if "resistor_ladder" not in handle.read():
-                continue
+        if primitive_of(path) != "resistor_ladder":
+            continue
         gds = os.path.join(OUT, os.path.basename(path)[:-5] + ".gds")
         subprocess.run([sys.executable, "tomecells/extblock.py", gds], check=True, stdout=subprocess.DEVNULL)
         print(f"fixture {os.path.basename(gds)[:-4]} with EXTBlock", flush=True)

@@ -116,7 +116,7 @@ right. That is 0.2933 µm, which the check prints as `A dx -293.33` and `B dx +2
 `mirror_odd_least` in the clean-clone `.ci/run` of b0ece0c), and as `dy` with the same least offset
 when the cell is turned by 90° (case `orient_mirror_odd` at ca9bbd2). In fx_mirror_a_end (ABRRBAA)
 R and B average unit 2.5, the centre of ABRRBA, and A sits at units 0, 5 and 6, 7/6 unit right of
-it, 2.0533 µm.
+it, 2.0533 µm, which the check prints as `A dx +2053.33` (case `mirror_a_end` at ca9bbd2).
 
 The centroid of pair_n_2d was worked out by hand from the drawn coordinates. Gate i of a row (dummies
 included) is centred at x = 0.59 + 0.88 i µm, so both A and B average i = 5.5 and x = 5.43 µm. Row 0
