@@ -16,9 +16,10 @@ CONFIG   := signoff/tomecells.toml
 WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12 moscap_p_dense
 WELL_BIAS  := W=0.7
 STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
+STAGE      := residue settle
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+.PHONY: all cells wells study stage attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -77,9 +78,12 @@ test-wells:
 test-extblock: cells
 	@$(PYTHON) tests/extblock/run.py
 
-# buffer bench measurements on test netlists with hand figures
+# buffer and stage bench measurements on test netlists with hand figures
 test-benches: cells
-	@$(PYTHON) tests/benches/run.py
+	@rc=0; \
+	$(PYTHON) tests/benches/run.py || rc=1; \
+	$(PYTHON) tests/benches/stage.py || rc=1; \
+	exit $$rc
 
 # sizing script tests
 test-sizing:
@@ -120,6 +124,31 @@ study: cells wells
 	            cat $$out.log; echo "study: $$bench at $$corner printed no figures"; rc=1; \
 	        fi; \
 	    done; exit $$rc ) & pids="$$pids $$!"; \
+	done; \
+	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+
+# stage benches on the schematic at every corner, one run record per bench and corner
+# Each run gets a copy of the configuration with the bench renamed, because signoff sim empties
+# the bench's run folder, and all six run side by side.
+stage: cells wells
+	@mkdir -p build/stage
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
+	for bench in $(STAGE); do \
+	    for corner in $(CORNERS); do \
+	        ( out=build/stage/$$bench.$$corner; rc=0; \
+	          sed "s/^name = \"$$bench\"$$/name = \"$${bench}_$$corner\"/" $(CONFIG) >$$out.toml; \
+	          /usr/bin/time -o $$out.cpu -f '%U %S' \
+	              signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic >$$out.log 2>&1 || rc=1; \
+	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	          { echo "# run: signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
+	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
+	            grep "^$${bench}_$$corner $$corner:" $$out.log | sed "s/^$${bench}_$$corner /$$bench /"; } >$$out.txt; \
+	          if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
+	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	          else \
+	              cat $$out.log; echo "stage: $$bench at $$corner printed no figures"; rc=1; \
+	          fi; exit $$rc ) & pids="$$pids $$!"; \
+	    done; \
 	done; \
 	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
 

@@ -15,12 +15,13 @@ Vb vbw 0 {vb}
 * buffer off for one phi1, then on for 600 ns, six time constants of the dominant pole
 Ven en 0 pwl(0 0 {tfirst} 0 {tfirst+tr} {vdd})
 Venb enb 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tr} 0)
+Veq eq 0 pwl(0 {vdd} {tfirst-0.5n} {vdd} {tfirst-0.5n+tr} 0)
 
 * closed-loop copy sets the output level
 Vddc vddc 0 {vdd}
 Vin in 0 {vcm}
 Ic ibc 0 {itap}
-Xclosed vddc vss in closed closed ibc en enb buffer
+Xclosed vddc vss in closed closed ibc en enb eq buffer
 Xlc closed vbw buffer_load
 
 * open-loop copies: the inverting input follows the closed copy's output, and the
@@ -30,11 +31,11 @@ Vinp inp 0 {vcm+delta}
 Vinm inm 0 {vcm-delta}
 Vddp vddp 0 {vdd}
 Ip ibp 0 {itap}
-Xplus vddp vss inp inn outp ibp en enb buffer
+Xplus vddp vss inp inn outp ibp en enb eq buffer
 Xlp outp vbw buffer_load
 Vddm vddm 0 {vdd}
 Im ibm 0 {itap}
-Xminus vddm vss inm inn outm ibm en enb buffer
+Xminus vddm vss inm inn outm ibm en enb eq buffer
 Xlm outm vbw buffer_load
 
 .control

@@ -29,10 +29,15 @@ Vold old 0 pulse({vcm-span} {vcm+span} {tfirst+tp2+1n} {tr} {tr} {per-tr} {2*per
 * cycling copy: residues of alternating sign, one a cycle
 Ven en 0 pulse(0 {vdd} {tfirst} {tr} {tr} {tp2} {per})
 Venb enb 0 pulse({vdd} 0 {tfirst} {tr} {tr} {tp2} {per})
+* eq in phi1 with 0.4 ns gaps on both sides of phi2; the held copies keep it low while they hold
+.param tgap=0.5n
+Veq eq 0 pulse({vdd} 0 {tfirst-tgap} {tr} {tr} {tp2+2*tgap} {per})
+Beq3 eq3 0 v = min(v(enb3), v(eq))
+Beq4 eq4 0 v = min(v(enb4), v(eq))
 Vins ins 0 pulse({vcm-span} {vcm+span} {tfirst} {tr} {tr} {per-tr} {2*per})
 Vdds vdds 0 {vdd}
 Is ibs 0 {itap}
-Xs vdds vss ins outs outs ibs en enb buffer
+Xs vdds vss ins outs outs ibs en enb eq buffer
 Xls outs vbw buffer_load
 Ss outs old enb 0 hold_sw
 
@@ -52,7 +57,7 @@ Vin3 in3 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 + {tfirst+2*per+tr} {vcm+span} {tfirst+3*per} {vcm+span} {tfirst+3*per+tr} {vcm-span})
 Vdd3 vdd3 0 {vdd}
 I3 ib3 0 {itap}
-X3 vdd3 vss in3 out3 out3 ib3 en3 enb3 buffer
+X3 vdd3 vss in3 out3 out3 ib3 en3 enb3 eq3 buffer
 Xl3 out3 vbw buffer_load
 S3 out3 old enb3 0 hold_sw
 
@@ -75,7 +80,7 @@ Vin4 in4 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 + {tfirst+4*per} {vcm-span} {tfirst+4*per+tr} {vcm+span})
 Vdd4 vdd4 0 {vdd}
 I4 ib4 0 {itap}
-X4 vdd4 vss in4 out4 out4 ib4 en4 enb4 buffer
+X4 vdd4 vss in4 out4 out4 ib4 en4 enb4 eq4 buffer
 Xl4 out4 vbw buffer_load
 S4 out4 old enb4 0 hold_sw
 

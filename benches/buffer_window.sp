@@ -23,15 +23,17 @@ Residue buffer window and gain in unity gain at the stage's clock
 Vss vss 0 0
 Vb vbw 0 {vb}
 
-* clock
+* clock, and eq in phi1 with 0.4 ns gaps on both sides of phi2
+.param tgap=0.5n
 Ven en 0 pulse(0 {vdd} {tfirst} {tr} {tr} {tp2} {per})
 Venb enb 0 pulse({vdd} 0 {tfirst} {tr} {tr} {tp2} {per})
+Veq eq 0 pulse({vdd} 0 {tfirst-tgap} {tr} {tr} {tp2+2*tgap} {per})
 
 * window copy: the input steps in the middle of phi1
 Vddw vddw 0 {vdd}
 Bw inw 0 v = {vstart} + {vstep}*floor((time - {tfirst} + {per/2})/{per})
 Iw ibw 0 {itap}
-Xw vddw vss inw outw outw ibw en enb buffer
+Xw vddw vss inw outw outw ibw en enb eq buffer
 Xlw outw vbw buffer_load
 
 * load alone, for its capacitance
@@ -44,10 +46,11 @@ Xlm lm vbw buffer_load
 .csparam dvin={dvin}
 Venc enc 0 pwl(0 0 {tfirst} 0 {tfirst+tr} {vdd})
 Venbc enbc 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tr} 0)
+Beqc eqc 0 v = min(v(enbc), v(eq))
 Vinc inc 0 pwl(0 {vcm} {tcin} {vcm} {tcin+tr} {vcm+dvin})
 Vddc vddc 0 {vdd}
 Ic ibc 0 {itap}
-Xc vddc vss inc outc outc ibc enc enbc buffer
+Xc vddc vss inc outc outc ibc enc enbc eqc buffer
 Xlc outc vbw buffer_load
 
 .control

@@ -1,5 +1,5 @@
 * Residue buffer, two stages with a class-AB output
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * local mirror: ibuf diode R, tail A at 6x, bias leg B
 Xmirror ibuf tail leg VDD VDD mirror_buf
@@ -7,8 +7,15 @@ Xmirror ibuf tail leg VDD VDD mirror_buf
 * tail switch, closed in phi2
 Xtail_sw cs enb tail VDD sg13_lv_pmos w=20u l=0.13u ng=4
 
-* input pair, inn on the diode side, well on the common source
-Xpair dn v1 inn inp cs cs pair_p_narrow
+* input pair, the feedback gate fb on the diode side, well on the common source
+Xpair dn v1 fb inp cs cs pair_p_narrow
+
+* In phi1 (eq) both gates and the common source sit on inp, so the pair holds no channel charge
+* whatever the last output was. Otherwise its gate charge on the floating x4 at the start of
+* phi2 depends on the previous residue, about 3.5 % of the residue's step.
+Xfb_sw fb en inn VSS sg13_lv_nmos w=4u l=0.13u
+Xeq_fb fb eq inp VSS sg13_lv_nmos w=1u l=0.13u
+Xeq_cs cs eq inp VSS sg13_lv_nmos w=1u l=0.13u
 
 * first-stage mirror load
 Xload_d dn dn VSS VSS sg13_lv_nmos w=30u l=0.3u ng=4

@@ -1,5 +1,5 @@
 * Test buffer with an open-loop gain of 100
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * gain 100 about 0.3 V, clipped to the rails
 Bt target VSS v = max(min(0.3 + 100*(v(inp) - v(inn)), 1.0), 0.0)

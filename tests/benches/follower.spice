@@ -1,5 +1,5 @@
 * Test buffer with a known transfer, time constant and supply current
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * transfer: slope 0.99 from 0.12 to 0.46 V, 0.9375 outside
 Bt target VSS v = 0.3 + 0.99*(v(inp) - 0.3) - 0.0525*(max(v(inp) - 0.46, 0) + min(v(inp) - 0.12, 0))

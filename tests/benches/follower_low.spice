@@ -1,5 +1,5 @@
 * Test buffer with its transfer bent only at the low end
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * transfer: slope 0.99 above 0.14 V, 0.9375 below
 Bt target VSS v = 0.3 + 0.99*(v(inp) - 0.3) - 0.0525*min(v(inp) - 0.14, 0)

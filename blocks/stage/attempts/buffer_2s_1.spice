@@ -1,5 +1,5 @@
 * Two-stage buffer attempt 1, class A, output source on the tail's bias node
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * local mirror 1:4 and tail switch
 Xmirror ibuf tail VDD VDD mirror_tail

@@ -1,5 +1,5 @@
 * Two-stage buffer attempt 2, class A, output source on its own diode
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * wide local mirror 1:4 and tail switch
 Xref ibuf ibuf VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2

@@ -1,5 +1,5 @@
 * Two-stage buffer attempt 3, class AB, Cc with its well on the output
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * local mirror: ibuf diode R, tail A at 6x, bias leg B
 Xmirror ibuf tail leg VDD VDD mirror_buf

@@ -1,5 +1,5 @@
 * Five-transistor residue buffer of the voltage-plan study
-.subckt buffer VDD VSS inp inn out ibuf en enb
+.subckt buffer VDD VSS inp inn out ibuf en enb eq
 
 * input pair, well on the common source
 Xpair dn out inp inn tail tail pair_p_narrow

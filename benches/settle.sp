@@ -1,0 +1,91 @@
+Settling of the stage after full-scale residues of both signs
+.include $ROOT/benches/stage_clocks.spice
+.options reltol=1e-3
+
+* input: -vfs, +vfs, -vfs, ... one a cycle, so every residue is full scale and of the opposite
+* sign to the one before; cycle 3 is the rising step and cycle 4 the falling one
+.param vfs=0.4 hold=200n
+.csparam vsupply={vdd}
+.csparam per={per}
+.csparam tph={tph}
+.csparam hold={hold}
+.csparam tend={5*per}
+
+Vss vss 0 0
+Xclk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb stage_clocks
+Vin vin 0 pulse({-vfs} {vfs} {per} {tr} {tr} {per-tr} {2*per})
+Bvinp vinp 0 v = {vcm} + 0.5*v(vin)
+Bvinn vinn 0 v = {vcm} - 0.5*v(vin)
+
+* device under test
+Xsup vdd vrefp vrefn vcm vb ibufp ibufn stage_supply
+Xdut vdd vss vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
++ resp resn d1 d0 stage
+
+* load: a second stage in antiphase on its own supply and references
+Xsup_load vdd_load vrefp_load vrefn_load vcm_load vb_load ibufp_load ibufn_load stage_supply
+Xload vdd_load vss resp resn vrefp_load vrefn_load vcm_load vb_load phi2 phi2b phi2e phi2eb phi1 phi1b
++ ibufp_load ibufn_load resp_load resn_load d1_load d0_load stage
+
+.control
+set noaskquit
+
+* Cycling run: phi2 rises and the load's phi1e falls, then the residue at that edge. Steps of
+* 0.5 ns read a single pole of 1.7 ns 2.5 % low at 8.5 ns, steps of 0.1 ns 0.13 % low.
+tran 20p $&tend 0 0.1n
+let half = vsupply/2
+meas tran t_rise3 when v(phi2)=$&half rise=4 > /dev/null
+meas tran t_rise4 when v(phi2)=$&half rise=5 > /dev/null
+meas tran t_edge3 when v(phi2e)=$&half fall=4 > /dev/null
+meas tran t_edge4 when v(phi2e)=$&half fall=5 > /dev/null
+let vres = v(resp) - v(resn)
+meas tran v_rise find vres at=$&t_edge3 > /dev/null
+meas tran v_fall find vres at=$&t_edge4 > /dev/null
+
+* Values are kept in variables, because each tran starts a new plot.
+let t_final3 = t_edge3 + hold - tph
+let t_final4 = t_edge4 + hold - tph
+let freeze3 = t_rise3 + tph/2
+let freeze4 = t_rise4 + tph/2
+let tend3 = t_final3 + 1n
+let tend4 = t_final4 + 1n
+let sample_ns = 1e9*max(t_edge3 - t_rise3, t_edge4 - t_rise4)
+set v_rise = "$&v_rise"
+set v_fall = "$&v_fall"
+set t_final3 = "$&t_final3"
+set t_final4 = "$&t_final4"
+set freeze3 = "$&freeze3"
+set freeze4 = "$&freeze4"
+set tend3 = "$&tend3"
+set tend4 = "$&tend4"
+set sample_ns = "$&sample_ns"
+
+* runs with phi2 of cycle 3, then of cycle 4, held; final value at the edge of a phi2 of length hold
+alterparam tfreeze = $freeze3
+reset
+tran 50p $tend3 0 0.5n
+let vres = v(resp) - v(resn)
+meas tran f_rise find vres at=$t_final3 > /dev/null
+set f_rise = "$&f_rise"
+alterparam tfreeze = $freeze4
+reset
+tran 50p $tend4 0 0.5n
+let vres = v(resp) - v(resn)
+meas tran f_fall find vres at=$t_final4 > /dev/null
+set f_fall = "$&f_fall"
+
+* error at the sampling edge as a share of the final residue
+let error_rise_pct = 100*abs($v_rise - $f_rise)/abs($f_rise)
+let error_fall_pct = 100*abs($v_fall - $f_fall)/abs($f_fall)
+let error_pct = max(error_rise_pct, error_fall_pct)
+echo "error_pct = $&error_pct"
+echo "error_rise_pct = $&error_rise_pct"
+echo "error_fall_pct = $&error_fall_pct"
+echo "final_rise_v = $f_rise"
+echo "final_fall_v = $f_fall"
+echo "sample_ns = $sample_ns"
+
+* CPU time of this ngspice process
+shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"
+.endc
+.end

@@ -1,0 +1,34 @@
+* Stage clocks and references for the stage benches
+* Phi1 and phi2 are 9 ns wide at 50 %, phi1e and phi2e fall 0.3 ns before them, and each cycle
+* of 20 ns starts with phi1, which is already high at time 0 so that the operating point starts
+* with the comparators in reset. The load stage runs in antiphase on phi2, phi2e and phi1.
+.param per=20n tr=100p tph=9n tearly=0.3n tgap=1n
+.param vcm=0.30 vrefp=0.50 vrefn=0.10 vb=0.90 itap=25u
+.param tfreeze=1
+
+* From tfreeze on, every clock stays at its level in the middle of phi2, which holds phi2.
+.subckt stage_clocks phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
+Vp1 p1 0 pulse({vdd} 0 {tph} {tr} {tr} {per-tph-tr} {per})
+Vp1e p1e 0 pulse({vdd} 0 {tph-tearly} {tr} {tr} {per-tph+tearly-tr} {per})
+Vp2 p2 0 pulse(0 {vdd} {tph+tgap} {tr} {tr} {tph-tr} {per})
+Vp2e p2e 0 pulse(0 {vdd} {tph+tgap} {tr} {tr} {tph-tearly-tr} {per})
+Bphi1 phi1 0 v = time < {tfreeze} ? v(p1) : 0
+Bphi1b phi1b 0 v = time < {tfreeze} ? {vdd} - v(p1) : {vdd}
+Bphi1e phi1e 0 v = time < {tfreeze} ? v(p1e) : 0
+Bphi1eb phi1eb 0 v = time < {tfreeze} ? {vdd} - v(p1e) : {vdd}
+Bphi2 phi2 0 v = time < {tfreeze} ? v(p2) : {vdd}
+Bphi2b phi2b 0 v = time < {tfreeze} ? {vdd} - v(p2) : 0
+Bphi2e phi2e 0 v = time < {tfreeze} ? v(p2e) : {vdd}
+Bphi2eb phi2eb 0 v = time < {tfreeze} ? {vdd} - v(p2e) : 0
+.ends
+
+* supply, references, vcm, vb and bias taps of one stage
+.subckt stage_supply VDD vrefp vrefn vcm vb ibufp ibufn
+Vdd VDD 0 {vdd}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Vcm vcm 0 {vcm}
+Vb vb 0 {vb}
+Itap_p ibufp 0 {itap}
+Itap_n ibufn 0 {itap}
+.ends

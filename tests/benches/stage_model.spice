@@ -1,0 +1,30 @@
+* Test stage with known gains, trips, bend and settling
+* The test writes the values of these parameters into its copy of this file.
+.param model_trip_lo=-0.09 model_trip_hi=0.121
+.param model_slope_lo=1.95 model_slope_mid=1.85 model_slope_hi=1.90
+.param model_bend=0 model_bend_centre=0.02 model_bend_mean=0.4 model_tau=0.1n
+
+.subckt stage_model VDD VSS vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
++ resp resn d1 d0
+* Track in phi1 and hold after it. Each switch is a conductance that follows its clock, so a
+* switch closes at the clock's 50 % point with no regard to where the time steps fall.
+Bdiff diff 0 v = v(vinp) - v(vinn)
+Btrack held 0 i = (v(held) - v(diff))*v(phi1)/{vdd}
+Chold held 0 1p
+
+* decisions on the held input
+Bd1 d1 0 v = v(held) > {model_trip_hi} ? {vdd} : 0
+Bd0 d0 0 v = v(held) > {model_trip_lo} && v(held) <= {model_trip_hi} ? {vdd} : 0
+
+* residue of each segment, with a bend in the middle one
+Btarget target 0 v = v(held) > {model_trip_hi} ? {model_slope_hi}*(v(held) - 0.2) :
++ v(held) > {model_trip_lo} ? {model_slope_mid}*v(held)
++ + {model_bend}*(((v(held) - {model_bend_centre})/0.1)^2 - {model_bend_mean}) :
++ {model_slope_lo}*(v(held) + 0.2)
+
+* output settles with model_tau in phi2 and holds in phi1
+Bsettle out 0 i = (v(out) - v(target))*v(phi2)/({vdd}*1k)
+Csettle out 0 {model_tau/1k}
+Bresp resp 0 v = v(vcm) + 0.5*v(out)
+Bresn resn 0 v = v(vcm) - 0.5*v(out)
+.ends
