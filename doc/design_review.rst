@@ -72,7 +72,13 @@ design review's own probes and estimates. None of them has been run again by the
      - Each point is put in its segment by its own latched d1 d0, and points within 5 mV of a measured
        trip point are left out. A missing or out-of-order code prints a failing figure.
      - Post-processing test with a trip at +0.12 V, and a garbled code sequence that must fail.
-     - Open. Comes with the issue on the stage at schematic level.
+     - Handled. ``benches/residue.py`` puts each point in the segment of its own latched d1 d0,
+       takes each trip point as the midpoint where the code changes and leaves out points closer
+       than 5 mV. ``make test-benches`` holds the +0.12 V trip on written sweeps (cases
+       ``post_trip_012_least_hi`` and ``post_trip_012_least_lo``, gains and bends equal to the hand
+       values), the residue deck on a test stage with its upper trip between 0.12 and 0.14 V
+       (``deck_residue_trip_012``), points 5.1 and 4.9 mV from a trip, and six bad sweeps that
+       print gain = 0 and dev_mv = 1000.
    * - DR-5
      - A statistic row takes one value a run, and the plan printed two comparators and four taps.
      - high
@@ -110,7 +116,12 @@ design review's own probes and estimates. None of them has been run again by the
      - The error is read at the load stage's Φ1e falling edge, 9 ns or less after Φ2 rises, against the
        same edge of a run with Φ2 held for 200 ns.
      - The settle bench prints the edge time, and a test feeds a known exponential.
-     - Open. Comes with the issue on the stage at schematic level.
+     - Handled. ``benches/settle.sp`` reads the residue at the load's Φ1e falling edge, 8.7 ns after
+       Φ2 rises, and prints that time as ``sample_ns``. In ``make test-benches`` a test stage with a
+       single pole of τ = 1.70 ns, read 0.5 ns early at 8.5 ns, gives 1.339 % against 1.348 % by
+       hand (the case's 0.8 V step over its 0.4 V final value, so twice the review's share of the
+       step), case ``deck_settle_tau_1p70``, and two cases make the rising and then the falling step
+       the larger error.
    * - DR-9
      - The planted faults as first written would not plant (a width that the dict check refuses) or
        would not fail (a quarter tail that still settles).
@@ -194,8 +205,11 @@ design review's own probes and estimates. None of them has been run again by the
        are cut by series switches in Φ1 (``blocks/stage/buffer.spice``). On ``buffer_step`` the
        turn-on is under 0.1 ns, the error at 9 ns is 0.069 to 0.303 % and the two buffers draw 0.59
        to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 37cdeb3), with size.tcl's
-       turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. The stage's settle
-       bench comes with the stage netlist.
+       turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. On the stage's
+       ``settle`` bench, with the next stage as load and the buffer off for the whole Φ1 after a
+       full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.352, 0.084
+       and 0.455 % at tt, ff_cold and ss_hot on the schematic (``make stage`` at 8530cd9,
+       ``doc/stage-schematic.md``). The layout's figures come with the stage layout.
    * - DR-16
      - A first stage left on with a free V1 in Φ1 puts a code-dependent charge on x4 through the
        input pair's gate-drain capacitance.
@@ -203,8 +217,11 @@ design review's own probes and estimates. None of them has been run again by the
      - The option is dropped unless V1 is held at a fixed, code-independent level in Φ1.
      - The residue bench reports each segment's gain, and the middle segment at tt and ss_hot.
      - In part. The tail switch opens in Φ1, so the first stage carries no current, and V1 is held
-       at ``vrep``, which does not depend on the input. The residue bench that shows the middle
-       segment comes with the stage netlist.
+       at ``vrep``, which does not depend on the input. The stage's ``residue`` bench found a second
+       path for the same fault (TC-22), now closed. It prints each segment's gain: the middle
+       segment's is 1.9030 and 1.8942 at tt and ss_hot, within 0.0011 of the other two, with its
+       deviation 0.18 and 0.64 mV, on the schematic (``make stage`` at 8530cd9). The layout's
+       figures come with the stage layout.
    * - DR-17
      - An escape clause that let row 3 stand unmet would leave the fault buffer_tail_quarter
        unprovable.
@@ -449,6 +466,33 @@ design review's own probes and estimates. None of them has been run again by the
        refuses one-finger mirror units, so the cases add a whole unit of two fingers, which moves
        the centre in the same way. Before the fix both named every letter (at 5aecafc).
      - Handled at ca9bbd2.
+   * - TC-21
+     - The comparators' tails kicked the bare ladder taps by about 0.3 V during each decision, so
+       the reference pair's common mode rose and the thresholds shrank to about −30 and +10 mV.
+     - high
+     - Both comparators take t2 − t1 with opposite signs, so each tap carries one gate of each
+       comparator side, and a ``moscap_p_6`` with its well on VDD bypasses each of t1 and t2
+       (``blocks/subadc/subadc.spice``).
+     - The ``residue`` bench's trip points at three corners, and the threshold bench with its
+       Monte Carlo once it exists.
+     - In part at 8530cd9. The residue sweep puts both trip points within 10 mV of ±100 mV at every
+       corner (``make stage`` at 8530cd9). Before the fix the first sweep of the stage showed the
+       shrunken thresholds, on a netlist that was not committed.
+   * - TC-22
+     - The buffer's input pair held a gate charge at the end of Φ1 that depended on the last
+       residue, because its common source floated to the lower of x4 and the output. When Φ2 turned
+       the pair on, x4 moved by about 3.5 % of the residue's step: 15 mV at each code change,
+       dev_mv of 11.1 to 12.3 mV at the three corners, and a final residue of 0.423 V instead of
+       0.393 V after a full-scale step of the opposite sign.
+     - high
+     - In Φ1 the buffer's ``eq`` control (Φ1 in the stage) ties the pair's feedback gate and its
+       common source to inp, so the pair holds no channel charge whatever the last residue was, and
+       the feedback gate returns to the output in Φ2 (``blocks/stage/buffer.spice``).
+     - The ``residue`` and ``settle`` benches at three corners.
+     - Handled on the schematic at 8530cd9: dev_mv 0.53, 0.36 and 0.94 mV, the three segments'
+       gains within 0.0011 of each other, and final residues of ±0.387 to ±0.393 V (``make stage``
+       at 8530cd9). The failing figures were made during this work on a netlist that was not
+       committed.
 
 Fault figures
 =============

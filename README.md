@@ -8,9 +8,11 @@ cell.
 
 All five primitives are built, with six pair cells, five MOSCAP cells, five mirror cells and three
 ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
-and the kit's KLayout LVS. The stage and the bias cell that use them are not built yet. The stage's voltage plan, its sampling capacitor and its
-two-stage residue buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
-`sizing/size.tcl`. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
+and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its two-stage residue
+buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
+`sizing/size.tcl`. The stage exists as a netlist (`blocks/stage/stage.spice`), with its residue and
+settle benches and their figures in `doc/stage-schematic.md`. Its layout and the bias cell are not
+built yet. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
 
@@ -19,10 +21,11 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and buffer-bench tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and bench-measurement tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
+| `make stage` | runs the stage's residue and settle benches on its schematic at the three corners and writes one run record each to `build/stage/` |
 | `make attempts` | runs each buffer attempt of `blocks/stage/attempts/` on the buffer_window and buffer_step benches at the three corners, by hand, and writes one record each to `build/attempts/` |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
@@ -80,9 +83,10 @@ of the last run are in `build/signoff/tomecells/`.
 | `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script and the GDS step that adds EXTBlock over rppd |
 | `cells/` | the dict file and hand-written netlist of each cell |
 | `checks/` | the layout invariant check, the KLayout LVS script and the well-junction adder |
-| `blocks/stage/` | the residue buffer's netlist and the recorded buffer attempts |
-| `benches/` | the study benches |
+| `blocks/stage/` | the stage's netlist, the residue buffer's netlist and the recorded buffer attempts |
+| `blocks/subadc/` | the sub-ADC's netlist: ladder, comparators and latches |
+| `benches/` | the stage benches with their clocks and the residue script, and the study benches |
 | `sizing/` | the sizing script, its plan entries and the behavioural pipeline |
 | `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction and sizing tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the primitives guide, the layout checks guide, the voltage-plan record and the design review table |
+| `doc/` | the primitives guide, the layout checks guide, the voltage-plan record, the stage's schematic guide and the design review table |
