@@ -1,11 +1,9 @@
-* Stage clocks and references for the stage benches
-* Phi1 and phi2 are 9 ns wide at 50 %, phi1e and phi2e fall 0.3 ns before them, and each cycle
-* of 20 ns starts with phi1, which is already high at time 0 so that the operating point starts
-* with the comparators in reset. The load stage runs in antiphase on phi2, phi2e and phi1.
+* Stage clocks and references
 .param per=20n tr=100p tph=9n tearly=0.3n tgap=1n
 .param vcm=0.30 vrefp=0.50 vrefn=0.10 vb=0.90 itap=25u
 .param tfreeze=1
 
+* Phi1 is already high at time 0, so the operating point starts with the comparators in reset.
 * From tfreeze on, every clock stays at its level in the middle of phi2, which holds phi2.
 .subckt stage_clocks phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 Vp1 p1 0 pulse({vdd} 0 {tph} {tr} {tr} {per-tph-tr} {per})

@@ -481,7 +481,7 @@ design review's own probes and estimates. None of them has been run again by the
    * - TC-22
      - The buffer's input pair held a gate charge at the end of Φ1 that depended on the last
        residue, because its common source floated to the lower of x4 and the output. When Φ2 turned
-       the pair on, x4 moved by about 3.5 % of the residue's step: 15 mV at each code change,
+       the pair on, x4 moved by about 3.7 % of the residue's step: 15 mV at each code change,
        dev_mv of 11.1 to 12.3 mV at the three corners, and a final residue of 0.423 V instead of
        0.393 V after a full-scale step of the opposite sign.
      - high

@@ -12,7 +12,7 @@ Xpair dn v1 fb inp cs cs pair_p_narrow
 
 * In phi1 (eq) both gates and the common source sit on inp, so the pair holds no channel charge
 * whatever the last output was. Otherwise its gate charge on the floating x4 at the start of
-* phi2 depends on the previous residue, about 3.5 % of the residue's step.
+* phi2 depends on the previous residue, about 3.7 % of the residue's step.
 Xfb_sw fb en inn VSS sg13_lv_nmos w=4u l=0.13u
 Xeq_fb fb eq inp VSS sg13_lv_nmos w=1u l=0.13u
 Xeq_cs cs eq inp VSS sg13_lv_nmos w=1u l=0.13u

@@ -1,7 +1,8 @@
 * Sub-ADC of the 1.5-bit stage
 
-* Dynamic comparator: a PMOS-input StrongARM latch with a second input pair for the reference.
-* outp rises when inp - inn > refp - refn. It resets with clk high and decides when clk falls.
+* Dynamic comparator, PMOS-input StrongARM latch with a reference pair
+* Outp rises when inp - inn > refp - refn. The latch resets while clk is high and decides when
+* clk falls.
 .subckt comparator VDD VSS inp inn refp refn clk outp outn
 Xtail tail clk VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 
@@ -46,8 +47,9 @@ Xp out a VDD VDD sg13_lv_pmos w=1u l=0.13u
 Xn out a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
-* Sub-ADC: thresholds at +Vref/4 and -Vref/4 from the ladder's taps, decisions latched for phi2.
-* d1 d0 = 10 above +Vref/4, 01 between the thresholds, 00 below -Vref/4.
+* Sub-ADC, thresholds at +Vref/4 and -Vref/4
+* The decision is latched when phi1 falls and held until phi1 falls again. d1 d0 is 10 above
+* +Vref/4, 01 between the thresholds and 00 below -Vref/4.
 .subckt subadc VDD VSS vinp vinn vrefp vrefn phi1 d1 d1b d0 d0b
 * ladder: t1, t2, t3 at a quarter, half and three quarters of vrefp - vrefn above vrefn
 Xladder vrefp vrefn t1 t2 t3 VSS ladder_vth

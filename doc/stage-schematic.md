@@ -72,7 +72,7 @@ comparators as above, a run of the sub-ADC alone at tt in 5 mV steps put the tri
 **Pair charge in Φ1.** With the buffer's tail off in Φ1, its pair's common source floated down to
 the lower of its two gates, which were x4 and the output, still at the last residue. The pair's
 gate charge on x4 at the end of Φ1 therefore depended on the last residue, and when Φ2 turned the
-pair on x4 moved by about 3.5 % of the residue's step. The residue bench showed 15 mV at each code
+pair on x4 moved by about 3.7 % of the residue's step. The residue bench showed 15 mV at each code
 change and dev_mv of 11.1, 11.4 and 12.3 mV at tt, ff_cold and ss_hot, against 8 mV. After a
 full-scale step of the opposite sign the settle bench's final value was 0.423 V instead of 0.393 V.
 The buffer now has a fourth control, `eq`, which the stage ties to Φ1. While it is high the pair's
@@ -133,7 +133,7 @@ cases with unequal final values make the rising and then the falling step the la
 Every figure in this section comes from `make stage` at commit 8530cd9 on 2026-12-21, `signoff sim
 --schematic` of each bench at each corner, unless a row says otherwise. Its six runs shared the
 machine's eight cores with six other simulations, so the CPU times are on the high side. The
-predictions are from `make sizing` in the clean-clone `.ci/run` of COMMIT_CI on the same netlists.
+predictions are from `make sizing` in the clean-clone `.ci/run` of d3c12c5 on the same netlists.
 
 | corner | gain, lower / middle / upper | least gain | size.tcl's least gain | dev_mv, lower / middle / upper | trip points (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ gives gain 1.9022 and dev_mv 0.60, and its points agree with the Gear run's with
 518 s of CPU.
 
 The buffer's Φ1 equalization changes its study figures only a little. With it, `make sizing` in the
-clean-clone `.ci/run` of COMMIT_CI gives:
+clean-clone `.ci/run` of d3c12c5 gives:
 
 | corner | window (V) | bend (mV) | A0, buffer_window / buffer_open_loop (dB) | Cin (fF) | error at 9 ns on buffer_step (%) | two buffers (mA) |
 |---|---|---|---|---|---|---|
@@ -197,10 +197,25 @@ rows 1 to 3.
 ## Run time
 
 In the two `make stage` runs of this netlist each residue run took 286 to 367 s of CPU and each
-settle run 157 to 179 s, so the two benches at three corners add about 1,350 to 1,600 s of CPU to
-`make test`. The stage holds 342 devices (transistors, MOSCAP units and
-resistor segments), so a bench with its load holds 684, and a seven-cycle residue run during this
-work spent about 15 µs of CPU on each device at each Newton iteration.
+settle run 157 to 179 s, with other simulations beside them. Inside `signoff run` of the
+clean-clone `.ci/run` of d3c12c5 the residue runs took 246 to 265 s and the settle runs 128 to
+133 s, which gave the same figures as `make stage`. The stage holds 342 devices (transistors,
+MOSCAP units and resistor segments), so a bench with its load holds 684, and a seven-cycle residue
+run during this work spent about 15 µs of CPU on each device at each Newton iteration.
+
+| run | wall time | CPU time |
+|---|---|---|
+| `.ci/run` of d3c12c5 on 8 cores | 741 s | 2,531 s |
+| its `signoff run` spec check, six stage runs side by side | 273 s | 1,152 s in ngspice |
+
+On 2 cores the whole `.ci/run` takes at least its CPU time over two, about 21 minutes, and at most
+its CPU time, about 42 minutes, if nothing ran side by side. Most of the CPU time is in runs that
+go side by side (the sign-off's simulations, `make study` and the cell builds), so the first
+figure is the nearer one. Once the stage is laid out, the two benches run on the extracted netlist
+with the wiring's capacitance. At 1.5 to 2 times their CPU time, and with the stage's own DRC, LVS
+and extraction at about 200 to 400 s, the CPU time grows to about 3,300 to 4,100 s, or 28 to 34
+minutes over two cores, under the 60 minutes of the plan. The threshold Monte Carlo and the other
+stage benches come on top, with their own figures.
 
 ## What is still missing
 

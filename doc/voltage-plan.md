@@ -135,6 +135,7 @@ falls and the output is class AB. Rz and Cc compensate the loop from V1 to the o
 | out | resn (or resp) |
 | ibuf | ibufn (or ibufp), the bias tap that sinks 25 µA |
 | en, enb | Φ2 and its complement |
+| eq | Φ1, added with the stage netlist |
 
 | part | devices | role |
 |---|---|---|
@@ -149,7 +150,12 @@ falls and the output is class AB. Rz and Cc compensate the loop from V1 to the o
 | bias leg | NMOS diode and sink 8/1 µm, PMOS diode 1/0.15 µm | 12.5 µA, the output PMOS's bias |
 | replica | PMOS 1/0.15 µm, NMOS 15/0.2 µm, two switches 5/0.13 µm | the output stage at 1/20, sets vrep |
 | V1 hold | NMOS 1/0.13 µm | V1 to vrep in Φ1 |
+| Φ1 equalization, added with the stage netlist | NMOS 4/0.13 µm from the pair's feedback gate to inn, closed in Φ2, and two NMOS 1/0.13 µm from that gate and from the common source to inp, closed in Φ1 | the pair holds no charge in Φ1 (TC-22 of the review table) |
 | Miller compensation | Rz, rppd 0.5/2 µm (about 1.1 kΩ), and Cc, two moscap_p_12 in parallel | Cc's gate on the output, its well on vc between Rz and Cc |
+
+The figures in this record were made before the buffer gained its Φ1 equalization with the stage
+netlist. `doc/stage-schematic.md` gives its study figures with it, which differ by 2 fF of input
+capacitance, up to 0.014 % of error at 9 ns and 0.02 V at the window's upper edge at ss_hot.
 
 In Φ1 the tail switch opens, so the first stage carries no current and never runs open loop. V1 is
 held at vrep, which the replica sets to the output NMOS's gate voltage at the output PMOS's
