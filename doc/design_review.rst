@@ -493,6 +493,19 @@ design review's own probes and estimates. None of them has been run again by the
        gains within 0.0011 of each other, and final residues of ±0.387 to ±0.393 V (``make stage``
        at 8530cd9). The failing figures were made during this work on a netlist that was not
        committed.
+   * - TC-23
+     - At the slow, cold crossing (ss, −40 °C, 1.08 V) the stage settles to 1.18 % at the load's Φ1e
+       edge against 0.5 %, and its full-scale residue is 5 % short, because the 4 µm NMOS input
+       switches at x4 and y4 cannot pass 0.5 V there.
+     - high
+     - Wider input switches at x4 and y4 mend the final residue (10 µm gives 0.392 V, on a copy
+       that was not committed). The slow settling, 1.02 to 1.20 % in every variant tried and with
+       the buffer as it was before TC-22, lies between the buffer and the next stage behind its
+       sampling switches, and is not found yet.
+     - The settle and residue benches at both crossings of the plan, section 6, before the stage's
+       corners count as closed.
+     - Open. Run at b62e398 on the schematic (``doc/stage-schematic.md``, *Crossings*). The hot
+       crossing (ff, 125 °C, 1.08 V) holds with 0.222 % and 0.76 mV.
 
 Fault figures
 =============

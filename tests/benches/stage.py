@@ -29,7 +29,7 @@ def orthogonal_bend(xs, size):
     return [size * p / scale for p in pattern]
 
 
-def sweep(slopes, bends, trip_lo=-0.1, trip_hi=0.12, step=0.008, shift=None):
+def sweep(slopes, bends, trip_lo=-0.1, trip_hi=0.12, step=0.008):
     """Points of a staircase with segment slopes and bends (mV), as (vin, vres, d1, d0) rows.
 
     Points of code 0 lie in (trip_lo, trip_hi], those of +1 above. A point within 5 mV of a
@@ -37,9 +37,6 @@ def sweep(slopes, bends, trip_lo=-0.1, trip_hi=0.12, step=0.008, shift=None):
     """
     count = int(round(0.8 / step)) + 1
     xs = [round(-0.4 + step * k, 9) for k in range(count)]
-    if shift:
-        index, value = shift
-        xs[index] = value
     codes = [1 if x > trip_hi else 0 if x > trip_lo else -1 for x in xs]
     trips = {}
     for k in range(1, count):

@@ -183,6 +183,37 @@ Against `doc/voltage-plan.md` the input capacitance rises by 2 fF, the error at 
 residue needs. Widening the feedback switch to 8 or 16 µm did not move that edge in two runs at
 ss_hot, so the edge is set by the tail's headroom, as before.
 
+## Crossings
+
+The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
+closed. Both benches were run on this netlist at the two temperature crossings with `signoff sim
+signoff/tomecells.toml BENCH --corner ss_hot --at temp=-40 --schematic` (ss, −40 °C, 1.08 V) and
+`--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C, 1.08 V), at commit b62e398,
+each on a copy of the configuration with the bench renamed.
+
+| crossing | least gain | dev_mv | error_pct, rising / falling | final residue (V) |
+|---|---|---|---|---|
+| ss, −40 °C, 1.08 V | 1.8718 | 6.94 | 1.177 / 1.145 | +0.3713, −0.3713 |
+| ff, 125 °C, 1.08 V | 1.8968 | 0.76 | 0.178 / 0.222 | +0.3903, −0.3903 |
+
+The stage misses the settling row at the slow, cold crossing by more than a factor of two, and its
+final residue there is 5 % short. Three more settle runs at that crossing, on copies of the netlist
+that were not committed, narrow it down:
+
+| change | error_pct | final residue (V) |
+|---|---|---|
+| x4 and y4 input switches 10/0.13 µm in 2 fingers, as at x1 and y1 | 1.053 | +0.3918, −0.3921 |
+| the same, and the buffer as it was before the Φ1 equalization | 1.195 | +0.4316, −0.4316 |
+| the same, and the feedback switch 16 µm and the equalization switches 4 µm wide | 1.022 | +0.3879, −0.3881 |
+
+The 4 µm NMOS at x4 and y4 cannot pass 0.5 V with 1.08 V on its gate at −40 °C, which is why the
+final residue is short, and a wider switch mends that. The slow settling is not the equalization's,
+because the buffer without it is as slow, and it does not come from the buffer's own switches. The
+buffer alone settled to 0.118 % at this crossing on `buffer_step` (`doc/voltage-plan.md`), so the
+slow path is most likely between the buffer and its real load, the next stage behind its sampling
+switches.
+This stays open (TC-23 of the review table) until the stage's layout issue runs its crossings.
+
 ## How you rerun it
 
     make stage      # signoff sim --schematic of residue and settle at tt, ff_cold and ss_hot
