@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
+from run import simulate  # noqa: E402
 
 HERE = "tests/benches"
 OUT = "build/tests/benches/stage"
@@ -201,19 +202,6 @@ def deck_copy(name, bench, model, tearly=None):
     with open(path, "w") as handle:
         handle.write(text)
     return path
-
-
-def simulate(config, name):
-    run = subprocess.run(["signoff", "sim", config, name, "--corner", "tt", "--schematic"],
-                         capture_output=True, text=True)
-    line = re.search(rf"^{name} tt: (.*)$", run.stdout, re.M)
-    if run.returncode or not line:
-        return None, run.stdout + run.stderr
-    figures = {}
-    for item in line.group(1).split(","):
-        key, value = item.split("=")
-        figures[key.strip()] = float(value)
-    return figures, run.stdout
 
 
 def settle_hand(slope_hi, slope_lo, tau_ns=1.70, early_ns=0.5, phase_ns=9.0):
