@@ -107,8 +107,9 @@ load's Φ1e falling edge is compared with two more runs of the same deck in whic
 frozen in the middle of Φ2 of cycle 3 or of cycle 4, so that Φ2 is held and the final value is read
 at the same edge of a Φ2 200 ns long. It prints `error_pct`, the larger of the two errors as a share
 of the final residue, each error, both final values and `sample_ns`, the measured time from Φ2
-rising to that edge. The cycling run takes steps of 0.1 ns at most, because steps of 0.5 ns read a
-single pole of 1.7 ns 2.5 % low at 8.5 ns.
+rising to that edge. The cycling run takes steps of 0.1 ns at most. In a plain ngspice run of a
+single RC pole of 1.7 ns during this work, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and
+steps of 0.1 ns 0.13 % low, so if you loosen the step, expect the settle figure to read low.
 
 | bench | prints | row |
 |---|---|---|
@@ -219,7 +220,7 @@ This stays open (TC-23 of the review table) until the stage's layout issue runs 
     make stage      # signoff sim --schematic of residue and settle at tt, ff_cold and ss_hot
     make sizing     # size.tcl beside the study benches
 
-`make stage` writes one run record a bench and corner to `build/stage/BENCH.CORNER.txt` with the
+Run these from the project's root. `make stage` writes one run record a bench and corner to `build/stage/BENCH.CORNER.txt` with the
 command, the commit, the CPU time and the figure line. The six runs go side by side, each on a copy
 of the configuration with the bench renamed, because `signoff sim` empties a bench's run folder.
 `make test` runs both benches at the three corners inside `signoff run` as the schematic items of
