@@ -16,10 +16,10 @@ CONFIG   := signoff/tomecells.toml
 WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12 moscap_p_dense
 WELL_BIAS  := W=0.7
 STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
-STAGE      := residue settle
+STAGE      := residue settle threshold supply buffer noise cap_mismatch
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study stage attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+.PHONY: all cells wells study stage stage-mc attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -83,6 +83,9 @@ test-benches: cells
 	@rc=0; \
 	$(PYTHON) tests/benches/run.py || rc=1; \
 	$(PYTHON) tests/benches/stage.py || rc=1; \
+	$(PYTHON) tests/benches/threshold.py || rc=1; \
+	$(PYTHON) tests/benches/supply.py || rc=1; \
+	$(PYTHON) tests/benches/noise.py || rc=1; \
 	exit $$rc
 
 # sizing script tests
@@ -129,7 +132,7 @@ study: cells wells
 
 # stage benches on the schematic at every corner, one run record per bench and corner
 # Each run gets a copy of the configuration with the bench renamed, because signoff sim empties
-# the bench's run folder, and all six run side by side.
+# the bench's run folder, and all of them run side by side.
 stage: cells wells
 	@mkdir -p build/stage
 	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
@@ -151,6 +154,23 @@ stage: cells wells
 	    done; \
 	done; \
 	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+
+# threshold Monte Carlo on the schematic at tt, 50 fixed-seed samples, one run record
+stage-mc: cells wells
+	@mkdir -p build/stage
+	@out=build/stage/threshold.mc; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	sed 's/^name = "threshold"$$/name = "threshold_mc"/' $(CONFIG) >$$out.toml; \
+	/usr/bin/time -o $$out.cpu -f '%U %S' \
+	    signoff sim $$out.toml threshold_mc --corner tt --schematic --samples 50 >$$out.log 2>&1; rc=$$?; \
+	cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	{ echo "# run: signoff sim $$out.toml threshold_mc --corner tt --schematic --samples 50 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
+	  echo "# cpu: $$cpu s, signoff sim and its 50 ngspice runs"; \
+	  grep "^threshold_mc tt mismatch:" $$out.log | sed "s/^threshold_mc /threshold /"; } >$$out.txt; \
+	if [ $$rc -eq 0 ] && grep -q "^threshold tt mismatch: error_mv=" $$out.txt; then \
+	    echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	else \
+	    cat $$out.log; echo "stage-mc: the threshold Monte Carlo printed no figures"; exit 1; \
+	fi
 
 # buffer attempts on the study benches, one record an attempt, bench and corner
 ATTEMPTS := $(patsubst blocks/stage/attempts/%.spice,%,$(wildcard blocks/stage/attempts/buffer_2s_*.spice))

@@ -50,9 +50,11 @@ dict set plan load_wells 0
 dict set plan load_wiring_ff 30
 dict set plan cox_ff_um2 12.7
 
-# comparators, planned sizes until the sub-ADC is drawn
-dict set plan comparator_w_um 2.0
+# comparators of blocks/subadc: each side of pair_p_1d is 8.0/0.5 um, and the input and
+# reference pairs share the latch nodes
+dict set plan comparator_w_um 8.0
 dict set plan comparator_l_um 0.5
+dict set plan comparator_pairs 2
 dict set plan comparator_ua 10
 
 # matching

@@ -68,7 +68,7 @@ namespace eval size {
         x_wells switch_x_ff switch_x4_ff buffers buffer_tail_ua buffer_mirror_gain
         buffer_output_ua buffer_miller_ff buffer_gm_id buffer_turn_on_ns
         load_caps load_wells load_wiring_ff cox_ff_um2 comparator_w_um comparator_l_um
-        comparator_ua avt_mv_um abeta_pct_um tap_gate_um2 tap_overdrive_v taps
+        comparator_pairs comparator_ua avt_mv_um abeta_pct_um tap_gate_um2 tap_overdrive_v taps
         bias_branches bias_branch_ua ladder_ohm supply_taps
     }
 
@@ -643,16 +643,20 @@ proc size::print_window_supply_matching {} {
     puts "The whole supply is measured by the supply testbench (supply.current_ma), not run yet."
 
     # comparator offset
+    # The reference pair drives the same latch nodes as the input pair, so its offset adds in
+    # power to the input pair's at equal gm.
     set width [planned comparator_w_um]
     set length [planned comparator_l_um]
     set device [sigma_vt [planned avt_mv_um] [expr {$width * $length}]]
     set pair [expr {sqrt(2.0) * $device}]
+    set comparator [expr {sqrt([planned comparator_pairs]) * $pair}]
     puts ""
     puts [format "Comparator pair %.2f x %.2f um: sigma VT %.2f mV a device, %.2f mV a pair" \
         $width $length $device $pair]
-    puts [format "  3 sigma = %.1f mV against +-%g mV, %s" [expr {3.0 * $pair}] \
-        [bound offset_mv] [verdict [expr {3.0 * $pair <= [bound offset_mv]}]]]
-    puts "  Monte Carlo figure from the threshold testbench (threshold_error_mc), not run yet."
+    puts [format "  %d pairs a comparator: sigma %.2f mV, 3 sigma = %.1f mV against +-%g mV, %s" \
+        [planned comparator_pairs] $comparator [expr {3.0 * $comparator}] \
+        [bound offset_mv] [verdict [expr {3.0 * $comparator <= [bound offset_mv]}]]]
+    puts "  Monte Carlo figure from the threshold testbench (error_hi_mv, error_lo_mv), in the stage guide."
 
     # tap current
     set area [planned tap_gate_um2]

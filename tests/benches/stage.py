@@ -176,15 +176,15 @@ def model_copy(name, values):
     return path
 
 
-def deck_copy(name, bench, model, tearly=None):
+def deck_copy(name, bench, model, tearly=None, instances=2):
     """Copy a stage bench with the test stage in place of the stage."""
     with open(f"benches/{bench}.sp") as handle:
         text = handle.read()
     if CLOCKS not in text:
         raise RuntimeError(f"benches/{bench}.sp does not include the stage clocks")
     text, count = re.subn(r"^(\+.*) stage$", r"\1 stage_model", text, flags=re.M)
-    if count != 2:
-        raise RuntimeError(f"benches/{bench}.sp: {count} stage instances where 2 are expected")
+    if count != instances:
+        raise RuntimeError(f"benches/{bench}.sp: {count} stage instances where {instances} are expected")
     include = CLOCKS
     if tearly is not None:
         with open("benches/stage_clocks.spice") as handle:

@@ -302,10 +302,11 @@ prints bend_past_limit buffer_window.ss_hot.txt {bend_mv=0.18145 bend_mv=2.01} \
     {{^ss_hot\s+0\.070\s+0\.510\s+2\.01\s+MISSES\s}}
 
 # largest and least C with the larger C at either end of the input
+# By hand, the gates are 2 comparators x 8.0 x 0.5 um x 12.7 fF/um2 = 101.6 fF.
 prints caps_swapped moscap_cv.tt.txt \
     {cd_lo_ff=1141.8 cd_lo_ff=838.3 cd_hi_ff=838.3 cd_hi_ff=1141.8} {
         {^tt\s+838\.3\s+1090\.5\s+1141\.8\s+41\.16\s+2\.57$}
-        {^  CL = 2 x 1141\.8 \+ 0\.0 well \+ 25\.4 gates \+ 30\.0 wiring = 2339\.0 fF}
+        {^  CL = 2 x 1141\.8 \+ 0\.0 well \+ 101\.6 gates \+ 30\.0 wiring = 2415\.2 fF}
         {^  worst X 0\.1276 with moscap_p_dense, against 0\.1340 with moscap_p_12$}
         {^   -0\.20    838\.3   1141\.8 .* 0\.1276 }
     }
