@@ -166,7 +166,7 @@ stage-mc: cells wells
 	{ echo "# run: signoff sim $$out.toml threshold_mc --corner tt --schematic --samples 50 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
 	  echo "# cpu: $$cpu s, signoff sim and its 50 ngspice runs"; \
 	  grep "^threshold_mc tt mismatch:" $$out.log | sed "s/^threshold_mc /threshold /"; } >$$out.txt; \
-	if [ $$rc -eq 0 ] && grep -q "^threshold tt mismatch: error_mv=" $$out.txt; then \
+	if [ $$rc -eq 0 ] && grep -q "^threshold tt mismatch: .*error_mv=" $$out.txt; then \
 	    echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
 	else \
 	    cat $$out.log; echo "stage-mc: the threshold Monte Carlo printed no figures"; exit 1; \

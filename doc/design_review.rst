@@ -85,7 +85,12 @@ design review's own probes and estimates. None of them has been run again by the
      - Each bench prints the signed value of largest magnitude under the row's figure, and every
        comparator and tap under its own name.
      - Test of the picker with unequal values in both orders and both signs.
-     - Open. Comes with the issue on the stage at schematic level.
+     - Handled for the threshold bench. ``benches/threshold.py`` prints ``error_mv`` once, the
+       signed error of the worse comparator, and each comparator as ``error_hi_mv`` and
+       ``error_lo_mv``. ``tests/benches/threshold.py`` holds the worse comparator upper or lower
+       with a positive or a negative error (``post_worse_hi_positive``, ``post_worse_lo_positive``,
+       ``post_worse_hi_negative``, ``post_worse_lo_negative``). The farthest tap comes with the bias
+       bench.
    * - DR-6
      - The ring rule clashed with the MOSCAP plate wells and the blocks, and a loose check would let a
        block's outer ring hide a gap in a primitive's ring.
@@ -109,7 +114,13 @@ design review's own probes and estimates. None of them has been run again by the
      - The load stage has its own supply and references. The figure is the mean VDD current of stage
        and bias plus the positive mean current of each of the stage's own reference, vcm and vb sources.
      - Supply bench against a hand sum of its branches at tt.
-     - Open. Comes with the issue on the stage at schematic level.
+     - Handled on the schematic, without the bias cell. ``benches/supply.sp`` has the load on its
+       own supply and references and adds only the positive means, so the ladder counts once at
+       vrefp (+9.8 µA) and vrefn (−10.5 µA) counts zero. At tt it reads 0.679 mA against a hand
+       sum of about 0.713 mA, and a branch-by-branch run puts the 5 % gap in the buffers (651 µA
+       in the stage against 688 µA on ``buffer_step``), ``doc/stage-schematic.md``, *Supply
+       current* (``make stage`` at eb1c95f). Its test reads 225 µA from a 9 ns pulse of 500 µA a
+       20 ns cycle.
    * - DR-8
      - Settling was read after the next stage had sampled, which shows 0.50 % where 0.67 % is held.
      - medium
@@ -142,7 +153,11 @@ design review's own probes and estimates. None of them has been run again by the
        its CPU time.
      - ``make test`` prints each bench's time, and the whole ``.ci/run`` is measured under 60 minutes
        on 2 cores.
-     - Open. Comes with the issue on the stage at schematic level.
+     - In part. The threshold bench runs the stage alone for 18 cycles of the real clock, both
+       comparators in one transient, and takes 74 to 77 s of CPU a run (``make stage`` at eb1c95f),
+       so its 50 samples took 3,437 s of CPU in ``make stage-mc`` at eb1c95f with the eight cores
+       busy. Every stage bench prints ``cpu_s``. The whole
+       ``.ci/run`` on 2 cores is projected, not measured (``doc/stage-schematic.md``, *Run time*).
    * - DR-11
      - Taps of 4 µm² of gate give about 5.2 % at 3σ against the ±3 % row.
      - high
@@ -506,6 +521,42 @@ design review's own probes and estimates. None of them has been run again by the
        corners count as closed.
      - Open. Run at b62e398 on the schematic (``doc/stage-schematic.md``, *Crossings*). The hot
        crossing (ff, 125 °C, 1.08 V) holds with 0.222 % and 0.76 mV.
+   * - TC-24
+     - The sub-ADC's trip points spread with σ of 9.5 mV (upper) and 13.1 mV (lower) over the threshold Monte
+       Carlo, 2.4 and 3.4 times the Pelgrom figure of size.tcl for the two pairs (3.90 mV), and the worse comparator's
+       error is −4.3 ± 50.8 mV at mean ± 3σ (−55.2 mV at its low end) against ±50 mV.
+     - high
+     - Not mended. With the mismatch of each comparator's tail, latch and reset transistors turned
+       off (``mm_ok=0``) the spread falls to 5.0 and 5.5 mV, 1.3 to 1.4 times the estimate. A
+       20 mV shift in one latch or reset transistor moves the trip by 9 to 25 mV, so the StrongARM's
+       input pairs give it a gain near one before the latch decides. Larger latch and reset
+       transistors (L = 0.5 µm) leave the spread at 11 to 13 mV and slow the decision from 0.43 to
+       1.13 ns at tt and from 0.68 to 1.87 ns at ss_hot, past Φ2's start 1 ns after Φ1 falls. All
+       these runs were on copies that were not committed. The comparator needs more gain ahead of
+       its latch, for example a preamplifier, or a faster latch of larger devices.
+     - The threshold bench's Monte Carlo of 50 samples at tt, and ``error_hi_mv``,
+       ``error_lo_mv`` beside size.tcl's estimate.
+     - Open. Figures in ``doc/stage-schematic.md``, *Sub-ADC thresholds* (``make stage-mc`` at
+       eb1c95f). threshold_error_mc stands in ``signoff/pending`` with its figure.
+   * - TC-25
+     - At ss_hot a full-scale residue puts x4 and y4 at 0.518 V, above the buffer's 0.50 V window,
+       where the tail mirror has 86 mV across it and the follower's closed-loop gain is 1.017, so
+       the stretch row buffer_gain has no figure there.
+     - medium
+     - Not mended. More headroom for the tail (a lower vcm or a wider tail switch and mirror) is the
+       way out. The residue bench's linearity at ss_hot (0.94 mV) does not show it yet.
+     - The buffer bench at ss_hot.
+     - Open. The least gain at tt and ff_cold is 33.7 dB, at the 0.12 V output (``make stage`` at
+       eb1c95f).
+   * - TC-26
+     - One threshold Monte Carlo sample in 50 stopped on a time step too small at d1 while a
+       comparator decided, which voids the statistic row's run.
+     - medium
+     - The deck takes steps of 0.2 ns at most and Gear integration, and each decision is read
+       through a smooth tanh instead of a comparison, which had stopped the solver on its own. The
+       failing sample then runs through. A rarer failure is not ruled out.
+     - The threshold Monte Carlo in ``make stage-mc`` and in ``signoff run``.
+     - In part. All 50 samples of ``make stage-mc`` at eb1c95f ran through.
 
 Fault figures
 =============

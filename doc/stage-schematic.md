@@ -4,8 +4,10 @@ The stage is the charge-pump 1.5-bit stage of the thesis (Figure 4.3, section 4.
 plan of `doc/voltage-plan.md`. Its netlist is `blocks/stage/stage.spice`. It places four
 `moscap_p_dense` cells as C1 to C4, the two residue buffers of `blocks/stage/buffer.spice` and the
 sub-ADC of `blocks/subadc/subadc.spice`, and wires them with kit transistors as switches and gates.
-There is no layout yet, so the sign-off holds rows 1 to 3 to this netlist. Every element is a kit
-device or a library cell, and the ideal sources live in the benches only.
+There is no layout yet, so the sign-off holds the stage's rows (residue gain, linearity and settling,
+the threshold error with its Monte Carlo, and the supply current) to this netlist, and prints the
+stretch rows buffer_gain and sampled_noise on it. Every element is a kit device or a library cell,
+and the ideal sources live in the benches only.
 
 ## Ports
 
@@ -83,10 +85,11 @@ buffer this clock with 0.4 ns gaps on both sides of Φ2.
 
 ## Benches
 
-Both benches drive the stage from ideal clocks, inputs and references (`benches/stage_clocks.spice`).
-A second `stage`, clocked in antiphase on its own supply, references and bias taps, is the load. Its
-Φ1e is the bench's phi2e, which falls 0.3 ns before Φ2 does, so the residue is read 8.7 ns after Φ2
-rises (both edges at 50 %).
+Every bench drives the stage from ideal clocks, inputs and references (`benches/stage_clocks.spice`).
+In the residue, settle, supply, noise and cap_mismatch benches a second `stage`, clocked in
+antiphase on its own supply, references and bias taps, is the load. Its Φ1e is the bench's phi2e,
+which falls 0.3 ns before Φ2 does, so the residue is read 8.7 ns after Φ2 rises (both edges at
+50 %). The threshold and buffer benches run the stage alone.
 
 `residue` (`benches/residue.sp`) steps the differential input from −0.4 to +0.4 V in 41 levels of
 20 mV, one a cycle, after two cycles at the first level. At the load's Φ1e falling edge of every
@@ -111,10 +114,70 @@ rising to that edge. The cycling run takes steps of 0.1 ns at most. In a plain n
 single RC pole of 1.7 ns during this work, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and
 steps of 0.1 ns 0.13 % low, so if you loosen the step, expect the settle figure to read low.
 
+`threshold` (`benches/threshold.sp`) finds both trip points in one transient. After two cycles at
+vin = 0 it tests the upper comparator in even cycles and the lower one in odd cycles, starting at
++0.1 and −0.1 V. A bench-side successive-approximation register, a master and a slave sample-and-hold
+of ideal switches and capacitors, reads the stage's own d1 d0 in Φ2 and moves that comparator's next
+input away from its decision by 51.2 mV, then 25.6 mV and so on, eight steps for each comparator,
+so the last input tested lies within 101.6 mV of the ideal trip and the trip is found to ±0.4 mV.
+The deck writes every tested input and its code to `threshold.dat`, and `benches/threshold.py`
+checks that each input followed the decision before it, takes the trip as the last input moved by
+the last step, and prints `error_mv` (the signed error of the comparator with the larger error),
+`error_hi_mv`, `error_lo_mv` and both trip points. A comparator whose eight decisions are all the
+same never trips in the searched range and prints ±1000 mV, and a code 11 or a mid-level code
+prints error_mv = 1000, which fail the row. A search whose inputs did not follow its decisions
+stops the script. Code 10 hides the lower comparator, so in a lower search it counts as above that
+trip. The deck takes steps of 0.2 ns at most and uses Gear integration, because one Monte Carlo
+sample at 0.5 ns and some runs with the trapezoidal rule stopped on a time step too small while a
+comparator decided.
+
+`supply` (`benches/supply.sp`) cycles the input through five levels from −0.4 to +0.4 V in 0.2 V
+steps, one a cycle, after two warm cycles, and integrates the charge of each of the stage's own
+sources over the five cycles. It prints `current_ma`, the mean VDD current plus the positive mean
+current of each of vrefp, vrefn, vcm and vb, so that the ladder's current counts once (at vrefp),
+and each part. The two 25 µA bias taps of `stage_supply` stand in for the bias cell. Their current
+runs through the buffers' mirrors from the stage's VDD and is inside the figure, but the bias
+cell's own branches are not. A DUT that draws less than its two tap currents fails the run.
+
+`buffer` (`benches/buffer.sp`) measures each buffer's open-loop gain inside the stage. After one
+cycle it freezes every clock in the middle of the second Φ2, so each buffer holds its residue in
+unity gain with x4 or y4 floating on the capacitors. Then vrefp, vrefn and vcm step together by
++10 mV in one run and −10 mV in another. Whatever the code, x1 and y1 follow and move x4 and y4
+through C1 and C2. The closed-loop gain g is the change of the output over the change of x4,
+taken from the difference of the two runs so that the slow leak of x4 cancels, and A0 = g/(1 − g).
+This runs at vin = −0.4, 0 and +0.4 V, so each buffer is measured near 0.12, 0.30 and 0.52 V.
+It prints `a0_db` (the least of both buffers at every level), each buffer's least and each level.
+A level where g is 1 or more gives no A0, and the run stops with an error that names it. At tt,
+reltol = 1e-5 moves a0_db by 0.002 dB and steps of 5 mV by 0.03 dB.
+
+`noise` (`benches/noise.sp`) follows eq. 4.25 to 4.27 with two `.noise` runs on the stage held in
+each phase. For Φ1, the clocks hold Φ1 and the bench integrates the current of the vb source onto
+a noiseless 1 pF, because that current is the charge that the bottom-plate switches freeze when
+Φ1e falls. C is read from the vb admittance at 1 MHz. The band is 1 MHz to 100 GHz. For Φ2, every
+clock is held at its Φ2 level with the load stage in Φ1, and the floating nodes (x4, y4, the
+joined wells and each buffer's battery) are tied to their levels through noiseless 1 MΩ
+resistors so that an operating point exists. The output is read through a noiseless RC copy of
+the load's sampling loop, with R and C from the Φ1 run, from 1 Hz to 100 GHz. Both raw node
+voltages keep growing above 100 GHz, because they carry the MOSCAPs' channel noise and the next
+stage's own sampling noise, which no switch freezes here. Φ1 counts a quarter at the differential
+input (the sampled charge enters as the input does), and Φ2 is divided by 1.80², the least gain
+the residue row allows, so that the figure holds at any passing gain. The deck prints `vrms_uv`
+only at code 01 with x4 and y4 within 10 mV of vcm.
+
+`cap_mismatch` (`benches/cap_mismatch.sp`, a study with no row and no fault) runs the residue at
+nine levels across ±0.4 V, two cycles each, three times in one deck: as drawn, with an ideal
+110 fF capacitor beside C2 and C4, and with it beside C1 and C3. 110 fF is about 10 % of C. It
+prints the largest change of the residue over the levels, `shift_mv`, and each variant's.
+
 | bench | prints | row |
 |---|---|---|
 | residue | gain, dev_mv, gain_lo, gain_mid, gain_hi, dev_lo_mv, dev_mid_mv, dev_hi_mv, trip_lo_mv, trip_hi_mv, points, sample_ns, cpu_s | residue_gain, residue_linearity |
 | settle | error_pct, error_rise_pct, error_fall_pct, final_rise_v, final_fall_v, sample_ns, cpu_s | residue_settling |
+| threshold | error_mv, error_hi_mv, error_lo_mv, trip_hi_mv, trip_lo_mv, cpu_s | threshold_error, threshold_error_mc |
+| supply | current_ma, idd_ma, refs_ua, vrefp_ua, vrefn_ua, vcm_ua, vb_ua, cpu_s | supply_current |
+| buffer | a0_db, a0_p_db, a0_n_db, the six levels' gains and outputs, cpu_s | buffer_gain (stretch) |
+| noise | vrms_uv, phase1_uv, phase2_uv, phase2_out_uv, vrms_1khz_uv, c_ff, tau_ps and checks, cpu_s | sampled_noise (stretch) |
+| cap_mismatch | shift_mv and each variant's | none (study) |
 
 The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 19 cases).
 The residue script runs on written sweeps with known slopes and bends, a trip at +0.12 V, the least
@@ -129,12 +192,35 @@ with its Φ1e moved to 0.5 ns before Φ2 ends, reads a pole of τ = 1.70 ns at 8
 e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and prints 1.339 %. Two more
 cases with unequal final values make the rising and then the falling step the larger error.
 
+The other stage benches have their tests in the same target. `tests/benches/threshold.py`
+(25 cases) runs the threshold script on written search records of comparators with known trips:
+the worse comparator upper or lower, positive or negative, trips 101.5 mV from the ideal (found)
+and 101.7 mV on either side (never flips, so ±1000 mV), an input 15 µV off its search (accepted)
+and 25 µV off (stops the script), a code 11, a level of 0.79 vdd (both fail the row) and 0.81 vdd
+(accepted), an upper trip below the lower one, and nine unreadable records. The deck itself runs
+on the test stage with trips at +121.3 and −89.9 mV, at +89.9 and −121.3 mV, and with the upper
+trip out of range, and finds each within the 0.4 mV of its search. `tests/benches/supply.py`
+(15 cases) gives the supply deck a test stage that draws a 9 ns pulse of 500 µA in each 20 ns
+cycle, which must read 225 µA, references that source or sink 10 and 6 µA in both orders, vcm
+and vb currents that reverse within a cycle, and a missing, a garbled and a disconnected stage,
+which must fail. It gives the buffer deck a test stage with buffers of A0 = 100 and 40, then
+swapped, gains that differ by level, a closed-loop gain above 1 and an input that never moves.
+`tests/benches/noise.py` (12 cases) runs the noise deck on a stand-in of ideal capacitors and
+resistor switches, whose Φ1 figure must be kT/C (64.18 µV against 64.24 µV by hand) and whose
+buffer noise is known (145.27 against 145.54 µV), with unequal capacitors swapped between the
+halves, and on a stand-in at the wrong code, and the cap_mismatch deck on an ideal charge pump
+(no shift), a pump with parasitics (2.893 mV, as by hand) and an injected charge of both signs.
+
 ## Results
 
-Every figure in this section comes from `make stage` at commit 8530cd9 on 2026-12-21, `signoff sim
---schematic` of each bench at each corner, unless a row says otherwise. Its six runs shared the
-machine's eight cores with six other simulations, so the CPU times are on the high side. The
-predictions are from `make sizing` in the clean-clone `.ci/run` of d3c12c5 on the same netlists.
+Every figure in this section comes from `make stage` at commit eb1c95f on 2026-12-21, `signoff sim
+--schematic` of each bench at each corner, unless a row says otherwise. Its 21 runs went side by
+side on the machine's eight cores, so the CPU times are on the high side. The residue and settle
+figures are the same as those of `make stage` at 8530cd9, because the stage's netlist has not
+changed since. The predictions are from `make sizing` in the clean-clone `.ci/run` of d3c12c5 on
+the same netlists.
+
+### Residue and settling
 
 | corner | gain, lower / middle / upper | least gain | size.tcl's least gain | dev_mv, lower / middle / upper | trip points (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -184,6 +270,138 @@ Against `doc/voltage-plan.md` the input capacitance rises by 2 fF, the error at 
 residue needs. Widening the feedback switch to 8 or 16 µm did not move that edge in two runs at
 ss_hot, so the edge is set by the tail's headroom, as before.
 
+### Sub-ADC thresholds
+
+| corner | trip points (mV) | error_hi_mv | error_lo_mv | error_mv | CPU (s) |
+|---|---|---|---|---|---|
+| tt | +106.8, −106.8 | +6.8 | −6.8 | +6.8 | 77 |
+| ff_cold | +99.6, −99.6 | −0.4 | +0.4 | −0.4 | 76 |
+| ss_hot | +110.0, −111.6 | +10.0 | −11.6 | −11.6 | 74 |
+
+Row 4 holds at every corner with at least 38 mV to spare. Both trips sit a few millivolts outside
+±100 mV and move outwards when the stage is slow. The comparators' reference pair sits at the
+taps' common mode of 0.25 V and the input pair at vcm = 0.30 V, so the reference pair carries more
+current and has the larger gm, which scales the threshold up. The figure also depends on how finely
+the decision is integrated. At tt the same deck gave ±104.4 mV with reltol = 1e-4 and steps of
+0.5 ns, and +105.2 and −106.0 mV with steps of 0.05 ns, in runs on copies of the deck during this
+work, so the bench resolves a trip to about ±2 mV, well inside the row.
+
+The Monte Carlo of the threshold bench, 50 fixed-seed mismatch samples at tt (`make stage-mc` at
+eb1c95f), gives:
+
+| figure | mean (mV) | σ (mV) | mean − 3σ (mV) | mean + 3σ (mV) | range (mV) |
+|---|---|---|---|---|---|
+| error_hi_mv | +4.0 | 9.5 | −24.4 | +32.5 | −12.4 to +26.0 |
+| error_lo_mv | −8.3 | 13.1 | −47.7 | +31.1 | −34.8 to +24.4 |
+| error_mv (the row's figure) | −4.3 | 16.9 | −55.2 | +46.5 | −34.8 to +26.0 |
+
+Row 4's Monte Carlo misses by 5 mV at its low end. The comparators spread 2.4 and 3.4 times more
+than size.tcl's Pelgrom figure for the two pairs of 8.0/0.5 µm, 3.90 mV, which is outside the
+factor of 1.5 that the plan expects. The gap is the comparator's own transistors, not its pairs
+and not the taps' kick. These runs, on copies of the sub-ADC that were not committed, each took
+50 samples at tt:
+
+| copy | σ, upper / lower comparator (mV) |
+|---|---|
+| as drawn, reference taps from the ladder | 9.5 / 13.1 (this netlist) |
+| taps from ideal sources at 0.2 and 0.3 V, no ladder or bypass | 12.0 / 12.3 |
+| no mismatch (`mm_ok=0`) in the NOR and inverter gates | 10.1 / 14.1 |
+| no mismatch in each comparator's tail, latch and reset transistors | 5.0 / 5.5 |
+| latch 4/0.5 µm PMOS and `pair_n_1d` NMOS, reset 2/0.5 µm | 12.9 / 10.7 |
+
+With only the pairs' mismatch left, the spread is 1.3 to 1.4 times the estimate. A 20 mV shift of
+one transistor's gate in the upper comparator moved its trip by −25 mV for a latch PMOS, −16 mV for
+a latch NMOS and +9 mV for a reset NMOS at da, so the input pairs give the comparator a gain near one
+before its latch decides. The pairs sit on the tail switch's full current at a large overdrive, and
+half of it goes to the reference pair. Larger latch and reset transistors trade the spread for
+speed (0.43 to 1.13 ns from Φ1 falling to d1 at tt, 0.68 to 1.87 ns at ss_hot, against the 1 ns to
+Φ2) and do not lower it enough, so the comparator needs more gain ahead of its latch. This stands
+open as TC-24 of the review table. The 1.5-bit stage tolerates an offset up to Vref/4 (100 mV) by
+its redundancy, so the stage works, but the row's ±50 mV at 3σ is not met yet.
+
+### Supply current
+
+| corner | current_ma | VDD (mA) | vrefp (µA) | vrefn (µA) | vcm (µA) | vb (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.679 | 0.669 | +9.81 | −10.51 | −0.18 | +0.05 | 58 |
+| ff_cold | 0.811 | 0.801 | +9.93 | −10.55 | −0.15 | +0.12 | 61 |
+| ss_hot | 0.576 | 0.566 | +9.66 | −10.34 | −0.19 | −0.00 | 54 |
+
+A positive current is delivered by the source, and only the positive means are added, so the
+figure counts the ladder once, at vrefp. Row 6 holds on the stage alone with 0.39 mA to spare at
+ff_cold. The bias cell's own branches, about 40 µA by size.tcl, come on top when it exists.
+
+The tt figure was split branch by branch on a copy of the stage whose buffers and sub-ADC had
+their own supplies, during this work and not committed. Its total agreed with the bench within
+0.5 µA.
+
+| branch | by hand (µA) | measured at tt (µA) |
+|---|---|---|
+| two buffers | 688, from `buffer_step` | 651 |
+| comparators, latches and code logic | about 12 | 17.4 |
+| sub-DAC selection gates | about 2.7 | 2.2 |
+| ladder, out of vrefp | 10.0 (0.4 V over 40 kΩ) | 10.0 |
+| capacitor charge from the references | 2.2 for 1.1 pF a cycle, about 0.15 for the parasitics alone | about 0.14 |
+| total | about 713 | 679 |
+
+The references charge only the parasitics, because x4 floats in Φ2 and C1 and C2 move as one
+chain, and the sub-DAC switches' channel charge returns about 0.45 µA into each reference they
+connect, which is why vrefp reads 9.8 µA. The 5 % gap is the buffers' own. On Φ2 a buffer draws
+632 µA in the stage against 666 µA on `buffer_step`, and 63 against 75 µA on Φ1. The Φ1 hold
+switch of `buffer_step` explains about a quarter of it. A run with Φ2 held showed the buffer's
+battery node at 0.541 V in the stage against 0.517 V alone, which was not traced further.
+
+### Buffer gain in the stage
+
+| corner | a0_db | buffer p at 0.12 / 0.31 / 0.51 V (dB) | buffer n at 0.51 / 0.31 / 0.12 V (dB) | CPU (s) |
+|---|---|---|---|---|
+| tt | 33.74 | 33.74 / 41.90 / 49.44 | 49.44 / 41.90 / 33.74 | 81 |
+| ff_cold | 33.67 | 33.67 / 42.51 / 46.83 | 46.83 / 42.51 / 33.67 | 88 |
+| ss_hot | no figure | closed-loop gain 1.017 at 0.5175 V | the same | fails |
+
+The stretch row holds at tt and ff_cold and has no figure at ss_hot. There, at full scale, x4
+and y4 sit at 0.518 V, above the 0.50 V top of the buffer's window at ss_hot. The tail mirror
+then has 86 mV across it (the tail at 0.994 V on a 1.08 V supply), and the follower's gain
+exceeds one, so no A0 can be read. The least gain at tt and ff_cold, 33.7 dB, is at the 0.12 V
+output, where the output NMOS has about 0.12 V across it. The study benches measure near vcm only
+and do not show it. At the middle level the bench reads 41.90 dB at tt, against 41.18 dB on
+`buffer_open_loop` at a 15 mV lower output, and the gain there rises about 0.04 dB a millivolt, so
+the two simulations agree. `buffer_window` reads 40.34 dB from the slope at the end of a 9 ns Φ2,
+which is not quite DC.
+
+### Sampled noise
+
+| corner | vrms_uv | Φ1, input-referred (µV) | Φ2, input-referred (µV) | Φ2 at the output (µV) | C (fF) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 149.5 | 80.2 | 126.2 | 227.2 | 1126.7 | 26 |
+| ff_cold | 133.2 | 68.8 | 114.0 | 205.2 | 1201.9 | 29 |
+| ss_hot | 168.7 | 93.0 | 140.8 | 253.5 | 1058.4 | 31 |
+
+The stretch row holds at every corner with a factor of 2.7 to spare. By hand at tt, kT/C at the
+measured 1.127 pF is 60.6 µV against the bench's 80.2 µV, a variance ratio of 1.75. The kit's
+PMOS model card sets its thermal noise factor to 1.85 even at Vds = 0, and the vb switches are
+PMOS, which gives about 1.7 by hand from the loops' resistances (116 Ω NMOS and 351 Ω PMOS). For
+Φ2 eq. 4.26 with the operating point's gm1 = 0.918 mS, gm3 = 1.345 mS and a noise bandwidth of
+172 MHz gives 152 µV at the output with the thesis's noise factor and 179 µV with the kit's,
+against 221 µV above 1 kHz. Starting the Φ2 band at 1 kHz instead of 1 Hz lowers the figure by
+about 2 %, and dividing Φ2 by the measured gain instead of 1.80 lowers it by up to 7 %.
+
+### Capacitor mismatch
+
+| corner | shift_mv | C2 and C4 10 % larger | C1 and C3 10 % larger | eq. 4.14, C2 / C1 larger | flip-around stage, 10 % | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.92 | 0.47 | 0.92 | 0.40 / 1.75 | 19.6 | 374 |
+| ff_cold | 0.85 | 0.39 | 0.85 | 0.36 / 1.56 | 19.6 | 390 |
+| ss_hot | 1.08 | 0.58 | 1.08 | 0.45 / 1.95 | 19.5 | 355 |
+
+A 10 % mismatch between the capacitors moves the residue by about 1 mV, against about 20 mV for a
+flip-around stage, so the charge pump cancels it as the thesis says. The thesis's "under 1 mV"
+holds at tt and ff_cold and is just missed at ss_hot. What is left is eq. 4.14's parasitic term:
+a larger C1 lowers X by 0.0077 and raises the gain by 0.0063 at tt, a larger C2 lowers X by 0.0018
+(hand figures from size.tcl's X terms). The largest change is at ±0.13 V, just past the trips, and
+the full-scale levels move by 0.13 to 0.6 mV where eq. 4.14 predicts none, which was not traced.
+The layout's well junctions raise X, so expect the shift to grow with them.
+
 ## Crossings
 
 The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
@@ -217,40 +435,51 @@ This stays open (TC-23 of the review table) until the stage's layout issue runs 
 
 ## How you rerun it
 
-    make stage      # signoff sim --schematic of residue and settle at tt, ff_cold and ss_hot
+    make stage      # signoff sim --schematic of every stage bench at tt, ff_cold and ss_hot
+    make stage-mc   # the threshold bench's 50 mismatch samples at tt
     make sizing     # size.tcl beside the study benches
 
-Run these from the project's root. `make stage` writes one run record a bench and corner to `build/stage/BENCH.CORNER.txt` with the
-command, the commit, the CPU time and the figure line. The six runs go side by side, each on a copy
-of the configuration with the bench renamed, because `signoff sim` empties a bench's run folder.
-`make test` runs both benches at the three corners inside `signoff run` as the schematic items of
-rows 1 to 3.
+Run these from the project's root. `make stage` writes one run record a bench and corner to
+`build/stage/BENCH.CORNER.txt` with the command, the commit, the CPU time and the figure line, and
+`make stage-mc` writes `build/stage/threshold.mc.txt`. The runs go side by side, each on a copy of
+the configuration with the bench renamed, because `signoff sim` empties a bench's run folder.
+`make stage` ends with an error while the buffer bench has no figure at ss_hot (TC-25), after
+every other record is written. `make test` runs the residue, settle, threshold, supply, buffer and
+noise benches at the three corners and the threshold Monte Carlo inside `signoff run`.
+cap_mismatch has no row, so only `make stage` runs it.
 
 ## Run time
 
-In the two `make stage` runs of this netlist each residue run took 286 to 367 s of CPU and each
-settle run 157 to 179 s, with other simulations beside them. Inside `signoff run` of the
-clean-clone `.ci/run` of d3c12c5 the residue runs took 246 to 265 s and the settle runs 128 to
-133 s, which gave the same figures as `make stage`. The stage holds 342 devices (transistors,
-MOSCAP units and resistor segments), so a bench with its load holds 684, and a seven-cycle residue
-run during this work spent about 15 µs of CPU on each device at each Newton iteration.
+These are the CPU times of `make stage` and `make stage-mc` at eb1c95f, with every run side by side
+on eight cores, so they are on the high side. Inside `signoff run` of the clean-clone `.ci/run` of
+d3c12c5, with fewer runs beside them, the residue runs took 246 to 265 s and the settle runs 128
+to 133 s.
+
+| bench | CPU a run (s) | runs in `signoff run` |
+|---|---|---|
+| residue | 268 to 290 | 3 |
+| settle | 143 to 150 | 3 |
+| threshold | 74 to 77 | 3, and 50 Monte Carlo samples (3,437 s in all) |
+| supply | 54 to 61 | 3 |
+| buffer | 81 to 88 | 3 |
+| noise | 26 to 31 | 3 |
+| cap_mismatch | 355 to 390 | none (study) |
+
+The stage holds 342 devices (transistors, MOSCAP units and resistor segments), so a bench with its
+load holds 684, and a seven-cycle residue run spent about 15 µs of CPU on each device at each
+Newton iteration.
 
 | run | wall time | CPU time |
 |---|---|---|
-| `.ci/run` of d3c12c5 on 8 cores | 741 s | 2,531 s |
-| its `signoff run` spec check, six stage runs side by side | 273 s | 1,152 s in ngspice |
+| `.ci/run` of d3c12c5 on 8 cores, residue and settle only | 741 s | 2,531 s |
+| CIROW
 
-On 2 cores the whole `.ci/run` takes at least its CPU time over two, about 21 minutes, and at most
-its CPU time, about 42 minutes, if nothing ran side by side. Most of the CPU time is in runs that
-go side by side (the sign-off's simulations, `make study` and the cell builds), so the first
-figure is the nearer one. Once the stage is laid out, the two benches run on the extracted netlist
-with the wiring's capacitance. At 1.5 to 2 times their CPU time, and with the stage's own DRC, LVS
-and extraction at about 200 to 400 s, the CPU time grows to about 3,300 to 4,100 s, or 28 to 34
-minutes over two cores, under the 60 minutes of the plan. The threshold Monte Carlo and the other
-stage benches come on top, with their own figures.
+CIPROJECTION
 
 ## What is still missing
 
-Rows 1 to 3 stand in `signoff/pending` until the stage's layout exists, because the sign-off judges
-them on the extracted netlist. The threshold, supply, buffer-gain and noise benches, and the sub-ADC's
-Monte Carlo, come with the stage's other benches.
+Every stage row stands in `signoff/pending` until the stage's layout exists, because the sign-off
+judges them on the extracted netlist. On the schematic, rows 1 to 4 and 6 hold at every corner,
+row 4's Monte Carlo misses by 5 mV (TC-24), and the supply figure lacks the bias cell's own
+branches. The stretch row buffer_gain has no figure at ss_hot (TC-25). The locked pending list
+takes no new rows, so the stretch rows' schematic figures stand here and in the review table.
