@@ -8,11 +8,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
+import stage  # noqa: E402
 
 HERE = "tests/benches"
 OUT = "build/tests/benches/noise"
 MODEL = f"{HERE}/noise_model.spice"
-CLOCKS = ".include $ROOT/benches/stage_clocks.spice"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -48,34 +48,11 @@ STANDIN = read_params(MODEL)
 # copies of the stand-in and the decks
 
 def model_copy(name, values):
-    with open(MODEL) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text)
-        if count != 1:
-            raise RuntimeError(f"{MODEL}: parameter {key} found {count} times")
-    path = os.path.join(OUT, f"{name}.model.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return stage.model_copy(name, values, MODEL, OUT)
 
 
 def deck_copy(name, bench, model):
-    """Copy a bench with the test stage in place of both stage instances."""
-    with open(f"benches/{bench}.sp") as handle:
-        text = handle.read()
-    if CLOCKS not in text:
-        raise RuntimeError(f"benches/{bench}.sp does not include the stage clocks")
-    text, count = re.subn(r"^(\+.*) stage$", r"\1 stage_model", text, flags=re.M)
-    if count != 2:
-        raise RuntimeError(f"benches/{bench}.sp: {count} stage instances where 2 are expected")
-    text = text.replace(CLOCKS, f"{CLOCKS}\n.include $ROOT/{model}\n"
-                        "* a library cell tied to ground, because signoff runs no bench without one\n"
-                        "Xtied 0 0 0 moscap_p_6")
-    path = os.path.join(OUT, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return stage.deck_copy(name, bench, model, out=OUT)
 
 
 # hand figures of the noise bench on the stand-in

@@ -65,9 +65,9 @@ def write_points(name, rows, header="# vin vres d1 d0"):
     return path
 
 
-def run_post(path):
-    """Run the residue script on a file: its exit code and printed figures."""
-    run = subprocess.run([sys.executable, POST, path], capture_output=True, text=True)
+def run_post(path, script=POST):
+    """Run a post script on a file: its exit code and printed figures."""
+    run = subprocess.run([sys.executable, script, path], capture_output=True, text=True)
     figures = {}
     for match in re.finditer(r"^(\w+) = (\S+)$", run.stdout, re.M):
         figures[match.group(1)] = float(match.group(2))
@@ -163,20 +163,21 @@ def post_cases(tally):
 
 # benches on the test stage
 
-def model_copy(name, values):
-    with open(MODEL) as handle:
+def model_copy(name, values, model=MODEL, out=OUT):
+    """Copy a test netlist with parameter values set."""
+    with open(model) as handle:
         text = handle.read()
     for key, value in values.items():
         text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text)
         if count != 1:
-            raise RuntimeError(f"{MODEL}: parameter {key} found {count} times")
-    path = os.path.join(OUT, f"{name}.model.spice")
+            raise RuntimeError(f"{model}: parameter {key} found {count} times")
+    path = os.path.join(out, f"{name}.model.spice")
     with open(path, "w") as handle:
         handle.write(text)
     return path
 
 
-def deck_copy(name, bench, model, tearly=None, instances=2):
+def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT):
     """Copy a stage bench with the test stage in place of the stage."""
     with open(f"benches/{bench}.sp") as handle:
         text = handle.read()
@@ -191,14 +192,14 @@ def deck_copy(name, bench, model, tearly=None, instances=2):
             clocks, found = re.subn(r"\btearly=\S+", f"tearly={tearly}", handle.read())
         if found != 1:
             raise RuntimeError("benches/stage_clocks.spice: tearly not found once")
-        clocks_path = os.path.join(OUT, f"{name}.clocks.spice")
+        clocks_path = os.path.join(out, f"{name}.clocks.spice")
         with open(clocks_path, "w") as handle:
             handle.write(clocks)
         include = f".include $ROOT/{clocks_path}"
     text = text.replace(CLOCKS, f"{include}\n.include $ROOT/{model}\n"
                         "* a library cell tied to ground, because signoff runs no bench without one\n"
                         "Xtied 0 0 0 moscap_p_6")
-    path = os.path.join(OUT, f"{name}.sp")
+    path = os.path.join(out, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     return path

@@ -8,6 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
+import stage  # noqa: E402
 
 HERE = "tests/benches"
 OUT = "build/tests/benches/supply"
@@ -19,16 +20,7 @@ DUT = re.compile(r"^Xdut .*\n(\+.*\n)*", re.M)
 
 def model_copy(name, values):
     """Copy the test stages with parameter values set."""
-    with open(MODEL) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", text)
-        if count != 1:
-            raise RuntimeError(f"{MODEL}: parameter {key} found {count} times")
-    path = os.path.join(OUT, f"{name}.model.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return stage.model_copy(name, values, MODEL, OUT)
 
 
 def deck_copy(name, bench, model, subckt, count, edit=None):

@@ -1,14 +1,12 @@
 # Threshold bench measurement tests
 
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
-from stage import OUT, deck_copy, model_copy  # noqa: E402
+from stage import OUT, deck_copy, model_copy, run_post as stage_post  # noqa: E402
 
 HERE = "tests/benches"
 POST = "benches/threshold.py"
@@ -58,11 +56,7 @@ def write_record(name, rows, header=HEADER):
 
 
 def run_post(path):
-    run = subprocess.run([sys.executable, POST, path], capture_output=True, text=True)
-    figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", run.stdout, re.M):
-        figures[match.group(1)] = float(match.group(2))
-    return run.returncode, figures, run.stdout + run.stderr
+    return stage_post(path, POST)
 
 
 def compare(figures, hand, tolerance_mv):
