@@ -156,8 +156,12 @@ design review's own probes and estimates. None of them has been run again by the
      - In part. The threshold bench runs the stage alone for 18 cycles of the real clock, both
        comparators in one transient, and takes 74 to 77 s of CPU a run (``make stage`` at eb1c95f),
        so its 50 samples took 3,437 s of CPU in ``make stage-mc`` at eb1c95f with the eight cores
-       busy. Every stage bench prints ``cpu_s``. The whole
-       ``.ci/run`` on 2 cores is projected, not measured (``doc/stage-schematic.md``, *Run time*).
+       busy. Every stage bench prints ``cpu_s``. The clean-clone ``.ci/run`` of 87fddd1 took
+       1,423 s on 8 cores and 7,412 s of CPU, 3,883 s of it in the threshold bench, and the one of
+       0cd42a3 pinned to two cores took 3,094 s (51.6 minutes), under the 60 minutes. With the
+       stage's benches on its extracted netlist the 2-core run is projected at 72 to 92 minutes,
+       so the threshold run must get shorter before the layout (``doc/stage-schematic.md``,
+       *Run time*).
    * - DR-11
      - Taps of 4 µm² of gate give about 5.2 % at 3σ against the ±3 % row.
      - high

@@ -201,7 +201,8 @@ and 25 µV off (stops the script), a code 11, a level of 0.79 vdd (both fail the
 on the test stage with trips at +121.3 and −89.9 mV, at +89.9 and −121.3 mV, and with the upper
 trip out of range, and finds each within the 0.4 mV of its search. `tests/benches/supply.py`
 (15 cases) gives the supply deck a test stage that draws a 9 ns pulse of 500 µA in each 20 ns
-cycle, which must read 225 µA, references that source or sink 10 and 6 µA in both orders, vcm
+cycle, which must read 225 µA, a check of its five input levels, references that source or sink
+10 and 6 µA in both orders, vcm
 and vb currents that reverse within a cycle, and a missing, a garbled and a disconnected stage,
 which must fail. It gives the buffer deck a test stage with buffers of A0 = 100 and 40, then
 swapped, gains that differ by level, a closed-loop gain above 1 and an input that never moves.
@@ -280,8 +281,8 @@ ss_hot, so the edge is set by the tail's headroom, as before.
 
 Row 4 holds at every corner with at least 38 mV to spare. Both trips sit a few millivolts outside
 ±100 mV and move outwards when the stage is slow. The comparators' reference pair sits at the
-taps' common mode of 0.25 V and the input pair at vcm = 0.30 V, so the reference pair carries more
-current and has the larger gm, which scales the threshold up. The figure also depends on how finely
+taps' common mode of 0.25 V and the input pair at vcm = 0.30 V, so the reference pair most likely
+carries more current and has the larger gm, which scales the threshold up (not traced further). The figure also depends on how finely
 the decision is integrated. At tt the same deck gave ±104.4 mV with reltol = 1e-4 and steps of
 0.5 ns, and +105.2 and −106.0 mV with steps of 0.05 ns, in runs on copies of the deck during this
 work, so the bench resolves a trip to about ±2 mV, well inside the row.
@@ -298,37 +299,40 @@ eb1c95f), gives:
 Row 4's Monte Carlo misses by 5 mV at its low end. The comparators spread 2.4 and 3.4 times more
 than size.tcl's Pelgrom figure for the two pairs of 8.0/0.5 µm, 3.90 mV, which is outside the
 factor of 1.5 that the plan expects. The gap is the comparator's own transistors, not its pairs
-and not the taps' kick. These runs, on copies of the sub-ADC that were not committed, each took
-50 samples at tt:
+and not the taps' kick. The runs below were made during this work on copies of the sub-ADC that
+were not committed, with an earlier version of the deck that took steps of up to 0.5 ns, 50
+samples at tt each (49 where one sample stopped on a time step too small, TC-26):
 
 | copy | σ, upper / lower comparator (mV) |
 |---|---|
-| as drawn, reference taps from the ladder | 9.5 / 13.1 (this netlist) |
+| as drawn, reference taps from the ladder (`make stage-mc` above, steps of 0.2 ns) | 9.5 / 13.1 |
 | taps from ideal sources at 0.2 and 0.3 V, no ladder or bypass | 12.0 / 12.3 |
 | no mismatch (`mm_ok=0`) in the NOR and inverter gates | 10.1 / 14.1 |
-| no mismatch in each comparator's tail, latch and reset transistors | 5.0 / 5.5 |
+| no mismatch in each comparator's tail, latch and reset transistors (49 samples) | 5.0 / 5.5 |
 | latch 4/0.5 µm PMOS and `pair_n_1d` NMOS, reset 2/0.5 µm | 12.9 / 10.7 |
 
-With only the pairs' mismatch left, the spread is 1.3 to 1.4 times the estimate. A 20 mV shift of
-one transistor's gate in the upper comparator moved its trip by −25 mV for a latch PMOS, −16 mV for
+With only the pairs' mismatch left, the spread is 1.3 to 1.4 times the estimate. In single runs at
+tt on such copies, a 20 mV shift of one transistor's gate in the upper comparator moved its trip by −25 mV for a latch PMOS, −16 mV for
 a latch NMOS and +9 mV for a reset NMOS at da, so the input pairs give the comparator a gain near one
 before its latch decides. The pairs sit on the tail switch's full current at a large overdrive, and
 half of it goes to the reference pair. Larger latch and reset transistors trade the spread for
-speed (0.43 to 1.13 ns from Φ1 falling to d1 at tt, 0.68 to 1.87 ns at ss_hot, against the 1 ns to
-Φ2) and do not lower it enough, so the comparator needs more gain ahead of its latch. This stands
+speed (from Φ1 falling to d1 with the input 20 mV past +0.1 V, 0.43 to 1.13 ns at tt and 0.68 to
+1.87 ns at ss_hot, against the 1 ns to Φ2) and do not lower it enough, so the comparator needs more gain ahead of its latch. This stands
 open as TC-24 of the review table. The 1.5-bit stage tolerates an offset up to Vref/4 (100 mV) by
 its redundancy, so the stage works, but the row's ±50 mV at 3σ is not met yet.
 
 ### Supply current
 
-| corner | current_ma | VDD (mA) | vrefp (µA) | vrefn (µA) | vcm (µA) | vb (µA) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.679 | 0.669 | +9.81 | −10.51 | −0.18 | +0.05 | 58 |
-| ff_cold | 0.811 | 0.801 | +9.93 | −10.55 | −0.15 | +0.12 | 61 |
-| ss_hot | 0.576 | 0.566 | +9.66 | −10.34 | −0.19 | −0.00 | 54 |
+| corner | current_ma | size.tcl without the bias cell (mA) | VDD (mA) | vrefp (µA) | vrefn (µA) | vcm (µA) | vb (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.679 | 0.718 | 0.669 | +9.81 | −10.51 | −0.18 | +0.05 | 58 |
+| ff_cold | 0.811 | 0.842 | 0.801 | +9.93 | −10.55 | −0.15 | +0.12 | 61 |
+| ss_hot | 0.576 | 0.616 | 0.566 | +9.66 | −10.34 | −0.19 | −0.00 | 54 |
 
 A positive current is delivered by the source, and only the positive means are added, so the
-figure counts the ladder once, at vrefp. Row 6 holds on the stage alone with 0.39 mA to spare at
+figure counts the ladder once, at vrefp. size.tcl's column is its stage sum (the two buffers
+measured on `buffer_step`, 20 µA of comparators and the 10 µA ladder) without its 40 µA of bias
+branches, from `make sizing` in the clean-clone `.ci/run` of 87fddd1. Row 6 holds on the stage alone with 0.39 mA to spare at
 ff_cold. The bias cell's own branches, about 40 µA by size.tcl, come on top when it exists.
 
 The tt figure was split branch by branch on a copy of the stage whose buffers and sub-ADC had
@@ -472,9 +476,31 @@ Newton iteration.
 | run | wall time | CPU time |
 |---|---|---|
 | `.ci/run` of d3c12c5 on 8 cores, residue and settle only | 741 s | 2,531 s |
-| CIROW
+| `.ci/run` of 87fddd1 on 8 cores, every stage bench and the Monte Carlo | 1,423 s | 7,412 s |
+| its `signoff run` spec check | 764 s | 5,555 s in ngspice |
+| of which the threshold bench, 3 corners and 50 samples | | 3,883 s |
 
-CIPROJECTION
+In that run every threshold sample took about 73 s of CPU, against 51 s for the same deck at tt in
+a `signoff sim --schematic` run at 0cd42a3 with one other run beside it, so about a third of the
+CPU time is the eight cores getting in each other's way.
+By the 8-core count the whole `.ci/run` would take at least 62 minutes on 2 cores, or about 43
+minutes at the CPU times of runs made alone. Measured, a clean-clone `.ci/run` of 0cd42a3 (the same
+benches and netlists), with ../shared beside it and an empty HOME, pinned to two cores with
+`taskset -c 6,7`, took 3,094 s (51.6 minutes) and 5,899 s of CPU, under the 60 minutes of the plan.
+Its stage benches took 4,184 s of CPU in ngspice, 2,876 s of it in the threshold bench.
+
+| run | wall time | CPU time |
+|---|---|---|
+| `.ci/run` of 0cd42a3 on 2 cores | 3,094 s | 5,899 s |
+| its `signoff run` spec check | 2,175 s | 4,184 s in ngspice |
+
+Once the stage is laid out, its benches run on the extracted netlist with the wiring's capacitance.
+At 1.5 to 2 times the 4,184 s that the stage benches took in the 2-core run, with the stage's own
+DRC, LVS and extraction at about 200 to 400 s and the rest of the run as now (1,715 s), the CPU
+time grows to about 8,200 to 10,500 s. At the 2-core run's 1.9 cores busy on average that is about
+72 to 92 minutes, over the 60 minutes of the plan, and the threshold bench is more than half of it.
+Before the layout's benches go in, the threshold run must get shorter. Its cycles after the last
+decision, its two warm cycles and its 0.2 ns step limit are where to look.
 
 ## What is still missing
 

@@ -317,7 +317,10 @@ farthest from the mean, which `size.tcl` draws 20,000 times with a fixed seed: 4
 ±3 %. The tap cells of the mirror array therefore need about 2.2 times more gate, 26 µm² or more
 (DR-11). The tap cell that was then drawn, mirror_taps, has 32 µm² a tap, and `plan.tcl` now holds
 that size, for which `size.tcl` gives 2.72 % at 3σ for the farthest tap (`make sizing` in the
-clean-clone `.ci/run` of b0ece0c). The Monte Carlo figures come with the threshold and bias benches.
+clean-clone `.ci/run` of b0ece0c). The sub-ADC that was drawn has two `pair_p_1d` (8.0 × 0.5 µm a
+side) in each comparator, and `plan.tcl` now holds that size with both pairs, for which `size.tcl`
+gives 3.90 mV a comparator. The threshold bench's Monte Carlo spreads 2.4 to 3.4 times wider
+(`doc/stage-schematic.md`, *Sub-ADC thresholds*). The bias Monte Carlo comes with the bias bench.
 
 ## What this leaves unmet
 
