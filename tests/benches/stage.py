@@ -84,6 +84,25 @@ def compare(figures, hand, tolerance):
     return problems
 
 
+
+def unreadable_cases(tally, broken, script=POST, suffix="dat"):
+    """Run a post script on files that cannot be read: each must exit non-zero and print nothing."""
+    for name, text in broken.items():
+        path = os.path.join(OUT, f"{name}.{suffix}")
+        if os.path.exists(path):
+            os.remove(path)
+        if text is not None:
+            with open(path, "w") as handle:
+                handle.write(text)
+        code, figures, output = run_post(path, script)
+        problems = []
+        if code == 0:
+            problems.append("exit 0")
+        if figures:
+            problems.append(f"printed {sorted(figures)}")
+        tally(name, problems, output)
+
+
 def post_cases(tally):
     exact = {key: 1e-5 for key in ("gain", "gain_lo", "gain_mid", "gain_hi", "dev_mv", "dev_lo_mv",
                                    "dev_mid_mv", "dev_hi_mv", "trip_lo_mv", "trip_hi_mv")}
@@ -145,21 +164,7 @@ def post_cases(tally):
               "post_three_fields": "0.1 0.2 0\n",
               "post_no_points": "# vin vres d1 d0\n",
               "post_nan": "0.1 nan 0 1\n"}
-    for name, text in broken.items():
-        path = os.path.join(OUT, f"{name}.dat")
-        if os.path.exists(path):
-            os.remove(path)
-        if text is not None:
-            with open(path, "w") as handle:
-                handle.write(text)
-        code, figures, output = run_post(path)
-        problems = []
-        if code == 0:
-            problems.append("exit 0")
-        if figures:
-            problems.append(f"printed {sorted(figures)}")
-        tally(name, problems, output)
-
+    unreadable_cases(tally, broken)
 
 # benches on the test stage
 

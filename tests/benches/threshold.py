@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
-from stage import OUT, deck_copy, model_copy, run_post as stage_post  # noqa: E402
+from stage import OUT, deck_copy, model_copy, unreadable_cases  # noqa: E402
+from stage import run_post as stage_post  # noqa: E402
 
 HERE = "tests/benches"
 POST = "benches/threshold.py"
@@ -141,21 +142,7 @@ def post_cases(tally):
               "post_garbled": HEADER + "2 1 0.1 abc 1\n",
               "post_nan": HEADER + "2 1 nan 0 1\n",
               "post_no_decisions": HEADER}
-    for name, content in broken.items():
-        path = os.path.join(OUT, f"{name}.threshold.dat")
-        if os.path.exists(path):
-            os.remove(path)
-        if content is not None:
-            with open(path, "w") as handle:
-                handle.write(content)
-        code, figures, output = run_post(path)
-        problems = []
-        if code == 0:
-            problems.append("exit 0")
-        if figures:
-            problems.append(f"printed {sorted(figures)}")
-        tally(name, problems, output)
-
+    unreadable_cases(tally, broken, POST, "threshold.dat")
 
 # the bench on the test stage with known trips
 
