@@ -147,8 +147,9 @@ through C1 and C2. The closed-loop gain g is the change of the output over the c
 taken from the difference of the two runs so that the slow leak of x4 cancels, and A0 = g/(1 − g).
 This runs at vin = −0.4, 0 and +0.4 V, so each buffer is measured near 0.12, 0.30 and 0.52 V.
 It prints `a0_db` (the least of both buffers at every level), each buffer's least and each level.
-A level where g is 1 or more gives no A0, and the run stops with an error that names it. At tt,
-reltol = 1e-5 moves a0_db by 0.002 dB and steps of 5 mV by 0.03 dB.
+A level where g is 1 or more gives no A0, and the run stops with an error that names it. In
+runs at tt on copies of the deck during this work, reltol = 1e-5 moved a0_db by 0.002 dB and
+steps of 5 mV by 0.03 dB.
 
 `noise` (`benches/noise.sp`) follows eq. 4.25 to 4.27 with two `.noise` runs on the stage held in
 each phase. For Φ1, the clocks hold Φ1 and the bench integrates the current of the vb source onto
