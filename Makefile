@@ -16,10 +16,10 @@ CONFIG   := signoff/tomecells.toml
 WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12 moscap_p_dense
 WELL_BIAS  := W=0.7
 STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
-STAGE      := residue settle threshold supply buffer noise cap_mismatch
+STAGE      := residue settle threshold threshold_stage supply buffer noise cap_mismatch
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study stage stage-mc attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+.PHONY: all cells wells study stage stage-mc threshold-fine attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
         check-invariants check-lvs signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -155,22 +155,62 @@ stage: cells wells
 	done; \
 	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
 
-# threshold Monte Carlo on the schematic at tt, 50 fixed-seed samples, one run record
+# threshold Monte Carlo on the schematic at tt, 50 fixed-seed samples, one run record a bench:
+# the sub-ADC alone (the row's bench) and the whole stage (the study beside it)
+MC_BENCHES := threshold threshold_stage
+
 stage-mc: cells wells
 	@mkdir -p build/stage
-	@out=build/stage/threshold.mc; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
-	sed 's/^name = "threshold"$$/name = "threshold_mc"/' $(CONFIG) >$$out.toml; \
-	/usr/bin/time -o $$out.cpu -f '%U %S' \
-	    signoff sim $$out.toml threshold_mc --corner tt --schematic --samples 50 >$$out.log 2>&1; rc=$$?; \
-	cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	{ echo "# run: signoff sim $$out.toml threshold_mc --corner tt --schematic --samples 50 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
-	  echo "# cpu: $$cpu s, signoff sim and its 50 ngspice runs"; \
-	  grep "^threshold_mc tt mismatch:" $$out.log | sed "s/^threshold_mc /threshold /"; } >$$out.txt; \
-	if [ $$rc -eq 0 ] && grep -q "^threshold tt mismatch: .*error_mv=" $$out.txt; then \
-	    echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	else \
-	    cat $$out.log; echo "stage-mc: the threshold Monte Carlo printed no figures"; exit 1; \
-	fi
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); rc=0; \
+	for bench in $(MC_BENCHES); do \
+	    out=build/stage/$$bench.mc; \
+	    sed "s/^name = \"$$bench\"$$/name = \"$${bench}_mc\"/" $(CONFIG) >$$out.toml; \
+	    /usr/bin/time -o $$out.cpu -f '%U %S' \
+	        signoff sim $$out.toml $${bench}_mc --corner tt --schematic --samples 50 >$$out.log 2>&1; run=$$?; \
+	    cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	    { echo "# run: signoff sim $$out.toml $${bench}_mc --corner tt --schematic --samples 50 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
+	      echo "# cpu: $$cpu s, signoff sim and its 50 ngspice runs"; \
+	      grep "^$${bench}_mc tt mismatch:" $$out.log | sed "s/^$${bench}_mc /$$bench /"; } >$$out.txt; \
+	    if [ $$run -eq 0 ] && grep -q "^$$bench tt mismatch: .*error_mv=" $$out.txt; then \
+	        echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	        for sample in build/signoff/tomecells.sim.$${bench}_mc/spec/$${bench}_mc/tt_sample_*; do \
+	            printf '%s ' $${sample##*_}; grep -h '^error_' $$sample/post.log | tr '\n' ' '; echo; \
+	        done | sort -n >$$out.samples.txt; \
+	    else \
+	        cat $$out.log; echo "stage-mc: the $$bench Monte Carlo printed no figures"; rc=1; \
+	    fi; \
+	done; exit $$rc
+
+# threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, on a copy of the deck, at the
+# nominal point and on the first 10 mismatch samples, one run record each
+FINE_SAMPLES := 10
+
+threshold-fine: cells wells
+	@mkdir -p build/stage
+	@out=build/stage/threshold_fine; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	sed -e 's/^\.options reltol=1e-4 /.options reltol=1e-5 /' -e 's/^\(tran 50p .* 0 \)0\.2n$$/\10.02n/' \
+	    benches/threshold.sp >$$out.sp; \
+	grep -q '^\.options reltol=1e-5 ' $$out.sp && grep -q '^tran 50p .* 0 0\.02n$$' $$out.sp \
+	  || { echo "threshold-fine: the deck's options or tran line did not change"; exit 1; }; \
+	{ echo 'include = "$(CONFIG)"'; printf '[[bench]]\nname = "threshold_fine"\ndeck = "%s"\npost = "python3 benches/threshold.py"\n' $$out.sp; } >$$out.toml; \
+	rc=0; \
+	for samples in 0 $(FINE_SAMPLES); do \
+	    record=$$out.$$samples; \
+	    /usr/bin/time -o $$record.cpu -f '%U %S' \
+	        signoff sim $$out.toml threshold_fine --corner tt --schematic --samples $$samples >$$record.log 2>&1; run=$$?; \
+	    cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$record.cpu); \
+	    { echo "# run: signoff sim $$out.toml threshold_fine --corner tt --schematic --samples $$samples (benches/threshold.sp with reltol = 1e-5 and steps of 0.02 ns), commit $$commit, $$(date +%F)"; \
+	      echo "# cpu: $$cpu s, signoff sim and its ngspice runs"; \
+	      grep "^threshold_fine tt" $$record.log; } >$$record.txt; \
+	    if [ $$run -eq 0 ] && grep -q "^threshold_fine tt.*error_mv=" $$record.txt; then \
+	        echo "$$(sed -n 3p $$record.txt) ($$cpu s CPU)"; \
+	    else \
+	        cat $$record.log; echo "threshold-fine: the bench printed no figures with --samples $$samples"; rc=1; \
+	    fi; \
+	done; \
+	for sample in build/signoff/tomecells.sim.threshold_fine/spec/threshold_fine/tt_sample_*; do \
+	    printf '%s ' $${sample##*_}; grep -h '^error_' $$sample/post.log | tr '\n' ' '; echo; \
+	done | sort -n >$$out.samples.txt; exit $$rc
 
 # buffer attempts on the study benches, one record an attempt, bench and corner
 ATTEMPTS := $(patsubst blocks/stage/attempts/%.spice,%,$(wildcard blocks/stage/attempts/buffer_2s_*.spice))

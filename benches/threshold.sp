@@ -1,7 +1,9 @@
 Sub-ADC trip points by a successive-approximation search
 .include $ROOT/benches/stage_clocks.spice
-* Gear integration, because the trapezoidal rule stopped some runs on a time step too small
-.options reltol=1e-3 method=gear
+* Gear integration, because the trapezoidal rule stopped some runs on a time step too small.
+* reltol = 1e-4, because at 1e-3 a mismatch sample's trip moved by up to 10 mV against a run at
+* 1e-5 with steps of 0.02 ns.
+.options reltol=1e-4 method=gear
 
 * Each comparator is tested every other cycle, upper one first, after nwarm cycles at vin = 0.
 * Its next input is the last one moved by h0/2^k away from the decision, so after nsteps
@@ -71,10 +73,11 @@ Cramp vin 0 20f
 Bvinp vinp 0 v = {vcm} + 0.5*v(vin)
 Bvinn vinn 0 v = {vcm} - 0.5*v(vin)
 
-* device under test, alone
-Xsup vdd vrefp vrefn vcm vb ibufp ibufn stage_supply
-Xdut vdd vss vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
-+ resp resn d1 d0 stage
+* sub-ADC alone, on the stage's supply and references
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Xdut vdd vss vinp vinn vrefp vrefn phi1 d1 d1b d0 d0b subadc
 
 .control
 set noaskquit

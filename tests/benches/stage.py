@@ -182,15 +182,15 @@ def model_copy(name, values, model=MODEL, out=OUT):
     return path
 
 
-def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT):
-    """Copy a stage bench with the test stage in place of the stage."""
+def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT, cell="stage"):
+    """Copy a stage bench with a test netlist, cell_model, in place of each instance of cell."""
     with open(f"benches/{bench}.sp") as handle:
         text = handle.read()
     if CLOCKS not in text:
         raise RuntimeError(f"benches/{bench}.sp does not include the stage clocks")
-    text, count = re.subn(r"^(\+.*) stage$", r"\1 stage_model", text, flags=re.M)
+    text, count = re.subn(rf"^([X+].*) {cell}$", rf"\1 {cell}_model", text, flags=re.M)
     if count != instances:
-        raise RuntimeError(f"benches/{bench}.sp: {count} stage instances where {instances} are expected")
+        raise RuntimeError(f"benches/{bench}.sp: {count} {cell} instances where {instances} are expected")
     include = CLOCKS
     if tearly is not None:
         with open("benches/stage_clocks.spice") as handle:

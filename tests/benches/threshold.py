@@ -11,6 +11,7 @@ from stage import run_post as stage_post  # noqa: E402
 
 HERE = "tests/benches"
 POST = "benches/threshold.py"
+MODEL = f"{HERE}/subadc_model.spice"
 IDEAL, FIRST_STEP, STEPS = 0.1, 0.0512, 8
 HEADER = f"# ideal_v = {IDEAL}\n# step_v = {FIRST_STEP}\n# steps = {STEPS}\n"
 RESOLUTION_MV = 1e3 * FIRST_STEP / 2 ** (STEPS - 1)
@@ -144,7 +145,7 @@ def post_cases(tally):
               "post_no_decisions": HEADER}
     unreadable_cases(tally, broken, POST, "threshold.dat")
 
-# the bench on the test stage with known trips
+# the bench on the test sub-ADC with known trips
 
 def deck_cases(tally):
     cases = [("deck_threshold_hi_worse", 0.1213, -0.0899, errors(21.3, 10.1, 21.3)),
@@ -154,15 +155,26 @@ def deck_cases(tally):
     with open(config, "w") as handle:
         handle.write('include = "signoff/tomecells.toml"\n')
         for name, trip_hi, trip_lo, _ in cases:
-            model = model_copy(name, {"model_trip_hi": trip_hi, "model_trip_lo": trip_lo})
-            deck = deck_copy(name, "threshold", model, instances=1)
+            model = model_copy(name, {"model_trip_hi": trip_hi, "model_trip_lo": trip_lo}, MODEL)
+            deck = deck_copy(name, "threshold", model, instances=1, cell="subadc")
             handle.write(f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\npost = "python3 {POST}"\n')
+
+        # a deck whose sub-ADC netlist is missing must give no figures
+        deck = deck_copy("deck_threshold_no_subadc", "threshold", f"{OUT}/missing.spice", instances=1,
+                         cell="subadc")
+        handle.write(f'[[bench]]\nname = "deck_threshold_no_subadc"\ndeck = "{deck}"\npost = "python3 {POST}"\n')
+    cases.append(("deck_threshold_no_subadc", None, None, None))
 
     close = RESOLUTION_MV + 1e-6
     for name, _, _, hand in cases:
-        print(f"running threshold on the test stage ({name})", flush=True)
+        print(f"running threshold on the test sub-ADC ({name})", flush=True)
         figures, output = simulate(config, name)
-        problems = ["the bench printed no figures"] if figures is None else compare(figures, hand, close)
+        if hand is None:
+            problems = [] if figures is None else [f"a missing sub-ADC gave {sorted(figures)}"]
+        elif figures is None:
+            problems = ["the bench printed no figures"]
+        else:
+            problems = compare(figures, hand, close)
         tally(name, problems, output)
 
 
