@@ -46,7 +46,9 @@ test: cells
 	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
 	              check-invariants check-lvs \
 	              signoff sizing; do \
-	    $(MAKE) --no-print-directory $$target || rc=1; \
+	    /usr/bin/time -o build/$$target.time -f '%e %U %S' $(MAKE) --no-print-directory $$target || rc=1; \
+	    awk -v target=$$target 'END { printf "time: %s %.0f s wall, %.0f s CPU\n", target, $$1, $$2 + $$3 }' \
+	        build/$$target.time; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$rc

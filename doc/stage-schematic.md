@@ -5,9 +5,10 @@ plan of `doc/voltage-plan.md`. Its netlist is `blocks/stage/stage.spice`. It pla
 `moscap_p_dense` cells as C1 to C4, the two residue buffers of `blocks/stage/buffer.spice` and the
 sub-ADC of `blocks/subadc/subadc.spice`, and wires them with kit transistors as switches and gates.
 There is no layout yet, so the sign-off holds the stage's rows (residue gain, linearity and settling,
-the threshold error with its Monte Carlo, and the supply current) to this netlist, and prints the
-stretch rows buffer_gain and sampled_noise on it. Every element is a kit device or a library cell,
-and the ideal sources live in the benches only.
+and the supply current) to this netlist, and prints the stretch rows buffer_gain and sampled_noise on
+it. The two threshold rows belong to the sub-ADC, the block that decides, and are held to its own
+netlist (see *Sub-ADC* below). Every element is a kit device or a library cell, and the ideal
+sources live in the benches only.
 
 ## Ports
 
@@ -57,6 +58,22 @@ ladder unit is 0.1 V, so a tap moved by one unit moves its trip point by 100 mV,
 that the fault ladder_tap_off_by_one needs. Both comparators use t1 and t2 with opposite signs, so
 each tap carries one gate of each comparator side. t3 is left unused.
 
+### Sub-ADC
+
+The sub-ADC (`blocks/subadc/subadc.spice`) is a block of its own in the sign-off, because the two
+threshold rows bind to it. Its inputs are the stage's own inputs and references, so nothing else
+in the stage moves its trip points, and its threshold bench runs it alone. It has no layout yet,
+so the rows are held to this netlist.
+
+| port | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V and ground |
+| vinp, vinn | in | the stage's differential input |
+| vrefp, vrefn | in | the stage's references, across `ladder_vth` |
+| phi1 | in | Φ1: the comparators reset while it is high and decide when it falls |
+| d1, d0 | out | latched decision, held until Φ1 falls again |
+| d1b, d0b | out | their complements, for the sub-DAC's selection gates |
+
 ## What the benches found
 
 Two faults of the first netlist showed on the residue bench and were mended before the figures
@@ -89,7 +106,8 @@ Every bench drives the stage from ideal clocks, inputs and references (`benches/
 In the residue, settle, supply, noise and cap_mismatch benches a second `stage`, clocked in
 antiphase on its own supply, references and bias taps, is the load. Its Φ1e is the bench's phi2e,
 which falls 0.3 ns before Φ2 does, so the residue is read 8.7 ns after Φ2 rises (both edges at
-50 %). The threshold and buffer benches run the stage alone.
+50 %). The buffer bench runs the stage alone, and the threshold bench runs the sub-ADC alone on
+the stage's Φ1, supply and references.
 
 `residue` (`benches/residue.sp`) steps the differential input from −0.4 to +0.4 V in 41 levels of
 20 mV, one a cycle, after two cycles at the first level. At the load's Φ1e falling edge of every
@@ -114,10 +132,12 @@ rising to that edge. The cycling run takes steps of 0.1 ns at most. In a plain n
 single RC pole of 1.7 ns during this work, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and
 steps of 0.1 ns 0.13 % low, so if you loosen the step, expect the settle figure to read low.
 
-`threshold` (`benches/threshold.sp`) finds both trip points in one transient. After two cycles at
-vin = 0 it tests the upper comparator in even cycles and the lower one in odd cycles, starting at
-+0.1 and −0.1 V. A bench-side successive-approximation register, a master and a slave sample-and-hold
-of ideal switches and capacitors, reads the stage's own d1 d0 in Φ2 and moves that comparator's next
+`threshold` (`benches/threshold.sp`) finds both trip points of the sub-ADC in one transient. It
+places the sub-ADC alone, with the stage's Φ1 from `benches/stage_clocks.spice` and its own
+sources for VDD, vrefp and vrefn, and feeds vinp and vinn about vcm. After two cycles at vin = 0
+it tests the upper comparator in even cycles and the lower one in odd cycles, starting at +0.1 and
+−0.1 V. A bench-side successive-approximation register, a master and a slave sample-and-hold of
+ideal switches and capacitors, reads the sub-ADC's d1 d0 in Φ2 and moves that comparator's next
 input away from its decision by 51.2 mV, then 25.6 mV and so on, eight steps for each comparator,
 so the last input tested lies within 101.6 mV of the ideal trip and the trip is found to ±0.4 mV.
 The deck writes every tested input and its code to `threshold.dat`, and `benches/threshold.py`
@@ -127,9 +147,14 @@ the last step, and prints `error_mv` (the signed error of the comparator with th
 same never trips in the searched range and prints ±1000 mV, and a code 11 or a mid-level code
 prints error_mv = 1000, which fail the row. A search whose inputs did not follow its decisions
 stops the script. Code 10 hides the lower comparator, so in a lower search it counts as above that
-trip. The deck takes steps of 0.2 ns at most and uses Gear integration, because one Monte Carlo
-sample at 0.5 ns and some runs with the trapezoidal rule stopped on a time step too small while a
-comparator decided.
+trip. The deck uses Gear integration at reltol = 1e-4 with steps of 0.2 ns at most. The
+trapezoidal rule, and one Monte Carlo sample at 0.5 ns, stopped on a time step too small while a
+comparator decided, and at reltol = 1e-3 a mismatch sample's trip moved by up to 10 mV (see
+*Sub-ADC thresholds* below).
+
+`threshold_stage` (`benches/threshold_stage.sp`, a study with no row) is the same search with the
+whole stage in place of the sub-ADC, as the threshold rows were measured before they moved to the
+sub-ADC. It is kept as the second simulation of the threshold bench.
 
 `supply` (`benches/supply.sp`) cycles the input through five levels from −0.4 to +0.4 V in 0.2 V
 steps, one a cycle, after two warm cycles, and integrates the charge of each of the stage's own
@@ -174,7 +199,8 @@ prints the largest change of the residue over the levels, `shift_mv`, and each v
 |---|---|---|
 | residue | gain, dev_mv, gain_lo, gain_mid, gain_hi, dev_lo_mv, dev_mid_mv, dev_hi_mv, trip_lo_mv, trip_hi_mv, points, sample_ns, cpu_s | residue_gain, residue_linearity |
 | settle | error_pct, error_rise_pct, error_fall_pct, final_rise_v, final_fall_v, sample_ns, cpu_s | residue_settling |
-| threshold | error_mv, error_hi_mv, error_lo_mv, trip_hi_mv, trip_lo_mv, cpu_s | threshold_error, threshold_error_mc |
+| threshold | error_mv, error_hi_mv, error_lo_mv, trip_hi_mv, trip_lo_mv, cpu_s | threshold_error, threshold_error_mc (on the sub-ADC) |
+| threshold_stage | the same | none (study) |
 | supply | current_ma, idd_ma, refs_ua, vrefp_ua, vrefn_ua, vcm_ua, vb_ua, cpu_s | supply_current |
 | buffer | a0_db, a0_p_db, a0_n_db, the six levels' gains and outputs, cpu_s | buffer_gain (stretch) |
 | noise | vrms_uv, phase1_uv, phase2_uv, phase2_out_uv, vrms_1khz_uv, c_ff, tau_ps and checks, cpu_s | sampled_noise (stretch) |
@@ -194,13 +220,14 @@ e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and prints
 cases with unequal final values make the rising and then the falling step the larger error.
 
 The other stage benches have their tests in the same target. `tests/benches/threshold.py`
-(25 cases) runs the threshold script on written search records of comparators with known trips:
+(26 cases) runs the threshold script on written search records of comparators with known trips:
 the worse comparator upper or lower, positive or negative, trips 101.5 mV from the ideal (found)
 and 101.7 mV on either side (never flips, so ±1000 mV), an input 15 µV off its search (accepted)
 and 25 µV off (stops the script), a code 11, a level of 0.79 vdd (both fail the row) and 0.81 vdd
 (accepted), an upper trip below the lower one, and nine unreadable records. The deck itself runs
-on the test stage with trips at +121.3 and −89.9 mV, at +89.9 and −121.3 mV, and with the upper
-trip out of range, and finds each within the 0.4 mV of its search. `tests/benches/supply.py`
+on a test sub-ADC (`tests/benches/subadc_model.spice`) with trips at +121.3 and −89.9 mV, at +89.9
+and −121.3 mV, and with the upper trip out of range, and finds each within the 0.4 mV of its
+search. A copy of the deck whose sub-ADC netlist is missing must give no figures. `tests/benches/supply.py`
 (15 cases) gives the supply deck a test stage that draws a 9 ns pulse of 500 µA in each 20 ns
 cycle, which must read 225 µA, a check of its five input levels, references that source or sink
 10 and 6 µA in both orders, vcm
