@@ -3,9 +3,9 @@ Design review table
 ===================
 
 This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14), of its
-review of the buffer-class change (DR-15 to DR-17) and of its review of the block-layout change
-(DR-18 to DR-22), and each case the project found later (TC-1 onwards) from the failing case to the
-test or run that covers it.
+review of the buffer-class change (DR-15 to DR-17), of its review of the block-layout change
+(DR-18 to DR-22) and of its review of the sub-ADC change (DR-23 to DR-26), and each case the
+project found later (TC-1 onwards) from the failing case to the test or run that covers it.
 *The plan* is *tomecells — architecture of the first release*. When you close a case, or when an issue
 changes its state, you update its row here. Severity is high where a row of the specification or a
 planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
@@ -153,15 +153,14 @@ design review's own probes and estimates. None of them has been run again by the
        its CPU time.
      - ``make test`` prints each bench's time, and the whole ``.ci/run`` is measured under 60 minutes
        on 2 cores.
-     - In part. The threshold bench runs the stage alone for 18 cycles of the real clock, both
-       comparators in one transient, and takes 74 to 77 s of CPU a run (``make stage`` at eb1c95f),
-       so its 50 samples took 3,437 s of CPU in ``make stage-mc`` at eb1c95f with the eight cores
-       busy. Every stage bench prints ``cpu_s``. The clean-clone ``.ci/run`` of 87fddd1 took
-       1,423 s on 8 cores and 7,412 s of CPU, 3,883 s of it in the threshold bench, and the one of
-       0cd42a3 pinned to two cores took 3,094 s (51.6 minutes), under the 60 minutes. With the
-       stage's benches on its extracted netlist the 2-core run is projected at 72 to 92 minutes,
-       so the threshold run must get shorter before the layout (``doc/stage-schematic.md``,
-       *Run time*).
+     - In part. The threshold bench runs the sub-ADC alone (DR-23) for 18 cycles of the real
+       clock, both comparators in one transient, and takes 18 to 19 s of CPU a run (``make stage``
+       at 950b1b9), so its 50 samples took 917 s of CPU in ``make stage-mc`` at 950b1b9 with six
+       runs side by side. Every stage bench prints ``cpu_s``, and ``make test`` prints each step's
+       time. The clean-clone ``.ci/run`` of fbcec07 pinned to two cores took 2,022 s (33.7
+       minutes) and 3,741 s of CPU, 745 s of it in the threshold bench, against 3,094 s and
+       2,876 s for the stage-level bench at 0cd42a3. With the blocks, faults and bias rows the
+       2-core run is projected at 53 to 72 minutes (``doc/ci-budget.md``, DR-26).
    * - DR-11
      - Taps of 4 µm² of gate give about 5.2 % at 3σ against the ±3 % row.
      - high
@@ -298,6 +297,57 @@ design review's own probes and estimates. None of them has been run again by the
      - An adder test in which two instances of one MOSCAP cell on different nets give two capacitors
        on two nets.
      - Open. Comes with the residue buffer's layout.
+   * - DR-23
+     - A bench of the sub-ADC alone gives the threshold rows no value while the locked rows name the
+       stage, so both rows and the fault ladder_tap_off_by_one would stay open for good.
+     - high
+     - Both locked threshold rows name the sub-ADC. The project copies the lock, gives the sub-ADC a
+       ``[[cell]]`` of its own, and the threshold bench places the sub-ADC alone.
+     - ``signoff run`` prints both rows from the sub-ADC bench with lock PASS, and the sub-ADC bench
+       against the stage-level one at three corners.
+     - Handled. ``signoff/tomecells.limits.toml`` equals the lock, and the clean-clone ``.ci/run``
+       of fbcec07 says lock PASS and judges threshold_error (+8.4 mV at ss_hot, the worst of
+       three) and threshold_error_mc (−55.5 mV at mean − 3σ) on the sub-ADC's schematic. The
+       stage-level deck is kept as the study bench ``threshold_stage``. At equal settings it gives
+       the sub-ADC bench's trips exactly at tt, ff_cold and ss_hot (±104.4, ±99.6 and ±108.4 mV),
+       at 115 to 125 s of CPU a run against 18 to 19 s (``make stage STAGE="threshold
+       threshold_stage"`` at 950b1b9). The deck as it stood at ca04f7e, at reltol = 1e-3, is
+       within 2.4 mV of the sub-ADC bench at the same reltol and within 3.2 mV (ss_hot's lower trip)
+       of the bench as it now stands. The Monte Carlo gap between the two levels is the draws, not
+       the circuit (``doc/stage-schematic.md``, *Sub-ADC thresholds*).
+   * - DR-24
+     - A double-tail first stage cannot give a gain of 4 in time, and a higher gm/Id widens the
+       systematic error between the two comparators.
+     - high
+     - The reference pair sits at vcm (a ladder with half units at both ends, taps at 0.15 to
+       0.45 V), and the latch's share of the trip is budgeted at σ ≤ 3 mV from a latch-only Monte
+       Carlo, a static preamplifier being the expected way.
+     - A latch-only Monte Carlo at tt, and the threshold bench at ss_hot and at the slow, cold
+       crossing with the decision time.
+     - Open. Belongs to the comparator issue, with TC-24.
+   * - DR-25
+     - σ ≤ 6 mV with a systematic error ≤ 12 mV does not hold the row's signed worse-of-two
+       figure, whose σ grows with the systematic split.
+     - high
+     - The budget is the row's own figure at tt, σ ≤ 6 mV and systematic ≤ 5 mV a comparator, and
+       each trip within ±15 mV at the extremes.
+     - size.tcl prints the worse-of-two σ beside the Monte Carlo's σ of error_mv.
+     - Open. Belongs to the comparator issue, with TC-24.
+   * - DR-26
+     - The CI budget left out the planted faults and the bias cell, which put the plan's own figures
+       at 51 to 69 minutes on 2 cores before the bias rows.
+     - medium
+     - A table per sign-off item (runs × CPU a run × the extraction factor), faults and bias rows
+       included, held to 50 minutes on 2 cores, with the extraction factor measured on the buffer
+       block.
+     - A clean-clone ``.ci/run`` pinned to 2 cores with every fault entry present, and
+       ``doc/ci-budget.md``.
+     - In part. ``doc/ci-budget.md`` holds the clean-clone ``.ci/run`` of fbcec07 pinned to two
+       cores, 2,022 s (33.7 minutes) and 3,741 s of CPU, item by item, and projects the blocks'
+       extraction, the three spec faults, the bias rows and the views at 53 to 72 minutes. Only the
+       two command faults exist, so the run could not hold the others. The extraction factor is
+       taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer benches) until the
+       buffer block is laid out, and the high end overruns the plan.
    * - TC-1
      - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN
        and Inf as doubles.
@@ -541,7 +591,12 @@ design review's own probes and estimates. None of them has been run again by the
      - The threshold bench's Monte Carlo of 50 samples at tt, and ``error_hi_mv``,
        ``error_lo_mv`` beside size.tcl's estimate.
      - Open. Figures in ``doc/stage-schematic.md``, *Sub-ADC thresholds* (``make stage-mc`` at
-       eb1c95f). threshold_error_mc stands in ``signoff/pending`` with its figure.
+       eb1c95f). On the sub-ADC alone at reltol = 1e-4 (DR-23) the spread is 11.8 and 13.5 mV, and
+       the row's figure −0.9 ± 54.6 mV at mean ± 3σ misses at both ends (``make stage-mc`` at
+       950b1b9). Over 300 samples, run during this work at 950b1b9, it is −0.6 ± 48.2 mV, so the
+       row's 50 fixed seeds read about 6 mV wide of the larger set. The runs on copies above were made on the whole stage at reltol = 1e-3 and are
+       to be repeated on the sub-ADC by the comparator issue. threshold_error_mc stands in
+       ``signoff/pending`` with its figure.
    * - TC-25
      - At ss_hot a full-scale residue puts x4 and y4 at 0.518 V, above the buffer's 0.50 V window,
        where the tail mirror has 86 mV across it and the follower's closed-loop gain is 1.017, so
@@ -560,7 +615,11 @@ design review's own probes and estimates. None of them has been run again by the
        through a smooth tanh instead of a comparison, which had stopped the solver on its own. The
        failing sample then runs through. A rarer failure is not ruled out.
      - The threshold Monte Carlo in ``make stage-mc`` and in ``signoff run``.
-     - In part. All 50 samples of ``make stage-mc`` at eb1c95f ran through.
+     - In part. All 50 samples of ``make stage-mc`` at eb1c95f ran through. At reltol = 1e-3 a
+       copy of the stage with its sub-ADC placed first stopped once in 50 samples, at d1 (sample
+       33), during this work. At reltol = 1e-4 every sample of ``make stage-mc`` and ``make
+       threshold-fine`` at 950b1b9 ran through (50 on the sub-ADC, 50 on the stage and 10 at
+       reltol = 1e-5), and 300 more on the sub-ADC during this work.
 
 Fault figures
 =============

@@ -10,9 +10,11 @@ All five primitives are built, with six pair cells, five MOSCAP cells, five mirr
 ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
 and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its two-stage residue
 buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
-`sizing/size.tcl`. The stage exists as a netlist (`blocks/stage/stage.spice`), with its residue, settle, threshold,
-supply, buffer-gain, noise and capacitor-mismatch benches and their figures in
-`doc/stage-schematic.md`. Its layout and the bias cell are not built yet. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
+`sizing/size.tcl`. The stage exists as a netlist (`blocks/stage/stage.spice`), with its residue, settle, supply,
+buffer-gain, noise and capacitor-mismatch benches and their figures in `doc/stage-schematic.md`.
+Its sub-ADC (`blocks/subadc/subadc.spice`) is a block of its own, which the threshold rows and
+their bench judge alone. The layouts of both and the bias cell are not built yet. The time that
+CI spends on each sign-off item, measured and projected, is in `doc/ci-budget.md`. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
 
@@ -21,12 +23,13 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and bench-measurement tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending` |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and bench-measurement tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending`; it prints each step's wall and CPU time |
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
 | `make stage` | runs every stage bench on its schematic at the three corners and writes one run record each to `build/stage/` |
-| `make stage-mc` | runs the threshold bench's 50 mismatch samples at tt on the schematic and writes `build/stage/threshold.mc.txt` |
+| `make stage-mc` | runs 50 mismatch samples at tt of the threshold bench (the sub-ADC alone) and of its stage-level study bench, and writes `build/stage/BENCH.mc.txt` and each sample's figures |
+| `make threshold-fine` | runs the threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, nominal and on 10 mismatch samples, and writes `build/stage/threshold_fine.*.txt` |
 | `make attempts` | runs each buffer attempt of `blocks/stage/attempts/` on the buffer_window and buffer_step benches at the three corners, by hand, and writes one record each to `build/attempts/` |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |

@@ -301,39 +301,95 @@ ss_hot, so the edge is set by the tail's headroom, as before.
 
 ### Sub-ADC thresholds
 
-| corner | trip points (mV) | error_hi_mv | error_lo_mv | error_mv | CPU (s) |
-|---|---|---|---|---|---|
-| tt | +106.8, −106.8 | +6.8 | −6.8 | +6.8 | 77 |
-| ff_cold | +99.6, −99.6 | −0.4 | +0.4 | −0.4 | 76 |
-| ss_hot | +110.0, −111.6 | +10.0 | −11.6 | −11.6 | 74 |
+The threshold rows are measured on the sub-ADC alone. The figures in this section come from
+`make stage STAGE="threshold threshold_stage"`, `make stage-mc` and `make threshold-fine` at
+950b1b9 on 2026-12-21, unless a row says otherwise. The stage-level study bench, with the same
+search and the same integration settings, gives exactly the same trip points.
 
-Row 4 holds at every corner with at least 38 mV to spare. Both trips sit a few millivolts outside
-±100 mV and move outwards when the stage is slow. The comparators' reference pair sits at the
+| corner | trip points, sub-ADC alone (mV) | error_mv | CPU a run (s) | trip points, whole stage (mV) | CPU a run (s) |
+|---|---|---|---|---|---|
+| tt | +104.4, −104.4 | +4.4 | 18.7 | +104.4, −104.4 | 114.6 |
+| ff_cold | +99.6, −99.6 | −0.4 | 18.1 | +99.6, −99.6 | 125.3 |
+| ss_hot | +108.4, −108.4 | +8.4 | 18.6 | +108.4, −108.4 | 114.7 |
+
+Row 4 holds at every corner with at least 41 mV to spare. Both trips sit a few millivolts outside
+±100 mV and move outwards when the sub-ADC is slow. The comparators' reference pair sits at the
 taps' common mode of 0.25 V and the input pair at vcm = 0.30 V, so the reference pair most likely
-carries more current and has the larger gm, which scales the threshold up (not traced further). The figure also depends on how finely
-the decision is integrated. At tt the same deck gave ±104.4 mV with reltol = 1e-4 and steps of
-0.5 ns, and +105.2 and −106.0 mV with steps of 0.05 ns, in runs on copies of the deck during this
-work, so the bench resolves a trip to about ±2 mV, well inside the row.
+carries more current and has the larger gm, which scales the threshold up (not traced further).
 
-The Monte Carlo of the threshold bench, 50 fixed-seed mismatch samples at tt (`make stage-mc` at
-eb1c95f), gives:
+**Integration.** The deck runs at reltol = 1e-4 with steps of 0.2 ns at most. It ran at
+reltol = 1e-3 before, which resolved the nominal trips to 0.8 mV but not the mismatch samples.
+`make threshold-fine` runs a copy at reltol = 1e-5 with steps of 0.02 ns. It gives ±104.4 mV at
+tt again, and on the first 10 Monte Carlo samples every trip lies within 0.8 mV of the bench's
+own, twice the search's resolution. Four samples that moved most between two benches at
+reltol = 1e-3 were rerun from their sample decks on copies, during this work (error_hi_mv and
+error_lo_mv, in mV):
 
-| figure | mean (mV) | σ (mV) | mean − 3σ (mV) | mean + 3σ (mV) | range (mV) |
-|---|---|---|---|---|---|
-| error_hi_mv | +4.0 | 9.5 | −24.4 | +32.5 | −12.4 to +26.0 |
-| error_lo_mv | −8.3 | 13.1 | −47.7 | +31.1 | −34.8 to +24.4 |
-| error_mv (the row's figure) | −4.3 | 16.9 | −55.2 | +46.5 | −34.8 to +26.0 |
+| sample | reltol 1e-3, 0.2 ns | reltol 1e-3, 0.05 ns | reltol 1e-4, 0.2 ns (the bench) | reltol 1e-5, 0.02 ns |
+|---|---|---|---|---|
+| nominal | +4.4 / −5.2 | +4.4 / −4.4 | +4.4 / −4.4 | +4.4 / −4.4 |
+| 7 | +6.0 / −51.6 | +7.6 / −43.6 | +6.8 / −41.2 | +6.0 / −40.4 |
+| 9 | −34.0 / −2.0 | −32.4 / −2.8 | −26.8 / −2.0 | −26.8 / −2.0 |
+| 23 | +14.0 / +30.8 | +14.0 / +24.4 | +13.2 / +24.4 | +12.4 / +23.6 |
+| 24 | +12.4 / −15.6 | +15.6 / −12.4 | +14.0 / −10.8 | +13.2 / −10.8 |
 
-Row 4's Monte Carlo misses by 5 mV at its low end. The comparators spread 2.4 and 3.4 times more
-than size.tcl's Pelgrom figure for the two pairs of 8.0/0.5 µm, 3.90 mV, which is outside the
-factor of 1.5 that the plan expects. The gap is the comparator's own transistors, not its pairs
-and not the taps' kick. The runs below were made during this work on copies of the sub-ADC that
-were not committed, with an earlier version of the deck that took steps of up to 0.5 ns, 50
-samples at tt each (49 where one sample stopped on a time step too small, TC-26):
+At reltol = 1e-3 a trip moved by up to 10.4 mV, and a finer step alone did not mend it. At
+reltol = 1e-4, steps of 0.1 and 0.05 ns moved no trip of these samples by more than 0.8 mV. The
+tighter setting costs 18 to 19 s of CPU a run against 12 to 14 s. The same check on the nominal
+point alone, reltol = 1e-4 with steps of 0.05 ns against the bench's former setting, moved the
+trips by 0 and 0.8 mV, inside the 2 mV asked of it, so only the samples showed the error.
+
+**Second simulation.** The stage-level deck as it stood at ca04f7e (reltol = 1e-3) gave +106.8 and
+−106.8 mV at tt, +99.6 and −99.6 mV at ff_cold, and +110.0 and −111.6 mV at ss_hot, in `make stage`
+at eb1c95f and again in a rerun during this work. The sub-ADC bench at that same reltol, before it
+was raised and not committed in that state, gave +104.4 and −105.2, +99.6 and −100.4, and +110.8
+and −110.8 mV, within 2.4 mV of it. Against the sub-ADC bench as it now stands, the old deck is
+within 2.4 mV at tt and ff_cold and 3.2 mV off at ss_hot's lower trip, which is the old deck's own
+integration error. At equal settings the two levels agree exactly (first table).
+
+The Monte Carlo, 50 fixed-seed samples at tt:
+
+| bench | σ, upper / lower (mV) | error_mv: mean (mV) | σ (mV) | mean − 3σ (mV) | mean + 3σ (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| threshold, sub-ADC alone (the row) | 11.8 / 13.5 | −0.9 | 18.2 | −55.5 | +53.7 | 917 |
+| threshold_stage, whole stage | 9.55 / 12.5 | −3.7 | 16.0 | −51.6 | +44.2 | 5,919 |
+| the stage deck of ca04f7e at reltol = 1e-3 (`make stage-mc` at eb1c95f) | 9.5 / 13.1 | −4.3 | 16.9 | −55.2 | +46.5 | 3,437 |
+| the sub-ADC at reltol = 1e-3, during this work | 13.8 / 15.8 | −1.1 | 21.3 | −65.1 | +62.9 | |
+| threshold, sub-ADC alone, 300 samples, during this work at 950b1b9 | 12.1 / 11.5 | −0.6 | 16.1 | −48.8 | +47.5 | 3,379 |
+
+Row 4's Monte Carlo misses at both ends on the sub-ADC. The two levels differ by the draws, not by
+the circuit. Each device takes its mismatch draws in the order in which ngspice expands the
+netlist, and inside the stage the capacitors, switches and buffers draw before the sub-ADC, so the
+same seed gives the sub-ADC other values. Over the 50 samples every comparator device's threshold
+and mobility draws had the spread of the kit's mismatch figures in both benches. A copy of the
+stage with the sub-ADC placed first, run during this work and not committed, gives the sub-ADC's
+devices the same values as the bench of the sub-ADC alone (checked device by device at sample 1).
+Its 50 samples gave σ of 11.7 and 13.5 mV, and every trip within 0.8 mV of the sub-ADC alone (38
+samples identical). At reltol = 1e-3 the same copy had differed by up to 12 mV a sample, which is
+the integration error above. The review's trial of 300 samples of the sub-ADC alone (σ 14.6 and
+13.3 mV) ran at reltol = 1e-3, which widens the spread, as the fourth row shows on the same draws.
+
+300 samples of the bench as it stands (`signoff sim --schematic --samples 300` on a copy of the
+configuration with the bench renamed, at 950b1b9) give σ of 12.1 and 11.5 mV. Against them, the
+stage's 9.55 mV for the upper comparator lies in the lowest 2 % of 50-sample σ values (χ² with 49
+degrees of freedom) and the sub-ADC's 13.5 mV for the lower one in the highest 4 %. These are the
+two sets of draws, and the row takes the fixed seeds of its 50 samples. Note that the row's figure
+over 300 samples, −48.8 and +47.5 mV at mean − 3σ and mean + 3σ, lies inside ±50 mV, while the
+50 samples that judge the row give −55.5 and +53.7 mV. The comparator issue therefore needs a margin of several
+millivolts over the 300-sample figure.
+
+The comparators spread about three times more than size.tcl's Pelgrom figure for the two pairs
+of 8.0/0.5 µm (11.5 to 13.5 mV against 3.90 mV), which is outside the factor of 1.5 that the plan
+expects. The gap is the comparator's own transistors, not its pairs and not the taps' kick. The runs below were made on the whole stage, before the threshold rows
+moved to the sub-ADC, on copies of the sub-ADC that were not committed, with an earlier version
+of the deck at reltol = 1e-3 that took steps of up to 0.5 ns, 50 samples at tt each (49 where one
+sample stopped on a time step too small, TC-26). They carry the stage's draws and the integration
+error above, so their σ is to be measured again on the sub-ADC alone, but which transistors
+spread the trips does not depend on that:
 
 | copy | σ, upper / lower comparator (mV) |
 |---|---|
-| as drawn, reference taps from the ladder (`make stage-mc` above, steps of 0.2 ns) | 9.5 / 13.1 |
+| as drawn, reference taps from the ladder (`make stage-mc` at eb1c95f, steps of 0.2 ns) | 9.5 / 13.1 |
 | taps from ideal sources at 0.2 and 0.3 V, no ladder or bypass | 12.0 / 12.3 |
 | no mismatch (`mm_ok=0`) in the NOR and inverter gates | 10.1 / 14.1 |
 | no mismatch in each comparator's tail, latch and reset transistors (49 samples) | 5.0 / 5.5 |
@@ -467,31 +523,38 @@ This stays open (TC-23 of the review table) until the stage's layout issue runs 
 
 ## How you rerun it
 
-    make stage      # signoff sim --schematic of every stage bench at tt, ff_cold and ss_hot
-    make stage-mc   # the threshold bench's 50 mismatch samples at tt
-    make sizing     # size.tcl beside the study benches
+    make stage           # signoff sim --schematic of every stage bench at tt, ff_cold and ss_hot
+    make stage-mc        # 50 mismatch samples at tt of threshold and threshold_stage
+    make threshold-fine  # the threshold bench at reltol = 1e-5 and 0.02 ns, nominal and 10 samples
+    make sizing          # size.tcl beside the study benches
 
 Run these from the project's root. `make stage` writes one run record a bench and corner to
-`build/stage/BENCH.CORNER.txt` with the command, the commit, the CPU time and the figure line, and
-`make stage-mc` writes `build/stage/threshold.mc.txt`. The runs go side by side, each on a copy of
-the configuration with the bench renamed, because `signoff sim` empties a bench's run folder.
-`make stage` ends with an error while the buffer bench has no figure at ss_hot (TC-25), after
-every other record is written. `make test` runs the residue, settle, threshold, supply, buffer and
-noise benches at the three corners and the threshold Monte Carlo inside `signoff run`.
-cap_mismatch has no row, so only `make stage` runs it.
+`build/stage/BENCH.CORNER.txt` with the command, the commit, the CPU time and the figure line.
+You can give it fewer benches, for example `make stage STAGE="threshold threshold_stage"`.
+`make stage-mc` writes `build/stage/BENCH.mc.txt` and each sample's figures to
+`build/stage/BENCH.mc.samples.txt`, and `make threshold-fine` writes
+`build/stage/threshold_fine.0.txt`, `threshold_fine.10.txt` and the samples' figures. The runs go
+side by side, each on a copy of the configuration with the bench renamed, because `signoff sim`
+empties a bench's run folder. `make stage` ends with an error while the buffer bench has no figure
+at ss_hot (TC-25), after every other record is written. `make test` runs the residue, settle,
+threshold, supply, buffer and noise benches at the three corners and the threshold Monte Carlo
+inside `signoff run`. cap_mismatch and threshold_stage have no row, so only `make stage` and
+`make stage-mc` run them.
 
 ## Run time
 
-These are the CPU times of `make stage` and `make stage-mc` at eb1c95f, with every run side by side
-on eight cores, so they are on the high side. Inside `signoff run` of the clean-clone `.ci/run` of
-d3c12c5, with fewer runs beside them, the residue runs took 246 to 265 s and the settle runs 128
-to 133 s.
+These are the CPU times of `make stage` at eb1c95f, with every run side by side on eight cores, so
+they are on the high side, except for the threshold benches, which come from `make stage
+STAGE="threshold threshold_stage"` and `make stage-mc` at 950b1b9. Inside `signoff run` of the
+clean-clone `.ci/run` of d3c12c5, with fewer runs beside them, the residue runs took 246 to 265 s
+and the settle runs 128 to 133 s.
 
 | bench | CPU a run (s) | runs in `signoff run` |
 |---|---|---|
 | residue | 268 to 290 | 3 |
 | settle | 143 to 150 | 3 |
-| threshold | 74 to 77 | 3, and 50 Monte Carlo samples (3,437 s in all) |
+| threshold (sub-ADC alone) | 18 to 19 | 3, and 50 Monte Carlo samples (917 s in all) |
+| threshold_stage (whole stage) | 115 to 125 | none (study), 50 samples in `make stage-mc` (5,919 s) |
 | supply | 54 to 61 | 3 |
 | buffer | 81 to 88 | 3 |
 | noise | 26 to 31 | 3 |
@@ -499,41 +562,19 @@ to 133 s.
 
 The stage holds 342 devices (transistors, MOSCAP units and resistor segments), so a bench with its
 load holds 684, and a seven-cycle residue run spent about 15 µs of CPU on each device at each
-Newton iteration.
+Newton iteration. The sub-ADC holds 94.
 
-| run | wall time | CPU time |
-|---|---|---|
-| `.ci/run` of d3c12c5 on 8 cores, residue and settle only | 741 s | 2,531 s |
-| `.ci/run` of 87fddd1 on 8 cores, every stage bench and the Monte Carlo | 1,423 s | 7,412 s |
-| its `signoff run` spec check | 764 s | 5,555 s in ngspice |
-| of which the threshold bench, 3 corners and 50 samples | | 3,883 s |
-
-In that run every threshold sample took about 73 s of CPU, against 51 s for the same deck at tt in
-a `signoff sim --schematic` run at 0cd42a3 with one other run beside it, so about a third of the
-CPU time is the eight cores getting in each other's way.
-By the 8-core count the whole `.ci/run` would take at least 62 minutes on 2 cores, or about 43
-minutes at the CPU times of runs made alone. Measured, a clean-clone `.ci/run` of 0cd42a3 (the same
-benches and netlists), with ../shared beside it and an empty HOME, pinned to two cores with
-`taskset -c 6,7`, took 3,094 s (51.6 minutes) and 5,899 s of CPU, under the 60 minutes of the plan.
-Its stage benches took 4,184 s of CPU in ngspice, 2,876 s of it in the threshold bench.
-
-| run | wall time | CPU time |
-|---|---|---|
-| `.ci/run` of 0cd42a3 on 2 cores | 3,094 s | 5,899 s |
-| its `signoff run` spec check | 2,175 s | 4,184 s in ngspice |
-
-Once the stage is laid out, its benches run on the extracted netlist with the wiring's capacitance.
-At 1.5 to 2 times the 4,184 s that the stage benches took in the 2-core run, with the stage's own
-DRC, LVS and extraction at about 200 to 400 s and the rest of the run as now (1,715 s), the CPU
-time grows to about 8,200 to 10,500 s. At the 2-core run's 1.9 cores busy on average that is about
-72 to 92 minutes, over the 60 minutes of the plan, and the threshold bench is more than half of it.
-Before the layout's benches go in, the threshold run must get shorter. Its cycles after the last
-decision, its two warm cycles and its 0.2 ns step limit are where to look.
+The clean-clone `.ci/run` of 0cd42a3 pinned to two cores took 3,094 s (51.6 minutes) and 5,899 s
+of CPU, 2,876 s of it in the threshold bench on the whole stage. With the threshold rows on the
+sub-ADC alone, the clean-clone `.ci/run` of fbcec07 pinned to two cores took 2,022 s (33.7
+minutes) and 3,741 s of CPU, 745 s of it in the threshold bench. `doc/ci-budget.md` splits that
+run item by item and projects the layouts, faults and bias rows that are not built yet.
 
 ## What is still missing
 
-Every stage row stands in `signoff/pending` until the stage's layout exists, because the sign-off
-judges them on the extracted netlist. On the schematic, rows 1 to 4 and 6 hold at every corner,
-row 4's Monte Carlo misses by 5 mV (TC-24), and the supply figure lacks the bias cell's own
-branches. The stretch row buffer_gain has no figure at ss_hot (TC-25). The locked pending list
-takes no new rows, so the stretch rows' schematic figures stand here and in the review table.
+Every stage row stands in `signoff/pending` until the stage's layout exists, and both threshold
+rows until the sub-ADC's layout exists, because the sign-off judges them on the extracted
+netlist. On the schematic, rows 1 to 4 and 6 hold at every corner, row 4's Monte Carlo misses at
+both ends (TC-24), and the supply figure lacks the bias cell's own branches. The stretch row
+buffer_gain has no figure at ss_hot (TC-25). The locked pending list takes no new rows, so the
+stretch rows' schematic figures stand here and in the review table.

@@ -319,8 +319,8 @@ farthest from the mean, which `size.tcl` draws 20,000 times with a fixed seed: 4
 that size, for which `size.tcl` gives 2.72 % at 3σ for the farthest tap (`make sizing` in the
 clean-clone `.ci/run` of b0ece0c). The sub-ADC that was drawn has two `pair_p_1d` (8.0 × 0.5 µm a
 side) in each comparator, and `plan.tcl` now holds that size with both pairs, for which `size.tcl`
-gives 3.90 mV a comparator. The threshold bench's Monte Carlo spreads 2.4 to 3.4 times wider
-(`doc/stage-schematic.md`, *Sub-ADC thresholds*). The bias Monte Carlo comes with the bias bench.
+gives 3.90 mV a comparator. The threshold bench's Monte Carlo on the sub-ADC alone spreads about three
+times wider (`doc/stage-schematic.md`, *Sub-ADC thresholds*). The bias Monte Carlo comes with the bias bench.
 
 ## What this leaves unmet
 
