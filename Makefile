@@ -183,7 +183,7 @@ stage-mc: cells wells
 	    fi; \
 	done; exit $$rc
 
-# threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, on a copy of the deck, at the
+# threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, on copies of the deck and its search, at the
 # nominal point and on the first 10 mismatch samples, one run record each
 FINE_SAMPLES := 10
 
@@ -191,9 +191,13 @@ threshold-fine: cells wells
 	@mkdir -p build/stage
 	@out=build/stage/threshold_fine; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
 	sed -e 's/^\.options reltol=1e-4 /.options reltol=1e-5 /' -e 's/^\(tran 50p .* 0 \)0\.2n$$/\10.02n/' \
+	    benches/threshold_search.spice >$$out.search.spice; \
+	grep -q '^\.options reltol=1e-5 ' $$out.search.spice && grep -q '^tran 50p .* 0 0\.02n$$' $$out.search.spice \
+	  || { echo "threshold-fine: the search's options or tran line did not change"; exit 1; }; \
+	sed 's#^\.include \$$ROOT/benches/threshold_search\.spice$$#.include $$ROOT/'$$out.search.spice'#' \
 	    benches/threshold.sp >$$out.sp; \
-	grep -q '^\.options reltol=1e-5 ' $$out.sp && grep -q '^tran 50p .* 0 0\.02n$$' $$out.sp \
-	  || { echo "threshold-fine: the deck's options or tran line did not change"; exit 1; }; \
+	grep -q "^\.include \$$ROOT/$$out.search.spice$$" $$out.sp \
+	  || { echo "threshold-fine: the deck does not include the search"; exit 1; }; \
 	{ echo 'include = "$(CONFIG)"'; printf '[[bench]]\nname = "threshold_fine"\ndeck = "%s"\npost = "python3 benches/threshold.py"\n' $$out.sp; } >$$out.toml; \
 	rc=0; \
 	for samples in 0 $(FINE_SAMPLES); do \

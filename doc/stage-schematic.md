@@ -154,7 +154,9 @@ comparator decided, and at reltol = 1e-3 a mismatch sample's trip moved by up to
 
 `threshold_stage` (`benches/threshold_stage.sp`, a study with no row) is the same search with the
 whole stage in place of the sub-ADC, as the threshold rows were measured before they moved to the
-sub-ADC. It is kept as the second simulation of the threshold bench.
+sub-ADC. It is kept as the second simulation of the threshold bench. Both decks take the search,
+its record, its integration settings and its `.control` block from
+`benches/threshold_search.spice`, and differ only in what they place.
 
 `supply` (`benches/supply.sp`) cycles the input through five levels from −0.4 to +0.4 V in 0.2 V
 steps, one a cycle, after two warm cycles, and integrates the charge of each of the stage's own
