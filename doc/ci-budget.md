@@ -15,7 +15,8 @@ empty HOME, pinned to two cores:
     cd $d/main && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
 
 It ended with exit code 0 and SIGNOFF OPEN, after 2,022 s (33.7 minutes) and 3,741 s of CPU, so
-the two cores were busy 1.85 on average. The other six cores of the machine were running Monte
+the two cores were busy 1.85 on average. The commits after fbcec07 change only documents and how
+the two threshold decks share their search, which gives the same trips. The other six cores of the machine were running Monte
 Carlo runs of the threshold benches at the same time, which shared the memory and the caches, so
 the CPU times are on the high side. `make test` prints each step's wall and CPU time (the lines
 that start with `time:`), and each bench prints the CPU time of its own ngspice run (`cpu_s`).

@@ -356,7 +356,7 @@ The Monte Carlo, 50 fixed-seed samples at tt:
 | threshold, sub-ADC alone (the row) | 11.8 / 13.5 | −0.9 | 18.2 | −55.5 | +53.7 | 917 |
 | threshold_stage, whole stage | 9.55 / 12.5 | −3.7 | 16.0 | −51.6 | +44.2 | 5,919 |
 | the stage deck of ca04f7e at reltol = 1e-3 (`make stage-mc` at eb1c95f) | 9.5 / 13.1 | −4.3 | 16.9 | −55.2 | +46.5 | 3,437 |
-| the sub-ADC at reltol = 1e-3, during this work | 13.8 / 15.8 | −1.1 | 21.3 | −65.1 | +62.9 | |
+| the sub-ADC at reltol = 1e-3 (`signoff sim --schematic --samples 50` during this work, on the deck before its reltol was raised, not committed in that state) | 13.8 / 15.8 | −1.1 | 21.3 | −65.1 | +62.9 | |
 | threshold, sub-ADC alone, 300 samples, during this work at 950b1b9 | 12.1 / 11.5 | −0.6 | 16.1 | −48.8 | +47.5 | 3,379 |
 
 Row 4's Monte Carlo misses at both ends on the sub-ADC. The two levels differ by the draws, not by
