@@ -19,8 +19,8 @@ STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
 STAGE      := residue settle threshold threshold_stage supply buffer noise cap_mismatch
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study stage stage-mc threshold-fine attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
-        check-invariants check-lvs signoff pending clean
+.PHONY: all cells wells study stage stage-mc threshold-fine bias bias-mc bias-crossings attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+        check-invariants check-lvs check-startup signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -88,6 +88,7 @@ test-benches: cells
 	$(PYTHON) tests/benches/threshold.py || rc=1; \
 	$(PYTHON) tests/benches/supply.py || rc=1; \
 	$(PYTHON) tests/benches/noise.py || rc=1; \
+	$(PYTHON) tests/benches/bias.py || rc=1; \
 	exit $$rc
 
 # sizing script tests
@@ -218,6 +219,82 @@ threshold-fine: cells wells
 	    printf '%s ' $${sample##*_}; grep -h '^error_' $$sample/post.log | tr '\n' ' '; echo; \
 	done | sort -n >$$out.samples.txt; exit $$rc
 
+# bias benches on the schematic, one run record per bench and corner (or crossing)
+# The bench named bias shares its name with the cell, so only the [[bench]] entry is renamed.
+BIAS      := bias startup bias_supply bias_loop
+CROSSINGS := ss_cold:ss_hot:--at~temp=-40 ff_hot:ff_cold:--at~temp=125~--at~vdd=1.08 \
+             ff_rhigh:ff_rhigh: ss_rlow:ss_rlow:
+RENAME    = awk -v b="$(1)" -v t="$(2)" '/^\[\[/ { s = $$0 } s == "[[bench]]" && $$0 == "name = \"" b "\"" { $$0 = "name = \"" t "\"" } { print }'
+
+bias: cells
+	@mkdir -p build/bias
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
+	for bench in $(BIAS); do \
+	    for corner in $(CORNERS); do \
+	        ( out=build/bias/$$bench.$$corner; rc=0; \
+	          $(call RENAME,$$bench,$${bench}_$$corner) $(CONFIG) >$$out.toml; \
+	          /usr/bin/time -o $$out.cpu -f '%U %S' \
+	              signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic >$$out.log 2>&1 || rc=1; \
+	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	          { echo "# run: signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
+	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
+	            grep "^$${bench}_$$corner $$corner:" $$out.log | sed "s/^$${bench}_$$corner /$$bench /"; } >$$out.txt; \
+	          if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
+	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	          else \
+	              cat $$out.log; echo "bias: $$bench at $$corner printed no figures"; rc=1; \
+	          fi; exit $$rc ) & pids="$$pids $$!"; \
+	    done; \
+	done; \
+	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+
+# tap mismatch on the schematic at tt, the row's 100 fixed-seed samples, and each sample's taps
+bias-mc: cells
+	@mkdir -p build/bias
+	@out=build/bias/bias.mc; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
+	$(call RENAME,bias,bias_mc) $(CONFIG) >$$out.toml; \
+	/usr/bin/time -o $$out.cpu -f '%U %S' \
+	    signoff sim $$out.toml bias_mc --corner tt --schematic --samples 100 >$$out.log 2>&1; run=$$?; \
+	cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	{ echo "# run: signoff sim $$out.toml bias_mc --corner tt --schematic --samples 100 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
+	  echo "# cpu: $$cpu s, signoff sim and its 100 ngspice runs"; \
+	  grep "^bias_mc tt mismatch:" $$out.log | sed "s/^bias_mc /bias /"; } >$$out.txt; \
+	if [ $$run -eq 0 ] && grep -q "^bias tt mismatch: .*tap_dev_pct=" $$out.txt; then \
+	    echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	    for sample in build/signoff/tomecells.sim.bias_mc/spec/bias_mc/tt_sample_*; do \
+	        printf '%s ' $${sample##*_}; grep -h '^tap[0-9]*_ua\|^tap_dev_pct' $$sample/post.log | tr '\n' ' '; echo; \
+	    done | sort -n >$$out.samples.txt; \
+	else \
+	    cat $$out.log; echo "bias-mc: the Monte Carlo printed no figures"; exit 1; \
+	fi
+
+# bias benches at the crossings of the plan (slow and cold, fast and hot at low supply, rppd
+# high with fast transistors, rppd low with slow ones); the last two are corners of a copy
+bias-crossings: cells
+	@mkdir -p build/bias
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
+	for bench in $(BIAS); do \
+	    for crossing in $(CROSSINGS); do \
+	        ( name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr '~' ' '); \
+	          out=build/bias/$$bench.$$name; rc=0; \
+	          { $(call RENAME,$$bench,$${bench}_$$name) $(CONFIG); \
+	            printf '\n[[corner]]\nname = "ff_rhigh"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nres = "wcs"\n'; \
+	            printf '\n[[corner]]\nname = "ss_rlow"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nres = "bcs"\n'; } >$$out.toml; \
+	          /usr/bin/time -o $$out.cpu -f '%U %S' \
+	              signoff sim $$out.toml $${bench}_$$name --corner $$corner $$at --schematic >$$out.log 2>&1 || rc=1; \
+	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
+	          { echo "# run: signoff sim $$out.toml $${bench}_$$name --corner $$corner $$at --schematic ($(CONFIG) with the bench renamed and two corners added), commit $$commit, $$(date +%F)"; \
+	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
+	            grep "^$${bench}_$$name $$corner" $$out.log | sed "s/^$${bench}_$$name [^:]*:/$$bench $$name:/"; } >$$out.txt; \
+	          if grep -q "^$$bench $$name: [a-z0-9_]*=" $$out.txt; then \
+	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
+	          else \
+	              cat $$out.log; echo "bias-crossings: $$bench at $$name printed no figures"; rc=1; \
+	          fi; exit $$rc ) & pids="$$pids $$!"; \
+	    done; \
+	done; \
+	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+
 # buffer attempts on the study benches, one record an attempt, bench and corner
 ATTEMPTS := $(patsubst blocks/stage/attempts/%.spice,%,$(wildcard blocks/stage/attempts/buffer_2s_*.spice))
 ATTEMPT_BENCHES := buffer_window buffer_step
@@ -259,6 +336,22 @@ check-lvs: cells
 	@mkdir -p build/lvs
 	@printf '%s\n' $(CELLS) | xargs -P $$(nproc) -I{} bash checks/klayout_lvs.sh {} >build/lvs/summary.txt; rc=$$?; \
 	sort build/lvs/summary.txt; exit $$rc
+
+# startup bench on the bias schematic at every corner and at the slow, cold crossing, against
+# the bias_startup row; the command of the fault bias_startup_removed
+STARTUP_RUNS := tt:tt: ff_cold:ff_cold: ss_hot:ss_hot: ss_cold:ss_hot:--at~temp=-40
+
+check-startup:
+	@mkdir -p build/check-startup
+	@rm -f build/check-startup/*.log
+	@pids=; for item in $(STARTUP_RUNS); do \
+	    name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr '~' ' '); \
+	    $(call RENAME,startup,startup_$$name) $(CONFIG) >build/check-startup/$$name.toml; \
+	    signoff sim build/check-startup/$$name.toml startup_$$name --corner $$corner $$at --schematic \
+	        >build/check-startup/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done
+	@$(PYTHON) checks/startup_check.py build/check-startup/*.log
 
 # sign-off
 signoff: cells wells

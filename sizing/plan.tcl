@@ -60,9 +60,10 @@ dict set plan comparator_ua 10
 # matching
 dict set plan avt_mv_um 3.9
 dict set plan abeta_pct_um 0.5
-# mirror_taps: four units of two 2.0/2.0 um fingers a tap
-dict set plan tap_gate_um2 32
-dict set plan tap_overdrive_v 0.20
+# mirror_bias: four units of two 2.0/3.0 um fingers a tap. The tap's gm/I is 10.95 /V at
+# 25 uA and tt (bias_loop bench, gm_id_tap), which is 2/gm_id = 0.18 V of overdrive.
+dict set plan tap_gate_um2 48
+dict set plan tap_overdrive_v 0.18
 
 # bias cell and ladder
 dict set plan taps 4

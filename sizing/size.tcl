@@ -673,7 +673,37 @@ proc size::print_window_supply_matching {} {
         [verdict [expr {3.0 * $to_mean <= [bound tap_pct]}]]]
     puts [format "  tap farthest from the mean (the row's figure, 20000 draws): 3 sigma = %.2f %%, %s" \
         [expr {3.0 * $farthest}] [verdict [expr {3.0 * $farthest <= [bound tap_pct]}]]]
-    puts "  Monte Carlo figure from the bias testbench (tap_mismatch), not run yet."
+    print_tap_monte_carlo $unit $farthest
+}
+
+# Print the tap Monte Carlo of make bias-mc beside the Pelgrom figures, when it has been run
+proc size::print_tap_monte_carlo {unit farthest} {
+    variable here
+    set path [file join [file dirname $here] build bias bias.mc.txt]
+    if {![file exists $path]} {
+        puts "  Monte Carlo of the bias testbench: no $path here; make bias-mc writes it."
+        return
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?n)^# run: (.*)$} $text -> run]
+            || ![regexp {tap_dev_pct=[-0-9.e]+\.\.[-0-9.e]+\(sigma ([0-9.e]+)\)} $text -> sigma_row]} {
+        refuse "$path: no run line or no tap_dev_pct sigma"
+    }
+    set sigmas {}
+    foreach tap {1 2 3 4} {
+        if {![regexp "tap${tap}_dev_pct=\\S+\\(sigma (\[0-9.e\]+)\\)" $text -> sigma]} {
+            refuse "$path: no tap${tap}_dev_pct sigma"
+        }
+        lappend sigmas $sigma
+    }
+    set mean_to_mean [expr {([tcl::mathop::+ {*}$sigmas] / 4.0) / sqrt(1.0 - 1.0 / 4)}]
+    puts "  Monte Carlo ($run):"
+    puts [format "    sigma I a tap from the spread about the mean of four: %.3f %% against Pelgrom's %.3f %%, ratio %.2f" \
+        $mean_to_mean $unit [expr {$unit / $mean_to_mean}]]
+    puts [format "    row figure: sigma %.3f %% against %.3f %% from the draws, ratio %.2f" \
+        $sigma_row $farthest [expr {$farthest / $sigma_row}]]
 }
 
 # Main
