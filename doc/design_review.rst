@@ -160,19 +160,20 @@ design review's own probes and estimates. None of them has been run again by the
        time. The clean-clone ``.ci/run`` of fbcec07 pinned to two cores took 2,022 s (33.7
        minutes) and 3,741 s of CPU, 745 s of it in the threshold bench, against 3,094 s and
        2,876 s for the stage-level bench at 0cd42a3. With the blocks, faults and bias rows the
-       2-core run is projected at 53 to 72 minutes (``doc/ci-budget.md``, DR-26).
+       2-core run is projected at 55 to 73 minutes, with the bias rows from their runs on the
+       schematic at 8a208f9 (``doc/ci-budget.md``, DR-26).
    * - DR-11
      - Taps of 4 µm² of gate give about 5.2 % at 3σ against the ±3 % row.
      - high
      - Each tap has at least 12 µm² of gate in units at least 2 µm wide, and size.tcl prints the
        Pelgrom estimate.
      - Bias Monte Carlo σ within a factor of 1.5 of the estimate.
-     - Open. size.tcl prints the estimate: 12 µm² gives 2.95 % at 3σ for one tap against the mean of
-       four, but 4.44 % for the tap farthest from the mean, which is the row's figure, so the taps
-       need 26 µm² or more. The tap cell mirror_taps now holds 32 µm² a tap (four units of two
-       2.0/2.0 µm fingers), for which size.tcl gives 1.81 % against the mean and 2.72 % for the
-       farthest tap at 3σ (``make sizing`` in the clean-clone ``.ci/run`` of b0ece0c). The Monte
-       Carlo comes with the bias cell.
+     - Handled on the schematic. size.tcl showed that the row's figure, the tap farthest from the
+       mean, needs 26 µm² or more. The bias cell's mirror, mirror_bias, first had 32 µm² a tap
+       (2.0/2.0 µm units) and gave ±3.1 % at mean ± 3σ over 100 samples, so its units became
+       2.0/3.0 µm, 48 µm² a tap: ±2.2 % (mean −0.05 %, σ 0.728 %), and a tap's own σ of 0.55 %
+       against size.tcl's 0.63 %, a factor of 1.14 (``make bias-mc`` and ``make sizing`` at
+       8a208f9). The layout's gradients and wiring are still to come.
    * - DR-12
      - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
        300 µA tails draw 1.89 mA.
@@ -205,8 +206,13 @@ design review's own probes and estimates. None of them has been run again by the
        reach the same currents, and a final value at leakage level fails the bench.
      - The startup bench with both ramps at every corner and at the crossings, and a patch on a copy
        that removes the start-up branch and must fail it.
-     - Open. The rule stands in the reason of the bias_startup row of ``signoff/pending`` until the bias
-       cell and its startup bench exist.
+     - Handled on the schematic. The startup bench takes "final" from an operating point started
+       near the running state, prints 1000 µs when a final tap lies outside a factor of two of
+       25 µA or when the 1 ms ramp from discharged nodes ends more than 1 % away from it, and times
+       the 1 µs ramp. Both ramps reach the final currents at the three corners and the four
+       crossings (``make bias`` and ``make bias-crossings`` at 8a208f9). A copy without the
+       start-up branch starts on its own at the three corners and stays off at ss, −40 °C, 1.08 V,
+       so the fault bias_startup_removed runs the bench there as well (TC-31).
    * - DR-15
      - A buffer switched off in Φ1 restarts its Miller loop from V1 = 0 V at every Φ2, so settling
        and supply cannot both close.
@@ -344,8 +350,9 @@ design review's own probes and estimates. None of them has been run again by the
        ``doc/ci-budget.md``.
      - In part. ``doc/ci-budget.md`` holds the clean-clone ``.ci/run`` of fbcec07 pinned to two
        cores, 2,022 s (33.7 minutes) and 3,741 s of CPU, item by item, and projects the blocks'
-       extraction, the three spec faults, the bias rows and the views at 53 to 72 minutes. Only the
-       two command faults exist, so the run could not hold the others. The extraction factor is
+       extraction, the three spec faults, the bias rows and the views at 55 to 73 minutes. Only the
+       command faults exist (the third, bias_startup_removed, came with the bias cell's
+       schematic), so the run could not hold the spec faults. The extraction factor is
        taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer benches) until the
        buffer block is laid out, and the high end overruns the plan.
    * - TC-1
@@ -620,6 +627,57 @@ design review's own probes and estimates. None of them has been run again by the
        33), during this work. At reltol = 1e-4 every sample of ``make stage-mc`` and ``make
        threshold-fine`` at 950b1b9 ran through (50 on the sub-ADC, 50 on the stage and 10 at
        reltol = 1e-5), and 300 more on the sub-ADC during this work.
+   * - TC-27
+     - The bias cell's cascode gate comes from the loop, and at ss, −40 °C, 1.08 V the cell has a
+       second operating point with vc too low for the cascodes and the reference node near VDD, at
+       1.7 µA a tap. The first start-up, two NMOS diodes from pd to ref, cannot leave it.
+     - high
+     - A diode from ref to vc (Xlift), reverse biased while the loop runs, and a start-up whose
+       node is held at 0 V by a capacitor as the supply comes up, so that a PMOS pushes current
+       into ref until the loop pulls that node to VDD.
+     - The startup and bias benches at the slow, cold crossing.
+     - Handled on the schematic: 19.4 µA a tap and 0.38 µs to settle there (``make
+       bias-crossings`` at 8a208f9).
+   * - TC-28
+     - The bias loop's current lies 16.7 % above the square-law hand figure 2(1 − 1/√K)²/(βR²) at
+       tt, against the 10 % the bias issue asked for, because XP1 runs in moderate inversion
+       (gm/I = 8.7 /V).
+     - low
+     - Not mended. gm·R, the loop's own law, is within 8.2 % of 1 at tt.
+     - ``bias_loop`` at three corners and four crossings.
+     - Open, listed in the bias guide (``make bias`` at 8a208f9).
+   * - TC-29
+     - The constant-gm taps carry 20.8 µA at ff_cold and 32.0 µA at ss_hot, and 18.2 to 37.7 µA at
+       the crossings, while the stage's benches still feed the buffers ideal 25 µA taps.
+     - medium
+     - Not mended yet. The stage's rows are to be run with the bias cell in place of the ideal taps;
+       ff_cold (the least current) bears on settling and ss_hot (the most) on the buffer window.
+     - The stage's residue, settle and supply benches with the bias cell.
+     - Open (``make bias`` and ``make bias-crossings`` at 8a208f9).
+   * - TC-30
+     - At ss, −40 °C, 1.08 V the tap current moves by 9.99 % from 1.08 to 1.32 V, against the 5 %
+       of the stretch row tap_supply, which holds at the three corners (2.6 to 3.9 %).
+     - low
+     - Not mended. The low supply leaves the E column and XP2 little headroom there.
+     - ``bias_supply`` at the crossings.
+     - Open, listed (``make bias-crossings`` at 8a208f9).
+   * - TC-31
+     - The fault bias_startup_removed survives at the three corners, where the cell without its
+       start-up branch starts on its own in both ramps, 0.13 to 0.22 µs after the supply.
+     - medium
+     - The fault's command runs the startup bench at the slow, cold crossing too, where the copy
+       stays off and prints 1000 µs. Once the bias cell is laid out and the fault moves to the
+       bias_startup row, which runs at the three corners only, it would survive.
+     - ``make check-startup`` on a patched copy, and signoff faults.
+     - In part: caught by the sign-off's faults check on the schematic (``make check-startup`` on a
+       patched copy of 8a208f9). The move to the row is open.
+   * - TC-32
+     - mirror_bias, with 48 µm² a tap, measures 1,727 µm², against the stretch row bias_area of
+       2,000 µm² for the whole bias cell.
+     - low
+     - Not mended. A tighter pattern or a shorter cascode row would give area back.
+     - bias_area, once the cell is laid out.
+     - Open (signoff's area figure of mirror_bias, 8a208f9).
 
 Fault figures
 =============
@@ -648,6 +706,11 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
        (signoff faults in the clean-clone ``.ci/run`` of b0ece0c)
      - not applicable
      - not applicable
+   * - bias_startup_removed
+     - the startup bench on the schematic (a command fault, ``make check-startup``)
+     - passes: 0.221 µs; caught at ss, −40 °C, 1.08 V with 1000 µs (no start)
+     - passes: 0.132 µs
+     - passes: 0.129 µs
    * - mirror_unit_removed
      - tap_mismatch
      - not run yet

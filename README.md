@@ -6,14 +6,16 @@ fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less 
 Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
 cell.
 
-All five primitives are built, with six pair cells, five MOSCAP cells, five mirror cells and three
+All five primitives are built, with six pair cells, five MOSCAP cells, six mirror cells and three
 ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
 and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its two-stage residue
 buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
 `sizing/size.tcl`. The stage exists as a netlist (`blocks/stage/stage.spice`), with its residue, settle, supply,
 buffer-gain, noise and capacitor-mismatch benches and their figures in `doc/stage-schematic.md`.
 Its sub-ADC (`blocks/subadc/subadc.spice`) is a block of its own, which the threshold rows and
-their bench judge alone. The layouts of both and the bias cell are not built yet. The time that
+their bench judge alone. The constant-gm bias cell exists as a netlist too (`blocks/bias/bias.spice`),
+with its tap, start-up and supply benches, its Monte Carlo and its crossings in
+`doc/bias-schematic.md`. The layouts of the stage, the sub-ADC and the bias cell are not built yet. The time that
 CI spends on each sign-off item, measured and projected, is in `doc/ci-budget.md`. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
@@ -30,6 +32,10 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | `make stage` | runs every stage bench on its schematic at the three corners and writes one run record each to `build/stage/` |
 | `make stage-mc` | runs 50 mismatch samples at tt of the threshold bench (the sub-ADC alone) and of its stage-level study bench, and writes `build/stage/BENCH.mc.txt` and each sample's figures |
 | `make threshold-fine` | runs the threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, nominal and on 10 mismatch samples, and writes `build/stage/threshold_fine.*.txt` |
+| `make bias` | runs the bias, startup, bias_supply and bias_loop benches on the bias cell's schematic at the three corners and writes one run record each to `build/bias/` |
+| `make bias-mc` | runs the tap_mismatch Monte Carlo, 100 samples at tt, and writes `build/bias/bias.mc.txt` and each sample's taps |
+| `make bias-crossings` | runs the same four benches at the plan's four crossings |
+| `make check-startup` | runs the startup bench at the three corners and at ss, −40 °C, 1.08 V, and fails when a start-up time exceeds the bias_startup row; the command of the fault bias_startup_removed |
 | `make attempts` | runs each buffer attempt of `blocks/stage/attempts/` on the buffer_window and buffer_step benches at the three corners, by hand, and writes one record each to `build/attempts/` |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
@@ -86,11 +92,12 @@ of the last run are in `build/signoff/tomecells/`.
 |---|---|
 | `tomecells/` | the Tcl library: common procs, one file a primitive, the cell build script and the GDS step that adds EXTBlock over rppd |
 | `cells/` | the dict file and hand-written netlist of each cell |
-| `checks/` | the layout invariant check, the KLayout LVS script and the well-junction adder |
+| `checks/` | the layout invariant check, the KLayout LVS script, the well-junction adder and the start-up check of the fault bias_startup_removed |
 | `blocks/stage/` | the stage's netlist, the residue buffer's netlist and the recorded buffer attempts |
 | `blocks/subadc/` | the sub-ADC's netlist: ladder, comparators and latches |
-| `benches/` | the stage benches with their clocks and the residue script, and the study benches |
+| `blocks/bias/` | the bias cell's netlist: constant-gm loop, tap mirror, cascode bias and start-up |
+| `benches/` | the stage and bias benches with their clocks, loads and post scripts, and the study benches |
 | `sizing/` | the sizing script, its plan entries and the behavioural pipeline |
 | `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction and sizing tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the primitives guide, the layout checks guide, the voltage-plan record, the stage's schematic guide and the design review table |
+| `doc/` | the primitives guide, the layout checks guide, the voltage-plan record, the stage's and the bias cell's schematic guides, the CI budget and the design review table |

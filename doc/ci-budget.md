@@ -54,6 +54,18 @@ sub-ADC alone (design review DR-23), which takes 745 s for the same 53 runs.
 | sampled_noise (stretch) | `noise` at three corners | 3 | 14 to 17 | 45 |
 | sizing | study benches moscap_cv, buffer_window, buffer_step and buffer_open_loop at three corners, then size.tcl | 12 | 6 to 97 | 707 |
 
+The bias cell's rows came after that run. Their runs on the bias cell's schematic, from `make
+bias`, `make bias-mc` and `make check-startup` at 8a208f9 on eight cores (each figure is the CPU
+of `signoff sim` and its ngspice run), are:
+
+| item | what runs | runs | CPU a run (s) | CPU (s) |
+|---|---|---|---|---|
+| tap_mismatch | `bias` at 100 samples at tt, an operating point each | 100 | 1.46 | 146 |
+| bias_startup | `startup` at three corners, an operating point and both ramps | 3 | 5.6 to 6.6 | 18 |
+| tap_supply (stretch) | `bias_supply` at three corners, three operating points | 3 | 3.7 to 3.9 | 12 |
+| bias_startup_removed | a copy, and `startup` at three corners and one crossing | 4 | about 6 | 25 |
+| test-benches, more | the bias bench measurement tests, 61 cases with three deck runs | 1 | | about 25 |
+
 The buffer bench stops at ss_hot with no figure (TC-25), before it prints its time, so that run is
 counted at 45 s like the other two. `signoff run` took 2,293 s of CPU, of which the benches' own
 ngspice runs printed 2,107 s plus the ss_hot buffer run, and DRC, LVS, extraction and the faults
@@ -74,12 +86,9 @@ for `buffer_step` (91.1 s against 75.5 s) and 1.31 for `buffer_window` (93.9 s a
 The blocks add their wiring to that, so the projection takes 1.3 to 2.0 until the buffer block
 gives the real figure.
 
-The bias bench and the startup bench do not exist yet either. Two proxy decks, run during this
-work with `signoff sim` at tt on extracted cells and not committed, stand in for them.
-`mirror_taps` at one operating point with its four taps into sources took 1.24 s a run, and the
-same cell ramped from 0 V to vdd in 1 µs and then again in 1 ms from discharged nodes took 22.4 s.
-The real cell adds a constant-gm loop and a start-up branch to the mirror, hence the factor of 1
-to 2.
+The bias benches now exist and run on the bias cell's schematic in CI (the table above), which
+replaces the two proxy decks that stood in for them before. Their projection scales those runs by
+the extraction factor.
 
 Each spec fault rebuilds its copy and extracts the block it touches before it simulates its row.
 That is taken as the cells' and blocks' builds (21 and 60 s) and the block's extraction at the
@@ -94,24 +103,22 @@ sub-ADC or the bias cell.
 | block builds and their well-junction netlists | 4 | 0.084 s a device, the cells' 21 s of build over their 249 devices | 1.2 for the adder's extraction | 60 |
 | buffer_tail_quarter | a copy, its build and extraction, settle at three corners | 311 s of settle, and 120 s of build and extraction | 1.3 to 2.0 for settle | 520 to 740 |
 | ladder_tap_off_by_one | a copy, its build and extraction, threshold at three corners | 14 s a threshold run, and 100 s of build and extraction | 1.3 to 2.0 for threshold | 155 to 185 |
-| tap_mismatch | 100 samples at tt | 1.24 s, the bias proxy | 1 to 2 | 124 to 250 |
-| mirror_unit_removed | a copy, its build, 100 samples at tt | 1.24 s, and 100 s of build and extraction | 1 to 2 | 224 to 350 |
-| bias_startup | three corners, an operating point and both ramps | 22.4 s, the startup proxy | 1 to 2 | 67 to 134 |
-| tap_supply (stretch) | three corners, two supplies | 1.24 s, the bias proxy | 1 to 2 | 7 to 15 |
+| bias rows on the extracted bias cell (tap_mismatch, bias_startup, tap_supply) and the start-up fault | 110 | 201 s, their CPU on the schematic, above | 1.3 to 2.0 | 261 to 402 |
+| mirror_unit_removed | a copy, its build, 100 samples at tt | 1.46 s, and 100 s of build and extraction | 1.3 to 2.0 | 290 to 392 |
 | supply_current with the bias cell | 3 | 124 s of supply | 1.12, for about 80 more devices on the bench's 684 | +15 |
 | views (LEF and rebuilt, the xschem symbol test, the residue bench on the Verilog-A model) | 3 | nothing measured yet, taken as 30 s in all | | 30 |
-| all projected items | | | | +2,190 to +4,270 |
+| all projected items | | | | +2,320 to +4,320 |
 
 ## Total and what to do about it
 
 | run | CPU (s) | wall at 1.85 cores busy (minutes) |
 |---|---|---|
 | measured, fbcec07 | 3,741 | 33.7, as measured |
-| projected first release, low end | 5,930 | 53 |
-| projected first release, high end | 8,010 | 72 |
+| projected first release, low end | 6,060 | 55 |
+| projected first release, high end | 8,060 | 73 |
 
 The measured run keeps 16 minutes of the plan's 50. The projection of the whole first release
-does not fit: 53 minutes if the blocks' extraction factor is 1.3, and 72 minutes, over the plan's
+does not fit: 55 minutes if the blocks' extraction factor is 1.3, and 73 minutes, over the plan's
 60, if it is 2.0. Measure the factor on the buffer block before the stage's benches move to its
 extraction, and rewrite this table from that run. These are the largest items to look at, most
 CPU first:

@@ -344,12 +344,17 @@ unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as
 | mirror_p_casc | sg13_lv_pmos | 1.0 / 1.0 | 2 | R 2, A 2, B 2 | ABRRBA | 1.0 / 0.5 | 4 | 208.72 | 38.50 |
 | mirror_odd | sg13_lv_nmos | 1.0 / 0.5 | 2 | R 2, A 3, B 3 | BAARRBBA | 1.0 / 0.5 | 3 | 207.78 | 40.61 |
 | mirror_buf | sg13_lv_pmos | 4.0 / 0.5 | 2 | R 2, A 12, B 1 | AAAAAARBRAAAAAA | none | 8 (R), 48 (A), 4 (B) | 289.35 | 48.74 |
+| mirror_bias | sg13_lv_nmos | 2.0 / 3.0 | 2 | R 4, A to E 4 each | ABRECD / DCERBA / CDARBE / EBRADC | 2.0 / 0.3 | 48 | 1727.03 | 355.47 |
 
-mirror_taps is the bias cell's tap array (four taps of 32 µm², DR-11), mirror_tail the 1:4 local
+mirror_taps is the first tap array (four taps of 32 µm², DR-11), mirror_tail the 1:4 local
 mirror of a PMOS-input buffer's tail (DR-12), mirror_p_casc a PMOS cascode source, and mirror_odd a
 mirror with odd counts in an even row, whose A and B lie 1/6 unit either side of the centre.
 mirror_buf is the two-stage residue buffer's local mirror: the tap into R, a tail of twelve units
 (gain 6) on A and a one-unit bias leg on B, with B and R at the centre of one row.
+mirror_bias is the bias cell's mirror: the loop's reference on R, its return into the PMOS diode on
+E, and the four taps A to D of 48 µm² each, with 3.0 µm units because 2.0 µm units, as in
+mirror_taps, missed the tap_mismatch row (`doc/bias-schematic.md`). Its area and wiring come from
+`signoff run` at 8a208f9.
 moscap_p_dense holds the plate area of moscap_p_12 in one row of wide units, which leaves 8.5 %
 less well junction per pF, and is the stage's sampling capacitor.
 

@@ -315,12 +315,14 @@ By Pelgrom with A_VT = 3.9 mV·µm, a comparator pair of 2.0 × 0.5 µm has σ =
 current. One tap against the mean of four gives 2.95 % at 3σ, but the row's figure is the tap
 farthest from the mean, which `size.tcl` draws 20,000 times with a fixed seed: 4.44 % at 3σ against
 ±3 %. The tap cells of the mirror array therefore need about 2.2 times more gate, 26 µm² or more
-(DR-11). The tap cell that was then drawn, mirror_taps, has 32 µm² a tap, and `plan.tcl` now holds
-that size, for which `size.tcl` gives 2.72 % at 3σ for the farthest tap (`make sizing` in the
-clean-clone `.ci/run` of b0ece0c). The sub-ADC that was drawn has two `pair_p_1d` (8.0 × 0.5 µm a
+(DR-11). The tap cell that was then drawn, mirror_taps, has 32 µm² a tap, for which `size.tcl`
+gave 2.72 % at 3σ for the farthest tap (`make sizing` in the clean-clone `.ci/run` of b0ece0c).
+The bias cell's Monte Carlo then missed the row with that size, so its mirror, mirror_bias, has
+48 µm² a tap, and `plan.tcl` now holds that size (`doc/bias-schematic.md`). The sub-ADC that was drawn has two `pair_p_1d` (8.0 × 0.5 µm a
 side) in each comparator, and `plan.tcl` now holds that size with both pairs, for which `size.tcl`
 gives 3.90 mV a comparator. The threshold bench's Monte Carlo on the sub-ADC alone spreads about three
-times wider (`doc/stage-schematic.md`, *Sub-ADC thresholds*). The bias Monte Carlo comes with the bias bench.
+times wider (`doc/stage-schematic.md`, *Sub-ADC thresholds*). The bias Monte Carlo agrees with
+`size.tcl` within a factor of 1.14 (`doc/bias-schematic.md`).
 
 ## What this leaves unmet
 
