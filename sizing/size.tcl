@@ -673,16 +673,16 @@ proc size::print_window_supply_matching {} {
         [verdict [expr {3.0 * $to_mean <= [bound tap_pct]}]]]
     puts [format "  tap farthest from the mean (the row's figure, 20000 draws): 3 sigma = %.2f %%, %s" \
         [expr {3.0 * $farthest}] [verdict [expr {3.0 * $farthest <= [bound tap_pct]}]]]
-    print_tap_monte_carlo $unit $farthest
+    variable here
+    print_tap_monte_carlo $unit $farthest [file join [file dirname $here] build bias bias.mc.txt]
 }
 
-# Print the tap Monte Carlo of make bias-mc beside the Pelgrom figures, when it has been run
-proc size::print_tap_monte_carlo {unit farthest} {
-    variable here
-    set path [file join [file dirname $here] build bias bias.mc.txt]
+# Print the tap Monte Carlo of make bias-mc beside the Pelgrom figures, when it has been run,
+# and give the two ratios of estimate to Monte Carlo
+proc size::print_tap_monte_carlo {unit farthest path} {
     if {![file exists $path]} {
         puts "  Monte Carlo of the bias testbench: no $path here; make bias-mc writes it."
-        return
+        return {}
     }
     set handle [open $path]
     set text [read $handle]
@@ -704,6 +704,7 @@ proc size::print_tap_monte_carlo {unit farthest} {
         $mean_to_mean $unit [expr {$unit / $mean_to_mean}]]
     puts [format "    row figure: sigma %.3f %% against %.3f %% from the draws, ratio %.2f" \
         $sigma_row $farthest [expr {$farthest / $sigma_row}]]
+    return [list [expr {$unit / $mean_to_mean}] [expr {$farthest / $sigma_row}]]
 }
 
 # Main

@@ -242,9 +242,9 @@ size::load_plan $plan_source
 lassign [run_script $fixtures] code stdout stderr
 set problems {}
 if {$code != 0} { lappend problems "exit $code: [string trim $stderr]" }
-# By hand for a 32 um2 tap: sigma VT = 3.9/sqrt(32) = 0.689 mV, which gm/I = 10 /V makes 0.689 %,
-# with sigma beta = 0.5/sqrt(32) = 0.088 % that is 0.695 %, and against the mean of four taps
-# 3 x 0.695 x sqrt(3/4) = 1.81 %.
+# By hand for a 48 um2 tap at 0.18 V: sigma VT = 3.9/sqrt(48) = 0.563 mV, which gm/I = 11.1 /V
+# makes 0.625 %, with sigma beta = 0.5/sqrt(48) = 0.072 % that is 0.630 %, and against the mean
+# of four taps 3 x 0.630 x sqrt(3/4) = 1.64 %.
 foreach item {
     "capacitor cell moscap_p_dense"
     "1. Sampling capacitor against kT/C (eq. 6.4"
@@ -258,8 +258,8 @@ foreach item {
     "5. Buffer window, supply and mismatch"
     "Supply of the 2 buffers against 0.9 mA"
     "Comparator pair"
-    "Tap of 32 um2"
-    "one tap against the mean of 4: 3 sigma = 1.81 %"
+    "Tap of 48 um2"
+    "one tap against the mean of 4: 3 sigma = 1.64 %"
 } {
     if {[string first $item $stdout] < 0} { lappend problems "no '$item'" }
 }
@@ -334,6 +334,41 @@ refused overflow_value buffer_window.ss_hot.txt {a0_db=40.289 a0_db=1e999} {a0_d
 refused garbled_step_value buffer_step.ff_cold.txt {idd_ua=309.5 idd_ua=309.5uA} {idd_ua 309.5uA} idd_ua
 refused repeated_name moscap_cv.tt.txt {"dioded_ff=34.1" "dioded_ff=34.1, welld_ff=34.1"} \
     {welld_ff "more than once"} welld_ff
+
+# tap Monte Carlo record of make bias-mc
+proc tap_record {name text} {
+    global out
+    set path [file join $out $name.mc.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+set mc_line "bias tt mismatch: tap1_dev_pct=-1.4..1.2(sigma 0.5), tap2_dev_pct=-1.1..1.2(sigma 0.4),\
+    tap3_dev_pct=-1.4..1.0(sigma 0.45), tap4_dev_pct=-1.2..1.2(sigma 0.45), tap_dev_pct=-1.4..1.2(sigma 0.8)"
+set mc_good "# run: test fixture written by hand for tests/sizing\n# cpu: 1 s\n$mc_line\n"
+
+# sigma a tap from the mean of the four taps' sigmas, 0.45 %, over sqrt(3/4)
+set problems {}
+if {[catch {size::print_tap_monte_carlo 0.6 0.9 [tap_record tap_good $mc_good]} ratios]} {
+    lappend problems "refused: $ratios"
+} else {
+    lappend problems {*}[near "estimate over Monte Carlo, a tap" [lindex $ratios 0] [expr {0.6 / (0.45 / sqrt(0.75))}] 1e-6]
+    lappend problems {*}[near "estimate over Monte Carlo, the row" [lindex $ratios 1] [expr {0.9 / 0.8}] 1e-6]
+}
+report tap_monte_carlo $problems
+
+# a record without the row's sigma or without one tap's, and no record at all
+foreach {name text} [list tap_no_row_sigma [string map {"(sigma 0.8)" ""} $mc_good] \
+                         tap_no_tap3_sigma [string map {"tap3_dev_pct=-1.4..1.0(sigma 0.45)" "tap3_dev_pct=-1.4"} $mc_good] \
+                         tap_garbled_sigma [string map {"(sigma 0.8)" "(sigma x)"} $mc_good] \
+                         tap_no_run_line [string map {"# run:" "#"} $mc_good]] {
+    set rc [catch {size::print_tap_monte_carlo 0.6 0.9 [tap_record $name $text]} message options]
+    report $name [expr {$rc && [lindex [dict get $options -errorcode] 0] eq "SIZE" ? {} : [list "not refused: $message"]}]
+}
+set missing [file join $out no_such.mc.txt]
+set rc [catch {size::print_tap_monte_carlo 0.6 0.9 $missing} ratios]
+report tap_no_record [expr {!$rc && $ratios eq {} ? {} : [list "gave $ratios"]}]
 
 if {$listed} { puts "$listed listed misses" }
 puts "$passed passed, $failed failed"
