@@ -174,6 +174,8 @@ row's corners change.
 - The stage's benches still run on ideal 25 µA taps, and the supply bench does not hold the bias
   cell, whose own supply is 47 to 73 µA over the corners.
 - The fault mirror_unit_removed needs the bias cell's layout and stays on the pending list.
+- The startup bench's `.nodeset` and `bias_loop` name the inner nets pd, ref, vc and sp, so the
+  layout must label them in its top cell for the benches to run on its extraction.
 
 ## How you rerun it
 
