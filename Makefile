@@ -134,15 +134,18 @@ study: cells wells
 	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
 
 # stage benches on the schematic at every corner, one run record per bench and corner
-# Each run gets a copy of the configuration with the bench renamed, because signoff sim empties
-# the bench's run folder, and all of them run side by side.
-stage: cells wells
-	@mkdir -p build/stage
+# Each run gets a copy of the configuration with its [[bench]] entry renamed (the bench named bias
+# shares its name with the cell), because signoff sim empties the bench's run folder, and all of
+# them run side by side. $(1) is the record folder, $(2) the benches.
+RENAME = awk -v b="$(1)" -v t="$(2)" '/^\[\[/ { s = $$0 } s == "[[bench]]" && $$0 == "name = \"" b "\"" { $$0 = "name = \"" t "\"" } { print }'
+
+define corner_runs
+	@mkdir -p $(1)
 	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
-	for bench in $(STAGE); do \
+	for bench in $(2); do \
 	    for corner in $(CORNERS); do \
-	        ( out=build/stage/$$bench.$$corner; rc=0; \
-	          sed "s/^name = \"$$bench\"$$/name = \"$${bench}_$$corner\"/" $(CONFIG) >$$out.toml; \
+	        ( out=$(1)/$$bench.$$corner; rc=0; \
+	          $(call RENAME,$$bench,$${bench}_$$corner) $(CONFIG) >$$out.toml; \
 	          /usr/bin/time -o $$out.cpu -f '%U %S' \
 	              signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic >$$out.log 2>&1 || rc=1; \
 	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
@@ -152,11 +155,15 @@ stage: cells wells
 	          if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
 	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
 	          else \
-	              cat $$out.log; echo "stage: $$bench at $$corner printed no figures"; rc=1; \
+	              cat $$out.log; echo "$@: $$bench at $$corner printed no figures"; rc=1; \
 	          fi; exit $$rc ) & pids="$$pids $$!"; \
 	    done; \
 	done; \
 	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+endef
+
+stage: cells wells
+	$(call corner_runs,build/stage,$(STAGE))
 
 # threshold Monte Carlo on the schematic at tt, 50 fixed-seed samples, one run record a bench:
 # the sub-ADC alone (the row's bench) and the whole stage (the study beside it)
@@ -220,33 +227,12 @@ threshold-fine: cells wells
 	done | sort -n >$$out.samples.txt; exit $$rc
 
 # bias benches on the schematic, one run record per bench and corner (or crossing)
-# The bench named bias shares its name with the cell, so only the [[bench]] entry is renamed.
 BIAS      := bias startup bias_supply bias_loop
 CROSSINGS := ss_cold:ss_hot:--at~temp=-40 ff_hot:ff_cold:--at~temp=125~--at~vdd=1.08 \
              ff_rhigh:ff_rhigh: ss_rlow:ss_rlow:
-RENAME    = awk -v b="$(1)" -v t="$(2)" '/^\[\[/ { s = $$0 } s == "[[bench]]" && $$0 == "name = \"" b "\"" { $$0 = "name = \"" t "\"" } { print }'
 
 bias: cells
-	@mkdir -p build/bias
-	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
-	for bench in $(BIAS); do \
-	    for corner in $(CORNERS); do \
-	        ( out=build/bias/$$bench.$$corner; rc=0; \
-	          $(call RENAME,$$bench,$${bench}_$$corner) $(CONFIG) >$$out.toml; \
-	          /usr/bin/time -o $$out.cpu -f '%U %S' \
-	              signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic >$$out.log 2>&1 || rc=1; \
-	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	          { echo "# run: signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
-	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
-	            grep "^$${bench}_$$corner $$corner:" $$out.log | sed "s/^$${bench}_$$corner /$$bench /"; } >$$out.txt; \
-	          if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
-	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	          else \
-	              cat $$out.log; echo "bias: $$bench at $$corner printed no figures"; rc=1; \
-	          fi; exit $$rc ) & pids="$$pids $$!"; \
-	    done; \
-	done; \
-	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+	$(call corner_runs,build/bias,$(BIAS))
 
 # tap mismatch on the schematic at tt, the row's 100 fixed-seed samples, and each sample's taps
 bias-mc: cells
