@@ -32,9 +32,9 @@ and the buffer's diode sits at 0.53 to 0.86 V over the corners and crossings.
 The loop holds the gm of XP1 at 2(1 − 1/√K)/R with K = 4, so gm·R = 1 in the square law. It is a
 PMOS loop because the buffers' input pairs are PMOS (`pair_p_narrow`): their gm then follows R and
 not the PMOS mobility, and the buffers' bandwidth with it. An NMOS loop on the same R was tried
-first during this work, and its tap current changed by 9 to 12 % over the supply range, because
+first during this work, and its tap current changed by 8.7 to 12 % over the supply range, because
 XP2's NMOS counterpart has its drain on a node that moves with VDD and the kit's NMOS keeps an
-output conductance of about 0.2 /V even at 8 µm length. The PMOS loop moves by 2.6 to 3.9 % (see
+output conductance of 0.23 /V of its current at 2 µm length and still 0.14 /V at 8 µm. The PMOS loop moves by 2.6 to 3.9 % (see
 below).
 
 The mirror's cascodes take their gate from Xvc, a weak diode fed from the loop. A cascode gate
