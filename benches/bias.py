@@ -16,28 +16,37 @@ class Unreadable(Exception):
     pass
 
 
-def read_record(path):
-    """Give the four tap currents in uA, in tap order."""
+def data_rows(path):
+    """Give (place, text, fields) for each line of a record that is neither blank nor a comment."""
     if not os.path.isfile(path):
         raise Unreadable(f"{path}: no such file")
-    currents = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != 2:
-                raise Unreadable(f"{path}:{number}: {len(fields)} fields where 2 are expected")
-            try:
-                tap, current = int(fields[0]), float(fields[1])
-            except ValueError:
-                raise Unreadable(f"{path}:{number}: not a tap and a number: {text}")
-            if not math.isfinite(current):
-                raise Unreadable(f"{path}:{number}: not finite: {text}")
-            if tap in currents or not 1 <= tap <= TAPS:
-                raise Unreadable(f"{path}:{number}: tap {tap} is repeated or unknown")
-            currents[tap] = current
+            if text and not text.startswith("#"):
+                yield f"{path}:{number}", text, text.split()
+
+
+def add_tap(currents, place, text, tap, current):
+    """Put one finite tap current into currents, refusing a repeated or unknown tap."""
+    if not math.isfinite(current):
+        raise Unreadable(f"{place}: not finite: {text}")
+    if tap in currents or not 1 <= tap <= TAPS:
+        raise Unreadable(f"{place}: tap {tap} is repeated or unknown")
+    currents[tap] = current
+
+
+def read_record(path):
+    """Give the four tap currents in uA, in tap order."""
+    currents = {}
+    for place, text, fields in data_rows(path):
+        if len(fields) != 2:
+            raise Unreadable(f"{place}: {len(fields)} fields where 2 are expected")
+        try:
+            tap, current = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise Unreadable(f"{place}: not a tap and a number: {text}")
+        add_tap(currents, place, text, tap, current)
     if len(currents) != TAPS:
         raise Unreadable(f"{path}: {len(currents)} taps where {TAPS} are expected")
     return [currents[tap] for tap in range(1, TAPS + 1)]
@@ -62,30 +71,21 @@ def farthest(values):
 
 
 def read_supply_record(path):
-    """Give {run: (supply, [four tap currents])} for the runs own, low and high."""
-    if not os.path.isfile(path):
-        raise Unreadable(f"{path}: no such file")
+    """Give {run: [four tap currents]} for the runs own, low and high."""
     runs = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != 4 or fields[0] not in RUNS:
-                raise Unreadable(f"{path}:{number}: not a run, a supply, a tap and a current: {text}")
-            try:
-                supply, tap, current = float(fields[1]), int(fields[2]), float(fields[3])
-            except ValueError:
-                raise Unreadable(f"{path}:{number}: not a supply, a tap and a number: {text}")
-            if not (math.isfinite(supply) and math.isfinite(current)):
-                raise Unreadable(f"{path}:{number}: not finite: {text}")
-            run = runs.setdefault(fields[0], (supply, {}))
-            if supply != run[0]:
-                raise Unreadable(f"{path}:{number}: run {fields[0]} changes its supply")
-            if tap in run[1] or not 1 <= tap <= TAPS:
-                raise Unreadable(f"{path}:{number}: tap {tap} is repeated or unknown in run {fields[0]}")
-            run[1][tap] = current
+    for place, text, fields in data_rows(path):
+        if len(fields) != 4 or fields[0] not in RUNS:
+            raise Unreadable(f"{place}: not a run, a supply, a tap and a current: {text}")
+        try:
+            supply, tap, current = float(fields[1]), int(fields[2]), float(fields[3])
+        except ValueError:
+            raise Unreadable(f"{place}: not a supply, a tap and a number: {text}")
+        if not math.isfinite(supply):
+            raise Unreadable(f"{place}: not finite: {text}")
+        run = runs.setdefault(fields[0], (supply, {}))
+        if supply != run[0]:
+            raise Unreadable(f"{place}: run {fields[0]} changes its supply")
+        add_tap(run[1], place, text, tap, current)
     for name in RUNS:
         if name not in runs:
             raise Unreadable(f"{path}: no run {name}")

@@ -131,7 +131,9 @@ def supply_cases(tally):
                        "supply_three_taps": supply_record([own, low, ("high", 1.32, [25.5, 25.3, 25.9])]),
                        "supply_tap_off": supply_record([own, low, ("high", 1.32, [25.5, 0.0, 25.9, 25.0])]),
                        "supply_unknown_run": supply_record([own, low, high, ("mid", 1.2, own[2])]),
-                       "supply_garbled": supply_record([own, low, high]).replace("25.9", "x")}.items():
+                       "supply_garbled": supply_record([own, low, high]).replace("25.9", "x"),
+                       "supply_nan": supply_record([own, low, high]).replace("25.9", "nan"),
+                       "supply_run_moves": supply_record([own, low, high]).replace("high 1.32 4", "high 1.3 4")}.items():
         code, figures, output = run(TAPS_POST, "supply", write(f"{name}.dat", text))
         tally(name, refused(code, figures), output)
 
