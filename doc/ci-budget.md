@@ -64,7 +64,7 @@ of `signoff sim` and its ngspice run), are:
 | bias_startup | `startup` at three corners, an operating point and both ramps | 3 | 5.6 to 6.6 | 18 |
 | tap_supply (stretch) | `bias_supply` at three corners, three operating points | 3 | 3.7 to 3.9 | 12 |
 | bias_startup_removed | a copy, and `startup` at three corners and one crossing | 4 | about 6 | 25 |
-| test-benches, more | the bias bench measurement tests, 61 cases with three deck runs | 1 | | about 25 |
+| test-benches, more | the bias bench measurement tests, 63 cases with three deck runs | 1 | | about 25 |
 
 The buffer bench stops at ss_hot with no figure (TC-25), before it prints its time, so that run is
 counted at 45 s like the other two. `signoff run` took 2,293 s of CPU, of which the benches' own
