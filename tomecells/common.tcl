@@ -29,6 +29,7 @@ namespace eval tomecells {
     variable max_pair_units 128 ;# units of one side of a pair
     variable max_side 256       ;# gate fingers of one device
     variable max_dummies 8      ;# dummies at one row end
+    variable max_row_devices 32 ;# named devices of one device row
     variable max_area 2000.0    ;# gate area of one device, um2
     variable max_hole 1000.0    ;# ring hole across, um
     variable max_xy 1000.0      ;# a coordinate, um from the origin

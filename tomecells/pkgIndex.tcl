@@ -6,5 +6,6 @@ package ifneeded tomecells 0.1 [list apply {{dir} {
     source [file join $dir moscap_array.tcl]
     source [file join $dir mirror_array.tcl]
     source [file join $dir resistor_ladder.tcl]
+    source [file join $dir device_row.tcl]
     package provide tomecells 0.1
 }} $dir]
