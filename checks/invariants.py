@@ -26,6 +26,7 @@ RULES = {
     "moscap_array": ("labels", "ring", "dummies"),
     "mirror_array": ("labels", "ring", "units", "centroid", "dummies"),
     "resistor_ladder": ("labels", "ring", "ladder"),
+    "device_row": ("labels", "ring", "row", "dummies"),
 }
 PAIR_GATES = {"diff_pair": ("GA", "GB")}
 # A MOSCAP's n-well is a plate, so its ring is a ptap ring outside the well whatever the device.
@@ -34,6 +35,7 @@ RING_KIND = {"moscap_array": "ptap", "resistor_ladder": "ptap"}
 NEEDS = {
     "units": ("w", "l", "fingers", "ratio", "cascode"),
     "ladder": ("w", "l", "units", "taps", "dummies"),
+    "row": ("device", "w", "l", "devices", "nets"),
 }
 
 
@@ -775,6 +777,103 @@ def ring_of(ex):
     return ring_net(ex, kind, ring)
 
 
+# device row cell file
+def row_spec(params):
+    """Device, finger size and the named devices of a device row's cell file."""
+    def number(text, what):
+        if not re.fullmatch(r"[0-9]+(\.[0-9]*)?", text):
+            raise Unreadable(f"cell file: {what} '{text}' is not a plain number")
+        return float(text)
+    if params["device"] not in MOS_MODELS:
+        raise Unreadable(f"cell file: device '{params['device']}' is not a MOS device")
+    words = tcl_words(params["devices"])
+    if not words or len(words) % 2:
+        raise Unreadable(f"cell file: devices '{params['devices']}' is not a list of name and finger count")
+    devices = []
+    for name, fingers in zip(words[0::2], words[1::2]):
+        if not re.fullmatch(r"[1-9][0-9]*", fingers) or name in [d[0] for d in devices]:
+            raise Unreadable(f"cell file: devices '{params['devices']}' is not a list of name and finger count")
+        devices.append((name, int(fingers)))
+    items = tcl_words(params["nets"])
+    if len(items) % 2:
+        raise Unreadable(f"cell file: nets '{params['nets']}' is not a dict of device and its three nets")
+    nets = {}
+    for name, triple in zip(items[0::2], items[1::2]):
+        three = tcl_words(triple)
+        if len(three) != 3 or name in nets:
+            raise Unreadable(f"cell file: nets of '{name}' are not three nets, drain gate source")
+        nets[name] = tuple(three)
+    missing = [name for name, _ in devices if name not in nets]
+    if missing:
+        raise Unreadable(f"cell file: device '{missing[0]}' has no nets")
+    return {"model": params["device"], "size": (number(params["w"], "w"), number(params["l"], "l")),
+            "devices": devices, "nets": nets}
+
+
+# device row rule: each named device holds its fingers, on its own nets, in the dict's order
+def check_row(ex, spec):
+    row = row_spec(spec["params"])
+    key = {}
+    for name, _ in row["devices"]:
+        drain, gate, source = row["nets"][name]
+        key[(gate, frozenset((drain, source)))] = name
+    faults = []
+    labels = []
+    fingers = {name: 0 for name, _ in row["devices"]}
+    width, length = row["size"]
+    for dev in ex.devices:
+        nets = dev["nets"]
+        if is_dummy(dev, spec["dummy_nets"]):
+            labels.append((dev, None))
+            continue
+        name = key.get((nets["G"], frozenset((nets["S"], nets["D"]))))
+        labels.append((dev, name or "?"))
+        if name is None:
+            faults.append(f"finger {where(dev, ex)} has its gate on {nets['G']} between {nets['S']} and "
+                          f"{nets['D']}, which is no device of the dict")
+            continue
+        fingers[name] += 1
+        if dev["model"] != row["model"]:
+            faults.append(f"finger of {name} {where(dev, ex)} is {dev['model']}, not {row['model']}")
+        if abs(dev["w"] - width) > 1e-4 or abs(dev["l"] - length) > 1e-4:
+            faults.append(f"finger of {name} {where(dev, ex)} is W/L {dev['w']:.3f}/{dev['l']:.3f} um, "
+                          f"not {width:.3f}/{length:.3f}")
+    for name, want in row["devices"]:
+        if fingers[name] != want:
+            held = "1 finger" if fingers[name] == 1 else f"{fingers[name]} fingers"
+            faults.append(f"{name} holds {held}, the dict gives {want}")
+    if not labels:
+        return False, "no gates"
+
+    # one diffusion row, read along the channel whatever the cell's orientation
+    activ = list(ex.layer["activ"].merged().each())
+    hosts = {next((k for k, a in enumerate(activ) if inside(dev["gate"], a)), None) for dev, _ in labels}
+    if len(hosts) != 1:
+        faults.append(f"the gates lie in {len(hosts)} diffusion rows, expected one")
+    axes = {dev["axis"] for dev, _ in labels}
+    if len(axes) != 1 or None in axes:
+        faults.append("the gates do not all have source and drain on one axis, so the row is unknown")
+    if faults:
+        return False, "; ".join(faults)
+    along = axes.pop()
+    labels.sort(key=lambda item: gate_centre(item[0], along))
+    runs = []
+    for _, name in labels:
+        if name is not None and (not runs or runs[-1] != name):
+            runs.append(name)
+    order = [name for name, _ in row["devices"]]
+    split = sorted({name for name in runs if runs.count(name) > 1})
+    if split:
+        faults.append(f"the fingers of {', '.join(split)} are not side by side")
+    elif runs != order and runs != order[::-1]:
+        faults.append(f"the devices lie in the order {' '.join(runs)}, the dict gives {' '.join(order)}")
+    if faults:
+        return False, "; ".join(faults)
+    held = ", ".join(f"{name} {count}" for name, count in row["devices"])
+    return True, (f"fingers {held} of {width:.3f}/{length:.3f} um on their own nets, "
+                  "side by side in the dict's order")
+
+
 # labels rule
 def check_labels(ex, spec):
     missing = [port for port in spec["ports"] if port not in ex.net_names]
@@ -790,7 +889,7 @@ def check_any_centroid(ex, spec):
 
 
 CHECKS = {"labels": check_labels, "ring": check_ring, "centroid": check_any_centroid,
-          "dummies": check_dummies, "units": check_units, "ladder": check_ladder}
+          "dummies": check_dummies, "units": check_units, "ladder": check_ladder, "row": check_row}
 
 
 def run_cell(cell, gds, cell_file, netlist, subckt):

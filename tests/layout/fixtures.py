@@ -10,7 +10,7 @@ import klayout.db as db
 SOURCE = "build/gds"
 OUT = "build/tests/layout"
 
-ACTIV, GATPOLY, CONT, PSD, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, METAL1, METAL2, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (10, 0), (31, 0)
 POLYRES, HEATRES = (128, 0), (52, 0)
 TEXT_LAYERS = [(8, 25), (10, 25), (30, 25)]
 RING = 500
@@ -20,7 +20,7 @@ NWELL_ENCLOSURE = 310
 # four rotations, each also mirrored
 ORIENTATIONS = {"r0": db.Trans.R0, "r90": db.Trans.R90, "r180": db.Trans.R180, "r270": db.Trans.R270,
                 "m0": db.Trans.M0, "m45": db.Trans.M45, "m90": db.Trans.M90, "m135": db.Trans.M135}
-ORIENTED_PRIMITIVES = ("diff_pair", "mirror_array", "moscap_array", "resistor_ladder")
+ORIENTED_PRIMITIVES = ("diff_pair", "mirror_array", "moscap_array", "resistor_ladder", "device_row")
 
 
 def load(cell, source=SOURCE):
@@ -337,6 +337,27 @@ def heads_bridged(cell, left, top, name):
     save(layout, top_cell, name)
 
 
+# fx_row_base places contact j at x = 0.15 + 0.51 j and gate i at x = 0.34 + 0.51 i (um). Its
+# contacts run B da s da s db s db sc dc sc B, and da, db and dc share the first track, y = 1.5.
+def row_drain_moved(name="row_drain_moved"):
+    """a's second drain contact (j = 3) cut from da's track and joined to db's."""
+    layout, top = load("fx_row_base", OUT)
+    cut_box = db.Box(1420, 1350, 1530, 1650)
+    join = db.Box(1530, 1350, 2550, 1650)
+    replace(layout, top, METAL2, region(layout, top, METAL2) - db.Region(cut_box) + db.Region(join))
+    save(layout, top, name)
+
+
+def row_dummy_as_finger(name="row_dummy_as_finger"):
+    """The left dummy's bar cut from the B contact beside it and joined in poly to a's bar."""
+    layout, top = load("fx_row_base", OUT)
+    cut_box = db.Box(280, -480, 320, -220)
+    bridge = db.Box(550, -500, 860, -200)
+    replace(layout, top, METAL1, region(layout, top, METAL1) - db.Region(cut_box))
+    replace(layout, top, GATPOLY, region(layout, top, GATPOLY) + db.Region(bridge))
+    save(layout, top, name)
+
+
 # Magic writes rppd without EXTBlock, so drawn ladder fixtures get it as the cells do.
 def drawn_extblock():
     for path in sorted(glob.glob("tests/layout/cells/*.dict")):
@@ -354,7 +375,7 @@ def primitive_of(path):
 
 
 def oriented_subjects():
-    """Every pair, mirror, MOSCAP and ladder cell, as (fixture name, source GDS)."""
+    """Every pair, mirror, MOSCAP, ladder and device row cell, as (fixture name, source GDS)."""
     subjects = []
     for path in sorted(glob.glob("cells/*.dict")):
         if primitive_of(path) in ORIENTED_PRIMITIVES:
@@ -365,7 +386,7 @@ def oriented_subjects():
 
 # failing fixtures that must fail alike in every orientation
 ORIENTED_FAULTS = ("gap_side", "fx_mirror_odd_far", "fx_aabb", "ladder_taps_swapped",
-                   "ladder_body_narrowed", "ladder_unit_strapped")
+                   "ladder_body_narrowed", "ladder_unit_strapped", "row_drain_moved", "row_dummy_as_finger")
 
 
 def oriented(name, source):
@@ -436,6 +457,10 @@ def main():
 
     # fx_ladder_sparse has node 1 at the top of bars 1 and 2 and node 3 at the top of bars 3 and 4
     heads_bridged("fx_ladder_sparse", 2, True, "ladder_units_bridged")
+
+    # device rows
+    row_drain_moved()
+    row_dummy_as_finger()
 
     # every cell and some failing fixtures turned and mirrored
     for name, source in oriented_subjects():

@@ -45,8 +45,17 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
 | centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the array's centre in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch along the row, or of the row pitch across the rows | mirror_array |
 | units | every output holds exactly its ratio's count × `fingers` unit gates and, with cascodes, as many cascode gates; every unit gate has the dict's `w` and `l` and every cascode gate the cascode's | mirror_array |
-| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array |
+| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array, device_row |
+| row | every gate that is not a dummy belongs to the device of the dict with its gate net and its pair of drain and source nets, is of the dict's device type and has its `w` and `l`; each device holds exactly its finger count; all gates stand in one diffusion row, each device's fingers side by side, and the devices in the dict's order or its reverse | device_row |
 | ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies, each a plain rectangle of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP through distinct nodes, and each tap Ti is the node i of that chain | resistor_ladder |
+
+A device row's finger is found by its nets, not by where it was drawn: its gate net and its pair of
+drain and source nets name one device of the dict, so the rule needs `device`, `w`, `l`, `devices`
+and `nets` in the cell file. A finger on nets that no device has fails with its place, and so does a
+dummy wired to a device's gate, whose other side is then on the ring. The order is read along the
+axis on which source and drain flank the gates, and either direction passes, so that the verdict is
+the same in every orientation. With two devices a swapped order cannot be told from a mirrored cell,
+so the order test uses three.
 
 A mirror unit is found by its connections, not by where it was drawn. Its gate is on R, one side of
 its channel is on SRC, and the other side is either an output port or, with cascodes, an inner net
@@ -194,8 +203,14 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | ladder_unit_strapped | fx_ladder_sparse with Metal1 from the bottom to the top head of unit 4, whose nodes carry no label | ladder fails, unit 4 shorted |
 | ladder_units_bridged | fx_ladder_sparse with Metal1 joining nodes 1 and 3 | ladder fails, units 2 to 3 shorted |
 | mirror_a_end, mirror_b_start | ratio R 2 A 2 B 2 drawn ABRRBA with one more A unit at the right end, or one more B unit at the left | units fails; centroid fails naming only the extra letter, at +2053.33 or −2053.33 nm |
-| orient_CELL | every pair, mirror, MOSCAP and ladder cell turned by 0, 90, 180 and 270°, each also mirrored | each rule's verdict and the exit status equal the unrotated run's |
-| orient_gap_side, orient_fx_mirror_odd_far, orient_fx_aabb, orient_ladder_taps_swapped, orient_ladder_body_narrowed, orient_ladder_unit_strapped | those failing fixtures in the same eight orientations | each rule's verdict equal to the unrotated run's |
+| row_buffer_cells, row_base | row_n_hold, and fx_row_base (a 3, b 3 and c 2 fingers, a sharing its source with b, a gap dummy before c) | pass |
+| row_finger_fewer, row_finger_more | a drawn with 2 or 4 fingers, judged against fx_row_base's dict | row fails, a holds 2 or 4 fingers where the dict gives 3 |
+| row_drain_moved | fx_row_base with a's second drain contact cut from da's track and joined to db's | row fails, two fingers on ga between s and db and a with 1 finger |
+| row_dummy_as_finger | fx_row_base with the left dummy's bar cut from the ring and joined in poly to a's bar | row fails, a finger on ga between B and da; dummies fails, 0 at the start |
+| row_order, row_wider, row_other_type | fx_row_base against a dict with the devices in the order a c b, with `w 1.5`, or as PMOS | row fails, naming the order, the W/L or the device type |
+| row_garbled_devices, row_two_nets, row_no_nets | row_min against a cell file whose device list ends in a name, whose c has two nets, or that has no `nets` | row or read fails |
+| orient_CELL | every pair, mirror, MOSCAP, ladder and device row cell turned by 0, 90, 180 and 270°, each also mirrored | each rule's verdict and the exit status equal the unrotated run's |
+| orient_gap_side, orient_fx_mirror_odd_far, orient_fx_aabb, orient_ladder_taps_swapped, orient_ladder_body_narrowed, orient_ladder_unit_strapped, orient_row_drain_moved, orient_row_dummy_as_finger | those failing fixtures in the same eight orientations | each rule's verdict equal to the unrotated run's |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
 | two_pairs, wrapped_pair | two pair_n_1d instances under a new top cell, and one under a top cell of its own name | read fails, the top cell holds instances |
