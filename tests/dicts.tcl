@@ -295,6 +295,71 @@ if {[catch {
     good mirror_ring_at_max  mirror_array [dict merge $mir {ring 10}]
     bad mirror_cascode_w_over mirror_array [dict merge $mir {cascode {w 100.005}}] cascode {over the maximum of 100}
 
+    # device_row
+    set row {device sg13_lv_nmos w 1.0 l 0.13 devices {a 2 b 1} nets {a {da ga s} b {db gb s}} flip {} dummies 1 gap 1 ring 0.5}
+    bad row_unknown_key      device_row [dict merge $row {widht 1.0}]           widht   {unknown key}
+    bad row_nokit            device_row [dict merge $row {device nokit}]        device  {not one of}
+    bad row_rppd             device_row [dict merge $row {device rppd}]         device  {not one of}
+    bad row_w_off_grid       device_row [dict merge $row {w 1.001}]             w       {off the 5 nm grid}
+    bad row_l_off_grid       device_row [dict merge $row {l 0.132}]             l       {off the 5 nm grid}
+    bad row_l_under_min      device_row [dict merge $row {l 0.12}]              l       {under the minimum of 0.13}
+    bad row_w_under_kit      device_row [dict merge $row {w 0.1}]               w       {under the minimum of 0.15}
+    bad row_w_under_contact  device_row [dict merge $row {w 0.25}]              w       {under the minimum of 0.3}
+    bad row_w_nan            device_row [dict merge $row {w NaN}]               w       {not a finite}
+    bad row_l_inf            device_row [dict merge $row {l Inf}]               l       {not a finite}
+    bad row_w_over           device_row [dict merge $row {w 100.005}]           w       {over the maximum of 100}
+    good row_w_at_max        device_row [dict merge $row {w 100}]
+    bad row_l_over           device_row [dict merge $row {l 50.005}]            l       {over the maximum of 50}
+    good row_l_at_max        device_row [dict merge $row {l 50}]
+    bad row_fingers_zero     device_row [dict merge $row {devices {a 0 b 1}}]   devices {whole count of at least 1}
+    bad row_fingers_word     device_row [dict merge $row {devices {a two b 1}}] devices {whole count of at least 1}
+    bad row_fingers_octal    device_row [dict merge $row {devices {a 02 b 1}}]  devices {leading zero}
+    bad row_fingers_over     device_row [dict merge $row {devices {a 257 b 1}}] devices {over the maximum of 256}
+    bad row_gates_over       device_row [dict merge $row {devices {a 255} nets {a {da ga s}}}] devices {holds 257 gates with its dummies, over the maximum of 256}
+    good row_gates_at_max    device_row [dict merge $row {devices {a 254} nets {a {da ga s}}}]
+    bad row_long             device_row [dict merge $row {l 49.61 devices {a 18} nets {a {da ga s}}}] devices {1000.10 um long with its dummies, over the maximum of 1000 um}
+    good row_long_at_max     device_row [dict merge $row {l 49.605 devices {a 18} nets {a {da ga s}}}]
+    bad row_area_over        device_row [dict merge $row {w 10.005 l 50 devices {a 4} nets {a {da ga s}}}] devices {2001.* um2 of gate for a, over the maximum of 2000}
+    good row_area_at_max     device_row [dict merge $row {w 10 l 50 devices {a 4} nets {a {da ga s}}}]
+    set many {}; set many_nets {}
+    for {set i 1} {$i <= 33} {incr i} { lappend many d$i 1; lappend many_nets d$i [list n$i g$i s$i] }
+    bad row_devices_over     device_row [dict merge $row [list devices $many nets $many_nets]] devices {33 devices, over the maximum of 32}
+    good row_devices_at_max  device_row [dict merge $row [list devices [lrange $many 0 63] nets [lrange $many_nets 0 63]]]
+    bad row_devices_empty    device_row [dict merge $row {devices {}}]          devices {not a list of device name and finger count}
+    bad row_devices_odd      device_row [dict merge $row {devices {a 2 b}}]     devices {not a list of device name and finger count}
+    bad row_devices_garbled  device_row [dict merge $row [list devices "a \{2"]] devices {not a list of device name and finger count}
+    bad row_repeated_name    device_row [dict merge $row {devices {a 2 a 1}}]   devices {device 'a' is named twice}
+    bad row_bad_name         device_row [dict merge $row {devices {1a 2 b 1}}]  devices {'1a' is not a device name}
+    bad row_nets_missing     device_row [dict merge $row {nets {a {da ga s}}}]  nets    {device 'b' has no nets}
+    bad row_nets_unknown     device_row [dict merge $row {nets {a {da ga s} b {db gb s} c {x y z}}}] nets {'c' is not a device of the row}
+    bad row_nets_two         device_row [dict merge $row {nets {a {da ga} b {db gb s}}}] nets {needs three nets}
+    bad row_nets_four        device_row [dict merge $row {nets {a {da ga s s2} b {db gb s}}}] nets {needs three nets}
+    bad row_nets_ring        device_row [dict merge $row {nets {a {B ga s} b {db gb s}}}] nets {uses B, which is the ring's net}
+    bad row_nets_bad_name    device_row [dict merge $row {nets {a {d-a ga s} b {db gb s}}}] nets {'d-a' of device 'a' is not a net name}
+    bad row_nets_shorted     device_row [dict merge $row {nets {a {s ga s} b {db gb s}}}] nets {drain and source both on s}
+    bad row_gate_on_source   device_row [dict merge $row {nets {a {da s s} b {db gb s}}}] nets {gate on its source s}
+    bad row_same_nets        device_row [dict merge $row {nets {a {da ga s} b {s ga da}}}] nets {devices 'a' and 'b' sit on the same nets}
+    bad row_nets_garbled     device_row [dict merge $row {nets {a}}]            nets    {not a dict of device name}
+    bad row_flip_unknown     device_row [dict merge $row {flip {c}}]            flip    {'c' is not a device of the row}
+    bad row_flip_twice       device_row [dict merge $row {flip {a a}}]          flip    {device 'a' is given twice}
+    bad row_flip_garbled     device_row [dict merge $row [list flip "a \{"]]    flip    {not a list of device names}
+    bad row_dummies_zero     device_row [dict merge $row {dummies 0}]           dummies {whole count of at least 1}
+    bad row_dummies_over     device_row [dict merge $row {dummies 9}]           dummies {over the maximum of 8}
+    good row_dummies_at_max  device_row [dict merge $row {dummies 8}]
+    bad row_gap_zero         device_row [dict merge $row {gap 0}]               gap     {whole count of at least 1}
+    bad row_gap_over         device_row [dict merge $row {gap 9}]               gap     {over the maximum of 8}
+    good row_gap_at_max      device_row [dict merge $row {gap 8}]
+    bad row_ring_thin        device_row [dict merge $row {ring 0.25}]           ring    {under the minimum of 0.3}
+    bad row_ring_over        device_row [dict merge $row {ring 10.005}]         ring    {over the maximum of 10}
+    good row_ring_at_max     device_row [dict merge $row {ring 10}]
+    bad row_repeated_w       device_row [concat $row {w 2.0}]                   w       {given twice}
+    bad row_garbled          device_row {device sg13_lv_nmos w}                 (dict)  {not a Tcl dict}
+    good row_good            device_row $row
+    good row_empty           device_row {}
+    good row_pmos            device_row [dict merge $row {device sg13_lv_pmos}]
+    good row_diode           device_row [dict merge $row {nets {a {da da s} b {db gb s}}}]
+    good row_shared          device_row [dict merge $row {flip {a}}]
+
     # repeated keys
     bad pair_repeated_w    diff_pair [concat $pair {w 3.0}]                 w       {given twice}
     bad pair_repeated_same diff_pair [concat $pair {pattern ABBA}]          pattern {given twice}
@@ -310,7 +375,7 @@ if {[catch {
     bad_file file_width_nan         width       {not a finite size}
     bad_file file_missing           (file)      {cannot be read}
     bad_file file_three_words       (file)      {exactly two words}
-    bad_file file_unknown_primitive (primitive) {not one of: diff_pair, guard_ring}
+    bad_file file_unknown_primitive (primitive) {not one of: device_row, diff_pair, guard_ring}
     good_file file_good
 
     # one session, a cell generated twice and a name open from another folder
