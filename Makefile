@@ -15,7 +15,7 @@ CONFIG   := signoff/tomecells.toml
 # cells whose n-well is a plate, and the lowest reverse bias that well sees
 WELL_CELLS := moscap_p_6 moscap_p_9 moscap_p_12 moscap_p_dense
 WELL_BIAS  := W=0.7
-STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop
+STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop row_junction
 STAGE      := residue settle threshold threshold_stage supply buffer noise cap_mismatch
 CORNERS    := tt ff_cold ss_hot
 
