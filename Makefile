@@ -89,6 +89,7 @@ test-benches: cells
 	$(PYTHON) tests/benches/supply.py || rc=1; \
 	$(PYTHON) tests/benches/noise.py || rc=1; \
 	$(PYTHON) tests/benches/bias.py || rc=1; \
+	$(PYTHON) tests/benches/junction.py || rc=1; \
 	exit $$rc
 
 # sizing script tests
