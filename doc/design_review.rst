@@ -196,7 +196,8 @@ design review's own probes and estimates. None of them has been run again by the
        the key and the rule, leaving no file.
      - ``make test-dicts``, with an unknown key, the device ``nokit``, off-grid and sub-minimum sizes and
        non-centroid patterns for each primitive.
-     - Handled for all five primitives (19 ``cap_``, 49 ``mirror_`` and 43 ``lad_`` cases).
+     - Handled for all six primitives (19 ``cap_``, 49 ``mirror_``, 43 ``lad_`` and 60 ``row_``
+       cases).
    * - DR-14
      - The start-up row took "final" from the ramp run itself, so a loop stuck at zero current settles
        to leakage and passes at once. A 1 µs ramp can also couple a loop on that a slow ramp leaves off.
@@ -463,7 +464,8 @@ design review's own probes and estimates. None of them has been run again by the
        with its key named and no file left.
      - ``make test-dicts``, a case just past and one at each limit (``*_over`` and
        ``*_at_max``), and ``cap_l_1e3`` and ``cap_units_1e8``.
-     - Handled for all five primitives. The mirror's and the ladder's limits came with them.
+     - Handled for all six primitives. The mirror's, the ladder's and the device row's limits came
+       with them.
    * - TC-13
      - A GDS whose top cell holds instances failed every rule with messages about missing labels
        and gates, because the check reads the top cell's own shapes.
@@ -678,6 +680,28 @@ design review's own probes and estimates. None of them has been run again by the
      - Not mended. A tighter pattern or a shorter cascode row would give area back.
      - bias_area, once the cell is laid out.
      - Open (signoff's area figure of mirror_bias, 8a208f9).
+   * - TC-33
+     - Magic gives a device whose source and drain lie on one net the whole net's area and
+       perimeter, its metal included, as junction. The dummies of diff_pair, mirror_array and
+       moscap_array cells have both sides on one rail, so the extracted netlists carry a junction
+       that is not drawn: 11.35 µm² and 91.8 µm on the S net of pair_n_1d, 6.37 µm² and 53.0 µm on
+       the SRC net of mirror_tail, and 37.7 µm² and 295 µm on ``out`` of an early draft of row_n_sw.
+     - medium
+     - Mended in the device row, whose dummies all have one side on the ring, after which every
+       terminal of row_n_sw carries its own drawn area (``signoff extract``). Not mended yet in
+       the other three primitives, whose post-layout figures on those nets are therefore high.
+     - ``signoff extract`` on pair_n_1d, mirror_tail and row_n_sw, read by hand; no test yet.
+     - Open for diff_pair, mirror_array and moscap_array (extraction of 229f80e).
+   * - TC-34
+     - The hand X of ``size.tcl`` takes 3 fF of switch junction on x, where the kit's model gives
+       the vb and SA switches 8.4 fF at the plan's bias, so the hand gain is about 0.004 high.
+     - low
+     - Not mended yet. The stage's schematic benches carry the kit's own junctions, so only the
+       hand figure is off. The switches' device rows come with the stage's layout.
+     - The voltage plan's *Switch junctions as drawn*, and ``row_junction`` once the stage's
+       switch rows exist.
+     - Open. On x4 the drawn input-side switches and the input switch by the kit's model give
+       2.0 fF against the estimate of 2 fF (``make study`` in the clean-clone ``.ci/run`` of 320fb78).
 
 Fault figures
 =============

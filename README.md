@@ -1,13 +1,14 @@
 # tomecells
 
 tomecells is a Magic Tcl library of analog layout primitives for IHP SG13G2 at 1.2 V: guard ring,
-differential pair, cascode mirror array, MOSCAP array and rppd ladder. It is proved on the opamp-less,
+differential pair, cascode mirror array, MOSCAP array, rppd ladder and device row. It is proved on the opamp-less,
 fully differential 1.5-bit charge-pump pipeline stage of *Studies on OPAMP-Less Pipelined Analog to
 Digital Converter for Deep Submicron Technologies* (Singh, 2016) and on its rppd constant-gm bias
 cell.
 
-All five primitives are built, with six pair cells, five MOSCAP cells, six mirror cells and three
-ladder cells that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
+All six primitives are built, with six pair cells, five MOSCAP cells, seven mirror cells, three
+ladder cells and eight device rows (the residue buffer's switches, output devices and bias leg, and a
+row at the least sizes) that pass DRC, LVS and extraction in the sign-off, the project's own layout invariants
 and the kit's KLayout LVS. The stage's voltage plan, its sampling capacitor and its two-stage residue
 buffer are settled by a study recorded in `doc/voltage-plan.md`, with the sizing script
 `sizing/size.tcl`. The stage exists as a netlist (`blocks/stage/stage.spice`), with its residue, settle, supply,

@@ -72,6 +72,22 @@ ngspice runs printed 2,107 s plus the ss_hot buffer run, and DRC, LVS, extractio
 took 112 s in their own runs, which leaves about 30 s for the sign-off itself and the post
 scripts.
 
+The device row added nine cells (eight rows and mirror_load), 60 bad-dict cases, 12 layout check
+cases with 80 more orientation runs, and the study bench `row_junction` with its three deck tests.
+The clean-clone `.ci/run` of 320fb78 on eight cores, with the 29 cells, gives these figures (wall
+and CPU from the `time:` lines, the sign-off checks from their own lines):
+
+| item | what runs | runs | wall (s) | CPU (s) |
+|---|---|---|---|---|
+| test-layout | layout check tests, the device row's included | 1 | 53 | 224 |
+| check-lvs | KLayout LVS of every cell | 29 | 42 | 292 |
+| signoff drc, lvs, pex | each over the 29 cells, side by side with the spec check | 29 | 55, 42, 64 | |
+| sizing | the study benches with `row_junction` at three corners (5.2 to 5.9 s CPU a run) | 15 | 493 | 1,266 |
+
+The whole run took 1,380 s on eight cores. On two cores the nine cells add about 9 × 9 s of
+KLayout LVS and about 9 × 3.7 s of sign-off DRC, LVS and extraction, 115 s of CPU, and the tests
+about 80 s more, so the measured two-core run grows by about 3 minutes.
+
 ## Projected items
 
 The stage, the sub-ADC, the buffer and the bias cell have no layout yet. Once they do, every row

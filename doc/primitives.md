@@ -307,12 +307,69 @@ mirror_taps was 7.8 % at 0.40 V, 3.9 % at 0.45 V, 1.4 % at 0.50 V, 0.8 % from 0.
 1.3 % at 0.70 V, so the bias cell must hold VC between about 0.55 and 0.65 V at this current. The
 error is the same for every tap, so it does not enter the tap-to-tap mismatch.
 
+## device_row
+
+A row of transistors that belong to no pair, mirror or MOSCAP array: switches, output devices,
+replicas and logic. A row holds one device type at one gate length. Each named device is a number of
+fingers of one width `w`, and the devices stand side by side in the order you give, each with its
+own drain, gate and source nets:
+
+    tomecells::device_row row_n_sw {device sg13_lv_nmos w 12.5 l 0.13 devices {sw_n 8 sw_p 8}
+        nets {sw_n {out en dn5} sw_p {out en dp6}} flip {sw_n sw_p} dummies 1} mag
+
+A device's contacts run source, drain, source and so on from its left end, or drain first when the
+device is named in `flip`. An even finger count has the same net at both ends, so an 8-finger switch
+that starts with its source keeps its drain inside, on four contacts, and one that starts with its
+drain puts the drain at both ends. Where two neighbours face each other with the same net they share
+that contact, as sw_n and sw_p share `out` above. Where the facing nets differ, `gap` dummy gates
+stand between them. Every row ends in `dummies` dummy gates at both ends.
+
+Every dummy has its gate on B, so it is off whatever the rails. An end dummy has its inner side on
+the end device's net and its outer side on B, and a gap dummy sits between the two devices' nets,
+with B between gap dummies when there are several. A gap dummy is therefore an off transistor of the
+row's size between two nets, whose leakage you must allow for on a node that holds charge. No dummy
+has both sides on one net, because Magic gives such a device the whole net's area and perimeter,
+its metal included, as drain and source junction (see the design review).
+
+| key | default | rule |
+|---|---|---|
+| device | `sg13_lv_nmos` | `sg13_lv_nmos` (ptap ring) or `sg13_lv_pmos` (ntap ring, the row in the ring's own n-well) |
+| w | `1.0` | width of one finger, at least 0.30 µm (a contact and its Activ surround), at most 100 µm |
+| l | `0.13` | gate length, at least 0.13 µm, at most 50 µm |
+| devices | `{a 2}` | device names (a letter, then letters, digits or underscores), each once, with its finger count from 1 to 256, at most 32 devices; fingers × w × l at most 2000 µm² for each device |
+| nets | `{a {D G S}}` | every device's drain, gate and source nets, in that order; net names like device names, never B; drain and source apart, and the gate not on the source; no two devices on the same gate and the same pair of drain and source |
+| flip | `{}` | the devices that start with their drain |
+| dummies | `1` | dummy gates at each end of the row, at least 1, at most 8 |
+| gap | `1` | dummy gates between neighbours whose facing nets differ, at least 1, at most 8 |
+| ring | `0.5` | guard-ring width, at least 0.30 µm, at most 10 µm |
+
+The row with its dummies holds at most 256 gates and is at most 1000 µm long.
+
+| port | meaning |
+|---|---|
+| each net of `nets` | in the order of first use: the drain, gate and source of each device in turn |
+| B | the ring: the substrate (NMOS) or the row's n-well (PMOS), and every dummy gate |
+
+A device's source that should sit on the ring, such as an output sink's VSS, is its own port, and the
+level above joins it to B.
+
+Each device has one contacted poly bar below the row that joins its gates. The source and drain
+contacts rise in Metal1 to one Metal2 track a net above the row, and nets whose tracks stay 1 µm
+apart share a level. Gate tracks run below the bars, with B's track nearest, which runs across the
+ring at both sides and reaches it through vias. A net that is both a gate and a drain, as in a diode,
+has both its tracks run out to the right of the row and joined there by a Metal3 strap. There is no
+key for the side the gates are contacted from, because a block may place the cell mirrored.
+
+In the hand-written netlist each device is one kit device with `w` equal to fingers × w and `ng`
+equal to fingers, and each dummy is a device of one finger: `XDUM1 N B B B` at an end, where N is
+the end device's net, and `XISO1 A B C B` in a gap between nets A and C.
+
 ## Cells
 
 Each cell has a dict file `cells/NAME.dict` and a netlist `cells/NAME.spice` written by hand from the
 design intent. The sign-off matches the layout against that netlist, so LVS checks the generator.
-Every cell also passes the layout invariants (closed ring, common centroid, end dummies, and the
-unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as described in
+Every cell also passes the layout invariants (closed ring, common centroid, end dummies, the
+unit counts of a mirror, the chain of a ladder and the devices of a row) and the kit's KLayout LVS, as described in
 `doc/layout_checks.md`.
 
 | cell | device | finger W / L (µm) | fingers | units a side | row pattern | dummies an end | area (µm²) | wiring (fF) |
@@ -345,6 +402,7 @@ unit counts of a mirror and the chain of a ladder) and the kit's KLayout LVS, as
 | mirror_odd | sg13_lv_nmos | 1.0 / 0.5 | 2 | R 2, A 3, B 3 | BAARRBBA | 1.0 / 0.5 | 3 | 207.78 | 40.61 |
 | mirror_buf | sg13_lv_pmos | 4.0 / 0.5 | 2 | R 2, A 12, B 1 | AAAAAARBRAAAAAA | none | 8 (R), 48 (A), 4 (B) | 289.35 | 48.74 |
 | mirror_bias | sg13_lv_nmos | 2.0 / 3.0 | 2 | R 4, A to E 4 each | ABRECD / DCERBA / CDARBE / EBRADC | 2.0 / 0.3 | 48 | 1727.03 | 355.47 |
+| mirror_load | sg13_lv_nmos | 7.5 / 0.3 | 2 | R 2, A 2 | ARRA | none | 9 | 104.92 | 16.12 |
 
 mirror_taps is the first tap array (four taps of 32 µm², DR-11), mirror_tail the 1:4 local
 mirror of a PMOS-input buffer's tail (DR-12), mirror_p_casc a PMOS cascode source, and mirror_odd a
@@ -357,11 +415,36 @@ mirror_taps, missed the tap_mismatch row (`doc/bias-schematic.md`). Its area and
 `signoff run` at 8a208f9.
 moscap_p_dense holds the plate area of moscap_p_12 in one row of wide units, which leaves 8.5 %
 less well junction per pF, and is the stage's sampling capacitor.
+mirror_load is the residue buffer's first-stage load, the 1:1 NMOS mirror of 30/0.3 µm a side
+(Xload_d and Xload_o), drawn as a common-centroid mirror rather than in a device row because its
+matching sets the buffer's offset.
+
+| cell | device | finger W / L (µm) | devices and fingers | gap dummies | area (µm²) | wiring (fF) |
+|---|---|---|---|---|---|---|
+| row_n_out | sg13_lv_nmos | 5.0 / 0.2 | rep_n 3, out_n 60 | 0 | 391.03 | 75.92 |
+| row_n_sw | sg13_lv_nmos | 12.5 / 0.13 | sw_n 8, sw_p 8 | 0 | 196.30 | 46.15 |
+| row_n_in | sg13_lv_nmos | 1.0 / 0.13 | fb_sw 4, eq_fb 1, eq_cs 1 | 0 | 40.00 | 4.66 |
+| row_n_hold | sg13_lv_nmos | 1.0 / 0.13 | rep_sw_p 5, rep_sw_n 5, hold 1, sw_g6 2 | 2 | 69.42 | 10.49 |
+| row_n_leg | sg13_lv_nmos | 4.0 / 1.0 | leg_d 2, leg_s 2 | 0 | 104.36 | 8.59 |
+| row_p_out | sg13_lv_pmos | 1.0 / 0.15 | rep_p 1, out_p 20, bias_p 1 | 0 | 121.80 | 20.17 |
+| row_p_tail | sg13_lv_pmos | 5.0 / 0.13 | tail_sw 4 | 0 | 59.94 | 7.98 |
+| row_min | sg13_lv_nmos | 0.3 / 0.13 | a 1, b 1, c 1 | 1 | 32.33 | 3.87 |
+
+The seven buffer rows and mirror_load hold every transistor of `blocks/stage/buffer.spice` that no
+library cell held before: the output sink and its replica, which share a row so that the replica
+tracks the sink at 1/20, the two series switches, which share the output contact, the input-side
+switches of the feedback and equalizing paths, the replica switches with the V1 hold and the
+battery switch, the bias leg (a diode and its sink), the output source with its bias diode and
+replica at its ends, and the tail switch. Each device keeps the buffer netlist's W and L. The
+replica switches are five fingers of 1 µm where the netlist has one of 5 µm, so that they share the
+row of the small switches. The buffer's netlist instantiates these cells when the buffer is laid
+out. row_min is the row at the library's least sizes (0.30 µm fingers, the kit's 0.13 µm length and
+a 0.30 µm ring), with a shared contact, a gap and a diode.
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of `signoff run
-signoff/tomecells.toml` on the cells built by `make`, in the clean-clone `.ci/run` of 758eb22 for
-moscap_p_dense and mirror_buf, of b0ece0c for the other mirrors and the ladders, and of the commits
-that added the other cells before them. For the PMOS
+signoff/tomecells.toml` on the cells built by `make`, in the clean-clone `.ci/run` of 320fb78 for the
+device rows and mirror_load, of 758eb22 for moscap_p_dense and mirror_buf, of b0ece0c for the other
+mirrors and the ladders, and of the commits that added the other cells before them. For the PMOS
 MOSCAP cells the wiring figure includes the well junction that `make wells` adds, at 0.7 V reverse
 bias. The capacitance of the MOSCAP cells against their bias is in `doc/voltage-plan.md`.
 

@@ -251,6 +251,55 @@ the A0 that the row then needs. moscap_p_dense lowers the worst X by 0.005 to 0.
 moscap_p_12, which lowers that A0 by about 0.3 dB. The spread of X is within the 0.05 that the
 linearity row allows.
 
+### Switch junctions as drawn
+
+The residue buffer's switches are now drawn as device rows (`doc/primitives.md`), so their junctions
+can be read from the layout. The study bench `row_junction` holds the extracted cells row_n_sw and
+row_n_in, drives one net with 1 V of AC at 1 MHz while every other port sits at its DC bias, and
+takes the current that flows into the cell's ring. That current carries the junction and the wire
+to the ring, and not the gate overlap, whose current flows into the gate's own source. The switches
+are open (gates at 0 V), `out` and `dn5` sit at 0.60 V and `inp`, which is x4 in the stage, at
+0.30 V.
+
+The hand junction is the kit's PSP junction model evaluated on the drawn diffusion: the bottom area
+AB at CJORBOT = 0.976 fF/µm², the diffusion edge along the field oxide LS at CJORSTI = 0.0253 fF/µm
+and the gate edge LG at CJORGAT = 0.030 fF/µm, each scaled by (1 + V/VBIR)^−P with VBIR = 0.708,
+0.794 and 2.0 V and P = 0.313, 0.274 and 0.542 (tt values of `sg13g2_moslv_parm.lib`). The wire to
+the ring is the capacitor that Magic's extraction gives between the net and B.
+
+| node | drawn diffusion | hand junction (fF) | wire to ring (fF) | hand sum (fF) | extracted, tt / ff_cold / ss_hot (fF) | schematic, tt (fF) |
+|---|---|---|---|---|---|---|
+| dn5, sw_n alone | AB = 4 × 0.38 × 12.5 = 19.0 µm², LS = 3.04 µm, LG = 100 µm, at 0.60 V | 17.98 | 0.48 | 18.45 | 18.61 / 16.89 / 20.70 | 21.74 |
+| inp (x4), eq_fb and eq_cs | AB = 0.38 × 1.0 = 0.38 µm², LS = 0.76 µm, LG = 2 µm, at 0.30 V | 0.41 | 0.18 | 0.59 | 0.59 / 0.55 / 0.65 | 0.74 |
+| out, sw_n and sw_p | AB = 9 × 0.38 × 12.5 = 42.75 µm², LS = 6.84 µm, LG = 225 µm, at 0.60 V | 40.45 | 4.38 | 44.83 | 56.51 / 52.87 / 60.98 | 58.53 |
+
+The extracted figures come from `make study` (`signoff sim signoff/tomecells.toml row_junction
+--corner CORNER`) in the clean-clone `.ci/run` of 320fb78, and the schematic one from the same
+command with `--schematic` at b1096c3, whose bench and cells are the same. The hand sums are at tt.
+
+A series switch is drawn drain first, so its drain on `out` and its source on `dn5` hold the same
+diffusion, eight half regions of 0.38 × 12.5 µm and eight gate edges of 12.5 µm. `dn5`, which no
+other device touches, therefore measures one series switch's drain junction: 18.0 fF by hand and
+18.6 fF extracted, 0.9 % apart. `out` holds both switches and the inner halves of the two end
+dummies. Its further 11.7 fF over the hand sum is the overlap of those dummies' gates, which sit on
+the ring, so their overlap current flows into it (the kit's model gives 5.7 fF of overlap and 2.5 fF
+of fringe a 12.5 µm finger at zero bias). The schematic netlist has no diffusion areas, so the kit's
+model takes its own, with the source at the ends of the fingers. For the series switch that puts
+22.75 µm² on `dn5`, and the schematic's 21.7 fF there stands against the layout's 18.6 fF.
+
+The input-side switches add 0.41 fF of junction and 0.18 fF of wire on x4. The estimate of 2 fF
+for Cpx4 was meant for the stage's input switch (4/0.13 µm, one finger), which is not drawn yet. The
+kit's model gives its drain 4 × 0.34 = 1.36 µm², 1.41 fF at 0.30 V, so x4 holds about 2.0 fF of
+switch with the wire, the estimate.
+
+On x the estimate of 3 fF is low. The vb and SA switches (PMOS, 10/0.13 µm in two fingers) are not
+drawn yet either. By the kit's model for their schematic sizes, x holds the drains of both vb
+switches and both sides of the SA switch, 9.1 µm² with 40 µm of gate edge, which is 8.4 fF at the
+0.30 V below VDD that x sits at in Φ2 (PMOS CJORBOT = 0.863 fF/µm², CJORGAT = 0.027 fF/µm). The
+stage's schematic benches already carry these junctions, because the kit's model adds them, so only
+the hand X of `size.tcl` misses 5.4 fF. On C1 of about 1 pF that lowers the hand gain by about
+0.004 (design review, TC-34).
+
 ## Buffer attempts
 
 Each attempt with the two-stage class has its netlist in `blocks/stage/attempts/` and ran through
