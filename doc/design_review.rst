@@ -730,6 +730,13 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
        (signoff faults in the clean-clone ``.ci/run`` of b0ece0c)
      - not applicable
      - not applicable
+   * - row_drain_on_source
+     - the invariant check (a command fault, no corner)
+     - caught: ``make check-invariants`` fails with "sw_n holds 7 fingers, the dict gives 8" and
+       five more rows (``make check-invariants`` on a patched copy of 63b90e8, and the sign-off's
+       faults check, 4 of 4, on 63b90e8 with the fault added)
+     - not applicable
+     - not applicable
    * - bias_startup_removed
      - the startup bench on the schematic (a command fault, ``make check-startup``)
      - passes: 0.221 µs; caught at ss, −40 °C, 1.08 V with 1000 µs (no start)

@@ -233,6 +233,10 @@ cells and runs `make check-invariants`, which must fail with "ring is one region
 The fault `mirror_unit_taken` (`tests/faults/mirror_unit_taken.patch`) drains the first A unit of a
 mirror's first row onto SRC, so A holds one unit less than its dict gives, and `make check-invariants`
 must fail with "A holds 3 units (6 fingers), the dict gives 4" (mirror_taps and mirror_tail).
+The fault `row_drain_on_source` (`tests/faults/row_drain_on_source.patch`) draws, in every device
+row, the first drain contact of the first device with more than one on that device's source, and
+`make check-invariants` must fail with "sw_n holds 7 fingers, the dict gives 8" (row_n_sw, and five
+other rows with their own devices). row_n_leg and row_min have no such drain and pass.
 
 ## Run times
 
