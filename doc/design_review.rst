@@ -689,7 +689,10 @@ design review's own probes and estimates. None of them has been run again by the
      - medium
      - Mended in the device row, whose dummies all have one side on the ring, after which every
        terminal of row_n_sw carries its own drawn area (``signoff extract``). Not mended yet in
-       the other three primitives, whose post-layout figures on those nets are therefore high.
+       the other three primitives. The extra junction matters only where the dummies' net and the
+       ring differ, as on the tail of the sub-ADC's pair_p_1d pairs, whose ring is on VDD. In the
+       MOSCAP cells, whose dummies sit wholly on their well, and in mirror_bias, mirror_buf and
+       pair_p_narrow as the blocks' netlists place them, the two are one node.
      - ``signoff extract`` on pair_n_1d, mirror_tail and row_n_sw, read by hand; no test yet.
      - Open for diff_pair, mirror_array and moscap_array (extraction of 229f80e).
    * - TC-34
