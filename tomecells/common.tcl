@@ -202,6 +202,37 @@ proc tomecells::gate_bar {x0 x1 ybar} {
     return [list $x0 $x1 [expr {$c0 - $m1_end}] [expr {$c1 + $m1_end}]]
 }
 
+# A row of n gate fingers of w by l over diffusion from x0, yb, the poly reaching down to the bar
+# 0.35 below the diffusion; returns each gate's left edge
+proc tomecells::finger_row {diff x0 yb w l n} {
+    variable gc; variable co; variable co_sur; variable p_ext
+    set e [expr {$gc + $co/2.0 + $co_sur}]
+    set pitch [expr {$l + 2*$gc}]
+    set rw [expr {2*$e + $n*$l + ($n-1)*2*$gc}]
+    rect $diff $x0 $yb [expr {$x0 + $rw}] [expr {$yb + $w}]
+    set gx {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + $e + $i*$pitch}]
+        lappend gx $x
+        rect poly $x [expr {$yb - 0.35}] [expr {$x + $l}] [expr {$yb + $w + $p_ext}]
+    }
+    return $gx
+}
+
+# Runs of equal neighbours in a gate list, each as kind, first and last index
+proc tomecells::gate_runs {gates} {
+    set runs {}
+    set start 0
+    set n [llength $gates]
+    for {set i 1} {$i <= $n} {incr i} {
+        if {$i == $n || [lindex $gates $i] ne [lindex $gates $start]} {
+            lappend runs [list [lindex $gates $start] $start [expr {$i - 1}]]
+            set start $i
+        }
+    }
+    return $runs
+}
+
 # Port label on metal
 proc tomecells::port_label {name layer x0 y0 x1 y1 index} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]

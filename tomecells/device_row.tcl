@@ -190,7 +190,7 @@ proc tomecells::row_levels {spans} {
 }
 
 proc tomecells::device_row_draw {p} {
-    variable co; variable co_sur; variable gc; variable m1_end; variable m1w; variable p_ext
+    variable co; variable co_sur; variable gc; variable m1_end; variable m1w
     variable tw; variable tp; variable ring_gap
     set rows [row_devices $p]
     lassign [row_layout $p $rows] gates nets
@@ -208,23 +208,7 @@ proc tomecells::device_row_draw {p} {
     set ybar -0.35
 
     # diffusion and gates
-    rect $diff 0 0 $rw $w
-    set gx {}
-    for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$e + $i*$pitch}]
-        lappend gx $x
-        rect poly $x $ybar [expr {$x + $l}] [expr {$w + $p_ext}]
-    }
-
-    # gate runs, each on one contacted bar
-    set runs {}
-    set start 0
-    for {set i 1} {$i <= $n} {incr i} {
-        if {$i == $n || [lindex $gates $i] ne [lindex $gates $start]} {
-            lappend runs [list [lindex $gates $start] $start [expr {$i - 1}]]
-            set start $i
-        }
-    }
+    set gx [finger_row $diff 0 0 $w $l $n]
 
     # contact columns
     set cx {}
@@ -237,7 +221,7 @@ proc tomecells::device_row_draw {p} {
     # Bars, and the drops from them to their gate tracks. A dummy bar reaches B through a
     # contact on B that it crosses or runs out to, and drops only where it has none.
     set drops {}
-    foreach run $runs {
+    foreach run [gate_runs $gates] {
         lassign $run kind i0 i1
         lassign [gate_bar [lindex $gx $i0] [expr {[lindex $gx $i1] + $l}] $ybar] b0 b1 m0 m1
         set net [lindex [lsearch -inline -exact -index 0 $rows $kind] 3]

@@ -189,7 +189,7 @@ proc tomecells::mirror_array_check {params} {
 # One diffusion row from x0 with gates (U unit, X dummy) and contact nets. Contacts reach up to
 # the track of their net; dummy gates go to the end contacts, the unit gates to one bar below.
 proc tomecells::mirror_row {diff cont x0 yb w l gates nets tracks} {
-    variable co; variable co_sur; variable gc; variable m1_end; variable m1w; variable p_ext
+    variable co; variable co_sur; variable gc; variable m1_end; variable m1w
     set n [llength $gates]
     set e [expr {$gc + $co/2.0 + $co_sur}]
     set pitch [expr {$l + 2*$gc}]
@@ -198,25 +198,11 @@ proc tomecells::mirror_row {diff cont x0 yb w l gates nets tracks} {
     set ybar [expr {$yb - 0.35}]
 
     # diffusion and gates
-    rect $diff $x0 $yb [expr {$x0 + $rw}] $yt
-    set gx {}
-    for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$x0 + $e + $i*$pitch}]
-        lappend gx $x
-        rect poly $x $ybar [expr {$x + $l}] [expr {$yt + $p_ext}]
-    }
+    set gx [finger_row $diff $x0 $yb $w $l $n]
 
     # runs of unit and dummy gates, each with a bar
-    set runs {}
-    set start 0
-    for {set i 1} {$i <= $n} {incr i} {
-        if {$i == $n || [lindex $gates $i] ne [lindex $gates $start]} {
-            lappend runs [list [lindex $gates $start] $start [expr {$i - 1}]]
-            set start $i
-        }
-    }
     set bar {}
-    foreach run $runs {
+    foreach run [gate_runs $gates] {
         lassign $run kind i0 i1
         lassign [gate_bar [lindex $gx $i0] [expr {[lindex $gx $i1] + $l}] $ybar] x0b x1b m0 m1
         if {$kind eq "X"} {
