@@ -736,8 +736,8 @@ corner from ``signoff sim`` on the patched copy. A fault that survives stays lis
    * - row_drain_on_source
      - the invariant check (a command fault, no corner)
      - caught: ``make check-invariants`` fails with "sw_n holds 7 fingers, the dict gives 8" and
-       five more rows (``make check-invariants`` on a patched copy of 63b90e8, and the sign-off's
-       faults check, 4 of 4, on 63b90e8 with the fault added)
+       five more rows (``make check-invariants`` on a patched copy of 63b90e8, and signoff faults,
+       4 of 4, in the clean-clone ``.ci/run`` of 046023c)
      - not applicable
      - not applicable
    * - bias_startup_removed

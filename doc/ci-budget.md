@@ -84,10 +84,9 @@ and CPU from the `time:` lines, the sign-off checks from their own lines):
 | signoff drc, lvs, pex | each over the 29 cells, side by side with the spec check | 29 | 55, 42, 64 | |
 | sizing | the study benches with `row_junction` at three corners (5.2 to 5.9 s CPU a run) | 15 | 493 | 1,266 |
 
-The fault row_drain_on_source came after that run. With it the sign-off's faults check, run alone
-with `--only faults` on eight cores, took 82 s for its four copies, and in the full run of 320fb78
-the three before it took 42 s.
-The whole run took 1,380 s on eight cores. On two cores the nine cells add about 9 × 9 s of
+The whole run took 1,380 s on eight cores. The fault row_drain_on_source came after it. In the
+clean-clone `.ci/run` of 046023c, with that fault, the sign-off's faults check took 43 s for its
+four copies and the whole run 1,187 s, on the same eight cores with less else running. On two cores the nine cells add about 9 × 9 s of
 KLayout LVS and about 9 × 3.7 s of sign-off DRC, LVS and extraction, 115 s of CPU, and the tests
 about 80 s more, so the measured two-core run grows by about 3 minutes.
 
