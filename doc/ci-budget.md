@@ -86,9 +86,11 @@ and CPU from the `time:` lines, the sign-off checks from their own lines):
 
 The whole run took 1,380 s on eight cores. The fault row_drain_on_source came after it. In the
 clean-clone `.ci/run` of 046023c, with that fault, the sign-off's faults check took 43 s for its
-four copies and the whole run 1,187 s, on the same eight cores. On two cores the nine cells add about 9 × 9 s of
-KLayout LVS and about 9 × 3.7 s of sign-off DRC, LVS and extraction, 115 s of CPU, and the tests
-about 80 s more, so the measured two-core run grows by about 3 minutes.
+four copies and the whole run 1,187 s, on the same eight cores.
+
+On two cores the nine cells add about 9 × 9 s of KLayout LVS and about 9 × 3.7 s of sign-off DRC,
+LVS and extraction, 115 s of CPU, and the tests about 80 s more, so the measured two-core run grows
+by about 3 minutes.
 
 ## Projected items
 
