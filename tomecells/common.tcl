@@ -219,6 +219,14 @@ proc tomecells::finger_row {diff x0 yb w l n} {
     return $gx
 }
 
+# Diffusion, diffusion contact and ring tap of a MOS device
+proc tomecells::mos_layers {device} {
+    if {$device eq "sg13_lv_nmos"} {
+        return {ndiff ndc ptap}
+    }
+    return {pdiff pdc ntap}
+}
+
 # Runs of equal neighbours in a gate list, each as kind, first and last index
 proc tomecells::gate_runs {gates} {
     set runs {}

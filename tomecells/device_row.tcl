@@ -196,11 +196,7 @@ proc tomecells::device_row_draw {p} {
     lassign [row_layout $p $rows] gates nets
     set w [dict get $p w]
     set l [dict get $p l]
-    if {[dict get $p device] eq "sg13_lv_nmos"} {
-        set diff ndiff; set cont ndc; set ring ptap
-    } else {
-        set diff pdiff; set cont pdc; set ring ntap
-    }
+    lassign [mos_layers [dict get $p device]] diff cont ring
     set n [llength $gates]
     set e [expr {$gc + $co/2.0 + $co_sur}]
     set pitch [expr {$l + 2*$gc}]

@@ -76,11 +76,7 @@ proc tomecells::pair_row {p row y0} {
     set l [dict get $p l]
     set f [dict get $p fingers]
     set d [dict get $p dummies]
-    if {[dict get $p device] eq "sg13_lv_nmos"} {
-        set diff ndiff; set cont ndc
-    } else {
-        set diff pdiff; set cont pdc
-    }
+    lassign [mos_layers [dict get $p device]] diff cont
     # gate list
     set gates {}
     for {set i 0} {$i < $d} {incr i} { lappend gates X }

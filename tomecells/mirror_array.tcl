@@ -280,11 +280,7 @@ proc tomecells::mirror_array_draw {p} {
     set d [dict get $p dummies]
     set w [dict get $p w]
     set l [dict get $p l]
-    if {[dict get $p device] eq "sg13_lv_nmos"} {
-        set diff ndiff; set cont ndc; set ring ptap
-    } else {
-        set diff pdiff; set cont pdc; set ring ntap
-    }
+    lassign [mos_layers [dict get $p device]] diff cont ring
     set letters [dict keys $ratio]
     set outputs [lrange $letters 1 end]
 

@@ -47,11 +47,7 @@ proc tomecells::moscap_row {p n yb flip} {
     set l [dict get $p l]
     set d [dict get $p dummies]
     set pmos [expr {[dict get $p device] eq "sg13_lv_pmos"}]
-    if {$pmos} {
-        set diff pdiff; set cont pdc
-    } else {
-        set diff ndiff; set cont ndc
-    }
+    lassign [mos_layers [dict get $p device]] diff cont
     set e [expr {$gc + $co/2.0 + $co_sur}]
     set pitch [expr {$l + 2*$gc}]
     set rw [expr {2*$e + $n*$l + ($n-1)*2*$gc}]
