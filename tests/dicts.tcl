@@ -72,12 +72,12 @@ proc good {name prim params} {
 
 proc bad_file {name key rule} {
     global top
-    refused $name $key $rule [list tomecells::cell_from_file [file join $top tests cell_files $name.dict]]
+    refused $name $key $rule [list tomecells::cell_from_file [file join $top tests cases cell_files $name.dict]]
 }
 
 proc good_file {name} {
     global top
-    written $name $name [list tomecells::cell_from_file [file join $top tests cell_files $name.dict]]
+    written $name $name [list tomecells::cell_from_file [file join $top tests cases cell_files $name.dict]]
 }
 
 # Bounding box of the cell open in the window, microns

@@ -11,6 +11,7 @@ from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches/bias"
 TAPS_POST = "benches/bias.py"
 STARTUP_POST = "benches/startup.py"
@@ -273,7 +274,7 @@ def deck_copy(bench):
         text = handle.read()
     if text.count(DUT + "\n") != 1:
         raise RuntimeError(f"benches/{bench}.sp does not place the bias cell once as {DUT}")
-    text = text.replace(DUT + "\n", f"{DUT}_model\n.include $ROOT/{HERE}/bias_model.spice\n")
+    text = text.replace(DUT + "\n", f"{DUT}_model\n.include $ROOT/{INPUTS}/bias_model.spice\n")
     path = os.path.join(OUT, f"{bench}_deck.sp")
     with open(path, "w") as handle:
         handle.write(text)

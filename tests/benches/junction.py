@@ -8,6 +8,7 @@ from tally import Tally  # noqa: E402
 from run import compare, simulate  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches/junction"
 CELLS = {"row_n_sw": "junction_sw_model", "row_n_in": "junction_in_model"}
 
@@ -24,7 +25,7 @@ def deck_copy(name, cells):
         for k in hits:
             lines[k] = lines[k].rsplit(" ", 1)[0] + " " + model
     # signoff sim runs a bench only if it places a library cell, so one sits idle on ground
-    lines.insert(1, f".include $ROOT/{HERE}/junction_model.spice")
+    lines.insert(1, f".include $ROOT/{INPUTS}/junction_model.spice")
     lines.insert(2, "Xidle 0 0 0 0 mirror_tail")
     path = os.path.join(OUT, f"{name}.sp")
     with open(path, "w") as handle:

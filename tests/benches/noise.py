@@ -11,8 +11,9 @@ from run import simulate  # noqa: E402
 import stage  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches/noise"
-MODEL = f"{HERE}/noise_model.spice"
+MODEL = f"{INPUTS}/noise_model.spice"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches"
 BUFFER = ".include $ROOT/blocks/stage/buffer.spice"
 
@@ -103,18 +104,18 @@ def compare(figures, hand, tolerances):
 def main():
     tally = Tally(HERE)
     cases = [
-        ("test_window", "buffer_window", f"{HERE}/follower.spice", window_figures(),
+        ("test_window", "buffer_window", f"{INPUTS}/follower.spice", window_figures(),
          {"lo_v": 1e-6, "hi_v": 1e-6, "gain": 1e-4, "bend_mv": 0.02, "a0_db": 0.01}),
-        ("test_step", "buffer_step", f"{HERE}/follower.spice", step_figures(),
+        ("test_step", "buffer_step", f"{INPUTS}/follower.spice", step_figures(),
          {"t_on_ns": 0.1, "t_slew_ns": 0.03}),
-        ("test_window_low", "buffer_window", f"{HERE}/follower_low.spice",
+        ("test_window_low", "buffer_window", f"{INPUTS}/follower_low.spice",
          window_figures(0.14, 1.0, (0.12, 0.56)),
          {"lo_v": 1e-6, "hi_v": 1e-6, "gain": 1e-4, "bend_mv": 0.02, "a0_db": 0.01}),
-        ("test_step_low", "buffer_step", f"{HERE}/follower_low.spice", step_figures(0.14, 1.0),
+        ("test_step_low", "buffer_step", f"{INPUTS}/follower_low.spice", step_figures(0.14, 1.0),
          {"t_on_ns": 0.1, "t_slew_ns": 0.03}),
-        ("test_open_loop", "buffer_open_loop", f"{HERE}/amplifier.spice", open_loop_figures(),
+        ("test_open_loop", "buffer_open_loop", f"{INPUTS}/amplifier.spice", open_loop_figures(),
          {"a0_open_db": 0.005, "offset_mv": 0.05, "swing_mv": 0.01}),
-        ("test_no_netlist", "buffer_step", f"{HERE}/missing.spice", None, {}),
+        ("test_no_netlist", "buffer_step", f"{INPUTS}/missing.spice", None, {}),
     ]
     os.makedirs(OUT, exist_ok=True)
     decks = [(name, copy_bench(bench, netlist, name)) for name, bench, netlist, _, _ in cases]

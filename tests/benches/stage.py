@@ -11,10 +11,11 @@ from tally import Tally  # noqa: E402
 from run import simulate  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches/stage"
 POST = "benches/residue.py"
 CLOCKS = ".include $ROOT/benches/stage_clocks.spice"
-MODEL = f"{HERE}/stage_model.spice"
+MODEL = f"{INPUTS}/stage_model.spice"
 FAIL = {"gain": 0.0, "dev_mv": 1000.0}
 
 

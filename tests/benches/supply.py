@@ -11,9 +11,10 @@ from run import simulate  # noqa: E402
 import stage  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches/supply"
 CLOCKS = ".include $ROOT/benches/stage_clocks.spice"
-MODEL = f"{HERE}/supply_model.spice"
+MODEL = f"{INPUTS}/supply_model.spice"
 INSTANCE = re.compile(r"^(\+.*) stage$", re.M)
 DUT = re.compile(r"^Xdut .*\n(\+.*\n)*", re.M)
 

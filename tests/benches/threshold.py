@@ -10,8 +10,9 @@ from stage import OUT, deck_copy, model_copy, unreadable_cases  # noqa: E402
 from stage import run_post as stage_post  # noqa: E402
 
 HERE = "tests/benches"
+INPUTS = "tests/cases/benches"
 POST = "benches/threshold.py"
-MODEL = f"{HERE}/subadc_model.spice"
+MODEL = f"{INPUTS}/subadc_model.spice"
 IDEAL, FIRST_STEP, STEPS = 0.1, 0.0512, 8
 HEADER = f"# ideal_v = {IDEAL}\n# step_v = {FIRST_STEP}\n# steps = {STEPS}\n"
 RESOLUTION_MV = 1e3 * FIRST_STEP / 2 ** (STEPS - 1)

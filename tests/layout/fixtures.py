@@ -360,7 +360,7 @@ def row_dummy_as_finger(name="row_dummy_as_finger"):
 
 # Magic writes rppd without EXTBlock, so drawn ladder fixtures get it as the cells do.
 def drawn_extblock():
-    for path in sorted(glob.glob("tests/layout/cells/*.dict")):
+    for path in sorted(glob.glob("tests/cases/layout/cells/*.dict")):
         if primitive_of(path) != "resistor_ladder":
             continue
         gds = os.path.join(OUT, os.path.basename(path)[:-5] + ".gds")

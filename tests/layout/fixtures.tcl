@@ -4,7 +4,7 @@ set rc [catch {
     set top [file normalize [file join [file dirname [info script]] .. ..]]
     lappend auto_path [file join $top tomecells]
     package require tomecells
-    set here [file join $top tests layout cells]
+    set here [file join $top tests cases layout cells]
     set out [file join $top build tests layout]
     file mkdir [file join $out mag]
 

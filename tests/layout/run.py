@@ -14,6 +14,7 @@ from fixtures import ORIENTATIONS, ORIENTED_FAULTS, oriented_subjects  # noqa: E
 
 FIXTURES = "build/tests/layout"
 HERE = "tests/layout"
+INPUTS = "tests/cases/layout"
 CHECK = [sys.executable, "checks/invariants.py"]
 
 # Hand centroids from the drawn coordinates, um. A row of pair_n_1d or pair_n_2d places gate i
@@ -43,9 +44,9 @@ def fixture(name, cell):
 
 def drawn(name, netlist_cell="pair_n_1d"):
     """A fixture drawn by Magic from its own dict."""
-    args = ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{HERE}/cells/{name}.dict"]
-    if os.path.exists(f"{HERE}/cells/{name}.spice"):
-        args += ["--netlist", f"{HERE}/cells/{name}.spice"]
+    args = ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{INPUTS}/cells/{name}.dict"]
+    if os.path.exists(f"{INPUTS}/cells/{name}.spice"):
+        args += ["--netlist", f"{INPUTS}/cells/{name}.spice"]
     else:
         args += ["--netlist", f"cells/{netlist_cell}.spice", "--subckt", netlist_cell]
     return args + [name]
@@ -53,8 +54,8 @@ def drawn(name, netlist_cell="pair_n_1d"):
 
 def drawn_edit(name, drawn_cell):
     """A fixture edited from a drawn fixture, judged against that fixture's files."""
-    return ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{HERE}/cells/{drawn_cell}.dict",
-            "--netlist", f"{HERE}/cells/{drawn_cell}.spice", "--subckt", drawn_cell, name]
+    return ["--gds", f"{FIXTURES}/{name}.gds", "--dict", f"{INPUTS}/cells/{drawn_cell}.dict",
+            "--netlist", f"{INPUTS}/cells/{drawn_cell}.spice", "--subckt", drawn_cell, name]
 
 
 # arguments of each failing fixture that is also turned and mirrored
@@ -170,12 +171,12 @@ CASES = [
      [("ring", "FAIL", "outer ntap ring is one region with 0 holes")]),
     ("mirror_dummy_left", fixture("mirror_dummy_left", "mirror_tail"), 1,
      [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
-    ("mirror_missing_dict", ["--dict", f"{HERE}/bad/missing.dict", "mirror_taps"], 1,
+    ("mirror_missing_dict", ["--dict", f"{INPUTS}/bad/missing.dict", "mirror_taps"], 1,
      [("read", "FAIL", "missing.dict")]),
     ("mirror_garbled_gds", fixture("garbled", "mirror_taps"), 1, [("read", "FAIL", "garbled.gds")]),
-    ("mirror_no_ratio", ["--dict", f"{HERE}/bad/mirror_no_ratio.dict", "mirror_taps"], 1,
+    ("mirror_no_ratio", ["--dict", f"{INPUTS}/bad/mirror_no_ratio.dict", "mirror_taps"], 1,
      [("read", "FAIL", "the units rule needs the key 'ratio'")]),
-    ("mirror_garbled_ratio", ["--dict", f"{HERE}/bad/mirror_garbled_ratio.dict", "mirror_taps"], 1,
+    ("mirror_garbled_ratio", ["--dict", f"{INPUTS}/bad/mirror_garbled_ratio.dict", "mirror_taps"], 1,
      [("units", "FAIL", "is not a list of letter and count")]),
 
     # resistor ladders
@@ -233,20 +234,20 @@ CASES = [
     ("row_dummy_as_finger", drawn_edit("row_dummy_as_finger", "fx_row_base"), 1,
      [("row", "FAIL", "has its gate on ga between"),
       ("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
-    ("row_order", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{HERE}/bad/fx_row_order.dict",
-                   "--netlist", f"{HERE}/cells/fx_row_base.spice", "fx_row_base"], 1,
+    ("row_order", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{INPUTS}/bad/fx_row_order.dict",
+                   "--netlist", f"{INPUTS}/cells/fx_row_base.spice", "fx_row_base"], 1,
      [("row", "FAIL", "the devices lie in the order a b c, the dict gives a c b")]),
-    ("row_wider", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{HERE}/bad/fx_row_wide.dict",
-                   "--netlist", f"{HERE}/cells/fx_row_base.spice", "fx_row_base"], 1,
+    ("row_wider", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{INPUTS}/bad/fx_row_wide.dict",
+                   "--netlist", f"{INPUTS}/cells/fx_row_base.spice", "fx_row_base"], 1,
      [("row", "FAIL", "is W/L 1.000/0.130 um, not 1.500/0.130")]),
-    ("row_other_type", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{HERE}/bad/fx_row_pmos.dict",
-                        "--netlist", f"{HERE}/cells/fx_row_base.spice", "fx_row_base"], 1,
+    ("row_other_type", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{INPUTS}/bad/fx_row_pmos.dict",
+                        "--netlist", f"{INPUTS}/cells/fx_row_base.spice", "fx_row_base"], 1,
      [("row", "FAIL", "is sg13_lv_nmos, not sg13_lv_pmos")]),
-    ("row_garbled_devices", ["--dict", f"{HERE}/bad/row_garbled_devices.dict", "row_min"], 1,
+    ("row_garbled_devices", ["--dict", f"{INPUTS}/bad/row_garbled_devices.dict", "row_min"], 1,
      [("row", "FAIL", "is not a list of name and finger count")]),
-    ("row_two_nets", ["--dict", f"{HERE}/bad/row_two_nets.dict", "row_min"], 1,
+    ("row_two_nets", ["--dict", f"{INPUTS}/bad/row_two_nets.dict", "row_min"], 1,
      [("row", "FAIL", "nets of 'c' are not three nets")]),
-    ("row_no_nets", ["--dict", f"{HERE}/bad/row_no_nets.dict", "row_min"], 1,
+    ("row_no_nets", ["--dict", f"{INPUTS}/bad/row_no_nets.dict", "row_min"], 1,
      [("read", "FAIL", "the row rule needs the key 'nets'")]),
 
     # labels and files
@@ -263,19 +264,19 @@ CASES = [
      [("read", "FAIL", "top cell 'two_pairs' holds 2 instances of subcells")]),
     ("wrapped_pair", ["--gds", f"{FIXTURES}/wrapped_pair.gds"] + cell_files("pair_n_1d") + ["pair_n_1d"], 1,
      [("read", "FAIL", "top cell 'pair_n_1d' holds 1 instance of a subcell")]),
-    ("missing_dict", ["--dict", f"{HERE}/bad/missing.dict", "pair_n_1d"], 1,
+    ("missing_dict", ["--dict", f"{INPUTS}/bad/missing.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "missing.dict")]),
-    ("garbled_dict", ["--dict", f"{HERE}/bad/bad_braces.dict", "pair_n_1d"], 1,
+    ("garbled_dict", ["--dict", f"{INPUTS}/bad/bad_braces.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "unbalanced braces")]),
-    ("unknown_primitive", ["--dict", f"{HERE}/bad/bad_primitive.dict", "pair_n_1d"], 1,
+    ("unknown_primitive", ["--dict", f"{INPUTS}/bad/bad_primitive.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "no layout rules for primitive 'pair_of_pears'")]),
-    ("quoted_dict", ["--dict", f"{HERE}/bad/quoted.dict", "pair_n_1d"], 1,
+    ("quoted_dict", ["--dict", f"{INPUTS}/bad/quoted.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "quotes and backslashes are not read")]),
-    ("dict_without_dummies", ["--dict", f"{HERE}/bad/no_dummies.dict", "pair_n_1d"], 1,
+    ("dict_without_dummies", ["--dict", f"{INPUTS}/bad/no_dummies.dict", "pair_n_1d"], 1,
      [("read", "FAIL", "the dummies rule needs a count 'dummies N'")]),
-    ("missing_netlist", ["--netlist", f"{HERE}/bad/missing.spice", "pair_n_1d"], 1,
+    ("missing_netlist", ["--netlist", f"{INPUTS}/bad/missing.spice", "pair_n_1d"], 1,
      [("read", "FAIL", "missing.spice")]),
-    ("netlist_without_subckt", ["--netlist", f"{HERE}/bad/no_subckt.spice", "pair_n_1d"], 1,
+    ("netlist_without_subckt", ["--netlist", f"{INPUTS}/bad/no_subckt.spice", "pair_n_1d"], 1,
      [("read", "FAIL", "no '.subckt pair_n_1d' line")]),
 ]
 

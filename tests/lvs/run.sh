@@ -3,6 +3,7 @@
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 here=$root/tests/lvs
+inputs=$root/tests/cases/lvs
 out=$root/build/tests/lvs
 lvs=$root/checks/klayout_lvs.sh
 gds=$root/build/gds
@@ -108,27 +109,27 @@ launch verdict_case match_mirror PASS "netlists match" mirror_taps "$gds/mirror_
 launch verdict_case match_ladder PASS "netlists match" ladder_vth "$gds/ladder_vth.gds" "$root/cells/ladder_vth.spice"
 
 # check the faulty netlists
-launch verdict_case a_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_a_short.spice"
-launch verdict_case b_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_b_short.spice"
-launch verdict_case gate_swap FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_gate_swap.spice"
-launch verdict_case moscap_unit_short FAIL "don't match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_five.spice"
-launch verdict_case mirror_a_short FAIL "don't match" mirror_tail "$gds/mirror_tail.gds" "$here/mirror_tail_a_short.spice"
-launch verdict_case ladder_taps_swapped FAIL "don't match" ladder_vth "$gds/ladder_vth.gds" "$here/ladder_vth_taps_swapped.spice"
+launch verdict_case a_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$inputs/pair_n_1d_a_short.spice"
+launch verdict_case b_finger_short FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$inputs/pair_n_1d_b_short.spice"
+launch verdict_case gate_swap FAIL "don't match" pair_n_1d "$gds/pair_n_1d.gds" "$inputs/pair_n_1d_gate_swap.spice"
+launch verdict_case moscap_unit_short FAIL "don't match" moscap_p_6 "$gds/moscap_p_6.gds" "$inputs/moscap_p_6_five.spice"
+launch verdict_case mirror_a_short FAIL "don't match" mirror_tail "$gds/mirror_tail.gds" "$inputs/mirror_tail_a_short.spice"
+launch verdict_case ladder_taps_swapped FAIL "don't match" ladder_vth "$gds/ladder_vth.gds" "$inputs/ladder_vth_taps_swapped.spice"
 launch verdict_case ladder_no_extblock FAIL "don't match" ladder_vth "$out/inputs/ladder_vth.gds" "$root/cells/ladder_vth.spice"
-launch verdict_case moscap_no_dummies PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$here/moscap_p_6_no_dummies.spice"
+launch verdict_case moscap_no_dummies PASS "netlists match" moscap_p_6 "$gds/moscap_p_6.gds" "$inputs/moscap_p_6_no_dummies.spice"
 
 # check the refused inputs
 launch verdict_case missing_netlist FAIL "not found" pair_n_1d "$gds/pair_n_1d.gds" "$out/inputs/absent.spice"
 launch verdict_case empty_netlist FAIL "has no \.subckt pair_n_1d" pair_n_1d "$gds/pair_n_1d.gds" "$out/inputs/empty.spice"
-launch verdict_case no_subckt FAIL "has no \.subckt pair_n_1d" pair_n_1d "$gds/pair_n_1d.gds" "$here/pair_n_1d_no_subckt.spice"
+launch verdict_case no_subckt FAIL "has no \.subckt pair_n_1d" pair_n_1d "$gds/pair_n_1d.gds" "$inputs/pair_n_1d_no_subckt.spice"
 launch verdict_case other_cell_netlist FAIL "has no \.subckt pair_n_1d" pair_n_1d "$gds/pair_n_1d.gds" "$root/cells/pair_p_1d.spice"
 launch verdict_case missing_gds FAIL "GDS .* not found" pair_n_1d "$out/inputs/absent.gds" "$root/cells/pair_n_1d.spice"
 launch verdict_case text_gds FAIL "run_lvs.py exit [1-9]" pair_n_1d "$out/inputs/pair_n_1d.gds" "$root/cells/pair_n_1d.spice"
 
 # check the CDL rewrite
-launch rewrite_case cdl_rewrite pair_n_1d "$here/pair_n_1d_rewrite.spice" "$here/pair_n_1d_rewrite.cdl"
-launch rewrite_case cdl_shorted moscap_p_6 "$here/moscap_p_6_rewrite.spice" "$here/moscap_p_6_rewrite.cdl"
-launch rewrite_case cdl_resistor ladder_min "$here/ladder_min_rewrite.spice" "$here/ladder_min_rewrite.cdl"
+launch rewrite_case cdl_rewrite pair_n_1d "$inputs/pair_n_1d_rewrite.spice" "$inputs/pair_n_1d_rewrite.cdl"
+launch rewrite_case cdl_shorted moscap_p_6 "$inputs/moscap_p_6_rewrite.spice" "$inputs/moscap_p_6_rewrite.cdl"
+launch rewrite_case cdl_resistor ladder_min "$inputs/ladder_min_rewrite.spice" "$inputs/ladder_min_rewrite.cdl"
 
 wait
 

@@ -2,7 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 set script [file join $top sizing size.tcl]
-set fixtures [file join $here runs]
+set fixtures [file join $top tests cases sizing runs]
 set out [file join $top build tests sizing]
 
 source $script

@@ -11,6 +11,7 @@ from tally import Tally  # noqa: E402
 
 OUT = "build/tests/wells"
 HERE = "tests/wells"
+INPUTS = "tests/cases/wells"
 TOOL = [sys.executable, "checks/well_junction.py"]
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -50,7 +51,7 @@ def fixture(name):
 
 
 def netlist(name):
-    return f"{HERE}/{name}.spice"
+    return f"{INPUTS}/{name}.spice"
 
 
 def add(gds, spice, cell, out, *extra):
@@ -152,7 +153,7 @@ def error_cases():
          "wj_garbled.gds"),
         ("gds_without_cell", add(one, netlist("no_subckt"), "wj_other", f"{OUT}/other_out.spice"),
          "top cell is 'wj_one', expected 'wj_other'"),
-        ("missing_netlist", add(one, f"{HERE}/missing.spice", "wj_one", f"{OUT}/missing_out.spice"),
+        ("missing_netlist", add(one, f"{INPUTS}/missing.spice", "wj_one", f"{OUT}/missing_out.spice"),
          "missing.spice: netlist not found"),
         ("netlist_without_subckt", add(one, netlist("no_subckt"), "wj_one", f"{OUT}/no_subckt_out.spice"),
          "no_subckt.spice: no '.subckt wj_one'"),
@@ -161,7 +162,7 @@ def error_cases():
         ("garbled_netlist", add(one, netlist("garbled"), "wj_one", f"{OUT}/garbled_out.spice"),
          "garbled.spice:3: 'Cw0 B 1.52e-16' is garbled"),
         ("well_net_not_in_netlist", add(one, netlist("wrong_net"), "wj_one", f"{OUT}/wrong_net_out.spice"),
-         "is on net W, which tests/wells/wrong_net.spice does not have"),
+         "is on net W, which tests/cases/wells/wrong_net.spice does not have"),
         ("no_ptap_no_untied_substrate", add(no_ptap, netlist("wj_no_ptap_bare"), "wj_no_ptap",
                                             f"{OUT}/bare_out.spice"), "has no net untied_substrate"),
         ("bias_without_well", add(one, netlist("wj_one"), "wj_one", f"{OUT}/bias_out.spice", "--bias", "B=1.2"),

@@ -99,6 +99,8 @@ of the last run are in `build/signoff/tomecells/`.
 | `blocks/bias/` | the bias cell's netlist: constant-gm loop, tap mirror, cascode bias and start-up |
 | `benches/` | the stage and bias benches with their clocks, loads and post scripts, and the study benches |
 | `sizing/` | the sizing script, its plan entries and the behavioural pipeline |
-| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction and sizing tests and the planted faults |
+| `tests/` | the test scripts by area: the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction, sizing, EXTBlock and bench-measurement tests |
+| `tests/cases/` | every test input the project writes, by area (`layout/`, `cell_files/`, `benches/`, `sizing/`, `wells/`, `lvs/`), and the planted faults' patches in `faults/` |
+| `tests/fixtures/` | files taken from elsewhere, each with its origin in its README (none yet) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the primitives guide, the layout checks guide, the voltage-plan record, the stage's and the bias cell's schematic guides, the CI budget and the design review table |

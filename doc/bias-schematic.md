@@ -147,7 +147,7 @@ run from 18.2 to 37.7 µA against the 25 µA with which the stage's benches were
 
 ## Start-up fault
 
-`tests/faults/bias_startup_removed.patch` removes the start-up branch (Xsense, Xinject and Xhold)
+`tests/cases/faults/bias_startup_removed.patch` removes the start-up branch (Xsense, Xinject and Xhold)
 from a copy. At the three corners the copy still starts in both ramps: in weak inversion the
 loop's gain exceeds one, so the ramp's displacement current and the junctions' leakage are enough
 to start it. At the slow, cold crossing it stays off. The fault's command, `make check-startup`,

@@ -227,13 +227,13 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | ladder_no_extblock | ladder_vth with EXTBlock removed, against its own netlist | LVS fails |
 | cdl_rewrite, cdl_shorted, cdl_resistor | the CDL written for a fixture netlist (MOS, MOSCAP dummies, rppd units and dummies) against a hand-written one | equal |
 
-The planted fault `guard_ring_gap` (`tests/faults/guard_ring_gap.patch`) stops the right side of every
+The planted fault `guard_ring_gap` (`tests/cases/faults/guard_ring_gap.patch`) stops the right side of every
 guard ring 0.2 µm short of the top side. The sign-off's faults check applies it to a copy, rebuilds the
 cells and runs `make check-invariants`, which must fail with "ring is one region with 0 holes".
-The fault `mirror_unit_taken` (`tests/faults/mirror_unit_taken.patch`) drains the first A unit of a
+The fault `mirror_unit_taken` (`tests/cases/faults/mirror_unit_taken.patch`) drains the first A unit of a
 mirror's first row onto SRC, so A holds one unit less than its dict gives, and `make check-invariants`
 must fail with "A holds 3 units (6 fingers), the dict gives 4" (mirror_taps and mirror_tail).
-The fault `row_drain_on_source` (`tests/faults/row_drain_on_source.patch`) draws, in every device
+The fault `row_drain_on_source` (`tests/cases/faults/row_drain_on_source.patch`) draws, in every device
 row, the first drain contact of the first device with more than one on that device's source, and
 `make check-invariants` must fail with "sw_n holds 7 fingers, the dict gives 8" (row_n_sw, and five
 other rows with their own devices). row_n_leg and row_min have no such drain and pass.

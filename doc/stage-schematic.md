@@ -215,7 +215,7 @@ point 5.1 mV from the trip that must be fitted and one at 4.9 mV that must not, 
 (a code 11, a mid-level code, a code that falls back, a missing segment, an input that falls and a
 segment of two points) that must print the failing figures, and a missing file, a garbled line, a line of three
 fields, a file with no points and a NaN, which must stop it. Both decks also run on a test stage
-(`tests/benches/stage_model.spice`) whose residue has known segment slopes, trips, a bend of known
+(`tests/cases/benches/stage_model.spice`) whose residue has known segment slopes, trips, a bend of known
 size and a single pole. The residue deck gives its slopes and its 3.0 mV bend. The settle deck,
 with its Φ1e moved to 0.5 ns before Φ2 ends, reads a pole of τ = 1.70 ns at 8.5 ns, which is
 e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and prints 1.339 %. Two more
@@ -227,7 +227,7 @@ the worse comparator upper or lower, positive or negative, trips 101.5 mV from t
 and 101.7 mV on either side (never flips, so ±1000 mV), an input 15 µV off its search (accepted)
 and 25 µV off (stops the script), a code 11, a level of 0.79 vdd (both fail the row) and 0.81 vdd
 (accepted), an upper trip below the lower one, and nine unreadable records. The deck itself runs
-on a test sub-ADC (`tests/benches/subadc_model.spice`) with trips at +121.3 and −89.9 mV, at +89.9
+on a test sub-ADC (`tests/cases/benches/subadc_model.spice`) with trips at +121.3 and −89.9 mV, at +89.9
 and −121.3 mV, and with the upper trip out of range, and finds each within the 0.4 mV of its
 search. A copy of the deck whose sub-ADC netlist is missing must give no figures. `tests/benches/supply.py`
 (15 cases) gives the supply deck a test stage that draws a 9 ns pulse of 500 µA in each 20 ns
