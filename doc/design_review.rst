@@ -4,8 +4,8 @@ Design review table
 
 This table follows each case of *Design review of the first-release plan* (DR-1 to DR-14), of its
 review of the buffer-class change (DR-15 to DR-17), of its review of the block-layout change
-(DR-18 to DR-22) and of its review of the sub-ADC change (DR-23 to DR-26), and each case the
-project found later (TC-1 onwards) from the failing case to the test or run that covers it.
+(DR-18 to DR-22), of its review of the sub-ADC change (DR-23 to DR-26) and of its review of the
+bias cell in the stage's benches (DR-27 to DR-30), and each case the project found later (TC-1 onwards) from the failing case to the test or run that covers it.
 *The plan* is *tomecells — architecture of the first release*. When you close a case, or when an issue
 changes its state, you update its row here. Severity is high where a row of the specification or a
 planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
@@ -356,6 +356,17 @@ design review's own probes and estimates. None of them has been run again by the
        schematic), so the run could not hold the spec faults. The extraction factor is
        taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer benches) until the
        buffer block is laid out, and the high end overruns the plan.
+   * - DR-30
+     - The faults' patches sat outside ``tests/cases/``, so every ``[[fault]]`` entry pointed outside
+       the folder that holds the test inputs the project writes.
+     - low
+     - The patches move to ``tests/cases/faults/`` with their entries' paths in one commit, and every
+       other test input moves to ``tests/cases/`` by area.
+     - ``signoff run`` catches every fault from the new paths.
+     - Handled. The move is one commit (3d4cd7a); ``signoff run signoff/tomecells.toml --only
+       faults`` at that commit catches 4 of 4 from ``tests/cases/faults/``, and every test suite
+       prints the counts it printed at 2042482 (dicts 271, layout 136, lvs 22, wells 39, sizing 57,
+       extblock 7, benches 6, 19, 26, 15, 12, 63 and 3).
    * - TC-1
      - ``w NaN`` or ``w Inf`` in a dict gave a raw Tcl error that named no key, because Tcl counts NaN
        and Inf as doubles.
