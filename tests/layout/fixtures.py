@@ -214,6 +214,17 @@ def dummy_missing(cell, side, name):
     save(layout, top, name)
 
 
+# A device row's end dummies share one poly pad, so only the outer bar is cut, across the cell.
+def end_bar_cut(cell, side, name):
+    layout, top = load(cell, OUT)
+    row = gates(layout, top)
+    gate = (row[0] if side == "left" else row[-1]).bbox()
+    outline = top.bbox()
+    bar = db.Box(gate.left, outline.bottom, gate.right, outline.top)
+    replace(layout, top, GATPOLY, region(layout, top, GATPOLY) - db.Region(bar))
+    save(layout, top, name)
+
+
 # labels
 def labels_removed(name, keep=None):
     layout, top = load("pair_n_1d")
@@ -386,7 +397,8 @@ def oriented_subjects():
 
 # failing fixtures that must fail alike in every orientation
 ORIENTED_FAULTS = ("gap_side", "fx_mirror_odd_far", "fx_aabb", "ladder_taps_swapped",
-                   "ladder_body_narrowed", "ladder_unit_strapped", "row_drain_moved", "row_dummy_as_finger")
+                   "ladder_body_narrowed", "ladder_unit_strapped", "row_drain_moved", "row_dummy_as_finger",
+                   "fx_row_dummies", "row_dummy_extra_start", "row_dummy_extra_end")
 
 
 def oriented(name, source):
@@ -461,6 +473,10 @@ def main():
     # device rows
     row_drain_moved()
     row_dummy_as_finger()
+
+    # fx_row_dummies with one end dummy cut, two left at the other end
+    end_bar_cut("fx_row_dummies", "right", "row_dummy_extra_start")
+    end_bar_cut("fx_row_dummies", "left", "row_dummy_extra_end")
 
     # every cell and some failing fixtures turned and mirrored
     for name, source in oriented_subjects():
