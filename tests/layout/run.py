@@ -146,6 +146,14 @@ CASES = [
     ("dummy_min_left", fixture("dummy_min_left", "pair_n_min"), 1,
      [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
 
+    # one end dummy more than the dict gives, refused by the device row's rule only
+    ("pair_dummy_extra", fixture("fx_pair_dummies", "pair_n_1d"), 1,
+     [("dummies", "FAIL", "ends in 3 dummy gates at its start and 3 at its end, expected 2 at each")]),
+    ("mirror_dummy_extra", fixture("fx_mirror_dummies", "mirror_tail"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 2 at its end, expected 1 at each")]),
+    ("cap_dummy_extra", fixture("fx_cap_dummies", "moscap_p_6"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 2 at its end, expected 1 at each")]),
+
     # mirror arrays: unit counts, sizes and centroids
     ("mirror_taps_counts", ["mirror_taps"], 0,
      [("units", "PASS", "units R 4, A 4, B 4, C 4, D 4 of 2 fingers of 2.000/2.000 um"),
