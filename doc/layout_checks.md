@@ -45,7 +45,8 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
 | centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the array's centre in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch along the row, or of the row pitch across the rows | mirror_array |
 | units | every output holds exactly its ratio's count × `fingers` unit gates and, with cascodes, as many cascode gates; every unit gate has the dict's `w` and `l` and every cascode gate the cascode's | mirror_array |
-| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array, device_row |
+| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array |
+| dummies, row | the row starts and ends in exactly `dummies` dummy gates, each end counted up to the first gate that is not a dummy, so the gap dummies between devices are not end dummies | device_row |
 | row | every gate that is not a dummy belongs to the device of the dict with its gate net and its pair of drain and source nets, is of the dict's device type and has its `w` and `l`; each device holds exactly its finger count; all gates stand in one diffusion row, each device's fingers side by side, and the devices in the dict's order or its reverse | device_row |
 | ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies, each a plain rectangle of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP through distinct nodes, and each tap Ti is the node i of that chain | resistor_ladder |
 
@@ -56,6 +57,17 @@ dummy wired to a device's gate, whose other side is then on the ring. The order 
 axis on which source and drain flank the gates, and either direction passes, so that the verdict is
 the same in every orientation. With two devices a swapped order cannot be told from a mirrored cell,
 so the order test uses three.
+
+A device row must end in exactly the dict's count of dummies at each end, where the other primitives
+need at least that count. Every end dummy after the first has its gate, both sides and its body on
+B, and the KLayout LVS deck drops such a transistor (see KLayout LVS below), so that LVS cannot
+tell a row drawn with `dummies 2` from one drawn with `dummies 1`. A row with one dummy too many at
+its start fails with both counts:
+
+    row_dummy_extra_start dummies   FAIL  row at y 0.500 ends in 2 dummy gates at its start and 1 at its end, expected 1 at each
+
+That line comes from `checks/invariants.py` at d67d1e3 on the fixture `row_dummy_extra_start` of
+`make test-layout`, judged against fx_row_base's dict and netlist as the case of that name does.
 
 A mirror unit is found by its connections, not by where it was drawn. Its gate is on R, one side of
 its channel is on SRC, and the other side is either an output port or, with cascodes, an inner net
@@ -154,11 +166,14 @@ mismatch, a missing file, a netlist without the cell's subcircuit, a crash or a 
 ## Tests
 
 The fixtures are GDS files made at test time by two generators, because the project commits no GDS.
-`tests/layout/fixtures.tcl` draws pairs and mirrors through the library in Magic, with the pattern
-readers replaced so that it draws the off-centre patterns and wrong counts the dict check refuses. `tests/layout/fixtures.py` edits
-copies of the built cells in KLayout, and writes every pair, mirror, MOSCAP and ladder cell and six
-failing fixtures in eight orientations to `build/tests/layout/orient/`. A case that fails and is listed in `tests/layout/known_misses`
-or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both lists are empty.
+`tests/layout/fixtures.tcl` draws pairs, mirrors, MOSCAP arrays, ladders and device rows through the
+library in Magic, with the pattern readers replaced so that it draws the off-centre patterns and
+wrong counts the dict check refuses. `tests/layout/fixtures.py` edits copies of the built cells and
+of the drawn fixtures in KLayout, and writes every pair, mirror, MOSCAP, ladder and device row cell
+and eleven failing fixtures in eight orientations to `build/tests/layout/orient/`. A case that fails
+and is listed in `tests/layout/known_misses` or `tests/lvs/known_misses` is printed as a miss and
+does not fail CI. The LVS list is empty, and the layout list holds the three cases of an extra end
+dummy in a pair, mirror or MOSCAP array (see Limits).
 
 | case | layout | expected |
 |---|---|---|
@@ -183,6 +198,7 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | cap_ring_in | moscap_p_12 with its ptap ring pulled in 0.56 µm on the left, right and top sides, over the plate well | ring fails, 7.16 µm² of the ring inside the n-well |
 | cap_well_grown | moscap_p_12 with its n-well grown 0.6 µm into the ring | ring fails, the ring inside the n-well |
 | cap_dummy_left, cap_dummy_right | an end dummy removed from moscap_p_6 or moscap_p_12 | dummies fails |
+| pair_dummy_extra, mirror_dummy_extra, cap_dummy_extra | pair_n_1d, mirror_tail and moscap_p_6 drawn with one dummy more at each end than their dicts give, against those dicts | dummies should fail; all three pass and are listed in `tests/layout/known_misses` |
 | mirror_taps_counts, mirror_odd_least, mirror_tail_ring | mirror_taps, mirror_odd, mirror_tail | pass; mirror_odd at the least offset, ±293.33 nm |
 | mirror_tail_diode | mirror_tail, whose reference is diode-connected | pass; R counts as a unit, not a dummy |
 | mirror_a_more, mirror_b_more | ratio R 2 A 2 B 2 drawn ABRARBA (A has one unit more than B) and BARBRAB (B one more than A) | units fails, naming A or B with 3 units where the dict gives 2 |
@@ -203,14 +219,17 @@ or `tests/lvs/known_misses` is printed as a miss and does not fail CI. Both list
 | ladder_unit_strapped | fx_ladder_sparse with Metal1 from the bottom to the top head of unit 4, whose nodes carry no label | ladder fails, unit 4 shorted |
 | ladder_units_bridged | fx_ladder_sparse with Metal1 joining nodes 1 and 3 | ladder fails, units 2 to 3 shorted |
 | mirror_a_end, mirror_b_start | ratio R 2 A 2 B 2 drawn ABRRBA with one more A unit at the right end, or one more B unit at the left | units fails; centroid fails naming only the extra letter, at +2053.33 or −2053.33 nm |
-| row_buffer_cells, row_base | row_n_hold, and fx_row_base (a 3, b 3 and c 2 fingers, a sharing its source with b, a gap dummy before c) | pass |
+| row_buffer_cells, row_base | row_n_hold, and fx_row_base (a 3, b 3 and c 2 fingers, a sharing its source with b, a gap dummy before c) | pass; fx_row_base with one end dummy at each end, its gap dummy not counted |
 | row_finger_fewer, row_finger_more | a drawn with 2 or 4 fingers, judged against fx_row_base's dict | row fails, a holds 2 or 4 fingers where the dict gives 3 |
 | row_drain_moved | fx_row_base with a's second drain contact cut from da's track and joined to db's | row fails, two fingers on ga between s and db and a with 1 finger |
 | row_dummy_as_finger | fx_row_base with the left dummy's bar cut from the ring and joined in poly to a's bar | row fails, a finger on ga between B and da; dummies fails, 0 at the start |
+| row_dummies_two | fx_row_dummies (fx_row_base drawn with `dummies 2`) against its own dict | pass, two end dummies at each end |
+| row_dummy_extra_both, row_dummy_extra_start, row_dummy_extra_end | fx_row_dummies, and fx_row_dummies with the outer bar of its right or left end dummy cut, against fx_row_base's dict (`dummies 1`) | dummies fails, 2 and 2, 2 and 1, or 1 and 2 end dummies where the dict gives 1; row passes |
+| row_dummy_fewer_end, row_dummy_fewer_both | fx_row_dummies with its right outer dummy cut, and fx_row_base, against fx_row_dummies's dict (`dummies 2`) | dummies fails, 2 and 1, or 1 and 1 end dummies where the dict gives 2 |
 | row_order, row_wider, row_other_type | fx_row_base against a dict with the devices in the order a c b, with `w 1.5`, or as PMOS | row fails, naming the order, the W/L or the device type |
 | row_garbled_devices, row_two_nets, row_no_nets | row_min against a cell file whose device list ends in a name, whose c has two nets, or that has no `nets` | row or read fails |
 | orient_CELL | every pair, mirror, MOSCAP, ladder and device row cell turned by 0, 90, 180 and 270°, each also mirrored | each rule's verdict and the exit status equal the unrotated run's |
-| orient_gap_side, orient_fx_mirror_odd_far, orient_fx_aabb, orient_ladder_taps_swapped, orient_ladder_body_narrowed, orient_ladder_unit_strapped, orient_row_drain_moved, orient_row_dummy_as_finger | those failing fixtures in the same eight orientations | each rule's verdict equal to the unrotated run's |
+| orient_gap_side, orient_fx_mirror_odd_far, orient_fx_aabb, orient_ladder_taps_swapped, orient_ladder_body_narrowed, orient_ladder_unit_strapped, orient_row_drain_moved, orient_row_dummy_as_finger, orient_fx_row_dummies, orient_row_dummy_extra_start, orient_row_dummy_extra_end | those failing fixtures in the same eight orientations | each rule's verdict equal to the unrotated run's |
 | no_labels, no_ga_label | every label, or GA, removed | labels fails |
 | empty_gds, garbled_gds, missing_gds, wrong_top_cell | bad layout files | read fails |
 | two_pairs, wrapped_pair | two pair_n_1d instances under a new top cell, and one under a top cell of its own name | read fails, the top cell holds instances |
@@ -261,3 +280,8 @@ units into separate diffusions must end each piece in dummies. The ring rule tak
 region of the GDS as the primitive's ring, so it is run on each primitive's own GDS; a GDS with
 subcells is refused, and a block needs each of its primitives checked on its own until blocks are
 checked with the stage and bias layouts.
+
+The dummies rule of pairs, mirrors and MOSCAP arrays asks for at least `dummies` at each end, so a
+layout with more end dummies than its dict gives passes it (cases pair_dummy_extra,
+mirror_dummy_extra and cap_dummy_extra). A MOSCAP's dummies have all four terminals on W, so the
+KLayout LVS drops an extra one just as it drops a missing one.
