@@ -68,6 +68,9 @@ FAULT_ARGS = {
     "ladder_unit_strapped": drawn_edit("ladder_unit_strapped", "fx_ladder_sparse"),
     "row_drain_moved": drawn_edit("row_drain_moved", "fx_row_base"),
     "row_dummy_as_finger": drawn_edit("row_dummy_as_finger", "fx_row_base"),
+    "fx_row_dummies": drawn_edit("fx_row_dummies", "fx_row_base"),
+    "row_dummy_extra_start": drawn_edit("row_dummy_extra_start", "fx_row_base"),
+    "row_dummy_extra_end": drawn_edit("row_dummy_extra_end", "fx_row_base"),
 }
 
 
@@ -142,6 +145,14 @@ CASES = [
      [("dummies", "FAIL", "ends in 2 dummy gates at its start and 1 at its end, expected 2")]),
     ("dummy_min_left", fixture("dummy_min_left", "pair_n_min"), 1,
      [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
+
+    # one end dummy more than the dict gives, refused by the device row's rule only
+    ("pair_dummy_extra", fixture("fx_pair_dummies", "pair_n_1d"), 1,
+     [("dummies", "FAIL", "ends in 3 dummy gates at its start and 3 at its end, expected 2 at each")]),
+    ("mirror_dummy_extra", fixture("fx_mirror_dummies", "mirror_tail"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 2 at its end, expected 1 at each")]),
+    ("cap_dummy_extra", fixture("fx_cap_dummies", "moscap_p_6"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 2 at its end, expected 1 at each")]),
 
     # mirror arrays: unit counts, sizes and centroids
     ("mirror_taps_counts", ["mirror_taps"], 0,
@@ -223,7 +234,8 @@ CASES = [
       ("ring", "PASS", "17 gates in the hole of a closed ring of their kind, outer ptap ring on B with 1 hole")]),
     ("row_base", drawn("fx_row_base"), 0,
      [("row", "PASS", "fingers a 3, b 3, c 2 of 1.000/0.130 um on their own nets, side by side in the dict's order"),
-      ("labels", "PASS", "ports da ga s db gb dc gc sc B labelled")]),
+      ("labels", "PASS", "ports da ga s db gb dc gc sc B labelled"),
+      ("dummies", "PASS", "1 row, dummy gates at the ends 1+1")]),
     ("row_finger_fewer", drawn_edit("fx_row_fewer", "fx_row_base"), 1,
      [("row", "FAIL", "a holds 2 fingers, the dict gives 3")]),
     ("row_finger_more", drawn_edit("fx_row_more", "fx_row_base"), 1,
@@ -234,6 +246,21 @@ CASES = [
     ("row_dummy_as_finger", drawn_edit("row_dummy_as_finger", "fx_row_base"), 1,
      [("row", "FAIL", "has its gate on ga between"),
       ("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
+    ("row_dummies_two", drawn("fx_row_dummies"), 0,
+     [("dummies", "PASS", "1 row, dummy gates at the ends 2+2")]),
+    ("row_dummy_extra_both", drawn_edit("fx_row_dummies", "fx_row_base"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 2 at its end, expected 1 at each"),
+      ("row", "PASS", "fingers a 3, b 3, c 2")]),
+    ("row_dummy_extra_start", drawn_edit("row_dummy_extra_start", "fx_row_base"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 1 at its end, expected 1 at each"),
+      ("row", "PASS", "fingers a 3, b 3, c 2")]),
+    ("row_dummy_extra_end", drawn_edit("row_dummy_extra_end", "fx_row_base"), 1,
+     [("dummies", "FAIL", "ends in 1 dummy gates at its start and 2 at its end, expected 1 at each"),
+      ("row", "PASS", "fingers a 3, b 3, c 2")]),
+    ("row_dummy_fewer_end", drawn_edit("row_dummy_extra_start", "fx_row_dummies"), 1,
+     [("dummies", "FAIL", "ends in 2 dummy gates at its start and 1 at its end, expected 2 at each")]),
+    ("row_dummy_fewer_both", drawn_edit("fx_row_base", "fx_row_dummies"), 1,
+     [("dummies", "FAIL", "ends in 1 dummy gates at its start and 1 at its end, expected 2 at each")]),
     ("row_order", ["--gds", f"{FIXTURES}/fx_row_base.gds", "--dict", f"{INPUTS}/bad/fx_row_order.dict",
                    "--netlist", f"{INPUTS}/cells/fx_row_base.spice", "fx_row_base"], 1,
      [("row", "FAIL", "the devices lie in the order a b c, the dict gives a c b")]),
