@@ -29,9 +29,6 @@ RULES = {
     "device_row": ("labels", "ring", "row", "dummies"),
 }
 PAIR_GATES = {"diff_pair": ("GA", "GB")}
-# An extra end dummy of a device row has all four terminals on B, and the KLayout LVS deck drops
-# such a device, so the row's end counts must equal the dict's.
-EXACT_DUMMIES = ("device_row",)
 # A MOSCAP's n-well is a plate, so its ring is a ptap ring outside the well whatever the device.
 RING_KIND = {"moscap_array": "ptap", "resistor_ladder": "ptap"}
 # Keys each rule reads from the cell file; the library's defaults are not assumed
@@ -440,7 +437,6 @@ def check_centroid(ex, spec):
 # end-dummy rule
 def check_dummies(ex, spec):
     want = int(spec["params"]["dummies"])
-    exact = spec["primitive"] in EXACT_DUMMIES
     activ = list(ex.layer["activ"].merged().each())
     rows = {}
     for device in ex.devices:
@@ -460,7 +456,9 @@ def check_dummies(ex, spec):
         where = f"row at y {um(box.center().y, ex.dbu):.3f}"
         if lead == len(flags):
             faults.append(f"{where} holds only dummy gates")
-        elif min(lead, tail) < want or (exact and max(lead, tail) > want):
+        # An extra end dummy with all its terminals on one net is dropped by the KLayout LVS
+        # deck, so only the invariant check sees it, and each end must equal the dict's count.
+        elif lead != want or tail != want:
             faults.append(f"{where} ends in {lead} dummy gates at its start and {tail} at its end, "
                           f"expected {want} at each")
     if not rows:

@@ -146,7 +146,7 @@ CASES = [
     ("dummy_min_left", fixture("dummy_min_left", "pair_n_min"), 1,
      [("dummies", "FAIL", "ends in 0 dummy gates at its start and 1 at its end, expected 1")]),
 
-    # one end dummy more than the dict gives, refused by the device row's rule only
+    # one end dummy more than the dict gives
     ("pair_dummy_extra", fixture("fx_pair_dummies", "pair_n_1d"), 1,
      [("dummies", "FAIL", "ends in 3 dummy gates at its start and 3 at its end, expected 2 at each")]),
     ("mirror_dummy_extra", fixture("fx_mirror_dummies", "mirror_tail"), 1,

@@ -45,8 +45,7 @@ gives the ports that must be labelled and the nets that dummy gates are tied to.
 | centroid | the gate-area centroids of the A and B devices lie within one 5 nm grid step of each other in x and in y | diff_pair |
 | centroid, mirror | the gate-area centroid of each output's units, and of the reference's, lies within one grid step of the array's centre in x and in y; where an odd count n in a row (or column) of even length cannot, it lies at exactly the least offset, 1/(2n) of the unit pitch along the row, or of the row pitch across the rows | mirror_array |
 | units | every output holds exactly its ratio's count × `fingers` unit gates and, with cascodes, as many cascode gates; every unit gate has the dict's `w` and `l` and every cascode gate the cascode's | mirror_array |
-| dummies | each diffusion row starts and ends in at least `dummies` dummy gates, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain | diff_pair, moscap_array, mirror_array |
-| dummies, row | the row starts and ends in exactly `dummies` dummy gates, each end counted up to the first gate that is not a dummy, so the gap dummies between devices are not end dummies | device_row |
+| dummies | each diffusion row starts and ends in exactly `dummies` dummy gates, each end counted up to the first gate that is not a dummy, a dummy gate being tied to a net the netlist ties dummy gates to (a gate on its own source or body there), or to both its own source and drain; a device row's gap dummies between devices are not end dummies | diff_pair, moscap_array, mirror_array, device_row |
 | row | every gate that is not a dummy belongs to the device of the dict with its gate net and its pair of drain and source nets, is of the dict's device type and has its `w` and `l`; each device holds exactly its finger count; all gates stand in one diffusion row, each device's fingers side by side, and the devices in the dict's order or its reverse | device_row |
 | ladder | every body lies under EXTBlock (111/0), the cell holds `units` + 2 × `dummies` bodies, each a plain rectangle of `w` × `l`, the dummies at both ends have both heads on the ring's net, the units are joined head to head from BOT to TOP through distinct nodes, and each tap Ti is the node i of that chain | resistor_ladder |
 
@@ -58,11 +57,11 @@ axis on which source and drain flank the gates, and either direction passes, so 
 the same in every orientation. With two devices a swapped order cannot be told from a mirrored cell,
 so the order test uses three.
 
-A device row must end in exactly the dict's count of dummies at each end, where the other primitives
-need at least that count. Every end dummy after the first has its gate, both sides and its body on
-B, and the KLayout LVS deck drops such a transistor (see KLayout LVS below), so that LVS cannot
-tell a row drawn with `dummies 2` from one drawn with `dummies 1`. A row with one dummy too many at
-its start fails with both counts:
+Every primitive must end in exactly the dict's count of dummies at each end. In a device row every
+end dummy after the first has its gate, both sides and its body on B, and a MOSCAP's dummies have
+all four terminals on W. The KLayout LVS deck drops such a transistor (see KLayout LVS below), so
+LVS cannot tell a row drawn with `dummies 2` from one drawn with `dummies 1`, and only this rule
+sees the difference. A row with one dummy too many at its start fails with both counts:
 
     row_dummy_extra_start dummies   FAIL  row at y 0.500 ends in 2 dummy gates at its start and 1 at its end, expected 1 at each
 
@@ -198,7 +197,7 @@ dummy in a pair, mirror or MOSCAP array (see Limits).
 | cap_ring_in | moscap_p_12 with its ptap ring pulled in 0.56 µm on the left, right and top sides, over the plate well | ring fails, 7.16 µm² of the ring inside the n-well |
 | cap_well_grown | moscap_p_12 with its n-well grown 0.6 µm into the ring | ring fails, the ring inside the n-well |
 | cap_dummy_left, cap_dummy_right | an end dummy removed from moscap_p_6 or moscap_p_12 | dummies fails |
-| pair_dummy_extra, mirror_dummy_extra, cap_dummy_extra | pair_n_1d, mirror_tail and moscap_p_6 drawn with one dummy more at each end than their dicts give, against those dicts | dummies should fail; all three pass and are listed in `tests/layout/known_misses` |
+| pair_dummy_extra, mirror_dummy_extra, cap_dummy_extra | pair_n_1d, mirror_tail and moscap_p_6 drawn with one dummy more at each end than their dicts give, against those dicts | dummies fails, one dummy more at each end than the dict gives |
 | mirror_taps_counts, mirror_odd_least, mirror_tail_ring | mirror_taps, mirror_odd, mirror_tail | pass; mirror_odd at the least offset, ±293.33 nm |
 | mirror_tail_diode | mirror_tail, whose reference is diode-connected | pass; R counts as a unit, not a dummy |
 | mirror_a_more, mirror_b_more | ratio R 2 A 2 B 2 drawn ABRARBA (A has one unit more than B) and BARBRAB (B one more than A) | units fails, naming A or B with 3 units where the dict gives 2 |
@@ -281,7 +280,3 @@ region of the GDS as the primitive's ring, so it is run on each primitive's own 
 subcells is refused, and a block needs each of its primitives checked on its own until blocks are
 checked with the stage and bias layouts.
 
-The dummies rule of pairs, mirrors and MOSCAP arrays asks for at least `dummies` at each end, so a
-layout with more end dummies than its dict gives passes it (cases pair_dummy_extra,
-mirror_dummy_extra and cap_dummy_extra). A MOSCAP's dummies have all four terminals on W, so the
-KLayout LVS drops an extra one just as it drops a missing one.
