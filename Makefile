@@ -19,7 +19,8 @@ STUDY      := moscap_cv buffer_window buffer_step buffer_open_loop row_junction
 STAGE      := residue settle threshold threshold_stage supply buffer noise cap_mismatch
 CORNERS    := tt ff_cold ss_hot
 
-.PHONY: all cells wells study stage stage-mc threshold-fine bias bias-mc bias-crossings attempts sizing test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+.PHONY: all cells wells study stage stage-crossings stage-mc threshold-fine bias bias-mc bias-crossings attempts sizing \
+        test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
         check-invariants check-lvs check-startup signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -109,206 +110,70 @@ build/wells/%.spice: build/mag/%.mag checks/well_junction.py
 	  --cell $* --bias $(WELL_BIAS)
 	@mv $@.tmp $@
 
-# study benches at every corner, one run record per bench and corner
-# Each bench runs its corners in turn, because signoff sim empties the bench's run folder, and
-# the benches run side by side.
+# Every bench run below goes through benches/simulate.py, which gives each run its own copy of the
+# configuration with the bench renamed, because signoff sim empties a bench's run folder, and runs
+# JOBS of them side by side (default: the cores of the machine).
+SIM := $(PYTHON) benches/simulate.py $(if $(JOBS),--jobs $(JOBS))
+
+# crossings of the plan: slow and cold, fast and hot at low supply, rppd high with fast
+# transistors and rppd low with slow ones (the last two are corners that the script adds)
+SS_COLD   := --crossing ss_cold ss_hot temp=-40
+CROSSINGS := $(SS_COLD) --crossing ff_hot ff_cold temp=125 vdd=1.08 \
+             --crossing ff_rhigh ff_rhigh --crossing ss_rlow ss_rlow
+
+# study benches on the extracted netlists at every corner, one run record per bench and corner
 study: cells wells
-	@mkdir -p build/study
-	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
-	for bench in $(STUDY); do \
-	    ( rc=0; for corner in $(CORNERS); do \
-	        out=build/study/$$bench.$$corner; \
-	        /usr/bin/time -o $$out.cpu -f '%U %S' \
-	            signoff sim $(CONFIG) $$bench --corner $$corner >$$out.log 2>&1 || rc=1; \
-	        cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	        cp build/signoff/tomecells.sim.$$bench/spec/$$bench/$$corner/run.log $$out.ngspice.log 2>/dev/null; \
-	        { echo "# run: signoff sim $(CONFIG) $$bench --corner $$corner, extracted netlists, commit $$commit, $$(date +%F)"; \
-	          echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
-	          grep "^$$bench $$corner:" $$out.log; } >$$out.txt; \
-	        if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
-	            echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	        else \
-	            cat $$out.log; echo "study: $$bench at $$corner printed no figures"; rc=1; \
-	        fi; \
-	    done; exit $$rc ) & pids="$$pids $$!"; \
-	done; \
-	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+	@$(SIM) --out build/study --benches $(STUDY) --corners $(CORNERS)
 
-# stage benches on the schematic at every corner, one run record per bench and corner
-# Each run gets a copy of the configuration with its [[bench]] entry renamed (the bench named bias
-# shares its name with the cell), because signoff sim empties the bench's run folder, and all of
-# them run side by side. $(1) is the record folder, $(2) the benches.
-RENAME = awk -v b="$(1)" -v t="$(2)" '/^\[\[/ { s = $$0 } s == "[[bench]]" && $$0 == "name = \"" b "\"" { $$0 = "name = \"" t "\"" } { print }'
-
-define corner_runs
-	@mkdir -p $(1)
-	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
-	for bench in $(2); do \
-	    for corner in $(CORNERS); do \
-	        ( out=$(1)/$$bench.$$corner; rc=0; \
-	          $(call RENAME,$$bench,$${bench}_$$corner) $(CONFIG) >$$out.toml; \
-	          /usr/bin/time -o $$out.cpu -f '%U %S' \
-	              signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic >$$out.log 2>&1 || rc=1; \
-	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	          { echo "# run: signoff sim $$out.toml $${bench}_$$corner --corner $$corner --schematic ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
-	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
-	            grep "^$${bench}_$$corner $$corner:" $$out.log | sed "s/^$${bench}_$$corner /$$bench /"; } >$$out.txt; \
-	          if grep -q "^$$bench $$corner: [a-z0-9_]*=" $$out.txt; then \
-	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	          else \
-	              cat $$out.log; echo "$@: $$bench at $$corner printed no figures"; rc=1; \
-	          fi; exit $$rc ) & pids="$$pids $$!"; \
-	    done; \
-	done; \
-	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
-endef
+# stage benches on the schematic at every corner, and at the crossings
+STAGE_CROSSINGS := settle
 
 stage: cells wells
-	$(call corner_runs,build/stage,$(STAGE))
+	@$(SIM) --out build/stage --benches $(STAGE) --corners $(CORNERS) --schematic
+
+stage-crossings: cells wells
+	@$(SIM) --out build/stage --benches $(STAGE_CROSSINGS) $(CROSSINGS) --schematic
 
 # threshold Monte Carlo on the schematic at tt, 50 fixed-seed samples, one run record a bench:
 # the sub-ADC alone (the row's bench) and the whole stage (the study beside it)
 MC_BENCHES := threshold threshold_stage
 
 stage-mc: cells wells
-	@mkdir -p build/stage
-	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); rc=0; \
-	for bench in $(MC_BENCHES); do \
-	    out=build/stage/$$bench.mc; \
-	    sed "s/^name = \"$$bench\"$$/name = \"$${bench}_mc\"/" $(CONFIG) >$$out.toml; \
-	    /usr/bin/time -o $$out.cpu -f '%U %S' \
-	        signoff sim $$out.toml $${bench}_mc --corner tt --schematic --samples 50 >$$out.log 2>&1; run=$$?; \
-	    cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	    { echo "# run: signoff sim $$out.toml $${bench}_mc --corner tt --schematic --samples 50 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
-	      echo "# cpu: $$cpu s, signoff sim and its 50 ngspice runs"; \
-	      grep "^$${bench}_mc tt mismatch:" $$out.log | sed "s/^$${bench}_mc /$$bench /"; } >$$out.txt; \
-	    if [ $$run -eq 0 ] && grep -q "^$$bench tt mismatch: .*error_mv=" $$out.txt; then \
-	        echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	        for sample in build/signoff/tomecells.sim.$${bench}_mc/spec/$${bench}_mc/tt_sample_*; do \
-	            printf '%s ' $${sample##*_}; grep -h '^error_' $$sample/post.log | tr '\n' ' '; echo; \
-	        done | sort -n >$$out.samples.txt; \
-	    else \
-	        cat $$out.log; echo "stage-mc: the $$bench Monte Carlo printed no figures"; rc=1; \
-	    fi; \
-	done; exit $$rc
+	@$(SIM) --out build/stage --benches $(MC_BENCHES) --corners tt --schematic --samples 50 --sample-figures error_
 
 # threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, on copies of the deck and its search, at the
 # nominal point and on the first 10 mismatch samples, one run record each
 FINE_SAMPLES := 10
+FINE_EDITS   := --edit benches/threshold_search.spice '.options reltol=1e-4 ' '.options reltol=1e-5 ' \
+                --edit benches/threshold_search.spice 'tran 50p $$&tend 0 0.2n' 'tran 50p $$&tend 0 0.02n'
 
 threshold-fine: cells wells
-	@mkdir -p build/stage
-	@out=build/stage/threshold_fine; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
-	sed -e 's/^\.options reltol=1e-4 /.options reltol=1e-5 /' -e 's/^\(tran 50p .* 0 \)0\.2n$$/\10.02n/' \
-	    benches/threshold_search.spice >$$out.search.spice; \
-	grep -q '^\.options reltol=1e-5 ' $$out.search.spice && grep -q '^tran 50p .* 0 0\.02n$$' $$out.search.spice \
-	  || { echo "threshold-fine: the search's options or tran line did not change"; exit 1; }; \
-	sed 's#^\.include \$$ROOT/benches/threshold_search\.spice$$#.include $$ROOT/'$$out.search.spice'#' \
-	    benches/threshold.sp >$$out.sp; \
-	grep -q "^\.include \$$ROOT/$$out.search.spice$$" $$out.sp \
-	  || { echo "threshold-fine: the deck does not include the search"; exit 1; }; \
-	{ echo 'include = "$(CONFIG)"'; printf '[[bench]]\nname = "threshold_fine"\ndeck = "%s"\npost = "python3 benches/threshold.py"\n' $$out.sp; } >$$out.toml; \
-	rc=0; \
-	for samples in 0 $(FINE_SAMPLES); do \
-	    record=$$out.$$samples; \
-	    /usr/bin/time -o $$record.cpu -f '%U %S' \
-	        signoff sim $$out.toml threshold_fine --corner tt --schematic --samples $$samples >$$record.log 2>&1; run=$$?; \
-	    cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$record.cpu); \
-	    { echo "# run: signoff sim $$out.toml threshold_fine --corner tt --schematic --samples $$samples (benches/threshold.sp with reltol = 1e-5 and steps of 0.02 ns), commit $$commit, $$(date +%F)"; \
-	      echo "# cpu: $$cpu s, signoff sim and its ngspice runs"; \
-	      grep "^threshold_fine tt" $$record.log; } >$$record.txt; \
-	    if [ $$run -eq 0 ] && grep -q "^threshold_fine tt.*error_mv=" $$record.txt; then \
-	        echo "$$(sed -n 3p $$record.txt) ($$cpu s CPU)"; \
-	    else \
-	        cat $$record.log; echo "threshold-fine: the bench printed no figures with --samples $$samples"; rc=1; \
-	    fi; \
-	done; \
-	for sample in build/signoff/tomecells.sim.threshold_fine/spec/threshold_fine/tt_sample_*; do \
-	    printf '%s ' $${sample##*_}; grep -h '^error_' $$sample/post.log | tr '\n' ' '; echo; \
-	done | sort -n >$$out.samples.txt; exit $$rc
+	@$(SIM) --out build/stage --benches threshold --corners tt --schematic --samples 0 $(FINE_SAMPLES) \
+	    --sample-figures error_ $(FINE_EDITS) --title threshold_fine --record '{title}.{samples}' --samples-record '{title}.samples'
 
 # bias benches on the schematic, one run record per bench and corner (or crossing)
-BIAS      := bias startup bias_supply bias_loop
-CROSSINGS := ss_cold:ss_hot:--at~temp=-40 ff_hot:ff_cold:--at~temp=125~--at~vdd=1.08 \
-             ff_rhigh:ff_rhigh: ss_rlow:ss_rlow:
+BIAS := bias startup bias_supply bias_loop
 
 bias: cells
-	$(call corner_runs,build/bias,$(BIAS))
+	@$(SIM) --out build/bias --benches $(BIAS) --corners $(CORNERS) --schematic
 
 # tap mismatch on the schematic at tt, the row's 100 fixed-seed samples, and each sample's taps
 bias-mc: cells
-	@mkdir -p build/bias
-	@out=build/bias/bias.mc; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
-	$(call RENAME,bias,bias_mc) $(CONFIG) >$$out.toml; \
-	/usr/bin/time -o $$out.cpu -f '%U %S' \
-	    signoff sim $$out.toml bias_mc --corner tt --schematic --samples 100 >$$out.log 2>&1; run=$$?; \
-	cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	{ echo "# run: signoff sim $$out.toml bias_mc --corner tt --schematic --samples 100 ($(CONFIG) with the bench renamed), commit $$commit, $$(date +%F)"; \
-	  echo "# cpu: $$cpu s, signoff sim and its 100 ngspice runs"; \
-	  grep "^bias_mc tt mismatch:" $$out.log | sed "s/^bias_mc /bias /"; } >$$out.txt; \
-	if [ $$run -eq 0 ] && grep -q "^bias tt mismatch: .*tap_dev_pct=" $$out.txt; then \
-	    echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	    for sample in build/signoff/tomecells.sim.bias_mc/spec/bias_mc/tt_sample_*; do \
-	        printf '%s ' $${sample##*_}; grep -h '^tap[0-9]*_ua\|^tap_dev_pct' $$sample/post.log | tr '\n' ' '; echo; \
-	    done | sort -n >$$out.samples.txt; \
-	else \
-	    cat $$out.log; echo "bias-mc: the Monte Carlo printed no figures"; exit 1; \
-	fi
+	@$(SIM) --out build/bias --benches bias --corners tt --schematic --samples 100 --sample-figures 'tap[0-9]*_ua|tap_dev_pct'
 
-# bias benches at the crossings of the plan (slow and cold, fast and hot at low supply, rppd
-# high with fast transistors, rppd low with slow ones); the last two are corners of a copy
+# bias benches at the crossings
 bias-crossings: cells
-	@mkdir -p build/bias
-	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); pids=; \
-	for bench in $(BIAS); do \
-	    for crossing in $(CROSSINGS); do \
-	        ( name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr '~' ' '); \
-	          out=build/bias/$$bench.$$name; rc=0; \
-	          { $(call RENAME,$$bench,$${bench}_$$name) $(CONFIG); \
-	            printf '\n[[corner]]\nname = "ff_rhigh"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nres = "wcs"\n'; \
-	            printf '\n[[corner]]\nname = "ss_rlow"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nres = "bcs"\n'; } >$$out.toml; \
-	          /usr/bin/time -o $$out.cpu -f '%U %S' \
-	              signoff sim $$out.toml $${bench}_$$name --corner $$corner $$at --schematic >$$out.log 2>&1 || rc=1; \
-	          cpu=$$(awk 'END { printf "%.1f", $$1 + $$2 }' $$out.cpu); \
-	          { echo "# run: signoff sim $$out.toml $${bench}_$$name --corner $$corner $$at --schematic ($(CONFIG) with the bench renamed and two corners added), commit $$commit, $$(date +%F)"; \
-	            echo "# cpu: $$cpu s, signoff sim and its ngspice run"; \
-	            grep "^$${bench}_$$name $$corner" $$out.log | sed "s/^$${bench}_$$name [^:]*:/$$bench $$name:/"; } >$$out.txt; \
-	          if grep -q "^$$bench $$name: [a-z0-9_]*=" $$out.txt; then \
-	              echo "$$(sed -n 3p $$out.txt) ($$cpu s CPU)"; \
-	          else \
-	              cat $$out.log; echo "bias-crossings: $$bench at $$name printed no figures"; rc=1; \
-	          fi; exit $$rc ) & pids="$$pids $$!"; \
-	    done; \
-	done; \
-	rc=0; for pid in $$pids; do wait $$pid || rc=1; done; exit $$rc
+	@$(SIM) --out build/bias --benches $(BIAS) $(CROSSINGS) --schematic
 
 # buffer attempts on the study benches, one record an attempt, bench and corner
 ATTEMPTS := $(patsubst blocks/stage/attempts/%.spice,%,$(wildcard blocks/stage/attempts/buffer_2s_*.spice))
 ATTEMPT_BENCHES := buffer_window buffer_step
 
 attempts: cells wells
-	@mkdir -p build/attempts
-	@echo 'include = "$(CONFIG)"' >build/attempts/attempts.toml
-	@for attempt in $(ATTEMPTS); do \
-	    for bench in $(ATTEMPT_BENCHES); do \
-	        sed "s#^.include \$$ROOT/blocks/stage/buffer.spice#.include \$$ROOT/blocks/stage/attempts/$$attempt.spice#" \
-	            benches/$$bench.sp >build/attempts/$$bench.$$attempt.sp; \
-	        printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$bench-$$attempt \
-	            build/attempts/$$bench.$$attempt.sp >>build/attempts/attempts.toml; \
-	    done; \
-	done
-	@rc=0; commit=$$(git rev-parse --short HEAD 2>/dev/null || echo none); \
-	for attempt in $(ATTEMPTS); do \
-	    for bench in $(ATTEMPT_BENCHES); do \
-	        for corner in $(CORNERS); do \
-	            out=build/attempts/$$attempt.$$bench.$$corner; \
-	            signoff sim build/attempts/attempts.toml $$bench-$$attempt --corner $$corner --schematic \
-	                >$$out.log 2>&1 || rc=1; \
-	            { echo "# run: signoff sim build/attempts/attempts.toml $$bench-$$attempt --corner $$corner --schematic, commit $$commit, $$(date +%F)"; \
-	              grep "^$$bench-$$attempt $$corner:" $$out.log; } >$$out.txt; \
-	            sed -n 2p $$out.txt | grep . || { cat $$out.log; rc=1; }; \
-	        done; \
-	    done; \
+	@rc=0; for attempt in $(ATTEMPTS); do \
+	    $(SIM) --out build/attempts --benches $(ATTEMPT_BENCHES) --corners $(CORNERS) --schematic \
+	        --include blocks/stage/buffer.spice blocks/stage/attempts/$$attempt.spice \
+	        --title "{bench}-$$attempt" --record "$$attempt.{bench}.{run}" || rc=1; \
 	done; exit $$rc
 
 # hand sizing beside the study runs
@@ -326,19 +191,12 @@ check-lvs: cells
 
 # startup bench on the bias schematic at every corner and at the slow, cold crossing, against
 # the bias_startup row; the command of the fault bias_startup_removed
-STARTUP_RUNS := tt:tt: ff_cold:ff_cold: ss_hot:ss_hot: ss_cold:ss_hot:--at~temp=-40
+STARTUP_LOGS := $(foreach run,tt ff_cold ss_hot ss_cold,build/check-startup/startup.$(run).log)
 
 check-startup:
-	@mkdir -p build/check-startup
 	@rm -f build/check-startup/*.log
-	@pids=; for item in $(STARTUP_RUNS); do \
-	    name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr '~' ' '); \
-	    $(call RENAME,startup,startup_$$name) $(CONFIG) >build/check-startup/$$name.toml; \
-	    signoff sim build/check-startup/$$name.toml startup_$$name --corner $$corner $$at --schematic \
-	        >build/check-startup/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid; done
-	@$(PYTHON) checks/startup_check.py build/check-startup/*.log
+	@$(SIM) --out build/check-startup --benches startup --corners tt ff_cold ss_hot $(SS_COLD) --schematic; \
+	rc=$$?; $(PYTHON) checks/startup_check.py $(STARTUP_LOGS) && exit $$rc
 
 # sign-off
 signoff: cells wells
