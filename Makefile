@@ -20,7 +20,7 @@ STAGE      := residue settle threshold threshold_stage supply buffer noise cap_m
 CORNERS    := tt ff_cold ss_hot
 
 .PHONY: all cells wells study stage stage-crossings stage-mc threshold-fine bias bias-mc bias-crossings attempts sizing \
-        test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+        test test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches test-sim \
         check-invariants check-lvs check-startup signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -44,7 +44,7 @@ build/mag/%.mag: cells/%.dict $(LIB) tomecells/extblock.py
 # own tests, own layout checks, sign-off, open rows
 test: cells
 	@rc=0; \
-	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches \
+	for target in test-dicts test-layout test-lvs test-wells test-sizing test-extblock test-benches test-sim \
 	              check-invariants check-lvs \
 	              signoff sizing; do \
 	    /usr/bin/time -o build/$$target.time -f '%e %U %S' $(MAKE) --no-print-directory $$target || rc=1; \
@@ -92,6 +92,10 @@ test-benches: cells
 	$(PYTHON) tests/benches/bias.py || rc=1; \
 	$(PYTHON) tests/benches/junction.py || rc=1; \
 	exit $$rc
+
+# simulation script tests on a small divider bench
+test-sim:
+	@$(PYTHON) tests/sim/run.py
 
 # sizing script tests
 test-sizing:
