@@ -26,11 +26,12 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | command | what it does |
 |---|---|
 | `make` | builds every cell, `cells/NAME.dict` to `build/mag/NAME.mag` and `build/gds/NAME.gds`, and prints each build time |
-| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock and bench-measurement tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending`; it prints each step's wall and CPU time |
+| `make test` | runs the bad-dict, layout check, KLayout LVS, well-junction, sizing, EXTBlock, bench-measurement and simulation script tests, the layout invariants and KLayout LVS of every cell, `signoff run signoff/tomecells.toml`, the study benches and the sizing script, then prints the open rows of `signoff/pending`; it prints each step's wall and CPU time |
 | `make wells` | extracts each PMOS MOSCAP cell and adds its n-well junction, `build/wells/NAME.spice`, which the sign-off simulates |
 | `make study` | runs the study benches at tt, ff_cold and ss_hot with `signoff sim` and writes one run record each to `build/study/` |
 | `make sizing` | prints the hand sizing of `sizing/size.tcl` beside the study runs |
 | `make stage` | runs every stage bench on its schematic at the three corners and writes one run record each to `build/stage/` |
+| `make stage-crossings` | runs the settle bench (or the benches in `STAGE_CROSSINGS`) on the stage's schematic at the plan's four crossings and writes `build/stage/BENCH.CROSSING.txt` |
 | `make stage-mc` | runs 50 mismatch samples at tt of the threshold bench (the sub-ADC alone) and of its stage-level study bench, and writes `build/stage/BENCH.mc.txt` and each sample's figures |
 | `make threshold-fine` | runs the threshold bench at tt with reltol = 1e-5 and steps of 0.02 ns, nominal and on 10 mismatch samples, and writes `build/stage/threshold_fine.*.txt` |
 | `make bias` | runs the bias, startup, bias_supply and bias_loop benches on the bias cell's schematic at the three corners and writes one run record each to `build/bias/` |
@@ -40,6 +41,14 @@ are described in `doc/layout_checks.md`, and the state of every design-review ca
 | `make attempts` | runs each buffer attempt of `blocks/stage/attempts/` on the buffer_window and buffer_step benches at the three corners, by hand, and writes one record each to `build/attempts/` |
 | `make check-invariants` | checks every cell's GDS for closed guard rings, common-centroid pairs and mirrors, end dummies, mirror unit counts and ladder chains |
 | `make check-lvs` | matches every cell against its netlist on the kit's KLayout LVS deck |
+
+The simulation targets, from `make study` to `make attempts` and `make check-startup`, go through
+`benches/simulate.py`. It gives each run its own copy of the configuration with the bench renamed,
+because `signoff sim` empties a bench's run folder, and runs as many side by side as the machine has
+cores, or `JOBS` if you set it (`make bias JOBS=4`). A Monte Carlo run takes all of them. Each run
+leaves a record with a `# run:` line (the command and the commit), a `# cpu:` line and the figure
+lines that `signoff sim` printed. A target ends with an error, after writing every other record,
+when a run prints no figures. `python3 benches/simulate.py -h` lists the script's options.
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty HOME.
 
@@ -97,8 +106,8 @@ of the last run are in `build/signoff/tomecells/`.
 | `blocks/stage/` | the stage's netlist, the residue buffer's netlist and the recorded buffer attempts |
 | `blocks/subadc/` | the sub-ADC's netlist: ladder, comparators and latches |
 | `blocks/bias/` | the bias cell's netlist: constant-gm loop, tap mirror, cascode bias and start-up |
-| `benches/` | the stage and bias benches with their clocks, loads and post scripts, and the study benches |
+| `benches/` | the stage and bias benches with their clocks, loads and post scripts, the study benches and the script that runs them outside the sign-off |
 | `sizing/` | the sizing script, its plan entries and the behavioural pipeline |
-| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction and sizing tests and the planted faults |
+| `tests/` | the bad-dict tests, the layout check tests with their fixture generators, the KLayout LVS tests, the well-junction, sizing and simulation script tests and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the primitives guide, the layout checks guide, the voltage-plan record, the stage's and the bias cell's schematic guides, the CI budget and the design review table |

@@ -186,4 +186,12 @@ row's corners change.
     make sizing          # size.tcl, with the Pelgrom estimate beside the Monte Carlo
 
 Each writes one record a run to `build/bias/` (`build/check-startup/` for the last), with the
-command, the commit, the CPU time and the figure line.
+command, the commit, the CPU time and the figure line, and `make bias-mc` writes each sample's
+taps to `build/bias/bias.mc.samples.txt`. The runs go through `benches/simulate.py`, side by side,
+each on a copy of the configuration in which the bench is renamed (the bench bias shares its name
+with the cell, which keeps its own). The crossings are one list in the Makefile, `CROSSINGS`, which
+`make stage-crossings` runs too. Because the locked limits define only the three corners, the
+script adds the two rppd crossings to the copies that need them as corners: ff_rhigh (ff, 1.32 V,
+−40 °C, `res = "wcs"`) and ss_rlow (ss, 1.08 V, 125 °C, `res = "bcs"`). `make check-startup`
+passes the logs `build/check-startup/startup.RUN.log` to `checks/startup_check.py`, and fails if
+a run printed no figures or any settle_us exceeds the row.

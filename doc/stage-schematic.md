@@ -525,23 +525,30 @@ This stays open (TC-23 of the review table) until the stage's layout issue runs 
 
 ## How you rerun it
 
-    make stage           # signoff sim --schematic of every stage bench at tt, ff_cold and ss_hot
-    make stage-mc        # 50 mismatch samples at tt of threshold and threshold_stage
-    make threshold-fine  # the threshold bench at reltol = 1e-5 and 0.02 ns, nominal and 10 samples
-    make sizing          # size.tcl beside the study benches
+    make stage            # signoff sim --schematic of every stage bench at tt, ff_cold and ss_hot
+    make stage-crossings  # the settle bench at the plan's four crossings
+    make stage-mc         # 50 mismatch samples at tt of threshold and threshold_stage
+    make threshold-fine   # the threshold bench at reltol = 1e-5 and 0.02 ns, nominal and 10 samples
+    make sizing           # size.tcl beside the study benches
 
 Run these from the project's root. `make stage` writes one run record a bench and corner to
 `build/stage/BENCH.CORNER.txt` with the command, the commit, the CPU time and the figure line.
 You can give it fewer benches, for example `make stage STAGE="threshold threshold_stage"`.
+`make stage-crossings` writes `build/stage/BENCH.CROSSING.txt` for the crossings ss_cold (ss,
+−40 °C, 1.08 V), ff_hot (ff, 125 °C, 1.08 V), ff_rhigh (rppd high, ff, −40 °C, 1.32 V) and ss_rlow
+(rppd low, ss, 125 °C, 1.08 V), the same list that `make bias-crossings` runs. It runs settle
+unless you name other benches, for example `make stage-crossings STAGE_CROSSINGS="settle residue"`.
 `make stage-mc` writes `build/stage/BENCH.mc.txt` and each sample's figures to
 `build/stage/BENCH.mc.samples.txt`, and `make threshold-fine` writes
-`build/stage/threshold_fine.0.txt`, `threshold_fine.10.txt` and the samples' figures. The runs go
-side by side, each on a copy of the configuration with the bench renamed, because `signoff sim`
-empties a bench's run folder. `make stage` ends with an error while the buffer bench has no figure
-at ss_hot (TC-25), after every other record is written. `make test` runs the residue, settle,
-threshold, supply, buffer and noise benches at the three corners and the threshold Monte Carlo
-inside `signoff run`. cap_mismatch and threshold_stage have no row, so only `make stage` and
-`make stage-mc` run them.
+`build/stage/threshold_fine.0.txt`, `threshold_fine.10.txt` and the samples' figures to
+`threshold_fine.samples.txt`. Every target runs its benches through `benches/simulate.py`, which
+gives each run a copy of the configuration with the bench renamed, because `signoff sim` empties a
+bench's run folder, and runs them side by side, one core each, as many as the machine has cores
+unless you set `JOBS`. A Monte Carlo run takes all of those cores. `make stage` ends with an error
+while the buffer bench has no figure at ss_hot (TC-25), after every other record is written. `make
+test` runs the residue, settle, threshold, supply, buffer and noise benches at the three corners
+and the threshold Monte Carlo inside `signoff run`. cap_mismatch and threshold_stage have no row,
+so only `make stage` and `make stage-mc` run them.
 
 ## Run time
 

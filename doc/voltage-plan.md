@@ -37,12 +37,14 @@ and comparators, comes with the stage netlist.
     make attempts   # the buffer attempts of blocks/stage/attempts/ on buffer_window and buffer_step
 
 `make study` writes one run record a bench and corner to `build/study/BENCH.CORNER.txt`, with the
-command, the commit, the CPU time and the figure line that `signoff sim` printed. The benches run
-side by side and each runs its corners in turn. `size.tcl` reads those records and the plan entries
-in `sizing/plan.tcl`, prints each hand figure beside its ngspice figure and the run record it came
-from, and stops with an error on a missing or garbled record. Both run in `make test`. `make
-attempts` is run by hand. It writes a copy of each bench that includes an attempt's netlist in place
-of the buffer, and records to `build/attempts/`.
+command, the commit, the CPU time and the figure line that `signoff sim` printed. It runs the
+benches through `benches/simulate.py`, every bench and corner side by side on its own copy of the
+configuration with the bench renamed, as many at once as the machine has cores unless you set
+`JOBS`. `size.tcl` reads those records and the plan entries in `sizing/plan.tcl`, prints each hand
+figure beside its ngspice figure and the run record it came from, and stops with an error on a
+missing or garbled record. Both run in `make test`. `make attempts` is run by hand, one attempt
+after another. It runs each bench on a copy that includes the attempt's netlist in place of
+`blocks/stage/buffer.spice`, and writes the records `build/attempts/ATTEMPT.BENCH.CORNER.txt`.
 
 Unless a table says otherwise, every figure below comes from `make study` and `make sizing` in the
 clean-clone `.ci/run` of commit 37cdeb3 on 2026-12-20, on the extracted netlists of the cells (Magic,
