@@ -30,12 +30,21 @@ Vrefp vrefp 0 pwl(0 {vrefp} {tstep} {vrefp} {tstep+tramp} {vrefp+dstep})
 Vrefn vrefn 0 pwl(0 {vrefn} {tstep} {vrefn} {tstep+tramp} {vrefn+dstep})
 Vcm vcm 0 pwl(0 {vcm} {tstep} {vcm} {tstep+tramp} {vcm+dstep})
 Vb vb 0 {vb}
-Itap_p ibufp 0 {itap}
-Itap_n ibufn 0 {itap}
 
 * device under test
 Xdut vdd vss vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0 stage
+
+* bias cell on the stage's supply: taps 1 and 2 into the stage's buffers, 3 and 4 into diode loads
+.include $ROOT/benches/tap_load.spice
+Xbias vdd vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibufp tap1 0
+Vtap2 ibufn tap2 0
+Vtap3 spare3 tap3 0
+Vtap4 spare4 tap4 0
+Xspare3 spare3 vdd tap_load
+Xspare4 spare4 vdd tap_load
+.include $ROOT/benches/bias_check.spice
 
 .control
 set noaskquit

@@ -18,14 +18,22 @@ Bvinp vinp 0 v = {vcm} + 0.5*v(vin)
 Bvinn vinn 0 v = {vcm} - 0.5*v(vin)
 
 * device under test
-Xsup vdd vrefp vrefn vcm vb ibufp ibufn stage_supply
+Xsup vdd vrefp vrefn vcm vb stage_supply
 Xdut vdd vss vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0 stage
 
 * load: a second stage in antiphase on its own supply and references
-Xsup_load vdd_load vrefp_load vrefn_load vcm_load vb_load ibufp_load ibufn_load stage_supply
+Xsup_load vdd_load vrefp_load vrefn_load vcm_load vb_load stage_supply
 Xload vdd_load vss resp resn vrefp_load vrefn_load vcm_load vb_load phi2 phi2b phi2e phi2eb phi1 phi1b
 + ibufp_load ibufn_load resp_load resn_load d1_load d0_load stage
+
+* bias cell on the stage's supply: taps 1 and 2 into the stage's buffers, 3 and 4 into the load's
+Xbias vdd vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibufp tap1 0
+Vtap2 ibufn tap2 0
+Vtap3 ibufp_load tap3 0
+Vtap4 ibufn_load tap4 0
+.include $ROOT/benches/bias_check.spice
 
 .control
 set noaskquit

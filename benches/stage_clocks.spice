@@ -1,6 +1,6 @@
 * Stage clocks and references
 .param per=20n tr=100p tph=9n tearly=0.3n tgap=1n
-.param vcm=0.30 vrefp=0.50 vrefn=0.10 vb=0.90 itap=25u
+.param vcm=0.30 vrefp=0.50 vrefn=0.10 vb=0.90
 .param tfreeze=1
 
 * Phi1 is already high at time 0, so the operating point starts with the comparators in reset.
@@ -20,13 +20,11 @@ Bphi2e phi2e 0 v = time < {tfreeze} ? v(p2e) : {vdd}
 Bphi2eb phi2eb 0 v = time < {tfreeze} ? {vdd} - v(p2e) : 0
 .ends
 
-* supply, references, vcm, vb and bias taps of one stage
-.subckt stage_supply VDD vrefp vrefn vcm vb ibufp ibufn
+* supply, references, vcm and vb of one stage
+.subckt stage_supply VDD vrefp vrefn vcm vb
 Vdd VDD 0 {vdd}
 Vrefp vrefp 0 {vrefp}
 Vrefn vrefn 0 {vrefn}
 Vcm vcm 0 {vcm}
 Vb vb 0 {vb}
-Itap_p ibufp 0 {itap}
-Itap_n ibufn 0 {itap}
 .ends

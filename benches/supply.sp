@@ -12,7 +12,6 @@ Supply current of the stage over whole conversion cycles
 * 0.5 is added inside floor, because -5/5 evaluates just below -1 and floor then gives -2.
 .func level(n) {n - nlev*floor((n + 0.5)/nlev)}
 .csparam per={per}
-.csparam itap={itap}
 .csparam t0={nwarm*per}
 .csparam t1={(nwarm+nlev)*per}
 
@@ -26,24 +25,32 @@ Bvin vin 0 v = {-vfs} + {dv}*(level(floor(time/{per}) - {nwarm} - 1)
 Bvinp vinp 0 v = {vcm} + 0.5*v(vin)
 Bvinn vinn 0 v = {vcm} - 0.5*v(vin)
 
-* DUT supply, references and bias taps
+* DUT supply and references
 * These are stage_supply's sources written out, so that each current can be read by name.
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 {vrefp}
 Vrefn vrefn 0 {vrefn}
 Vcm vcm 0 {vcm}
 Vb vb 0 {vb}
-Itap_p ibufp 0 {itap}
-Itap_n ibufn 0 {itap}
 
 * device under test
 Xdut vdd vss vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0 stage
 
 * load: a second stage in antiphase on its own supply and references
-Xsup_load vdd_load vrefp_load vrefn_load vcm_load vb_load ibufp_load ibufn_load stage_supply
+Xsup_load vdd_load vrefp_load vrefn_load vcm_load vb_load stage_supply
 Xload vdd_load vss resp resn vrefp_load vrefn_load vcm_load vb_load phi2 phi2b phi2e phi2eb phi1 phi1b
 + ibufp_load ibufn_load resp_load resn_load d1_load d0_load stage
+
+* Bias cell on the stage's supply, so that Vdd carries both, with its own share sensed: taps 1
+* and 2 into the stage's buffers, 3 and 4 into the load's.
+Vdd_bias vdd vdd_bias 0
+Xbias vdd_bias vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibufp tap1 0
+Vtap2 ibufn tap2 0
+Vtap3 ibufp_load tap3 0
+Vtap4 ibufn_load tap4 0
+.include $ROOT/benches/bias_check.spice
 
 .control
 set noaskquit
@@ -57,12 +64,17 @@ meas tran q_refp integ i(Vrefp) from=$&t0 to=$&t1 > /dev/null
 meas tran q_refn integ i(Vrefn) from=$&t0 to=$&t1 > /dev/null
 meas tran q_cm integ i(Vcm) from=$&t0 to=$&t1 > /dev/null
 meas tran q_b integ i(Vb) from=$&t0 to=$&t1 > /dev/null
+meas tran q_bias integ i(Vdd_bias) from=$&t0 to=$&t1 > /dev/null
+meas tran q_tap1 integ i(Vtap1) from=$&t0 to=$&t1 > /dev/null
+meas tran q_tap2 integ i(Vtap2) from=$&t0 to=$&t1 > /dev/null
 let window = t1 - t0
 let idd = -q_dd/window
 let irefp = -q_refp/window
 let irefn = -q_refn/window
 let icm = -q_cm/window
 let ib = -q_b/window
+let ibias = q_bias/window
+let itaps = (q_tap1 + q_tap2)/window
 
 * A source that sinks on average counts zero, so the ladder current is counted once, at vrefp.
 let refs = max(irefp, 0) + max(irefn, 0) + max(icm, 0) + max(ib, 0)
@@ -73,9 +85,13 @@ let vrefp_ua = irefp*1e6
 let vrefn_ua = irefn*1e6
 let vcm_ua = icm*1e6
 let vb_ua = ib*1e6
+let bias_ua = ibias*1e6
+let taps_ua = itaps*1e6
+let stage_ma = (idd - ibias)*1e3
 
-* The DUT's supply carries both tap currents, so less than that means no DUT is connected.
-if idd > 2*itap
+* The stage's share of the supply carries both of its tap currents, so less than that means no
+* DUT is connected.
+if idd - ibias > itaps
     echo "current_ma = $&current_ma"
     echo "idd_ma = $&idd_ma"
     echo "refs_ua = $&refs_ua"
@@ -83,8 +99,11 @@ if idd > 2*itap
     echo "vrefn_ua = $&vrefn_ua"
     echo "vcm_ua = $&vcm_ua"
     echo "vb_ua = $&vb_ua"
+    echo "stage_ma = $&stage_ma"
+    echo "bias_ua = $&bias_ua"
+    echo "taps_ua = $&taps_ua"
 else
-    echo "error: the DUT draws $&idd_ma mA, less than its two tap currents"
+    echo "error: the DUT draws $&stage_ma mA, less than its two tap currents of $&taps_ua uA"
     quit 1
 end
 
