@@ -3,7 +3,7 @@ Residue buffer open-loop gain with the loop broken, in phi2 after a phi1 preset
 .include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
-.param vcm=0.30 vb=0.90 itap=25u delta=0.5m
+.param vcm=0.30 vb=0.90 delta=0.5m
 .param tfirst=11n tr=100p tread=600n
 .csparam vcm={vcm}
 .csparam delta={delta}
@@ -20,7 +20,6 @@ Veq eq 0 pwl(0 {vdd} {tfirst-0.5n} {vdd} {tfirst-0.5n+tr} 0)
 * closed-loop copy sets the output level
 Vddc vddc 0 {vdd}
 Vin in 0 {vcm}
-Ic ibc 0 {itap}
 Xclosed vddc vss in closed closed ibc en enb eq buffer
 Xlc closed vbw buffer_load
 
@@ -30,13 +29,23 @@ Einn inn 0 closed 0 1
 Vinp inp 0 {vcm+delta}
 Vinm inm 0 {vcm-delta}
 Vddp vddp 0 {vdd}
-Ip ibp 0 {itap}
 Xplus vddp vss inp inn outp ibp en enb eq buffer
 Xlp outp vbw buffer_load
 Vddm vddm 0 {vdd}
-Im ibm 0 {itap}
 Xminus vddm vss inm inn outm ibm en enb eq buffer
 Xlm outm vbw buffer_load
+
+* Bias cell on a supply of its own, as in the other buffer benches. Taps 1 to 3 feed the
+* closed-loop copy and the two open-loop copies, tap 4 a diode load.
+.include $ROOT/benches/tap_load.spice
+Vddb vddb 0 {vdd}
+Xbias vddb vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibc tap1 0
+Vtap2 ibp tap2 0
+Vtap3 ibm tap3 0
+Vtap4 spare4 tap4 0
+Xspare4 spare4 vddb tap_load
+.include $ROOT/benches/bias_check.spice
 
 .control
 tran 100p $&tread

@@ -3,7 +3,7 @@ Residue buffer settling after a full-scale residue of the opposite sign
 .include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
-.param vcm=0.30 span=0.2 vb=0.90 itap=25u
+.param vcm=0.30 span=0.2 vb=0.90
 .csparam vcm={vcm}
 .csparam span={span}
 
@@ -36,7 +36,6 @@ Beq3 eq3 0 v = min(v(enb3), v(eq))
 Beq4 eq4 0 v = min(v(enb4), v(eq))
 Vins ins 0 pulse({vcm-span} {vcm+span} {tfirst} {tr} {tr} {per-tr} {2*per})
 Vdds vdds 0 {vdd}
-Is ibs 0 {itap}
 Xs vdds vss ins outs outs ibs en enb eq buffer
 Xls outs vbw buffer_load
 Ss outs old enb 0 hold_sw
@@ -56,7 +55,6 @@ Vin3 in3 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 + {tfirst+1*per} {vcm+span} {tfirst+1*per+tr} {vcm-span} {tfirst+2*per} {vcm-span}
 + {tfirst+2*per+tr} {vcm+span} {tfirst+3*per} {vcm+span} {tfirst+3*per+tr} {vcm-span})
 Vdd3 vdd3 0 {vdd}
-I3 ib3 0 {itap}
 X3 vdd3 vss in3 out3 out3 ib3 en3 enb3 eq3 buffer
 Xl3 out3 vbw buffer_load
 S3 out3 old enb3 0 hold_sw
@@ -79,10 +77,21 @@ Vin4 in4 0 pwl(0 {vcm-span} {tfirst+0*per} {vcm-span} {tfirst+0*per+tr} {vcm+spa
 + {tfirst+2*per+tr} {vcm+span} {tfirst+3*per} {vcm+span} {tfirst+3*per+tr} {vcm-span}
 + {tfirst+4*per} {vcm-span} {tfirst+4*per+tr} {vcm+span})
 Vdd4 vdd4 0 {vdd}
-I4 ib4 0 {itap}
 X4 vdd4 vss in4 out4 out4 ib4 en4 enb4 eq4 buffer
 Xl4 out4 vbw buffer_load
 S4 out4 old enb4 0 hold_sw
+
+* Bias cell on a supply of its own, so that each copy's supply still carries its buffer and tap
+* alone. Taps 1 to 3 feed the cycling copy and the two held copies, tap 4 a diode load.
+.include $ROOT/benches/tap_load.spice
+Vddb vddb 0 {vdd}
+Xbias vddb vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibs tap1 0
+Vtap2 ib3 tap2 0
+Vtap3 ib4 tap3 0
+Vtap4 spare4 tap4 0
+Xspare4 spare4 vddb tap_load
+.include $ROOT/benches/bias_check.spice
 
 .control
 tran 50p $&tend
@@ -125,6 +134,11 @@ let ioff_ua = -ioff*1e6
 let idd_ua = -imean*1e6
 echo "ioff_ua = $&ioff_ua"
 echo "idd_ua = $&idd_ua"
+
+* supply current of the bias cell's own branches over the same cycles
+meas tran ibias avg i(Vddb) from=$&tm0 to=$&tm1 > /dev/null
+let bias_ua = -ibias*1e6
+echo "bias_ua = $&bias_ua"
 
 * CPU time of this ngspice process
 shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"

@@ -3,7 +3,7 @@ Residue buffer window and gain in unity gain at the stage's clock
 .include $ROOT/benches/buffer_load.spice
 .options reltol=1e-4
 
-.param vcm=0.30 span=0.2 vb=0.90 itap=25u
+.param vcm=0.30 span=0.2 vb=0.90
 .csparam vcm={vcm}
 .csparam span={span}
 
@@ -32,7 +32,6 @@ Veq eq 0 pulse({vdd} 0 {tfirst-tgap} {tr} {tr} {tp2+2*tgap} {per})
 * window copy: the input steps in the middle of phi1
 Vddw vddw 0 {vdd}
 Bw inw 0 v = {vstart} + {vstep}*floor((time - {tfirst} + {per/2})/{per})
-Iw ibw 0 {itap}
 Xw vddw vss inw outw outw ibw en enb eq buffer
 Xlw outw vbw buffer_load
 
@@ -49,9 +48,21 @@ Venbc enbc 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tr} 0)
 Beqc eqc 0 v = min(v(enbc), v(eq))
 Vinc inc 0 pwl(0 {vcm} {tcin} {vcm} {tcin+tr} {vcm+dvin})
 Vddc vddc 0 {vdd}
-Ic ibc 0 {itap}
 Xc vddc vss inc outc outc ibc enc enbc eqc buffer
 Xlc outc vbw buffer_load
+
+* Bias cell on a supply of its own, so that each copy's supply still carries its buffer and tap
+* alone. Tap 1 feeds the window copy, tap 2 the input capacitance copy, taps 3 and 4 diode loads.
+.include $ROOT/benches/tap_load.spice
+Vddb vddb 0 {vdd}
+Xbias vddb vss tap1 tap2 tap3 tap4 bias
+Vtap1 ibw tap1 0
+Vtap2 ibc tap2 0
+Vtap3 spare3 tap3 0
+Vtap4 spare4 tap4 0
+Xspare3 spare3 vddb tap_load
+Xspare4 spare4 vddb tap_load
+.include $ROOT/benches/bias_check.spice
 
 .control
 tran 50p $&tend
