@@ -68,9 +68,8 @@ dict set plan tap_overdrive_v 0.18
 # bias cell and ladder
 dict set plan taps 4
 # Taps 1 and 2 bias the stage's buffers and are counted in the buffers' measured current.
-# Taps 3 and 4 feed the load stage from its own supply.
+# Taps 3 and 4 feed the load stage from its own supply. The cell's own branches are measured
+# on buffer_step (bias_ua).
 dict set plan supply_taps 2
-dict set plan bias_branches 2
-dict set plan bias_branch_ua 20
 # ladder of four rppd units across vrefp and vrefn
 dict set plan ladder_ohm 40000

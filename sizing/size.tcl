@@ -31,6 +31,7 @@ namespace eval size {
         buffer_window    tau                   tau_ns
         buffer_window    ion                   ion_ua
         buffer_window    cl                    cl_ff
+        buffer_window    window_tap            tap_ua
         buffer_step      settle_dn             settle_dn_pct
         buffer_step      settle_up             settle_up_pct
         buffer_step      settle                settle_pct
@@ -38,6 +39,8 @@ namespace eval size {
         buffer_step      slew                  t_slew_ns
         buffer_step      ioff                  ioff_ua
         buffer_step      idd                   idd_ua
+        buffer_step      tap                   tap_ua
+        buffer_step      bias                  bias_ua
         buffer_open_loop a0_open_db            a0_open_db
         buffer_open_loop offset                offset_mv
         buffer_open_loop swing                 swing_mv
@@ -47,7 +50,7 @@ namespace eval size {
     variable cap_cells {moscap_p_12 moscap_p_dense}
 
     # figures that divide or set a time constant, so zero or less is garbled
-    variable positive_figures {c12_lo_ff c12_mid_ff c12_hi_ff cd_lo_ff cd_mid_ff cd_hi_ff tau_ns}
+    variable positive_figures {c12_lo_ff c12_mid_ff c12_hi_ff cd_lo_ff cd_mid_ff cd_hi_ff tau_ns tap_ua}
 
     # bounds from the specification and the design review
     variable bounds {
@@ -69,7 +72,7 @@ namespace eval size {
         buffer_output_ua buffer_miller_ff buffer_gm_id buffer_turn_on_ns
         load_caps load_wells load_wiring_ff cox_ff_um2 comparator_w_um comparator_l_um
         comparator_pairs comparator_ua avt_mv_um abeta_pct_um tap_gate_um2 tap_overdrive_v taps
-        bias_branches bias_branch_ua ladder_ohm supply_taps
+        ladder_ohm supply_taps
     }
 
     variable boltzmann 1.380649e-23
@@ -440,7 +443,7 @@ proc size::print_dnl {} {
             [dnl_of_a0 $a0 $comparators $bits] [measured swing $corner] [measured offset $corner]]
         run_line buffer_open_loop $corner
     }
-    puts "The stage's own residue gain comes from the residue testbench (residue.gain), not run yet."
+    puts "The stage's own residue gain comes from the residue testbench (residue.gain), in doc/stage-schematic.md."
 }
 
 # Print the load and the two-stage settling budget of a buffer output
@@ -451,6 +454,7 @@ proc size::print_settling {} {
     set residue [expr {$step / 2.0}]
     set allowed [expr {[bound settle_error_pct] / 100.0 * $residue}]
     set tail [planned buffer_tail_ua]
+    set gain [planned buffer_mirror_gain]
     set miller [planned buffer_miller_ff]
     set gm_id [planned buffer_gm_id]
     set turn_on [planned buffer_turn_on_ns]
@@ -463,18 +467,21 @@ proc size::print_settling {} {
     puts [format "UGB of eq. 6.10 for reference: %.1f MHz" [expr {$ugb / 1e6}]]
     puts [format "Step %.2f V at one output, allowed error %.2f mV, ln(step/error) = %.2f" \
         $step [expr {$allowed * 1e3}] [expr {log($step / $allowed)}]]
-    puts [format "Two stages: tail %.0f uA, Cc %.0f fF (estimate), gm/Id %.1f /V (gm1 %.3f mS),\
-        turn-on budget %.2f ns" $tail $miller $gm_id [expr {$gm_id * $tail / 2.0 * 1e-3}] $turn_on]
+    puts [format "Two stages: tail %.0f uA by the plan (x%g mirror), Cc %.0f fF (estimate), gm/Id %.1f /V\
+        (gm1 %.3f mS), turn-on budget %.2f ns" $tail $gain $miller $gm_id \
+        [expr {$gm_id * $tail / 2.0 * 1e-3}] $turn_on]
     puts "Load: next stage's [planned load_caps] capacitors at their largest C, [planned load_wells]\
           wells, [planned comparators] comparator gates, wiring"
-    puts "Hand figures are CL, slew = step Cc/I_tail, tau = Cc/gm1 and t_lin = tau ln(step/error).\
+    puts "Hand figures are CL, slew = step Cc/I_tail, tau = Cc/gm1 and t_lin = tau ln(step/error),\
+          with I_tail = x$gain the tap that the bias cell gives the buffer ([name_of tap]).\
           Every figure shown by its run-record name is measured, and 'from [name_of tau]' puts the\
           measured tau into the hand sums."
 
-    set slew [slew_time $step $miller $tail]
-    set tau [miller_tau $miller $tail $gm_id]
-    set hand [settling_budget $turn_on $slew $tau $step $allowed $phi2]
     foreach corner $corners {
+        set tail_cell [expr {$gain * [measured tap $corner]}]
+        set slew [slew_time $step $miller $tail_cell]
+        set tau [miller_tau $miller $tail_cell $gm_id]
+        set hand [settling_budget $turn_on $slew $tau $step $allowed $phi2]
         set cap [expr {max([cap c_lo $corner], [cap c_mid $corner], [cap c_hi $corner])}]
         set wells_ff [expr {[planned load_wells] * [cap well $corner]}]
         set load [expr {[planned load_caps] * $cap + $wells_ff + $gates_ff + [planned load_wiring_ff]}]
@@ -485,6 +492,8 @@ proc size::print_settling {} {
         puts [format "  CL = %d x %.1f + %.1f well + %.1f gates + %.1f wiring = %.1f fF   (%s = %g)" \
             [planned load_caps] $cap $wells_ff $gates_ff [planned load_wiring_ff] $load \
             [name_of cl] [measured cl $corner]]
+        puts [format "  tail     %.1f uA, x%g the bias cell's tap      (%s = %g, plan %.0f uA)" \
+            $tail_cell $gain [name_of tap] [measured tap $corner] $tail]
         puts [format "  turn-on  %s = %g against %.2f ns, %s" [name_of t_on] [measured t_on $corner] \
             $turn_on [verdict [expr {[measured t_on $corner] <= $turn_on}]]]
         puts [format "  slew     %.2f ns by hand                 (%s = %g, Phi2 to 90 %%)" \
@@ -504,7 +513,7 @@ proc size::print_settling {} {
         run_line buffer_window $corner
         run_line buffer_step $corner
     }
-    puts "The stage with its real switches is measured by the settle testbench (settle.error_pct), not run yet."
+    puts "The stage with its real switches is measured by the settle testbench (settle.error_pct), in doc/stage-schematic.md."
 }
 
 # Print X of eq. 4.14 term by term at the input extremes and mid
@@ -586,14 +595,15 @@ proc size::print_window_supply_matching {} {
     heading "5. Buffer window, supply and mismatch"
 
     puts [format "Buffer window against vin %.2f .. %.2f V, bend within %g mV" $low $high [bound bend_mv]]
-    puts [format "%-8s %6s %6s %8s %7s %8s" corner [name_of lo] [name_of hi] [name_of bend] window vdd]
+    puts [format "%-8s %6s %6s %8s %7s %8s %8s" corner [name_of lo] [name_of hi] [name_of bend] window vdd \
+        [name_of window_tap]]
     foreach corner $corners {
         set lo [measured lo $corner]
         set hi [measured hi $corner]
         set bend [measured bend $corner]
         set fits [expr {$lo <= $low && $hi >= $high && $bend <= [bound bend_mv]}]
-        puts [format "%-8s %6.3f %6.3f %8.2f %7s %8.2f" $corner $lo $hi $bend [verdict $fits] \
-            [planned vdd_v $corner]]
+        puts [format "%-8s %6.3f %6.3f %8.2f %7s %8.2f %8.2f" $corner $lo $hi $bend [verdict $fits] \
+            [planned vdd_v $corner] [measured window_tap $corner]]
         run_line buffer_window $corner
     }
 
@@ -604,8 +614,7 @@ proc size::print_window_supply_matching {} {
     set ladder [expr {[planned vref_v] / [planned ladder_ohm] * 1e6}]
     set branches [list \
         "comparator" [planned comparators] [planned comparator_ua] \
-        "ladder, vref/[planned ladder_ohm] ohm" 1 $ladder \
-        "bias cell branch" [planned bias_branches] [planned bias_branch_ua]]
+        "ladder, vref/[planned ladder_ohm] ohm" 1 $ladder]
     puts ""
     puts [format "Supply of the %d buffers against %g mA (DR-15), and of the stage with the bias cell\
         against %g mA" [planned buffers] [bound buffer_supply_ma] [bound supply_ma]]
@@ -616,31 +625,33 @@ proc size::print_window_supply_matching {} {
         set others [expr {$others + $total}]
         puts [format "%-28s %6d %10.1f %11.1f" $branch $count $each $total]
     }
-    puts [format "%-28s %6s %10s %11.1f" "sum besides the buffers" "" "" $others]
+    puts [format "%-28s %6s %10s %11.1f" "sum besides buffers and bias" "" "" $others]
     puts [format "One buffer on by the plan: tail %.0f + tap %.0f + output %.0f = %.0f uA.\
-        The %d supply taps run through the buffers and are inside %s." \
-        $tail $tap $output [expr {$tail + $tap + $output}] [planned supply_taps] [name_of idd]]
+        The %d supply taps run through the buffers and are inside %s, and the bias cell's own\
+        branches are %s." \
+        $tail $tap $output [expr {$tail + $tap + $output}] [planned supply_taps] [name_of idd] \
+        [name_of bias]]
 
     # measured buffers, and the mean their on and off currents give over a cycle
     set period_ns [expr {1e9 / [planned sample_rate_hz]}]
     set duty [expr {[planned phi2_ns] / $period_ns}]
     puts [format "Duty mean = %.2f %s + %.2f %s" $duty [name_of ion] [expr {1.0 - $duty}] [name_of ioff]]
-    puts [format "%-8s %8s %8s %9s %8s %9s %7s %9s %7s" corner [name_of ion] [name_of ioff] \
+    puts [format "%-8s %8s %8s %9s %8s %9s %7s %8s %9s %7s" corner [name_of ion] [name_of ioff] \
         "duty mean" [name_of idd] "buffers" \
-        "[format %g [bound buffer_supply_ma]] mA" stage "[format %g [bound supply_ma]] mA"]
+        "[format %g [bound buffer_supply_ma]] mA" [name_of bias] stage "[format %g [bound supply_ma]] mA"]
     foreach corner $corners {
         set buffers [expr {[planned buffers] * [measured idd $corner]}]
-        set stage [expr {$buffers + $others}]
-        puts [format "%-8s %8.1f %8.1f %9.1f %8.1f %9.1f %7s %9.1f %7s" $corner \
+        set stage [expr {$buffers + $others + [measured bias $corner]}]
+        puts [format "%-8s %8.1f %8.1f %9.1f %8.1f %9.1f %7s %8.1f %9.1f %7s" $corner \
             [measured ion $corner] [measured ioff $corner] \
             [expr {$duty * [measured ion $corner] + (1.0 - $duty) * [measured ioff $corner]}] \
             [measured idd $corner] $buffers \
             [verdict [expr {$buffers / 1e3 <= [bound buffer_supply_ma]}]] \
-            $stage [verdict [expr {$stage / 1e3 <= [bound supply_ma]}]]]
+            [measured bias $corner] $stage [verdict [expr {$stage / 1e3 <= [bound supply_ma]}]]]
         run_line buffer_window $corner
         run_line buffer_step $corner
     }
-    puts "The whole supply is measured by the supply testbench (supply.current_ma), not run yet."
+    puts "The whole supply of stage and bias cell is measured by the supply testbench (supply.current_ma), in doc/stage-schematic.md."
 
     # comparator offset
     # The reference pair drives the same latch nodes as the input pair, so its offset adds in
