@@ -24,4 +24,7 @@ if running ne 1
     quit 1
 end
 echo "tap_ua = $&tap_ua"
+
+* Return to the constant plot, because the deck's own vectors are made before its first analysis.
+setplot const
 .endc
