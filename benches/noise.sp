@@ -84,8 +84,12 @@ Esample sample_in 0 resp resn 1
 Rsample sample_in sample {rsample} noisy=0
 Csample sample 0 {csample}
 
-* code 01 at both stages
+* Code 01 at both stages. The DUT's comparators and set-reset latches are set too, because with
+* the bias cell in the bench the phase 2 operating point at ff_cold found both comparator
+* outputs high and code 11 from d1 and d0 alone.
 .nodeset v(d1)=0 v(d0)={vdd} v(d1_load)=0 v(d0_load)={vdd}
+.nodeset v(xdut.xadc.up_hi)=0 v(xdut.xadc.dn_hi)={vdd} v(xdut.xadc.up_lo)={vdd} v(xdut.xadc.dn_lo)=0
+.nodeset v(xdut.xadc.q_hi)=0 v(xdut.xadc.qb_hi)={vdd} v(xdut.xadc.q_lo)={vdd} v(xdut.xadc.qb_lo)=0
 
 .control
 set noaskquit
