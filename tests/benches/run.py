@@ -13,6 +13,8 @@ HERE = "tests/benches"
 INPUTS = "tests/cases/benches"
 OUT = "build/tests/benches"
 BUFFER = ".include $ROOT/blocks/stage/buffer.spice"
+KNOWN_BIAS = f"{INPUTS}/bias_known.spice"
+BIAS = re.compile(r"^(Xbias .*) bias$", re.M)
 
 VCM, SPAN, TAU, RAMP = 0.30, 0.20, 1.5, 0.05
 
@@ -63,15 +65,26 @@ def write_config(decks):
     return config
 
 
+def known_bias(text, bias=KNOWN_BIAS, where="the deck"):
+    """Put the test bias cell bias_known, from the netlist bias, in place of a bench's bias cell."""
+    text, found = BIAS.subn(rf"\1 bias_known\n.include $ROOT/{bias}", text)
+    if found > 1:
+        raise RuntimeError(f"{where}: {found} bias cells where one is expected")
+    return text
+
+
 def copy_bench(bench, netlist, name):
-    """Copy a bench with a test netlist in place of the buffer."""
+    """Copy a bench with a test netlist in place of the buffer, and the test bias cell."""
     with open(f"benches/{bench}.sp") as handle:
         text = handle.read()
     if BUFFER not in text:
         raise RuntimeError(f"benches/{bench}.sp does not include the buffer")
+    if not BIAS.search(text):
+        raise RuntimeError(f"benches/{bench}.sp holds no bias cell")
+    text = known_bias(text.replace(BUFFER, f".include $ROOT/{netlist}"), where=f"benches/{bench}.sp")
     deck = os.path.join(OUT, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(text.replace(BUFFER, f".include $ROOT/{netlist}"))
+        handle.write(text)
     return deck
 
 

@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tally import Tally  # noqa: E402
-from run import simulate  # noqa: E402
+from run import KNOWN_BIAS, known_bias, simulate  # noqa: E402
 
 HERE = "tests/benches"
 INPUTS = "tests/cases/benches"
@@ -183,8 +183,11 @@ def model_copy(name, values, model=MODEL, out=OUT):
     return path
 
 
-def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT, cell="stage"):
-    """Copy a stage bench with a test netlist, cell_model, in place of each instance of cell."""
+def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT, cell="stage", bias=KNOWN_BIAS):
+    """Copy a stage bench with a test netlist, cell_model, in place of each instance of cell.
+
+    A bench with a bias cell gets the test bias cell from the netlist bias in its place.
+    """
     with open(f"benches/{bench}.sp") as handle:
         text = handle.read()
     if CLOCKS not in text:
@@ -192,6 +195,7 @@ def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT, cell="stage
     text, count = re.subn(rf"^([X+].*) {cell}$", rf"\1 {cell}_model", text, flags=re.M)
     if count != instances:
         raise RuntimeError(f"benches/{bench}.sp: {count} {cell} instances where {instances} are expected")
+    text = known_bias(text, bias, f"benches/{bench}.sp")
     include = CLOCKS
     if tearly is not None:
         with open("benches/stage_clocks.spice") as handle:

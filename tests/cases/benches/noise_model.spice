@@ -41,8 +41,21 @@ Cinject a4 kick {cinject}
 Bkick kick 0 v = {step}*v(phi2)
 .ends
 
+* The sub-ADC's comparator outputs and latch nodes that the noise bench sets, as nets only
+.subckt adc_nets VSS
+Rup_hi up_hi VSS 1meg noisy=0
+Rdn_hi dn_hi VSS 1meg noisy=0
+Rup_lo up_lo VSS 1meg noisy=0
+Rdn_lo dn_lo VSS 1meg noisy=0
+Rq_hi q_hi VSS 1meg noisy=0
+Rqb_hi qb_hi VSS 1meg noisy=0
+Rq_lo q_lo VSS 1meg noisy=0
+Rqb_lo qb_lo VSS 1meg noisy=0
+.ends
+
 .subckt stage_model VDD VSS vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0
+Xadc VSS adc_nets
 * sub-ADC: track in phi1, hold after it
 Bdiff diff 0 v = v(vinp) - v(vinn)
 Btrack held 0 i = (v(held) - v(diff))*v(phi1)/{vdd}

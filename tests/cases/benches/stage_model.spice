@@ -27,4 +27,8 @@ Bsettle out 0 i = (v(out) - v(target))*v(phi2)/({vdd}*1k)
 Csettle out 0 {model_tau/1k}
 Bresp resp 0 v = v(vcm) + 0.5*v(out)
 Bresn resn 0 v = v(vcm) - 0.5*v(out)
+
+* tap diodes from VDD
+Vdiode_p VDD ibufp 0.5
+Vdiode_n VDD ibufn 0.5
 .ends

@@ -2,6 +2,7 @@
 * The test writes the values of these parameters into its copy of this file.
 .param model_idd=500u model_idd_input=0 model_irefp=0 model_irefn=0
 .param model_icm_on=0 model_icm_off=0 model_ib_on=0 model_ib_off=0
+.param model_mirror_p=0 model_mirror_n=0
 .param model_a0_p_lo=100 model_a0_p_mid=100 model_a0_p_hi=100
 .param model_a0_n_lo=40 model_a0_n_mid=40 model_a0_n_hi=40
 .param model_couple=0.9
@@ -17,9 +18,11 @@ Irefn vrefn VSS {model_irefn}
 Bcm vcm VSS i = {model_icm_on}*v(phi2)/{vdd} + {model_icm_off}*(1 - v(phi2)/{vdd})
 Bb vb VSS i = {model_ib_on}*v(phi2)/{vdd} + {model_ib_off}*(1 - v(phi2)/{vdd})
 
-* tap diodes on VSS, so that the tap currents stay out of VDD
+* Tap diodes on VSS, so that the tap currents stay out of VDD. In phi2 the buffers draw
+* model_mirror_p times the tap at ibufp and model_mirror_n times the one at ibufn from VDD.
 Vdiode_p ibufp VSS 0.7
 Vdiode_n ibufn VSS 0.7
+Btails VDD VSS i = -({model_mirror_p}*i(Vdiode_p) + {model_mirror_n}*i(Vdiode_n))*v(phi2)/{vdd}
 
 * outputs at vcm, code 0
 Bresp resp VSS v = v(vcm)
