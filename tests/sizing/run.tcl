@@ -281,13 +281,35 @@ prints turn_on_at_budget buffer_step.tt.txt {t_on_ns=0.068 t_on_ns=1.00} \
 prints turn_on_past_budget buffer_step.tt.txt {t_on_ns=0.068 t_on_ns=1.01} \
     {{^  turn-on  t_on_ns = 1\.01 against 1\.00 ns, MISSES$}}
 prints buffers_at_limit buffer_step.tt.txt {idd_ua=276.3 idd_ua=450} \
-    {{^tt\s+\S+\s+\S+\s+\S+\s+450\.0\s+900\.0\s+meets\s+970\.0\s+meets$}}
+    {{^tt\s+\S+\s+\S+\s+\S+\s+450\.0\s+900\.0\s+meets\s+57\.0\s+987\.0\s+meets$}}
 prints buffers_past_limit buffer_step.tt.txt {idd_ua=276.3 idd_ua=450.1} \
-    {{^tt\s+\S+\s+\S+\s+\S+\s+450\.1\s+900\.2\s+MISSES\s+970\.2\s+meets$}}
-prints stage_at_limit buffer_step.ss_hot.txt {idd_ua=295.74 idd_ua=565} \
-    {{^ss_hot\s+\S+\s+\S+\s+\S+\s+565\.0\s+1130\.0\s+MISSES\s+1200\.0\s+meets$}}
-prints stage_past_limit buffer_step.ss_hot.txt {idd_ua=295.74 idd_ua=565.1} \
-    {{^ss_hot\s+\S+\s+\S+\s+\S+\s+565\.1\s+1130\.2\s+MISSES\s+1200\.2\s+MISSES$}}
+    {{^tt\s+\S+\s+\S+\s+\S+\s+450\.1\s+900\.2\s+MISSES\s+57\.0\s+987\.2\s+meets$}}
+prints stage_at_limit buffer_step.ss_hot.txt {idd_ua=295.74 idd_ua=548.5} \
+    {{^ss_hot\s+\S+\s+\S+\s+\S+\s+548\.5\s+1097\.0\s+MISSES\s+73\.0\s+1200\.0\s+meets$}}
+prints stage_past_limit buffer_step.ss_hot.txt {idd_ua=295.74 idd_ua=548.55} \
+    {{^ss_hot\s+\S+\s+\S+\s+\S+\s+548\.5\s+1097\.1\s+MISSES\s+73\.0\s+1200\.1\s+MISSES$}}
+
+# the bias cell's own supply, measured, in the stage's sum
+prints bias_past_limit buffer_step.ss_hot.txt {idd_ua=295.74 idd_ua=548.5 bias_ua=73.0 bias_ua=73.1} \
+    {{^ss_hot\s+\S+\s+\S+\s+\S+\s+548\.5\s+1097\.0\s+MISSES\s+73\.1\s+1200\.1\s+MISSES$}}
+
+# tail from the bias cell's tap at each corner
+# By hand at ss_hot: 6 x 32 uA = 192 uA, slew 0.4 V x 600 fF / 192 uA = 1.25 ns, and
+# tau = 600 fF / (12.5 /V x 96 uA) = 0.500 ns. At ff_cold 6 x 20.8 = 124.8 uA gives 1.92 ns.
+prints tail_from_tap buffer_step.ss_hot.txt {} {
+    {^  tail     192\.0 uA, x6 the bias cell's tap +\(tap_ua = 32, plan 150 uA\)$}
+    {^  slew     1\.25 ns by hand .*\(t_slew_ns = 2\.5088,}
+    {^  tau      0\.500 ns by hand .*\(tau_ns = 1\.1\)}
+    {^  tail     124\.8 uA, x6 the bias cell's tap +\(tap_ua = 20\.8, plan 150 uA\)$}
+    {^  slew     1\.92 ns by hand .*\(t_slew_ns = 1\.98,}
+}
+prints tail_from_changed_tap buffer_step.tt.txt {tap_ua=25.0 tap_ua=30.0} {
+    {^  tail     180\.0 uA, x6 the bias cell's tap +\(tap_ua = 30, plan 150 uA\)$}
+    {^  slew     1\.33 ns by hand .*\(t_slew_ns = 2\.21,}
+    {^  tau      0\.533 ns by hand .*\(tau_ns = 0\.86\)}
+}
+prints window_with_tap buffer_window.ss_hot.txt {} \
+    {{^ss_hot\s+0\.070\s+0\.510\s+0\.18\s+meets\s+1\.08\s+32\.00$}}
 prints window_low_at_edge buffer_window.tt.txt {lo_v=0.05 lo_v=0.10} \
     {{^tt\s+0\.100\s+0\.530\s+0\.12\s+meets\s}}
 prints window_low_past_edge buffer_window.tt.txt {lo_v=0.05 lo_v=0.1001} \
@@ -323,6 +345,11 @@ refused garbled_value moscap_cv.tt.txt {c12_mid_ff=1101.0 c12_mid_ff=abc} {c12_m
 refused empty_value moscap_cv.tt.txt {cd_mid_ff=1090.5 cd_mid_ff=} {cd_mid_ff} cd_mid_ff
 refused missing_figure buffer_window.ff_cold.txt {", cin_ff=18.2" ""} {cin_ff missing} cin_ff
 refused missing_tau buffer_window.ss_hot.txt {", tau_ns=1.1" ""} {tau_ns missing} tau_ns
+refused missing_tap buffer_step.tt.txt {"tap_ua=25.0, " ""} {tap_ua missing} tap_ua
+refused zero_tap buffer_step.ff_cold.txt {tap_ua=20.8 tap_ua=0} {tap_ua "above zero"} tap_ua
+refused missing_window_tap buffer_window.tt.txt {"tap_ua=25.0, " ""} {tap_ua missing} tap_ua
+refused missing_bias buffer_step.ss_hot.txt {"bias_ua=73.0, " ""} {bias_ua missing} bias_ua
+refused garbled_bias buffer_step.tt.txt {bias_ua=57.0 bias_ua=57.0uA} {bias_ua 57.0uA} bias_ua
 refused missing_open_loop_figure buffer_open_loop.tt.txt {"a0_open_db=41.3, " ""} \
     {a0_open_db missing} a0_open_db
 refused missing_other_cell moscap_cv.ff_cold.txt {", well12_ff=37.6" ""} {well12_ff missing} well12_ff
