@@ -74,9 +74,13 @@ The supply current checks against a hand sum of the loop's branches at tt: XP1 a
 24.5 µA of the reference each, and XP3 has 8/25.55 of XP1's width, so 7.7 µA, which gives 56.7 µA
 against the 57.2 µA printed.
 
-The taps each sink from a source at the stage's diode voltage, which `benches/bias_load.spice`
-takes from a copy of the buffer's local mirror (`mirror_buf`) carrying 25 µA on a supply of its
-own. The source follows the bench's supply, so it also follows the ramps and the supply sweep.
+The taps each sink from a source at the stage's diode voltage, one `tap_load` of
+`benches/tap_load.spice` a tap, placed by `benches/bias_load.spice`. Each load takes that voltage
+from a copy of the buffer's local mirror (`mirror_buf`) carrying 25 µA on a supply of its own. The
+source follows the bench's supply, so it also follows the ramps and the supply sweep. The stage's
+buffer and threshold_stage benches and the buffer's study benches sink their spare taps into the
+same loads. `make bias JOBS=6` at 060a6f8, after the loads became one subcircuit a tap, gives the
+figures of `make bias` at 2042482, before that change, to the last printed digit.
 
 ## Tap mismatch
 
@@ -143,7 +147,8 @@ highest currents that a constant-gm loop gives.
 The cell starts and reaches its final currents at every crossing. The supply change misses the
 stretch row's 5 % at the slow, cold crossing, where 1.08 V leaves the E column and XP2 little
 headroom. That case is listed in the review table (TC-30). Over the corners and crossings the taps
-run from 18.2 to 37.7 µA against the 25 µA with which the stage's benches were run (TC-29).
+run from 18.2 to 37.7 µA. The stage's benches were first run on ideal 25 µA taps, and now take
+their taps from this cell (TC-29, `doc/stage-schematic.md`).
 
 ## Start-up fault
 
@@ -171,11 +176,14 @@ row's corners change.
 
 - The bias cell has no layout. Its loop pair, cascode bias and start-up are kit transistors that
   go into device rows (the sixth primitive) before it is drawn.
-- The stage's benches still run on ideal 25 µA taps, and the supply bench does not hold the bias
-  cell, whose own supply is 47 to 73 µA over the corners.
+- The stage's benches and the buffer's study benches take their tails from this cell, and the
+  supply bench counts its own supply once. With its currents the settle row misses at ss_hot and
+  at the rppd-low crossing, and the buffer's window at ss_hot ends at 0.48 V
+  (`doc/stage-schematic.md`, *What is still missing*).
 - The fault mirror_unit_removed needs the bias cell's layout and stays on the pending list.
-- The startup bench's `.nodeset` and `bias_loop` name the inner nets pd, ref, vc and sp, so the
-  layout must label them in its top cell for the benches to run on its extraction.
+- The startup bench's `.nodeset`, `bias_loop` and the bias check of the stage's benches
+  (`benches/bias_check.spice`) name the inner nets pd, ref, vc and sp, so the layout must label
+  them in its top cell for the benches to run on its extraction.
 
 ## How you rerun it
 

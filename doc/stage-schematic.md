@@ -25,7 +25,7 @@ later.
 | phi1, phi1b | in | Φ1 and its complement |
 | phi1e, phi1eb | in | Φ1e, which falls 0.3 ns before Φ1, and its complement |
 | phi2, phi2b | in | Φ2 (9 ns) and its complement |
-| ibufp, ibufn | in | bias taps of the two buffers, each sinking 25 µA from its buffer's mirror |
+| ibufp, ibufn | in | bias taps of the two buffers, taps 1 and 2 of the bias cell, each sinking from its buffer's mirror (25 µA at tt) |
 | resp, resn | out | residue, resp from y4 and resn from x4 |
 | d1, d0 | out | latched decision: 10 above +Vref/4, 01 between, 00 below −Vref/4 |
 
@@ -104,10 +104,24 @@ buffer this clock with 0.4 ns gaps on both sides of Φ2.
 
 Every bench drives the stage from ideal clocks, inputs and references (`benches/stage_clocks.spice`).
 In the residue, settle, supply, noise and cap_mismatch benches a second `stage`, clocked in
-antiphase on its own supply, references and bias taps, is the load. Its Φ1e is the bench's phi2e,
+antiphase on its own supply and references, is the load. Its Φ1e is the bench's phi2e,
 which falls 0.3 ns before Φ2 does, so the residue is read 8.7 ns after Φ2 rises (both edges at
 50 %). The buffer bench runs the stage alone, and the threshold bench runs the sub-ADC alone on
 the stage's Φ1, supply and references.
+
+The buffers' tails come from one instance of the bias cell (`blocks/bias/bias.spice`) in every
+bench that holds a buffer, never from ideal sources. The cell sits on the stage's VDD, taps 1 and
+2 feed the stage's ibufp and ibufn, and taps 3 and 4 feed the load stage's. Where no load stage
+is placed (buffer, threshold_stage), taps 3 and 4 sink from the diode loads of
+`benches/tap_load.spice`, which the bias benches use too. A zero-volt source in series with each
+tap, Vtap1 to Vtap4, measures its current. Each deck includes `benches/bias_check.spice`, which
+starts every operating point from the running loop with a `.nodeset` on the cell's pd, ref and vc,
+as the startup bench does, because a constant-gm cell also rests in a state with no current. Its
+`.control` block then runs an operating point before the deck's own analysis and stops the run
+with `error: bias taps not running` and no figure unless every tap lies within a factor of two of
+the 25 µA design value. Otherwise it prints `tap_ua`, the mean of the four taps, which every
+bench's figure line then carries. Each transient starts from that operating point. The check
+reads the taps once, at that point, and not again after a deck changes a parameter.
 
 `residue` (`benches/residue.sp`) steps the differential input from −0.4 to +0.4 V in 41 levels of
 20 mV, one a cycle, after two cycles at the first level. At the load's Φ1e falling edge of every
@@ -162,9 +176,12 @@ its record, its integration settings and its `.control` block from
 steps, one a cycle, after two warm cycles, and integrates the charge of each of the stage's own
 sources over the five cycles. It prints `current_ma`, the mean VDD current plus the positive mean
 current of each of vrefp, vrefn, vcm and vb, so that the ladder's current counts once (at vrefp),
-and each part. The two 25 µA bias taps of `stage_supply` stand in for the bias cell. Their current
-runs through the buffers' mirrors from the stage's VDD and is inside the figure, but the bias
-cell's own branches are not. A DUT that draws less than its two tap currents fails the run.
+and each part. The bias cell's own supply is a branch of the stage's VDD source behind a sense
+source, so `idd_ma` and `current_ma` count it exactly once, as the row defines the figure. The
+deck also prints the parts `stage_ma` (the stage alone), `bias_ua` (the cell's own branches) and
+`taps_ua` (taps 1 and 2, which run through the buffers' mirrors from the stage's VDD and are
+inside `stage_ma`). Taps 3 and 4 draw from the load stage's supply, which the figure leaves out.
+A DUT whose own share draws less than its two tap currents fails the run.
 
 `buffer` (`benches/buffer.sp`) measures each buffer's open-loop gain inside the stage. After one
 cycle it freezes every clock in the middle of the second Φ2, so each buffer holds its residue in
@@ -173,7 +190,7 @@ unity gain with x4 or y4 floating on the capacitors. Then vrefp, vrefn and vcm s
 through C1 and C2. The closed-loop gain g is the change of the output over the change of x4,
 taken from the difference of the two runs so that the slow leak of x4 cancels, and A0 = g/(1 − g).
 This runs at vin = −0.4, 0 and +0.4 V, so each buffer is measured near 0.12, 0.30 and 0.52 V.
-It prints `a0_db` (the least of both buffers at every level), each buffer's least and each level.
+Taps 3 and 4 of the bias cell sink from diode loads. It prints `a0_db` (the least of both buffers at every level), each buffer's least and each level.
 A level where g is 1 or more gives no A0, and the run stops with an error that names it. In
 runs at tt on copies of the deck during this work, reltol = 1e-5 moved a0_db by 0.002 dB and
 steps of 5 mV by 0.03 dB.
@@ -190,7 +207,10 @@ voltages keep growing above 100 GHz, because they carry the MOSCAPs' channel noi
 stage's own sampling noise, which no switch freezes here. Φ1 counts a quarter at the differential
 input (the sampled charge enters as the input does), and Φ2 is divided by 1.80², the least gain
 the residue row allows, so that the figure holds at any passing gain. The deck prints `vrms_uv`
-only at code 01 with x4 and y4 within 10 mV of vcm.
+only at code 01 with x4 and y4 within 10 mV of vcm. Its `.nodeset` names the comparators'
+outputs and set-reset latches of the DUT as well as d1 and d0, because with the bias cell in the
+bench the Φ2 operating point at ff_cold found both comparator outputs high and code 11 from d1 and
+d0 alone.
 
 `cap_mismatch` (`benches/cap_mismatch.sp`, a study with no row and no fault) runs the residue at
 nine levels across ±0.4 V, two cycles each, three times in one deck: as drawn, with an ideal
@@ -203,10 +223,12 @@ prints the largest change of the residue over the levels, `shift_mv`, and each v
 | settle | error_pct, error_rise_pct, error_fall_pct, final_rise_v, final_fall_v, sample_ns, cpu_s | residue_settling |
 | threshold | error_mv, error_hi_mv, error_lo_mv, trip_hi_mv, trip_lo_mv, cpu_s | threshold_error, threshold_error_mc (on the sub-ADC) |
 | threshold_stage | the same | none (study) |
-| supply | current_ma, idd_ma, refs_ua, vrefp_ua, vrefn_ua, vcm_ua, vb_ua, cpu_s | supply_current |
+| supply | current_ma, idd_ma, refs_ua, vrefp_ua, vrefn_ua, vcm_ua, vb_ua, stage_ma, bias_ua, taps_ua, cpu_s | supply_current |
 | buffer | a0_db, a0_p_db, a0_n_db, the six levels' gains and outputs, cpu_s | buffer_gain (stretch) |
 | noise | vrms_uv, phase1_uv, phase2_uv, phase2_out_uv, vrms_1khz_uv, c_ff, tau_ps and checks, cpu_s | sampled_noise (stretch) |
 | cap_mismatch | shift_mv and each variant's | none (study) |
+
+Every bench in the table but threshold also prints `tap_ua`.
 
 The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 19 cases).
 The residue script runs on written sweeps with known slopes and bends, a trip at +0.12 V, the least
@@ -229,12 +251,20 @@ and 25 µV off (stops the script), a code 11, a level of 0.79 vdd (both fail the
 (accepted), an upper trip below the lower one, and nine unreadable records. The deck itself runs
 on a test sub-ADC (`tests/cases/benches/subadc_model.spice`) with trips at +121.3 and −89.9 mV, at +89.9
 and −121.3 mV, and with the upper trip out of range, and finds each within the 0.4 mV of its
-search. A copy of the deck whose sub-ADC netlist is missing must give no figures. `tests/benches/supply.py`
-(15 cases) gives the supply deck a test stage that draws a 9 ns pulse of 500 µA in each 20 ns
-cycle, which must read 225 µA, a check of its five input levels, references that source or sink
-10 and 6 µA in both orders, vcm
-and vb currents that reverse within a cycle, and a missing, a garbled and a disconnected stage,
-which must fail. It gives the buffer deck a test stage with buffers of A0 = 100 and 40, then
+search. A copy of the deck whose sub-ADC netlist is missing must give no figures.
+
+Every deck test places the test bias cell of `tests/cases/benches/bias_known.spice` in place of
+the bias cell. It draws a set current from VDD and sinks set currents at its four taps.
+`tests/benches/supply.py` (25 cases) gives the supply deck a test stage that draws a 9 ns pulse
+of 500 µA in each 20 ns cycle, which must read 225 µA, a check of its five input levels,
+references that source or sink 10 and 6 µA in both orders, vcm and vb currents that reverse
+within a cycle, and a missing, a garbled and a disconnected stage, which must fail. Each of these
+cases counts the test cell's 60 µA once, and one with 150 µA must read 90 µA more. A test stage
+that draws 6 and 2 times its ibufp and ibufn taps in Φ2, on taps of 20 and 30 µA, must read its
+hand figure, and the same deck with taps 1 and 2 swapped between the buffers must read 18 µA more
+and so differ from it. Two copies of the deck that leave the cell's current out of the figure or
+count it twice must each differ from the correct figure by 60 µA. A tap of 12.6 or 49.9 µA runs,
+one of 12.4 or 50.1 µA, and a deck with no bias cell, must stop without a figure. It gives the buffer deck a test stage with buffers of A0 = 100 and 40, then
 swapped, gains that differ by level, a closed-loop gain above 1 and an input that never moves.
 `tests/benches/noise.py` (12 cases) runs the noise deck on a stand-in of ideal capacitors and
 resistor switches, whose Φ1 figure must be kT/C (64.18 µV against 64.24 µV by hand) and whose
@@ -244,25 +274,67 @@ halves, and on a stand-in at the wrong code, and the cap_mismatch deck on an ide
 
 ## Results
 
-Every figure in this section comes from `make stage` at commit eb1c95f on 2026-12-21, `signoff sim
---schematic` of each bench at each corner, unless a row says otherwise. Its 21 runs went side by
-side on the machine's eight cores, so the CPU times are on the high side. The residue and settle
-figures are the same as those of `make stage` at 8530cd9, because the stage's netlist has not
-changed since. The predictions are from `make sizing` in the clean-clone `.ci/run` of d3c12c5 on
-the same netlists.
+The tables set each figure from ideal 25 µA taps (before) beside the same figure with the tails
+fed by the bias cell (after). The stage, sub-ADC, buffer and bias netlists are the same in both,
+and only the benches differ. Every run is `signoff sim --schematic` of one bench at one corner or
+crossing (the study benches run on the cells' extracted netlists), made on 2026-12-21 beside other
+work on the machine's eight cores, so the CPU times are on the high side.
+
+| runs | before, ideal taps | after, bias cell |
+|---|---|---|
+| stage benches at three corners | `make stage` at 2042482 | `make stage JOBS=6` at 2157d4a, and noise again with `make stage STAGE=noise JOBS=3` at 060a6f8 |
+| study benches and size.tcl | `make sizing` at 2042482 | `make sizing JOBS=6` at 060a6f8 |
+| settle at the four crossings | `make bias-crossings BIAS=settle` at 2042482 | `make bias-crossings BIAS=settle JOBS=6` at 060a6f8 |
+| bias cell alone (tap and supply currents) | | `make bias JOBS=6` at 060a6f8 |
+
+The before runs give the figures that earlier versions of this guide took from `make stage` at
+eb1c95f and 8530cd9, to the last printed digit. The tap column is `tap_ua` of the after run.
+
+### What the bias cell's currents changed
+
+The cell gives 25.0 µA a tap at tt, 20.8 µA at ff_cold and 32.0 µA at ss_hot, and 18.2 to
+37.7 µA at the crossings. A constant-gm cell holds the buffers' gm, not their current, so the
+tails now follow the corner.
+
+At tt the buffers get the same DC current as before, and the figures move only by what a real tap
+brings that an ideal source does not, most likely its cascode's drain capacitance on the buffer's
+diode node. The settle bench's rising and falling errors trade places (0.271 and 0.352 % before,
+0.325 and 0.287 % after), and the input capacitance on `buffer_window` reads 1.0 fF more. Neither
+was traced further.
+
+Where the cell gives more current with slow transistors at 1.08 V (ss_hot, and the rppd-low
+crossing at 37.7 µA), the buffer loses headroom. The pair's source rises with its V_SG and the tail
+mirror has less voltage left, so the window's upper edge at ss_hot falls from 0.50 to 0.48 V, under
+the 0.518 V that x4 reaches at full scale, as DR-28 expected. The full-scale steps of the settle
+bench end in that region, and settle reads 0.560 % at ss_hot and 0.604 % at rppd low, against
+0.455 and 0.361 % before, so the residue_settling row now misses at ss_hot. The faster slew that
+DR-27 expected is there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against 2.58 ns),
+and the buffer alone still settles to 0.316 % on `buffer_step`, whose input stops at 0.50 V. In the
+stage the lost headroom outweighs it. Where the current rises with fast transistors (ff, 125 °C,
+1.08 V, 31.4 µA) or falls (ff_cold, the slow and cold crossing, rppd high), settling improves: the
+rppd-high crossing, the least current at 18.2 µA, reads 0.033 % against 0.100 %.
+
+The supply figure now holds the cell's own 57, 47 and 73 µA, and the buffers draw in proportion to
+their taps, 122 µA less than before at ff_cold and 138 µA more at ss_hot. The largest figure moves
+from ff_cold (0.811 mA) to ss_hot (0.787 mA), under both the row's 1.2 mA and the 1.0 mA that DR-27
+sets before layout. The residue's gain and linearity, the sampled noise, the capacitor mismatch and
+the stage-level trip points move by little or nothing, and the buffer gain in the stage still has
+no figure at ss_hot.
 
 ### Residue and settling
 
-| corner | gain, lower / middle / upper | least gain | size.tcl's least gain | dev_mv, lower / middle / upper | trip points (mV) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 1.9023 / 1.9030 / 1.9028 | 1.9023 | 1.8678 | 0.45 / 0.18 / 0.53 | −110, +110 | 355 |
-| ff_cold | 1.9094 / 1.9100 / 1.9099 | 1.9094 | 1.8809 | 0.27 / 0.08 / 0.36 | −110, +90 | 367 |
-| ss_hot | 1.8931 / 1.8942 / 1.8932 | 1.8931 | 1.8649 | 0.42 / 0.64 / 0.94 | −110, +110 | 346 |
+| corner | tap (µA) | gain, lower / middle / upper, before | after | least gain, before / after | size.tcl's least gain, before / after | dev_mv, lower / middle / upper, before | after | trip points (mV), before / after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.00 | 1.9023 / 1.9030 / 1.9028 | 1.9023 / 1.9030 / 1.9028 | 1.9023 / 1.9023 | 1.8678 / 1.8662 | 0.45 / 0.18 / 0.53 | 0.47 / 0.18 / 0.55 | ±110 / ±110 |
+| ff_cold | 20.83 | 1.9094 / 1.9100 / 1.9099 | 1.9098 / 1.9102 / 1.9100 | 1.9094 / 1.9098 | 1.8809 / 1.8811 | 0.27 / 0.08 / 0.36 | 0.36 / 0.17 / 0.42 | −110, +90 / ±110 |
+| ss_hot | 31.95 | 1.8931 / 1.8942 / 1.8932 | 1.8908 / 1.8911 / 1.8904 | 1.8931 / 1.8904 | 1.8649 / 1.8671 | 0.42 / 0.64 / 0.94 | 0.46 / 0.34 / 0.63 | ±110 / ±110 |
 
-Rows 1 and 2 hold at every corner on the schematic. The three segments agree within 0.0011, so no
-code-dependent charge reaches x4, and the middle segment, which DR-16 watches, is as straight as the
-others. The trip points are the midpoints of the 20 mV staircase, so they say only that each
-threshold lies within 10 mV of ±100 mV.
+Rows 1 and 2 hold at every corner on the schematic, before and after. The three segments agree
+within 0.0011, so no code-dependent charge reaches x4, and the middle segment, which DR-16 watches,
+is as straight as the others. The trip points are the midpoints of the 20 mV staircase, so they
+say only that each threshold lies within 10 mV of ±100 mV. At ff_cold the upper trip lies 0.4 mV
+from the +100 mV level of the staircase (threshold bench, below), so the staircase's reading of it
+flips with any small change.
 
 The schematic's gain is 0.03 above size.tcl's, because the schematic has no n-well junctions. From
 the tt gain and A_buff = 0.9899, (2 + X)/(1 + X) = 1.9217 gives X = 0.085 by hand, which needs about
@@ -271,42 +343,51 @@ The switches' junctions and overlaps are therefore larger than that estimate. Th
 (2 × 34.1 fF) come with the layout's well-junction netlist and add about 0.065 to X, which puts the
 gain near 1.85 at tt and 1.84 at ss_hot, above the row's 1.80.
 
-| corner | error_pct, rising / falling | error_pct | size.tcl, from the bench's τ (read at 9.0 ns) | buffer alone on buffer_step (9 ns) | final residue (V) | sample edge (ns) | CPU (s) |
+| corner | tap (µA) | error_pct, before | error_pct, after | rising / falling, after | size.tcl from the bench's τ at 9.0 ns, before / after | buffer alone on buffer_step, before / after | final residue, after (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.271 / 0.352 | 0.352 | 0.072 | 0.119 | +0.3928, −0.3930 | 8.7 | 175 |
-| ff_cold | 0.084 / 0.044 | 0.084 | 0.013 | 0.078 | +0.3916, −0.3918 | 8.7 | 179 |
-| ss_hot | 0.445 / 0.455 | 0.455 | 0.453 | 0.314 | +0.3875, −0.3873 | 8.7 | 172 |
+| tt | 25.00 | 0.352 | 0.325 | 0.325 / 0.287 | 0.072 / 0.072 | 0.119 / 0.112 | +0.3928, −0.3930 |
+| ff_cold | 20.83 | 0.084 | 0.064 | 0.064 / 0.031 | 0.013 / 0.052 | 0.078 / 0.073 | +0.3921, −0.3921 |
+| ss_hot | 31.95 | 0.455 | 0.560 | 0.502 / 0.560 | 0.453 / 0.104 | 0.314 / 0.316 | +0.3863, −0.3864 |
 
-Row 3 holds at every corner on the schematic, with the least margin at ss_hot (0.455 % against
-0.5 %). The stage settles slower than the buffer alone because it is read 0.3 ns earlier and its
-load is the next stage's capacitors behind their sampling switches. The layout adds wiring and the
-well junctions to that load, so ss_hot is the corner to watch when the stage is drawn.
+Row 3 misses at ss_hot with the bias cell (0.560 % against 0.5 %), and holds at tt and ff_cold.
+The final residues before were +0.3928 and −0.3930 V at tt, +0.3916 and −0.3918 V at ff_cold and
++0.3875 and −0.3873 V at ss_hot. The stage settles slower than the buffer alone because it is read
+0.3 ns earlier and its load is the next stage's capacitors behind their sampling switches. The
+layout adds wiring and the well junctions to that load. size.tcl's prediction at ss_hot now takes
+the tail from the cell's tap, and its shorter slew gives 0.104 % where the stage reads 0.560 %,
+because the hand sum knows nothing of the window.
 
 A second simulation checks the residue deck's integration. The tt sweep run again by `signoff sim
 --schematic` on a copy of the deck with the trapezoidal rule at reltol = 1e-4, at commit 8530cd9,
 gives gain 1.9022 and dev_mv 0.60, and its points agree with the Gear run's within 0.18 mV. It took
 518 s of CPU.
 
-The buffer's Φ1 equalization changes its study figures only a little. With it, `make sizing` in the
-clean-clone `.ci/run` of d3c12c5 gives:
+The buffer's study benches (`make sizing`) give:
 
-| corner | window (V) | bend (mV) | A0, buffer_window / buffer_open_loop (dB) | Cin (fF) | error at 9 ns on buffer_step (%) | two buffers (mA) |
-|---|---|---|---|---|---|---|
-| tt | 0.06 to 0.56 or more | 0.15 | 40.34 / 41.18 | 17.8 | 0.119 | 0.688 |
-| ff_cold | 0.06 to 0.56 or more | 0.13 | 41.28 / 43.11 | 18.0 | 0.078 | 0.812 |
-| ss_hot | 0.08 to 0.50 | 0.25 | 39.54 / 38.99 | 18.3 | 0.314 | 0.586 |
+| corner | tap (µA) | window (V), before / after | bend (mV), before / after | A0 on buffer_window (dB), before / after | A0 on buffer_open_loop (dB), before / after | Cin (fF), before / after | error at 9 ns on buffer_step (%), before / after | Φ2 to 90 % on buffer_step (ns), before / after | two buffers (mA), before / after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.00 | 0.06 to 0.56 or more / the same | 0.15 / 0.15 | 40.34 / 40.34 | 41.18 / 41.18 | 17.8 / 18.8 | 0.119 / 0.112 | 1.96 / 1.98 | 0.688 / 0.688 |
+| ff_cold | 20.82 | 0.06 to 0.56 or more / the same | 0.13 / 0.13 | 41.28 / 41.25 | 43.11 / 43.32 | 18.0 / 17.8 | 0.078 / 0.073 | 1.55 / 1.79 | 0.812 / 0.700 |
+| ss_hot | 31.96 | 0.08 to 0.50 / 0.08 to 0.48 | 0.25 / 0.31 | 39.54 / 41.01 | 38.99 / 38.82 | 18.3 / 19.7 | 0.314 / 0.316 | 2.58 / 2.19 | 0.586 / 0.712 |
 
-Against `doc/voltage-plan.md` the input capacitance rises by 2 fF, the error at 9 ns by up to
-0.014 %, and the window's upper edge at ss_hot falls from 0.52 to 0.50 V, the edge of the range the
-residue needs. Widening the feedback switch to 8 or 16 µm did not move that edge in two runs at
-ss_hot, so the edge is set by the tail's headroom, as before.
+The window's upper edge at ss_hot now misses the 0.50 V that the residue needs. The edge was set
+by the tail's headroom before: widening the feedback switch to 8 or 16 µm did not move it in two
+runs at ss_hot. Two buffers stay within their 0.9 mA at every corner.
+
+size.tcl takes the tail from the tap that the study benches print, six times `tap_ua` of
+`buffer_step`, for its hand slew and τ, and prints it at each corner. It assumed the plan's 150 µA
+(a 25 µA tap) before. Its supply budget now takes the cell's own branches from `bias_ua` of
+`buffer_step` in place of the plan's two branches of 20 µA, and gives 0.775, 0.778 and 0.816 mA
+for stage and bias at tt, ff_cold and ss_hot, against 0.758, 0.882 and 0.656 mA before.
 
 ### Sub-ADC thresholds
 
 The threshold rows are measured on the sub-ADC alone. The figures in this section come from
 `make stage STAGE="threshold threshold_stage"`, `make stage-mc` and `make threshold-fine` at
 950b1b9 on 2026-12-21, unless a row says otherwise. The stage-level study bench, with the same
-search and the same integration settings, gives exactly the same trip points.
+search and the same integration settings, gives exactly the same trip points. With the bias cell
+in place of its ideal taps it still does, +104.4 and −104.4 mV at tt, +99.6 and −99.6 mV at
+ff_cold and +108.4 and −108.4 mV at ss_hot in both `make stage` runs of the table above.
 
 | corner | trip points, sub-ADC alone (mV) | error_mv | CPU a run (s) | trip points, whole stage (mV) | CPU a run (s) |
 |---|---|---|---|---|---|
@@ -409,21 +490,21 @@ its redundancy, so the stage works, but the row's ±50 mV at 3σ is not met yet.
 
 ### Supply current
 
-| corner | current_ma | size.tcl without the bias cell (mA) | VDD (mA) | vrefp (µA) | vrefn (µA) | vcm (µA) | vb (µA) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.679 | 0.718 | 0.669 | +9.81 | −10.51 | −0.18 | +0.05 | 58 |
-| ff_cold | 0.811 | 0.842 | 0.801 | +9.93 | −10.55 | −0.15 | +0.12 | 61 |
-| ss_hot | 0.576 | 0.616 | 0.566 | +9.66 | −10.34 | −0.19 | −0.00 | 54 |
+| corner | tap (µA) | current_ma, before / after | VDD (mA), before / after | stage alone (mA), after | bias cell (µA), after | taps 1 and 2 (µA), after | vrefp (µA), before / after | vrefn (µA), before / after | vcm (µA), before / after | vb (µA), before / after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.00 | 0.679 / 0.736 | 0.669 / 0.726 | 0.669 | 57.2 | 50.0 | +9.81 / +9.81 | −10.51 / −10.51 | −0.18 / −0.18 | +0.05 / +0.07 |
+| ff_cold | 20.83 | 0.811 / 0.737 | 0.801 / 0.727 | 0.680 | 47.3 | 41.7 | +9.93 / +9.96 | −10.55 / −10.52 | −0.15 / −0.13 | +0.12 / +0.10 |
+| ss_hot | 31.95 | 0.576 / 0.787 | 0.566 / 0.778 | 0.704 | 73.4 | 63.9 | +9.66 / +9.60 | −10.34 / −10.37 | −0.19 / −0.22 | −0.00 / +0.02 |
 
 A positive current is delivered by the source, and only the positive means are added, so the
-figure counts the ladder once, at vrefp. size.tcl's column is its stage sum (the two buffers
-measured on `buffer_step`, 20 µA of comparators and the 10 µA ladder) without its 40 µA of bias
-branches, from `make sizing` in the clean-clone `.ci/run` of 87fddd1. Row 6 holds on the stage alone with 0.39 mA to spare at
-ff_cold. The bias cell's own branches, about 40 µA by size.tcl, come on top when it exists.
+figure counts the ladder once, at vrefp. Before, the VDD column held the stage alone, with its two
+ideal taps. After, it holds the stage and the cell's own branches, and the taps come from the
+cell. Row 6 holds at every corner with the cell counted, with 0.41 mA to spare at ss_hot, now the
+largest figure.
 
-The tt figure was split branch by branch on a copy of the stage whose buffers and sub-ADC had
-their own supplies, during this work and not committed. Its total agreed with the bench within
-0.5 µA.
+The tt figure of the before run was split branch by branch on a copy of the stage whose buffers
+and sub-ADC had their own supplies, during this work and not committed. Its total agreed with the
+bench within 0.5 µA.
 
 | branch | by hand (µA) | measured at tt (µA) |
 |---|---|---|
@@ -441,18 +522,42 @@ connect, which is why vrefp reads 9.8 µA. The 5 % gap is the buffers' own. On �
 switch of `buffer_step` explains about a quarter of it. A run with Φ2 held showed the buffer's
 battery node at 0.541 V in the stage against 0.517 V alone, which was not traced further.
 
+### Cross-check of the supply figure
+
+The supply figure's rise over the before run must be the cell's own supply current plus the change
+of the stage's own current, which is the two buffers following their taps. The cell's current
+comes from the bias bench alone (`supply_ua`, `make bias` at 060a6f8), and the buffers' change from
+a second simulation, twice the change of one buffer's mean current (`idd_ua`) on `buffer_step`
+between the two `make sizing` runs, whose buffer runs on its own tap. By hand, the buffers' change
+is the stage's VDD current before, less about 20 µA of comparators, latches and gates, times the
+tap's change over 25 µA.
+
+| corner | rise of current_ma (µA) | cell alone, supply_ua (µA) | buffers, 2 × Δidd_ua on buffer_step (µA) | sum (µA) | gap (µA) | buffers by hand (µA) | stage's own change in the supply bench, stage_ma after − idd_ma before (µA) |
+|---|---|---|---|---|---|---|---|
+| tt | +57.2 | 57.2 | −0.5 | 56.7 | +0.4 | 0 | −0.0 |
+| ff_cold | −74.5 | 47.3 | −111.6 | −64.3 | −10.2 | −130.4 | −121.8 |
+| ss_hot | +211.4 | 73.4 | +126.2 | 199.6 | +11.8 | +151.8 | +138.0 |
+
+The supply bench's own `bias_ua` equals the bias bench's `supply_ua` to 0.001 µA at every corner,
+so the cell is counted exactly once: left out, the rise would be 57 to 73 µA lower, counted twice,
+as much higher. The stage's own change lies between the two estimates at ff_cold and at ss_hot,
+within 10 % of the `buffer_step` figure. That gap is the buffers' own difference between the two
+benches, which the branch split above shows at tt.
+
 ### Buffer gain in the stage
 
-| corner | a0_db | buffer p at 0.12 / 0.31 / 0.51 V (dB) | buffer n at 0.51 / 0.31 / 0.12 V (dB) | CPU (s) |
-|---|---|---|---|---|
-| tt | 33.74 | 33.74 / 41.90 / 49.44 | 49.44 / 41.90 / 33.74 | 81 |
-| ff_cold | 33.67 | 33.67 / 42.51 / 46.83 | 46.83 / 42.51 / 33.67 | 88 |
-| ss_hot | no figure | closed-loop gain 1.017 at 0.5175 V | the same | fails |
+| corner | tap (µA) | a0_db, before / after | buffer p at 0.12 / 0.31 / 0.51 V (dB), before | after | buffer n, after |
+|---|---|---|---|---|---|
+| tt | 25.00 | 33.74 / 33.75 | 33.74 / 41.90 / 49.44 | 33.75 / 41.90 / 49.44 | 49.44 / 41.90 / 33.75 |
+| ff_cold | 20.82 | 33.67 / 33.99 | 33.67 / 42.51 / 46.83 | 33.99 / 42.74 / 47.09 | 47.09 / 42.74 / 33.99 |
+| ss_hot | | no figure / no figure | closed-loop gain 1.017 at 0.5175 V | 1.021 at 0.5194 V | the same |
 
-The stretch row holds at tt and ff_cold and has no figure at ss_hot. There, at full scale, x4
-and y4 sit at 0.518 V, above the 0.50 V top of the buffer's window at ss_hot. The tail mirror
-then has 86 mV across it (the tail at 0.994 V on a 1.08 V supply), and the follower's gain
-exceeds one, so no A0 can be read. The least gain at tt and ff_cold, 33.7 dB, is at the 0.12 V
+The stretch row holds at tt and ff_cold and has no figure at ss_hot, before and after. There, at
+full scale, x4 and y4 sit at 0.518 V, above the top of the buffer's window at ss_hot (0.50 V with
+25 µA, 0.48 V with the cell's 32 µA). Before, the tail mirror had 86 mV across it (the tail at
+0.994 V on a 1.08 V supply), and the follower's gain exceeds one, so no A0 can be read. The cell's
+larger current takes the gain further past one. At ff_cold the cell's smaller current raises every
+level's gain by 0.23 to 0.33 dB. The least gain at tt and ff_cold, 33.7 dB, is at the 0.12 V
 output, where the output NMOS has about 0.12 V across it. The study benches measure near vcm only
 and do not show it. At the middle level the bench reads 41.90 dB at tt, against 41.18 dB on
 `buffer_open_loop` at a 15 mV lower output, and the gain there rises about 0.04 dB a millivolt, so
@@ -461,13 +566,16 @@ which is not quite DC.
 
 ### Sampled noise
 
-| corner | vrms_uv | Φ1, input-referred (µV) | Φ2, input-referred (µV) | Φ2 at the output (µV) | C (fF) | CPU (s) |
+| corner | tap (µA) | vrms_uv, before / after | Φ1, input-referred (µV), before / after | Φ2, input-referred (µV), before / after | Φ2 at the output (µV), before / after | C (fF) |
 |---|---|---|---|---|---|---|
-| tt | 149.5 | 80.2 | 126.2 | 227.2 | 1126.7 | 26 |
-| ff_cold | 133.2 | 68.8 | 114.0 | 205.2 | 1201.9 | 29 |
-| ss_hot | 168.7 | 93.0 | 140.8 | 253.5 | 1058.4 | 31 |
+| tt | 25.00 | 149.5 / 149.6 | 80.2 / 80.2 | 126.2 / 126.2 | 227.2 / 227.2 | 1126.7 |
+| ff_cold | 20.83 | 133.2 / 133.4 | 68.8 / 68.8 | 114.0 / 114.2 | 205.2 / 205.6 | 1201.9 |
+| ss_hot | 31.95 | 168.7 / 168.2 | 93.0 / 93.0 | 140.8 / 140.2 | 253.5 / 252.4 | 1058.4 |
 
-The stretch row holds at every corner with a factor of 2.7 to spare. By hand at tt, kT/C at the
+The stretch row holds at every corner with a factor of 2.7 to spare. The cell's taps move Φ2 by
+less than 0.5 %, the buffers' noise following their gm, which the cell holds. The `make stage` run
+at 2157d4a printed no vrms_uv at ff_cold, because its Φ2 operating point held code 11 (see
+*Benches*). Its parts were the same as those of the run at 060a6f8 to the last printed digit. By hand at tt, kT/C at the
 measured 1.127 pF is 60.6 µV against the bench's 80.2 µV, a variance ratio of 1.75. The kit's
 PMOS model card sets its thermal noise factor to 1.85 even at Vds = 0, and the vb switches are
 PMOS, which gives about 1.7 by hand from the loops' resistances (116 Ω NMOS and 351 Ω PMOS). For
@@ -478,15 +586,15 @@ about 2 %, and dividing Φ2 by the measured gain instead of 1.80 lowers it by up
 
 ### Capacitor mismatch
 
-| corner | shift_mv | C2 and C4 10 % larger | C1 and C3 10 % larger | eq. 4.14, C2 / C1 larger | flip-around stage, 10 % | CPU (s) |
+| corner | tap (µA) | shift_mv, before / after | C2 and C4 10 % larger, before / after | C1 and C3 10 % larger, before / after | eq. 4.14, C2 / C1 larger | flip-around stage, 10 % |
 |---|---|---|---|---|---|---|
-| tt | 0.92 | 0.47 | 0.92 | 0.40 / 1.75 | 19.6 | 374 |
-| ff_cold | 0.85 | 0.39 | 0.85 | 0.36 / 1.56 | 19.6 | 390 |
-| ss_hot | 1.08 | 0.58 | 1.08 | 0.45 / 1.95 | 19.5 | 355 |
+| tt | 25.00 | 0.92 / 0.97 | 0.47 / 0.52 | 0.92 / 0.97 | 0.40 / 1.75 | 19.6 |
+| ff_cold | 20.83 | 0.85 / 0.84 | 0.39 / 0.37 | 0.85 / 0.84 | 0.36 / 1.56 | 19.6 |
+| ss_hot | 31.95 | 1.08 / 1.05 | 0.58 / 0.60 | 1.08 / 1.05 | 0.45 / 1.95 | 19.5 |
 
 A 10 % mismatch between the capacitors moves the residue by about 1 mV, against about 20 mV for a
 flip-around stage, so the charge pump cancels it as the thesis says. The thesis's "under 1 mV"
-holds at tt and ff_cold and is just missed at ss_hot. What is left is eq. 4.14's parasitic term:
+holds at tt and ff_cold and is just missed at ss_hot, before and after. What is left is eq. 4.14's parasitic term:
 a larger C1 lowers X by 0.0077 and raises the gain by 0.0063 at tt, a larger C2 lowers X by 0.0018
 (hand figures from size.tcl's X terms). The largest change is at ±0.13 V, just past the trips, and
 the full-scale levels move by 0.13 to 0.6 mV where eq. 4.14 predicts none, which was not traced.
@@ -495,10 +603,26 @@ The layout's well junctions raise X, so expect the shift to grow with them.
 ## Crossings
 
 The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
-closed. Both benches were run on this netlist at the two temperature crossings with `signoff sim
-signoff/tomecells.toml BENCH --corner ss_hot --at temp=-40 --schematic` (ss, −40 °C, 1.08 V) and
-`--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C, 1.08 V), at commit b62e398,
-each on a copy of the configuration with the bench renamed.
+closed. The settle bench ran at all four, before and after the bias cell took over the taps
+(`make bias-crossings BIAS=settle` at 2042482 and, with `JOBS=6`, at 060a6f8):
+
+| crossing | tap (µA) | error_pct, before | error_pct, after | rising / falling, before | rising / falling, after | final residue, before (V) | after (V) |
+|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 1.08 V | 19.49 | 1.177 | 1.113 | 1.177 / 1.145 | 1.113 / 1.082 | +0.3713, −0.3713 | +0.3728, −0.3728 |
+| ff, 125 °C, 1.08 V | 31.39 | 0.222 | 0.198 | 0.178 / 0.222 | 0.198 / 0.194 | +0.3903, −0.3903 | +0.3900, −0.3900 |
+| rppd high, ff, −40 °C, 1.32 V | 18.20 | 0.100 | 0.033 | 0.100 / 0.025 | 0.033 / 0.031 | +0.3916, −0.3918 | +0.3922, −0.3923 |
+| rppd low, ss, 125 °C, 1.08 V | 37.65 | 0.361 | 0.604 | 0.359 / 0.361 | 0.604 / 0.574 | +0.3873, −0.3873 | +0.3859, −0.3857 |
+
+The rppd-high crossing, which gives the least tap current, had never been run for settling, and
+settles best of all. The rppd-low crossing, the most current with slow transistors at 1.08 V, now
+misses 0.5 %, as ss_hot does (see *What the bias cell's currents changed*). The slow, cold
+crossing misses by more than a factor of two with either tap.
+
+Both the residue and the settle bench were run earlier on this netlist, with ideal taps, at the
+two temperature crossings with `signoff sim signoff/tomecells.toml BENCH --corner ss_hot --at
+temp=-40 --schematic` (ss, −40 °C, 1.08 V) and `--corner ff_cold --at temp=125 --at vdd=1.08
+--schematic` (ff, 125 °C, 1.08 V), at commit b62e398, each on a copy of the configuration with the
+bench renamed.
 
 | crossing | least gain | dev_mv | error_pct, rising / falling | final residue (V) |
 |---|---|---|---|---|
@@ -552,26 +676,29 @@ so only `make stage` and `make stage-mc` run them.
 
 ## Run time
 
-These are the CPU times of `make stage` at eb1c95f, with every run side by side on eight cores, so
-they are on the high side, except for the threshold benches, which come from `make stage
-STAGE="threshold threshold_stage"` and `make stage-mc` at 950b1b9. Inside `signoff run` of the
-clean-clone `.ci/run` of d3c12c5, with fewer runs beside them, the residue runs took 246 to 265 s
-and the settle runs 128 to 133 s.
+The first column holds the CPU times of `make stage` at eb1c95f, with every run side by side on
+eight cores, so they are on the high side, except for the threshold benches, which come from
+`make stage STAGE="threshold threshold_stage"` and `make stage-mc` at 950b1b9. Inside `signoff
+run` of the clean-clone `.ci/run` of d3c12c5, with fewer runs beside them, the residue runs took
+246 to 265 s and the settle runs 128 to 133 s. The other two columns are the `# cpu:` lines of the
+before and after runs of *Results*, the first with 24 runs side by side and the second with 6, so
+only their order of size compares.
 
-| bench | CPU a run (s) | runs in `signoff run` |
-|---|---|---|
-| residue | 268 to 290 | 3 |
-| settle | 143 to 150 | 3 |
-| threshold (sub-ADC alone) | 18 to 19 | 3, and 50 Monte Carlo samples (917 s in all) |
-| threshold_stage (whole stage) | 115 to 125 | none (study), 50 samples in `make stage-mc` (5,919 s) |
-| supply | 54 to 61 | 3 |
-| buffer | 81 to 88 | 3 |
-| noise | 26 to 31 | 3 |
-| cap_mismatch | 355 to 390 | none (study) |
+| bench | CPU a run (s) | ideal taps, `make stage` at 2042482 | bias cell, `make stage JOBS=6` at 2157d4a | runs in `signoff run` |
+|---|---|---|---|---|
+| residue | 268 to 290 | 167 to 184 | 179 to 192 | 3 |
+| settle | 143 to 150 | 83 to 89 | 91 to 108 | 3 |
+| threshold (sub-ADC alone) | 18 to 19 | 12 | 9 to 11 | 3, and 50 Monte Carlo samples (917 s in all) |
+| threshold_stage (whole stage) | 115 to 125 | 65 to 76 | 81 to 82 | none (study), 50 samples in `make stage-mc` (5,919 s) |
+| supply | 54 to 61 | 33 to 34 | 34 to 40 | 3 |
+| buffer | 81 to 88 | 44 to 47 | 52 to 59 | 3 |
+| noise | 26 to 31 | 16 to 19 | 23 to 27 (at 060a6f8) | 3 |
+| cap_mismatch | 355 to 390 | 231 to 252 | 237 to 258 | none (study) |
 
 The stage holds 342 devices (transistors, MOSCAP units and resistor segments), so a bench with its
 load holds 684, and a seven-cycle residue run spent about 15 µs of CPU on each device at each
-Newton iteration. The sub-ADC holds 94.
+Newton iteration. The sub-ADC holds 94. The bias cell adds 85 devices to a bench (each
+multiplier counted), and each diode load of `benches/tap_load.spice` the 17 of a `mirror_buf`.
 
 The clean-clone `.ci/run` of 0cd42a3 pinned to two cores took 3,094 s (51.6 minutes) and 5,899 s
 of CPU, 2,876 s of it in the threshold bench on the whole stage. With the threshold rows on the
@@ -583,7 +710,23 @@ run item by item and projects the layouts, faults and bias rows that are not bui
 
 Every stage row stands in `signoff/pending` until the stage's layout exists, and both threshold
 rows until the sub-ADC's layout exists, because the sign-off judges them on the extracted
-netlist. On the schematic, rows 1 to 4 and 6 hold at every corner, row 4's Monte Carlo misses at
-both ends (TC-24), and the supply figure lacks the bias cell's own branches. The stretch row
-buffer_gain has no figure at ss_hot (TC-25). The locked pending list takes no new rows, so the
-stretch rows' schematic figures stand here and in the review table.
+netlist. On the schematic, with the bias cell feeding the buffers, rows 1, 2, 4 and 6 hold at
+every corner, row 4's Monte Carlo misses at both ends (TC-24), and row 3 misses at ss_hot.
+
+The bias cell's currents break the following, which are listed here and left to a later issue,
+with no change to the stage or the buffer in this one:
+
+| row or target | with the bias cell | with ideal 25 µA taps |
+|---|---|---|
+| residue_settling at ss_hot, ≤ 0.5 % | 0.560 % | 0.455 % |
+| settling at the rppd-low crossing (ss, 125 °C, 1.08 V), ≤ 0.5 % | 0.604 % | 0.361 % |
+| buffer window at ss_hot, 0.10 to 0.50 V (the plan, section 3.1) | 0.08 to 0.48 V | 0.08 to 0.50 V |
+| settling before layout, ≤ 0.30 % at every corner (DR-27) | 0.325 % at tt, 0.560 % at ss_hot | 0.352 % at tt, 0.455 % at ss_hot |
+
+All come from the buffer's headroom at 1.08 V with slow transistors, where the cell gives its
+largest currents. Two misses stand with either tap: the slow, cold crossing settles to 1.113 %
+(1.177 % before, TC-23), and the stretch row buffer_gain has no figure at ss_hot (TC-25). The
+supply row holds with the cell counted, and so does DR-27's 1.0 mA at the three corners. The
+supply bench has not run at the crossings, and no bench holds DR-27's estimated layout load yet.
+The locked pending list takes no new rows, so the stretch rows' schematic figures stand here and
+in the review table.

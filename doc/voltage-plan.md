@@ -203,6 +203,13 @@ margin: the 0.54 V step already leaves the tangent. The staircase ends at 0.56 V
 marks an edge that the bench did not reach. The open-loop copies give a systematic offset of 2.3,
 3.0 and 0.8 mV, which is the same for both buffers of a stage and so leaves the residue.
 
+The figures in this section and the next were run with an ideal 25 µA tap in each buffer copy.
+The study benches now take each copy's tap from one bias cell, and `size.tcl` takes the tail (six
+times `tap_ua`) and the cell's own supply (`bias_ua`) from those runs. Their figures with the
+cell's taps stand beside the ideal ones in `doc/stage-schematic.md` (*Results*). At ss_hot the
+cell gives 32.0 µA, and the window's upper edge falls to 0.48 V, against 0.50 V with an ideal tap
+in the `make sizing` run at 2042482 (DR-28).
+
 ## Settling and supply
 
 `buffer_step` drives the same load with residues of alternating sign at the stage's clock. In Φ1
