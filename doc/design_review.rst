@@ -10,7 +10,8 @@ bias cell in the stage's benches (DR-27 to DR-30), and each case the project fou
 changes its state, you update its row here. Severity is high where a row of the specification or a
 planted fault would be judged wrongly, medium where a figure or a run would be wrong but caught
 later, and low where only a message or a convenience suffers. The figures in the DR rows are the
-design review's own probes and estimates. None of them has been run again by the project yet.
+design review's own probes and estimates. None of them has been run again by the project yet,
+except where a row's state says so.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +357,49 @@ design review's own probes and estimates. None of them has been run again by the
        schematic), so the run could not hold the spec faults. The extraction factor is
        taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer benches) until the
        buffer block is laid out, and the high end overruns the plan.
+   * - DR-27
+     - The settling margin was set at ss_hot and the slow, cold crossing on ideal 25 µA taps. The
+       bias cell gives 32 µA at ss_hot and 18.2 µA with high rppd, fast and cold, which was never
+       run for settling, so the worst case moves.
+     - high
+     - The margin holds with the cell's taps at every corner (0.30 % or less) and every crossing
+       (0.5 % or less), and stage plus bias draws 1.0 mA or less at every corner and crossing.
+     - settle and supply at three corners and four crossings with the bias instance and the
+       estimated layout load.
+     - Open. The stage's benches take the cell's taps (``make stage JOBS=6`` at 2157d4a). settle
+       reads 0.325, 0.064 and 0.560 % at tt, ff_cold and ss_hot, and 1.113, 0.198, 0.033 and
+       0.604 % at the slow and cold, fast and hot, rppd-high and rppd-low crossings (``make
+       bias-crossings BIAS=settle JOBS=6`` at 060a6f8), so ss_hot and rppd low miss 0.5 %. The
+       larger current made settling slower where the transistors are slow at 1.08 V, not faster
+       as the case expected, because the buffer's window closes below the full-scale x4
+       (DR-28). Stage plus bias draws 0.736 to 0.787 mA at the corners. The supply at the
+       crossings and the estimated layout load are not run yet (``doc/stage-schematic.md``).
+   * - DR-28
+     - The buffer's window and gain were judged at 25 µA, a current the buffer never gets at
+       ss_hot, where the cell's 32 µA (37.7 µA at low rppd) raises the pair's source and lowers the
+       window's top under the 0.518 V that x4 reaches at full scale.
+     - medium
+     - The buffer's study benches take their tails from a bias instance, and the window and A0
+       are judged at the cell's current.
+     - buffer_window and buffer_step with the bias instance at three corners, and residue and
+       settle at both rppd crossings.
+     - In part. buffer_window, buffer_step and buffer_open_loop take each copy's tap from one
+       bias cell, and size.tcl takes the tail from their ``tap_ua`` (``make sizing JOBS=6`` at
+       060a6f8). The window's top at ss_hot is 0.48 V, against 0.50 V with the ideal tap at
+       2042482, so the window misses 0.50 V there, which is left open with residue_settling.
+       settle ran at both rppd crossings (0.033 and 0.604 %), residue did not.
+   * - DR-29
+     - The CI budget counted the bias instance in the supply bench only, and a cut of the study
+       benches to tt would stop size.tcl.
+     - medium
+     - The instance is counted in every bench and fault, the tt-only cut is withdrawn, and cuts
+       are chosen once the extraction factor is measured on the buffer block.
+     - ``doc/ci-budget.md`` rewritten with the instance, and a 2-core clean-clone run after the
+       buffer block.
+     - In part. Every stage bench and buffer study bench holds the instance, and the CPU a run
+       with it stands beside the runs with ideal taps in ``doc/stage-schematic.md`` (*Run time*,
+       ``make stage JOBS=6`` at 2157d4a). ``doc/ci-budget.md`` is not rewritten with it yet, and
+       no cut is taken.
    * - DR-30
      - The faults' patches sat outside ``tests/cases/``, so every ``[[fault]]`` entry pointed outside
        the folder that holds the test inputs the project writes.
@@ -594,7 +638,9 @@ design review's own probes and estimates. None of them has been run again by the
      - The settle and residue benches at both crossings of the plan, section 6, before the stage's
        corners count as closed.
      - Open. Run at b62e398 on the schematic (``doc/stage-schematic.md``, *Crossings*). The hot
-       crossing (ff, 125 °C, 1.08 V) holds with 0.222 % and 0.76 mV.
+       crossing (ff, 125 °C, 1.08 V) holds with 0.222 % and 0.76 mV. With the bias cell's 19.5 µA
+       tap the slow, cold crossing reads 1.113 % (``make bias-crossings BIAS=settle JOBS=6`` at
+       060a6f8).
    * - TC-24
      - The sub-ADC's trip points spread with σ of 9.5 mV (upper) and 13.1 mV (lower) over the threshold Monte
        Carlo, 2.4 and 3.4 times the Pelgrom figure of size.tcl for the two pairs (3.90 mV), and the worse comparator's
@@ -626,7 +672,8 @@ design review's own probes and estimates. None of them has been run again by the
        way out. The residue bench's linearity at ss_hot (0.94 mV) does not show it yet.
      - The buffer bench at ss_hot.
      - Open. The least gain at tt and ff_cold is 33.7 dB, at the 0.12 V output (``make stage`` at
-       eb1c95f).
+       eb1c95f). With the bias cell's 32 µA tap at ss_hot the closed-loop gain at 0.519 V is 1.021,
+       and the window's top falls to 0.48 V (``make stage JOBS=6`` at 2157d4a, DR-28).
    * - TC-26
      - One threshold Monte Carlo sample in 50 stopped on a time step too small at d1 while a
        comparator decided, which voids the statistic row's run.
@@ -663,10 +710,14 @@ design review's own probes and estimates. None of them has been run again by the
      - The constant-gm taps carry 20.8 µA at ff_cold and 32.0 µA at ss_hot, and 18.2 to 37.7 µA at
        the crossings, while the stage's benches still feed the buffers ideal 25 µA taps.
      - medium
-     - Not mended yet. The stage's rows are to be run with the bias cell in place of the ideal taps;
-       ff_cold (the least current) bears on settling and ss_hot (the most) on the buffer window.
-     - The stage's residue, settle and supply benches with the bias cell.
-     - Open (``make bias`` and ``make bias-crossings`` at 8a208f9).
+     - Every bench that holds a buffer takes its tails from one bias cell, taps 1 and 2 into the
+       stage's buffers and 3 and 4 into the load stage's, with an operating-point check that stops a
+       bench whose taps are dead (``benches/bias_check.spice``).
+     - The stage's residue, settle, supply, buffer, noise and cap_mismatch benches and the buffer's
+       study benches with the bias cell.
+     - Handled in the benches (``make stage JOBS=6`` at 2157d4a, ``make sizing JOBS=6`` at
+       060a6f8). The cell's currents leave residue_settling unmet at ss_hot (DR-27) and the
+       window short at ss_hot (DR-28).
    * - TC-30
      - At ss, −40 °C, 1.08 V the tap current moves by 9.99 % from 1.08 to 1.32 V, against the 5 %
        of the stretch row tap_supply, which holds at the three corners (2.6 to 3.9 %).
