@@ -16,7 +16,7 @@ buffer-gain, noise and capacitor-mismatch benches and their figures in `doc/stag
 Its sub-ADC (`blocks/subadc/subadc.spice`) is a block of its own, which the threshold rows and
 their bench judge alone. The constant-gm bias cell exists as a netlist too (`blocks/bias/bias.spice`),
 with its tap, start-up and supply benches, its Monte Carlo and its crossings in
-`doc/bias-schematic.md`. The layouts of the stage, the sub-ADC and the bias cell are not built yet. The time that
+`doc/bias-schematic.md`, and it feeds the buffer tails in every stage bench and buffer study bench. The layouts of the stage, the sub-ADC and the bias cell are not built yet. The time that
 CI spends on each sign-off item, measured and projected, is in `doc/ci-budget.md`. `signoff/pending` lists every block, fault and view that is not built yet, and the four parts of the next release (a MIM-capacitor stage, a 2.5-bit stage, a gain-calibration model and a ten-bit tile). The keys, rules and ports of each primitive are in `doc/primitives.md`, the layout checks
 are described in `doc/layout_checks.md`, and the state of every design-review case is in
 `doc/design_review.rst`.
