@@ -285,7 +285,7 @@ work on the machine's eight cores, so the CPU times are on the high side.
 | stage benches at three corners | `make stage` at 2042482 | `make stage JOBS=6` at 2157d4a, and noise again with `make stage STAGE=noise JOBS=3` at 060a6f8 |
 | study benches and size.tcl | `make sizing` at 2042482 | `make sizing JOBS=6` at 060a6f8 |
 | settle at the four crossings | `make bias-crossings BIAS=settle` at 2042482 | `make bias-crossings BIAS=settle JOBS=6` at 060a6f8 |
-| bias cell alone (tap and supply currents) | | `make bias JOBS=6` at 060a6f8 |
+| bias cell alone (tap and supply currents) | `make bias BIAS="bias startup"` and `BIAS="bias_supply bias_loop"` at 2042482 | `make bias JOBS=6` at 060a6f8 |
 
 The before runs give the figures that earlier versions of this guide took from `make stage` at
 eb1c95f and 8530cd9, to the last printed digit. The tap column is `tap_ua` of the after run.
@@ -305,16 +305,16 @@ was traced further.
 Where the cell gives more current with slow transistors at 1.08 V (ss_hot, and the rppd-low
 crossing at 37.7 µA), the buffer loses headroom. The pair's source rises with its V_SG and the tail
 mirror has less voltage left, so the window's upper edge at ss_hot falls from 0.50 to 0.48 V, under
-the 0.518 V that x4 reaches at full scale, as DR-28 expected. The full-scale steps of the settle
-bench end in that region, and settle reads 0.560 % at ss_hot and 0.604 % at rppd low, against
-0.455 and 0.361 % before, so the residue_settling row now misses at ss_hot. The faster slew that
-DR-27 expected is there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against 2.58 ns),
-and the buffer alone still settles to 0.316 % on `buffer_step`, whose input stops at 0.50 V. In the
-stage the lost headroom outweighs it. Where the current rises with fast transistors (ff, 125 °C,
-1.08 V, 31.4 µA) or falls (ff_cold, the slow and cold crossing, rppd high), settling improves: the
-rppd-high crossing, the least current at 18.2 µA, reads 0.033 % against 0.100 %.
+the 0.518 V that x4 reaches at full scale, as DR-28 expected. The settle bench's full-scale steps
+end in that region. It reads 0.560 % at ss_hot and 0.604 % at rppd low, against 0.455 and 0.361 %
+before, so the residue_settling row now misses at ss_hot. The faster slew that DR-27 expected is
+there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against 2.58 ns), and the buffer
+alone, whose input stops at 0.50 V, still settles to 0.316 %. In the stage the lost headroom
+outweighs the faster slew. Where the current rises with fast transistors (ff, 125 °C, 1.08 V,
+31.4 µA) or falls (ff_cold, the slow and cold crossing, rppd high), settling improves. The
+rppd-high crossing, with the least current of all (18.2 µA), reads 0.033 % against 0.100 %.
 
-The supply figure now holds the cell's own 57, 47 and 73 µA, and the buffers draw in proportion to
+The supply figure now holds the cell's own 57, 47 and 73 µA, and the buffers' current follows
 their taps, 122 µA less than before at ff_cold and 138 µA more at ss_hot. The largest figure moves
 from ff_cold (0.811 mA) to ss_hot (0.787 mA), under both the row's 1.2 mA and the 1.0 mA that DR-27
 sets before layout. The residue's gain and linearity, the sampled noise, the capacitor mismatch and
