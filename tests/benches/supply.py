@@ -166,13 +166,15 @@ def supply_cases():
 
     # The bias cell left off the stage's supply, or counted twice, and taps 1 and 2 swapped
     # between the buffers, must each move the figure off the correct deck's.
-    once = supply_hand()
-    cases.append(("deck_supply_bias_left_out", supply_values(),
-                  replaced("Vdd_bias vdd vdd_bias 0\n", "Vdd_bias vdd_other vdd_bias 0\nVother vdd_other 0 {vdd}\n"),
-                  {"current_ma": supply_hand(counted=0)["current_ma"]}, None, {"current_ma": once["current_ma"]}))
-    cases.append(("deck_supply_bias_twice", supply_values(),
-                  replaced("let current_ma = (idd + refs)*1e3\n", "let current_ma = (idd + ibias + refs)*1e3\n"),
-                  {"current_ma": supply_hand(counted=2)["current_ma"]}, None, {"current_ma": once["current_ma"]}))
+    once = {"current_ma": supply_hand()["current_ma"]}
+    left_out = replaced("Vdd_bias vdd vdd_bias 0\n",
+                        "Vdd_bias vdd_other vdd_bias 0\nVother vdd_other 0 {vdd}\n")
+    twice = replaced("let current_ma = (idd + refs)*1e3\n",
+                     "let current_ma = (idd + ibias + refs)*1e3\n")
+    cases.append(("deck_supply_bias_left_out", supply_values(), left_out,
+                  {"current_ma": supply_hand(counted=0)["current_ma"]}, None, once))
+    cases.append(("deck_supply_bias_twice", supply_values(), twice,
+                  {"current_ma": supply_hand(counted=2)["current_ma"]}, None, once))
     weighted = {"taps": (20e-6, 30e-6, 40e-6, 45e-6), "mirrors": (6.0, 2.0)}
     swapped = {"taps": (30e-6, 20e-6, 40e-6, 45e-6), "mirrors": (6.0, 2.0)}
     cases.append(("deck_supply_tap_swapped", supply_values(**weighted),
