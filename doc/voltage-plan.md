@@ -366,6 +366,10 @@ in turn, before commit 09b2f13:
 A cascoded load does not fit, because the output must reach 0.10 V, and a single stage at 1.2 V
 with this output range stays near 23 to 26 dB. That is why the buffer changed class.
 
+`buffer_window_hg` is the one buffer bench that keeps an ideal bias source. It holds these
+retired attempts, whose ×4 tail mirror takes a quarter of their 240 to 320 µA tail, 60 to 80 µA,
+which no tap of the bias cell gives.
+
 ## Mismatch
 
 By Pelgrom with A_VT = 3.9 mV·µm, a comparator pair of 2.0 × 0.5 µm has σ = 5.5 mV, 16.5 mV at
