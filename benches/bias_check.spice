@@ -3,7 +3,7 @@
 * current positive as it flows into the cell.
 
 * Start every operating point from the running loop, because a constant-gm cell also rests in a
-* state with no current. A transient then starts from that operating point.
+* state with no current. A transient's own operating point starts from the same values.
 .nodeset v(xbias.pd)={vdd/2} v(xbias.ref)=0.35 v(xbias.vc)=0.55
 
 .control

@@ -120,8 +120,9 @@ as the startup bench does, because a constant-gm cell also rests in a state with
 `.control` block then runs an operating point before the deck's own analysis and stops the run
 with `error: bias taps not running` and no figure unless every tap lies within a factor of two of
 the 25 µA design value. Otherwise it prints `tap_ua`, the mean of the four taps, which every
-bench's figure line then carries. Each transient starts from that operating point. The check
-reads the taps once, at that point, and not again after a deck changes a parameter.
+bench's figure line then carries. Each transient finds its own operating point from the same
+`.nodeset`. The check reads the taps once, at its own operating point, and not again after a deck
+changes a parameter.
 
 `residue` (`benches/residue.sp`) steps the differential input from −0.4 to +0.4 V in 41 levels of
 20 mV, one a cycle, after two cycles at the first level. At the load's Φ1e falling edge of every
