@@ -350,13 +350,13 @@ except where a row's state says so.
        block.
      - A clean-clone ``.ci/run`` pinned to 2 cores with every fault entry present, and
        ``doc/ci-budget.md``.
-     - In part. ``doc/ci-budget.md`` holds the clean-clone ``.ci/run`` of fbcec07 pinned to two
-       cores, 2,022 s (33.7 minutes) and 3,741 s of CPU, item by item, and projects the blocks'
-       extraction, the three spec faults, the bias rows and the views at 55 to 73 minutes. Only the
-       command faults exist (the third, bias_startup_removed, came with the bias cell's
-       schematic), so the run could not hold the spec faults. The extraction factor is
-       taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer benches) until the
-       buffer block is laid out, and the high end overruns the plan.
+     - In part. ``doc/ci-budget.md`` holds the clean-clone ``.ci/run`` of 9b37ce1 pinned to two
+       cores, 1,889 s (31.5 minutes) and 3,554 s of CPU, item by item, with the bias rows and the
+       bias cell in the stage's benches, and projects the blocks' extraction, the three spec
+       faults and the views at 49 to 64 minutes (55 to 73 minutes from the run of fbcec07 before
+       it). Only the four command faults exist, so the run could not hold the spec faults. The
+       extraction factor is taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer
+       benches) until the buffer block is laid out, and the high end overruns the plan.
    * - DR-27
      - The settling margin was set at ss_hot and the slow, cold crossing on ideal 25 µA taps. The
        bias cell gives 32 µA at ss_hot and 18.2 µA with high rppd, fast and cold, which was never
@@ -396,10 +396,14 @@ except where a row's state says so.
        are chosen once the extraction factor is measured on the buffer block.
      - ``doc/ci-budget.md`` rewritten with the instance, and a 2-core clean-clone run after the
        buffer block.
-     - In part. Every stage bench and buffer study bench holds the instance, and the CPU a run
-       with it stands beside the runs with ideal taps in ``doc/stage-schematic.md`` (*Run time*,
-       ``make stage JOBS=6`` at 2157d4a). ``doc/ci-budget.md`` is not rewritten with it yet, and
-       no cut is taken.
+     - In part. Every stage bench and buffer study bench holds the instance, so the clean-clone
+       ``.ci/run`` of 9b37ce1 pinned to two cores measures it: 1,889 s (31.5 minutes) and 3,554 s
+       of CPU, exit 0, SIGNOFF OPEN. ``doc/ci-budget.md`` is rewritten from that run, counts the
+       instance in every bench and fault that holds it, and gives its cost from pairs of runs
+       side by side at tt (12 to 20 % on the transient benches, 1.5 and 2.6 times on the buffer
+       and noise benches). The projection of the first release is 49 to 64 minutes on two cores.
+       The tt-only cut is withdrawn and no cut is taken. The run after the buffer block, which
+       measures the extraction factor, is still to come.
    * - DR-30
      - The faults' patches sat outside ``tests/cases/``, so every ``[[fault]]`` entry pointed outside
        the folder that holds the test inputs the project writes.

@@ -704,8 +704,12 @@ multiplier counted), and each diode load of `benches/tap_load.spice` the 17 of a
 The clean-clone `.ci/run` of 0cd42a3 pinned to two cores took 3,094 s (51.6 minutes) and 5,899 s
 of CPU, 2,876 s of it in the threshold bench on the whole stage. With the threshold rows on the
 sub-ADC alone, the clean-clone `.ci/run` of fbcec07 pinned to two cores took 2,022 s (33.7
-minutes) and 3,741 s of CPU, 745 s of it in the threshold bench. `doc/ci-budget.md` splits that
-run item by item and projects the layouts, faults and bias rows that are not built yet.
+minutes) and 3,741 s of CPU, 745 s of it in the threshold bench. With the bias cell in the stage's
+benches, the clean-clone `.ci/run` of 9b37ce1 pinned to two cores took 1,889 s (31.5 minutes) and
+3,554 s of CPU. `doc/ci-budget.md` splits that run item by item, gives the cell's cost from pairs
+of runs side by side at tt (the residue bench 1.13 times, settle 1.20, supply 1.12, buffer 1.50 and
+noise 2.58 times its CPU on ideal taps), and projects the layouts and faults that are not built
+yet.
 
 ## What is still missing
 
