@@ -771,6 +771,28 @@ except where a row's state says so.
        switch rows exist.
      - Open. On x4 the drawn input-side switches and the input switch by the kit's model give
        2.0 fF against the estimate of 2 fF (``make study`` in the clean-clone ``.ci/run`` of 320fb78).
+   * - TC-35
+     - A device row drawn with ``dummies 2`` passed the invariant check against a dict of
+       ``dummies 1``, because the end-dummy rule asked only for at least the dict's count. Every end
+       dummy after the first has all its terminals on B, and the KLayout LVS deck drops such a
+       device, so no check saw the difference. Pairs, mirrors and MOSCAP arrays had the same rule.
+     - medium
+     - Each end of every row of every primitive must hold exactly the dict's count; a device row's
+       gap dummies between devices are not end dummies.
+     - ``make test-layout``, cases row_dummy_extra_both, row_dummy_extra_start,
+       row_dummy_extra_end, row_dummy_fewer_end, row_dummy_fewer_both, pair_dummy_extra,
+       mirror_dummy_extra and cap_dummy_extra, the failing row fixtures in eight orientations.
+     - Handled (``make test-layout`` at 901e7d4: 148 passed, 0 failed; ``make check-invariants``:
+       29 cells, 0 failures).
+   * - TC-36
+     - ``buffer_window_hg`` still feeds its buffer from an ideal 80 µA source, the one bench holding a
+       buffer that the bias cell does not feed.
+     - low
+     - Not changed. The bench holds the retired five-transistor attempts of the voltage-plan study,
+       whose ×4 tail mirrors were sized for 60 to 80 µA at ibuf, which no single tap gives, and it
+       binds no row. Feeding it from parallel taps would change the recorded attempts' figures.
+     - ``doc/voltage-plan.md``, *Five-transistor buffer*.
+     - Open, listed.
 
 Fault figures
 =============
