@@ -215,10 +215,14 @@ def deck_copy(name, bench, model, tearly=None, instances=2, out=OUT, cell="stage
     return path
 
 
-def settle_hand(slope_hi, slope_lo, tau_ns=1.70, early_ns=0.5, phase_ns=9.0):
-    """Error of a single pole read early, as a share of the final residue."""
+def settle_hand(slope_hi, slope_lo, tau_ns=1.70, early_ns=0.5, phase_ns=9.0, pull=0.0):
+    """Error of a single pole read early, as a share of the final residue.
+
+    A load that pulls the residue by a share at its sampling edge scales the step and the final
+    value alike, so the error keeps its value and the final values shrink.
+    """
     left = math.exp(-(phase_ns - early_ns) / tau_ns)
-    high, low = 0.2 * slope_hi, -0.2 * slope_lo
+    high, low = 0.2 * slope_hi * (1 - pull), -0.2 * slope_lo * (1 - pull)
     rise = 100 * (high - low) * left / abs(high)
     fall = 100 * (high - low) * left / abs(low)
     return {"error_pct": max(rise, fall), "error_rise_pct": rise, "error_fall_pct": fall,
@@ -244,6 +248,18 @@ def deck_cases(tally):
         cases.append((name, "settle",
                       {"model_slope_hi": slope_hi, "model_slope_lo": slope_lo,
                        "model_tau": "1.70n"}, "0.5n", settle_hand(slope_hi, slope_lo), loose))
+
+    # a load whose sampling edge pulls the residue 1 % towards zero, behind a settled residue
+    # and behind a single pole of 1.70 ns
+    pull = 0.01
+    for name, tau_ns, slope_hi, slope_lo in [("deck_settle_pulled_settled", 0.1, 2.0, 2.0),
+                                             ("deck_settle_pulled_tau_1p70", 1.70, 1.5, 2.0)]:
+        loose = {key: 0.01 for key in ("error_pct", "error_rise_pct", "error_fall_pct")}
+        loose.update({"final_rise_v": 1e-3, "final_fall_v": 1e-3, "sample_ns": 1e-3})
+        cases.append((name, "settle",
+                      {"model_slope_hi": slope_hi, "model_slope_lo": slope_lo,
+                       "model_tau": f"{tau_ns}n", "model_pull": pull}, "0.5n",
+                      settle_hand(slope_hi, slope_lo, tau_ns, pull=pull), loose))
 
     config = os.path.join(OUT, "stage.toml")
     with open(config, "w") as handle:

@@ -3,6 +3,7 @@
 .param model_trip_lo=-0.09 model_trip_hi=0.121
 .param model_slope_lo=1.95 model_slope_mid=1.85 model_slope_hi=1.90
 .param model_bend=0 model_bend_centre=0.02 model_bend_mean=0.4 model_tau=0.1n
+.param model_pull=0
 
 .subckt stage_model VDD VSS vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0
@@ -25,8 +26,15 @@ Btarget target 0 v = v(held) > {model_trip_hi} ? {model_slope_hi}*(v(held) - 0.2
 * output settles with model_tau in phi2 and holds in phi1
 Bsettle out 0 i = (v(out) - v(target))*v(phi2)/({vdd}*1k)
 Csettle out 0 {model_tau/1k}
-Bresp resp 0 v = v(vcm) + 0.5*v(out)
-Bresn resn 0 v = v(vcm) - 0.5*v(out)
+Bresp resp_src 0 v = v(vcm) + 0.5*v(out)
+Bresn resn_src 0 v = v(vcm) - 0.5*v(out)
+Rresp resp_src resp 1k
+Rresn resn_src resn 1k
+
+* As a load, the stage pulls the differential residue at its inputs towards zero while its phi1e
+* falls: a conductance across the inputs that grows as phi1e falls, sized so that at the 50 %
+* point of the edge the residue behind the driver's 1k outputs is model_pull short.
+Bpull vinp vinn i = {model_pull/(1 - model_pull)/1k}*(1 - v(phi1e)/{vdd})*(v(vinp) - v(vinn))
 
 * tap diodes from VDD
 Vdiode_p VDD ibufp 0.5
