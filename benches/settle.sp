@@ -9,6 +9,8 @@ Settling of the stage after full-scale residues of both signs
 .csparam per={per}
 .csparam tph={tph}
 .csparam hold={hold}
+.csparam tearly={tearly}
+.csparam tr={tr}
 .csparam tend={5*per}
 
 Vss vss 0 0
@@ -50,36 +52,43 @@ let vres = v(resp) - v(resn)
 meas tran v_rise find vres at=$&t_edge3 > /dev/null
 meas tran v_fall find vres at=$&t_edge4 > /dev/null
 
-* Values are kept in variables, because each tran starts a new plot.
-let t_final3 = t_edge3 + hold - tph
-let t_final4 = t_edge4 + hold - tph
+* Values are kept in variables, because each tran starts a new plot. A held phi2 rises with
+* the cycle's and lasts hold, and its phi2e falls tearly before it, as in a cycle.
+let release3 = t_rise3 - tr/2 + hold - tearly
+let release4 = t_rise4 - tr/2 + hold - tearly
 let freeze3 = t_rise3 + tph/2
 let freeze4 = t_rise4 + tph/2
-let tend3 = t_final3 + 1n
-let tend4 = t_final4 + 1n
+let tend3 = release3 + tearly + tr
+let tend4 = release4 + tearly + tr
 let sample_ns = 1e9*max(t_edge3 - t_rise3, t_edge4 - t_rise4)
+set half = "$&half"
 set v_rise = "$&v_rise"
 set v_fall = "$&v_fall"
-set t_final3 = "$&t_final3"
-set t_final4 = "$&t_final4"
+set release3 = "$&release3"
+set release4 = "$&release4"
 set freeze3 = "$&freeze3"
 set freeze4 = "$&freeze4"
 set tend3 = "$&tend3"
 set tend4 = "$&tend4"
 set sample_ns = "$&sample_ns"
 
-* runs with phi2 of cycle 3, then of cycle 4, held; final value at the edge of a phi2 of length hold
+* Runs with phi2 of cycle 3, then of cycle 4, held. The final value is read at the 50 % point
+* of the load's phi1e fall that ends the held phase, because that edge pulls the residue too.
 alterparam tfreeze = $freeze3
+alterparam trelease = $release3
 reset
 tran 50p $tend3 0 0.5n
 let vres = v(resp) - v(resn)
-meas tran f_rise find vres at=$t_final3 > /dev/null
+meas tran t_final3 when v(phi2e)=$half fall=last > /dev/null
+meas tran f_rise find vres at=$&t_final3 > /dev/null
 set f_rise = "$&f_rise"
 alterparam tfreeze = $freeze4
+alterparam trelease = $release4
 reset
 tran 50p $tend4 0 0.5n
 let vres = v(resp) - v(resn)
-meas tran f_fall find vres at=$t_final4 > /dev/null
+meas tran t_final4 when v(phi2e)=$half fall=last > /dev/null
+meas tran f_fall find vres at=$&t_final4 > /dev/null
 set f_fall = "$&f_fall"
 
 * error at the sampling edge as a share of the final residue
