@@ -74,10 +74,11 @@ set sample_ns = "$&sample_ns"
 
 * Runs with phi2 of cycle 3, then of cycle 4, held. The final value is read at the 50 % point
 * of the load's phi1e fall that ends the held phase, because that edge pulls the residue too.
+* They take the cycling run's step limit, so that both reads resolve the edge alike.
 alterparam tfreeze = $freeze3
 alterparam trelease = $release3
 reset
-tran 50p $tend3 0 0.5n
+tran 20p $tend3 0 0.1n
 let vres = v(resp) - v(resn)
 meas tran t_final3 when v(phi2e)=$half fall=last > /dev/null
 meas tran f_rise find vres at=$&t_final3 > /dev/null
@@ -85,7 +86,7 @@ set f_rise = "$&f_rise"
 alterparam tfreeze = $freeze4
 alterparam trelease = $release4
 reset
-tran 50p $tend4 0 0.5n
+tran 20p $tend4 0 0.1n
 let vres = v(resp) - v(resn)
 meas tran t_final4 when v(phi2e)=$half fall=last > /dev/null
 meas tran f_fall find vres at=$&t_final4 > /dev/null
