@@ -74,7 +74,7 @@ set sample_ns = "$&sample_ns"
 
 * Runs with phi2 of cycle 3, then of cycle 4, held. The final value is read at the 50 % point
 * of the load's phi1e fall that ends the held phase, because that edge pulls the residue too.
-* They take the cycling run's step limit, so that both reads resolve the edge alike.
+* They take the cycling run's step limit, so that all three runs are integrated alike.
 alterparam tfreeze = $freeze3
 alterparam trelease = $release3
 reset

@@ -233,9 +233,9 @@ except where a row's state says so.
        to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 37cdeb3), with size.tcl's
        turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. On the stage's
        ``settle`` bench, with the next stage as load and the buffer off for the whole Φ1 after a
-       full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.352, 0.084
-       and 0.455 % at tt, ff_cold and ss_hot on the schematic (``make stage`` at 8530cd9,
-       ``doc/stage-schematic.md``). The layout's figures come with the stage layout.
+       full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.134, 0.199
+       and 0.267 % at tt, ff_cold and ss_hot on the schematic with the bias cell (settle at
+       e1c76ff, ``doc/stage-schematic.md``). The layout's figures come with the stage layout.
    * - DR-16
      - A first stage left on with a free V1 in Φ1 puts a code-dependent charge on x4 through the
        input pair's gate-drain capacitance.
@@ -353,8 +353,8 @@ except where a row's state says so.
      - In part. ``doc/ci-budget.md`` holds the clean-clone ``.ci/run`` of 9b37ce1 pinned to two
        cores, 1,889 s (31.5 minutes) and 3,554 s of CPU, item by item, with the bias rows and the
        bias cell in the stage's benches, and projects the blocks' extraction, the three spec
-       faults and the views at 49 to 64 minutes (55 to 73 minutes from the run of fbcec07 before
-       it). Only the four command faults exist, so the run could not hold the spec faults. The
+       faults and the views at 52 to 70 minutes with the settle deck's held runs at 0.1 ns steps
+       (55 to 73 minutes from the run of fbcec07 before it). Only the four command faults exist, so the run could not hold the spec faults. The
        extraction factor is taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer
        benches) until the buffer block is laid out, and the high end overruns the plan.
    * - DR-27
@@ -366,14 +366,14 @@ except where a row's state says so.
        (0.5 % or less), and stage plus bias draws 1.0 mA or less at every corner and crossing.
      - settle and supply at three corners and four crossings with the bias instance and the
        estimated layout load.
-     - Open. The stage's benches take the cell's taps (``make stage JOBS=6`` at 2157d4a). settle
-       reads 0.325, 0.064 and 0.560 % at tt, ff_cold and ss_hot, and 1.113, 0.198, 0.033 and
-       0.604 % at the slow and cold, fast and hot, rppd-high and rppd-low crossings (``make
-       bias-crossings BIAS=settle JOBS=6`` at 060a6f8), so ss_hot and rppd low miss 0.5 %. The
-       larger current made settling slower where the transistors are slow at 1.08 V, not faster
-       as the case expected, because the buffer's window closes below the full-scale x4
-       (DR-28). Stage plus bias draws 0.736 to 0.787 mA at the corners. The supply at the
-       crossings and the estimated layout load are not run yet (``doc/stage-schematic.md``).
+     - Open. The stage's benches take the cell's taps. Without the estimated layout load, settle
+       reads 0.134, 0.199 and 0.267 % at tt, ff_cold and ss_hot (settle at e1c76ff), and 0.391,
+       0.603, 0.194 and 0.227 % at the slow and cold, fast and hot, rppd-high and rppd-low
+       crossings (``make stage-crossings`` at e1c76ff). The corners hold 0.30 %. The fast, hot
+       crossing misses 0.5 % because the residue drifts by 2.2 mV over the 200 ns held Φ2 of
+       the final value, after it has settled. Stage plus bias draws 0.736 to 0.787 mA at the
+       corners (``make stage JOBS=6`` at 2157d4a). The supply at the crossings and the estimated
+       layout load are not run yet (``doc/stage-schematic.md``).
    * - DR-28
      - The buffer's window and gain were judged at 25 µA, a current the buffer never gets at
        ss_hot, where the cell's 32 µA (37.7 µA at low rppd) raises the pair's source and lowers the
@@ -386,8 +386,8 @@ except where a row's state says so.
      - In part. buffer_window, buffer_step and buffer_open_loop take each copy's tap from one
        bias cell, and size.tcl takes the tail from their ``tap_ua`` (``make sizing JOBS=6`` at
        060a6f8). The window's top at ss_hot is 0.48 V, against 0.50 V with the ideal tap at
-       2042482, so the window misses 0.50 V there, which is left open with residue_settling.
-       settle ran at both rppd crossings (0.033 and 0.604 %), residue did not.
+       2042482, so the window misses 0.50 V there, which is left open. settle ran at both rppd
+       crossings (0.194 and 0.227 %, ``make stage-crossings`` at e1c76ff), residue did not.
    * - DR-29
      - The CI budget counted the bias instance in the supply bench only, and a cut of the study
        benches to tt would stop size.tcl.
@@ -401,7 +401,8 @@ except where a row's state says so.
        of CPU, exit 0, SIGNOFF OPEN. ``doc/ci-budget.md`` is rewritten from that run, counts the
        instance in every bench and fault that holds it, and gives its cost from pairs of runs
        side by side at tt (12 to 20 % on the transient benches, 1.5 and 2.6 times on the buffer
-       and noise benches). The projection of the first release is 49 to 64 minutes on two cores.
+       and noise benches). The projection of the first release is 52 to 70 minutes on two cores,
+       with the settle deck's held runs at 0.1 ns steps.
        The tt-only cut is withdrawn and no cut is taken. The run after the buffer block, which
        measures the extraction factor, is still to come.
    * - DR-30
@@ -626,25 +627,25 @@ except where a row's state says so.
        common source to inp, so the pair holds no channel charge whatever the last residue was, and
        the feedback gate returns to the output in Φ2 (``blocks/stage/buffer.spice``).
      - The ``residue`` and ``settle`` benches at three corners.
-     - Handled on the schematic at 8530cd9: dev_mv 0.53, 0.36 and 0.94 mV, the three segments'
-       gains within 0.0011 of each other, and final residues of ±0.387 to ±0.393 V (``make stage``
-       at 8530cd9). The failing figures were made during this work on a netlist that was not
-       committed.
+     - Handled on the schematic at 8530cd9: dev_mv 0.53, 0.36 and 0.94 mV and the three segments'
+       gains within 0.0011 of each other (``make stage`` at 8530cd9). With the bias cell the settle
+       bench's final residues are ±0.383 to ±0.391 V at the three corners (settle at e1c76ff). The
+       failing figures were made during this work on a netlist that was not committed.
    * - TC-23
-     - At the slow, cold crossing (ss, −40 °C, 1.08 V) the stage settles to 1.18 % at the load's Φ1e
-       edge against 0.5 %, and its full-scale residue is 5 % short, because the 4 µm NMOS input
-       switches at x4 and y4 cannot pass 0.5 V there.
+     - At the slow, cold crossing (ss, −40 °C, 1.08 V) the stage's full-scale residue is short,
+       because the 4 µm NMOS input switches at x4 and y4 cannot pass 0.5 V there, and the settle
+       bench read a miss of row 3.
      - high
-     - Wider input switches at x4 and y4 mend the final residue (10 µm gives 0.392 V, on a copy
-       that was not committed). The slow settling, 1.02 to 1.20 % in every variant tried and with
-       the buffer as it was before TC-22, lies between the buffer and the next stage behind its
-       sampling switches, and is not found yet.
+     - Not mended. Wider input switches at x4 and y4 (10 µm, on a copy that was not committed)
+       bring the full-scale residue back to that of tt.
      - The settle and residue benches at both crossings of the plan, section 6, before the stage's
        corners count as closed.
-     - Open. Run at b62e398 on the schematic (``doc/stage-schematic.md``, *Crossings*). The hot
-       crossing (ff, 125 °C, 1.08 V) holds with 0.222 % and 0.76 mV. With the bias cell's 19.5 µA
-       tap the slow, cold crossing reads 1.113 % (``make bias-crossings BIAS=settle JOBS=6`` at
-       060a6f8).
+     - Open. The slow settling was the settle deck's own fault (TC-37): read on the same edge,
+       the slow, cold crossing settles to 0.391 % with the bias cell's 19.5 µA tap, and its
+       full-scale residue is 6 % under that of tt (``make stage-crossings`` at e1c76ff). The hot
+       crossing (ff, 125 °C, 1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
+       with 0.603 %, from the residue's drift over the held Φ2 (``doc/stage-schematic.md``,
+       *Crossings*).
    * - TC-24
      - The sub-ADC's trip points spread with σ of 9.5 mV (upper) and 13.1 mV (lower) over the threshold Monte
        Carlo, 2.4 and 3.4 times the Pelgrom figure of size.tcl for the two pairs (3.90 mV), and the worse comparator's
@@ -720,8 +721,7 @@ except where a row's state says so.
      - The stage's residue, settle, supply, buffer, noise and cap_mismatch benches and the buffer's
        study benches with the bias cell.
      - Handled in the benches (``make stage JOBS=6`` at 2157d4a, ``make sizing JOBS=6`` at
-       060a6f8). The cell's currents leave residue_settling unmet at ss_hot (DR-27) and the
-       window short at ss_hot (DR-28).
+       060a6f8). The cell's currents leave the window short at ss_hot (DR-28).
    * - TC-30
      - At ss, −40 °C, 1.08 V the tap current moves by 9.99 % from 1.08 to 1.32 V, against the 5 %
        of the stretch row tap_supply, which holds at the three corners (2.6 to 3.9 %).
@@ -793,6 +793,13 @@ except where a row's state says so.
        binds no row. Feeding it from parallel taps would change the recorded attempts' figures.
      - ``doc/voltage-plan.md``, *Five-transistor buffer*.
      - Open, listed.
+   * - TC-37
+     - settle read the step on the load's sampling edge and the final value off it, counting the
+       load's pull as error.
+     - high
+     - The held Φ2 ends on that edge, and both read there.
+     - ``deck_settle_pulled_settled``, ``deck_settle_pulled_tau_1p70``.
+     - Handled at 85f9ed5.
 
 Fault figures
 =============

@@ -177,9 +177,9 @@ row's corners change.
 - The bias cell has no layout. Its loop pair, cascode bias and start-up are kit transistors that
   go into device rows (the sixth primitive) before it is drawn.
 - The stage's benches and the buffer's study benches take their tails from this cell, and the
-  supply bench counts its own supply once. With its currents the settle row misses at ss_hot and
-  at the rppd-low crossing, and the buffer's window at ss_hot ends at 0.48 V
-  (`doc/stage-schematic.md`, *What is still missing*).
+  supply bench counts its own supply once. With its currents the buffer's window at ss_hot ends at
+  0.48 V, while the settle row holds at the three corners (`doc/stage-schematic.md`, *What is
+  still missing*).
 - The fault mirror_unit_removed needs the bias cell's layout and stays on the pending list.
 - The startup bench's `.nodeset`, `bias_loop` and the bias check of the stage's benches
   (`benches/bias_check.spice`) name the inner nets pd, ref, vc and sp, so the layout must label

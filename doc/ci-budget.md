@@ -60,7 +60,13 @@ above. The pairs of runs in *What the bias cell costs* below are.
 | sizing | study benches moscap_cv, buffer_window, buffer_step, buffer_open_loop and row_junction at three corners, side by side, then size.tcl | 15 | 2.2 to 119 | 770 |
 
 The benches' own ngspice runs printed 1,992 s of the 2,271 s of `signoff`, and every other check
-and the post scripts took the remaining 279 s. The study benches take 770 s, the largest item after
+and the post scripts took the remaining 279 s.
+
+Since that run the settle deck's two held runs take the cycling run's steps of 0.1 ns in place of
+0.5 ns. With nine runs side by side at tt this took the deck from 137 to 198 s of CPU
+(`benches/simulate.py` at 85f9ed5), 1.45 times as much, so the residue_settling item is taken as
+about 490 s from then on, about 150 s more than measured, and the projections below scale that
+figure. The study benches take 770 s, the largest item after
 the residue bench, because buffer_window and buffer_step now hold the bias cell (111 to 119 s and
 75 to 93 s a run).
 
@@ -106,28 +112,29 @@ holds the bias cell, so its devices are in the measured figures they scale.
 
 | item | runs | scales | factor | CPU (s) |
 |---|---|---|---|---|
-| stage rows on the extracted stage and bias cell (residue, settle, supply, buffer, noise) | 15 | 1,366 s, their CPU on the schematics above | 1.3 to 2.0 | +410 to +1,366 over today |
+| stage rows on the extracted stage and bias cell (residue, settle, supply, buffer, noise) | 15 | 1,519 s, their CPU on the schematics above with settle at 490 s | 1.3 to 2.0 | +456 to +1,519 over today |
 | threshold rows on the extracted sub-ADC | 53 | 511 s, their CPU on the schematic | 1.3 to 2.0 | +153 to +511 over today |
 | bias rows on the extracted bias cell (tap_mismatch, bias_startup, tap_supply) | 106 | 115 s, their CPU on the schematic | 1.3 to 2.0 | +35 to +115 over today |
 | DRC, LVS and extraction of buffer, sub-ADC, stage and bias (89, 94, 342 and about 80 devices) | 4 | 0.28 s a device, from the cells | 2 for the blocks' wiring | 340 |
 | block builds and their well-junction netlists | 4 | 0.084 s a device, from the cells' builds | 1.2 for the adder's extraction | 60 |
-| buffer_tail_quarter | a copy, its build and extraction, settle at three corners with the bias cell | 340 s of settle, and 120 s of build and extraction | 1.3 to 2.0 for settle | 560 to 800 |
+| buffer_tail_quarter | a copy, its build and extraction, settle at three corners with the bias cell | 490 s of settle, and 120 s of build and extraction | 1.3 to 2.0 for settle | 760 to 1,100 |
 | ladder_tap_off_by_one | a copy, its build and extraction, threshold at three corners | 10 s a threshold run, and 100 s of build and extraction | 1.3 to 2.0 for threshold | 140 to 160 |
 | mirror_unit_removed | a copy, its build, 100 samples at tt | 98 s of `bias`, and 100 s of build and extraction | 1.3 to 2.0 | 230 to 300 |
 | views (LEF and rebuilt, the xschem symbol test, the residue bench on the Verilog-A model) | 3 | nothing measured yet, taken as 30 s in all | | 30 |
-| all projected items | | | | +1,960 to +3,680 |
+| all projected items | | | | +2,210 to +4,140 |
 
 ## Total and what to do about it
 
 | run | CPU (s) | wall at 1.88 cores busy (minutes) |
 |---|---|---|
 | measured, 9b37ce1 | 3,554 | 31.5, as measured |
-| projected first release, low end | 5,510 | 49 |
-| projected first release, high end | 7,230 | 64 |
+| today, with settle's finer held runs | about 3,700 | about 33 |
+| projected first release, low end | 5,910 | 52 |
+| projected first release, high end | 7,850 | 70 |
 
-The measured run keeps 18 minutes of the plan's 50. The projection of the whole first release fits
-the plan's 50 minutes only if the blocks' extraction factor is 1.3, and passes the plan's 60 at a
-factor of 2.0. Measure the factor on the buffer block before the stage's benches move to its
+Today's run keeps about 17 minutes of the plan's 50. The projection of the whole first release
+passes the plan's 50 minutes even at an extraction factor of 1.3, and the plan's 60 at a factor
+of 2.0. Measure the factor on the buffer block before the stage's benches move to its
 extraction, and rewrite this table from that run. No cut is taken yet: each of the plan's cuts must
 first be shown by a run to move no row's figure by more than a tenth of its margin. These are the
 largest items, most CPU first:
@@ -137,7 +144,7 @@ largest items, most CPU first:
 | sizing | 770 | five study benches at three corners on every CI run, for size.tcl's table; buffer_window and buffer_step hold the bias cell |
 | residue | 659 | 41 input levels, one a cycle, with a load stage and the bias cell, at three corners |
 | threshold rows | 511 | 53 runs on the sub-ADC, 50 of them for the Monte Carlo row |
-| settle | 340 | three transients a corner, two of them with Φ2 held for 200 ns |
+| settle | about 490 | three transients a corner, two of them with Φ2 held for 200 ns, all with steps of 0.1 ns |
 
 Note that the study benches of `make sizing` bind no row, and size.tcl needs every corner of them
 (it stops on a missing record), so the cut of the study benches to tt alone is withdrawn. They

@@ -92,8 +92,7 @@ comparators as above, a run of the sub-ADC alone at tt in 5 mV steps put the tri
 the lower of its two gates, which were x4 and the output, still at the last residue. The pair's
 gate charge on x4 at the end of Φ1 therefore depended on the last residue, and when Φ2 turned the
 pair on x4 moved by about 3.7 % of the residue's step. The residue bench showed 15 mV at each code
-change and dev_mv of 11.1, 11.4 and 12.3 mV at tt, ff_cold and ss_hot, against 8 mV. After a
-full-scale step of the opposite sign the settle bench's final value was 0.423 V instead of 0.393 V.
+change and dev_mv of 11.1, 11.4 and 12.3 mV at tt, ff_cold and ss_hot, against 8 mV.
 The buffer now has a fourth control, `eq`, which the stage ties to Φ1. While it is high the pair's
 feedback gate and its common source sit on inp, so the pair holds no channel charge at all, and in
 Φ2 the feedback gate is switched back to the output. The charge the pair then takes from x4 is the
@@ -138,14 +137,23 @@ small.
 
 `settle` (`benches/settle.sp`) sets the input to −0.4, +0.4, −0.4 V and so on, one a cycle, so each
 residue is full scale and of the opposite sign to the one before, and the buffer is off for the
-whole Φ1 between them. Cycle 3 is the rising step and cycle 4 the falling one. The residue at the
-load's Φ1e falling edge is compared with two more runs of the same deck in which every clock is
-frozen in the middle of Φ2 of cycle 3 or of cycle 4, so that Φ2 is held and the final value is read
-at the same edge of a Φ2 200 ns long. It prints `error_pct`, the larger of the two errors as a share
-of the final residue, each error, both final values and `sample_ns`, the measured time from Φ2
-rising to that edge. The cycling run takes steps of 0.1 ns at most. In a plain ngspice run of a
-single RC pole of 1.7 ns during this work, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and
-steps of 0.1 ns 0.13 % low, so if you loosen the step, expect the settle figure to read low.
+whole Φ1 between them. Cycle 3 is the rising step and cycle 4 the falling one. The residue is read
+at the 50 % point of the load's Φ1e fall. Two more runs of the same deck freeze every clock in the
+middle of Φ2 of cycle 3 or of cycle 4, hold that Φ2 for 200 ns, and then let the load's Φ1e fall
+with the edge of a cycle (`trelease` of `benches/stage_clocks.spice`). The final value is read at
+the 50 % point of that edge. Both reads must sit on the same edge, because the load pulls the
+residue towards zero while its Φ1e falls. At its 50 % point the pull is 0.42 % of the residue at
+tt, 0.72 % at ss_hot and 1.27 % at the slow, cold crossing (a probe of the settle runs' decks at
+e1c76ff). The deck prints `error_pct`, the larger of the two errors as a share of the final
+residue, each error, both final values and `sample_ns`, the measured time from Φ2 rising to that
+edge. All three runs take steps of 0.1 ns at most. In a plain ngspice run of a single RC pole of
+1.7 ns, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and steps of 0.1 ns 0.13 % low. The
+final value also moves with the step, by about the deck's reltol of 1e-3. At tt it read 0.28 mV
+higher with steps of 0.5 ns in the held runs than with 0.1 ns (`benches/simulate.py` at 85f9ed5),
+and a probe of the tt deck at e1c76ff found 0.18 mV both just before the edge and on it. If you
+change the step, change it in all three runs. A copy with steps of 0.05 ns in all three reads
+0.143 % at tt and 0.266 % at ss_hot, against 0.134 and 0.267 % with 0.1 ns (`benches/simulate.py
+--edit` at e1c76ff), so expect the figure to hold to a few hundredths of a percent.
 
 `threshold` (`benches/threshold.sp`) finds both trip points of the sub-ADC in one transient. It
 places the sub-ADC alone, with the stage's Φ1 from `benches/stage_clocks.spice` and its own
@@ -231,7 +239,7 @@ prints the largest change of the residue over the levels, `shift_mv`, and each v
 
 Every bench in the table but threshold also prints `tap_ua`.
 
-The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 19 cases).
+The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 21 cases).
 The residue script runs on written sweeps with known slopes and bends, a trip at +0.12 V, the least
 gain and the largest bend in the lower segment in one case and in the upper one in the other, a
 point 5.1 mV from the trip that must be fitted and one at 4.9 mV that must not, six bad sweeps
@@ -242,7 +250,12 @@ fields, a file with no points and a NaN, which must stop it. Both decks also run
 size and a single pole. The residue deck gives its slopes and its 3.0 mV bend. The settle deck,
 with its Φ1e moved to 0.5 ns before Φ2 ends, reads a pole of τ = 1.70 ns at 8.5 ns, which is
 e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and prints 1.339 %. Two more
-cases with unequal final values make the rising and then the falling step the larger error.
+cases with unequal final values make the rising and then the falling step the larger error. In the
+last two the load stage pulls the residue 1 % towards zero at the 50 % point of its Φ1e fall,
+through a conductance across its inputs that grows as Φ1e falls. Behind a settled residue the deck
+must read an error near zero (it prints 0), and behind the pole of 1.70 ns with unequal final
+values it must read the hand figure of the same pole without the pull (1.562 % against 1.572 %),
+because the pull scales the step and the final value alike.
 
 The other stage benches have their tests in the same target. `tests/benches/threshold.py`
 (26 cases) runs the threshold script on written search records of comparators with known trips:
@@ -277,15 +290,16 @@ halves, and on a stand-in at the wrong code, and the cap_mismatch deck on an ide
 
 The tables set each figure from ideal 25 µA taps (before) beside the same figure with the tails
 fed by the bias cell (after). The stage, sub-ADC, buffer and bias netlists are the same in both,
-and only the benches differ. Every run is `signoff sim --schematic` of one bench at one corner or
-crossing (the study benches run on the cells' extracted netlists), made on 2026-12-21 beside other
-work on the machine's eight cores, so the CPU times are on the high side.
+and only the benches differ. The settle figures come from the settle deck as it is now, with the
+bias cell only. Every run is `signoff sim --schematic` of one bench at one corner or crossing (the
+study benches run on the cells' extracted netlists), made on 2026-12-21 and 2026-12-22 beside
+other work on the machine's eight cores, so the CPU times are on the high side.
 
 | runs | before, ideal taps | after, bias cell |
 |---|---|---|
 | stage benches at three corners | `make stage` at 2042482 | `make stage JOBS=6` at 2157d4a, and noise again with `make stage STAGE=noise JOBS=3` at 060a6f8 |
 | study benches and size.tcl | `make sizing` at 2042482 | `make sizing JOBS=6` at 060a6f8 |
-| settle at the four crossings | `make bias-crossings BIAS=settle` at 2042482 | `make bias-crossings BIAS=settle JOBS=6` at 060a6f8 |
+| settle at three corners and four crossings | not run | `benches/simulate.py --benches settle --corners tt ff_cold ss_hot --schematic --jobs 3`, as `make stage STAGE=settle` runs it, and `make stage-crossings JOBS=3`, both at e1c76ff |
 | bias cell alone (tap and supply currents) | `make bias BIAS="bias startup"` and `BIAS="bias_supply bias_loop"` at 2042482 | `make bias JOBS=6` at 060a6f8 |
 
 The before runs give the figures that earlier versions of this guide took from `make stage` at
@@ -299,21 +313,16 @@ tails now follow the corner.
 
 At tt the buffers get the same DC current as before, and the figures move only by what a real tap
 brings that an ideal source does not, most likely its cascode's drain capacitance on the buffer's
-diode node. The settle bench's rising and falling errors trade places (0.271 and 0.352 % before,
-0.325 and 0.287 % after), and the input capacitance on `buffer_window` reads 1.0 fF more. Neither
-was traced further.
+diode node. The input capacitance on `buffer_window` reads 1.0 fF more, which was not traced
+further.
 
 Where the cell gives more current with slow transistors at 1.08 V (ss_hot, and the rppd-low
 crossing at 37.7 µA), the buffer loses headroom. The pair's source rises with its V_SG and the tail
 mirror has less voltage left, so the window's upper edge at ss_hot falls from 0.50 to 0.48 V, under
 the 0.518 V that x4 reaches at full scale, as DR-28 expected. The settle bench's full-scale steps
-end in that region. It reads 0.560 % at ss_hot and 0.604 % at rppd low, against 0.455 and 0.361 %
-before, so the residue_settling row now misses at ss_hot. The faster slew that DR-27 expected is
-there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against 2.58 ns), and the buffer
-alone, whose input stops at 0.50 V, still settles to 0.316 %. In the stage the lost headroom
-outweighs the faster slew. Where the current rises with fast transistors (ff, 125 °C, 1.08 V,
-31.4 µA) or falls (ff_cold, the slow and cold crossing, rppd high), settling improves. The
-rppd-high crossing, with the least current of all (18.2 µA), reads 0.033 % against 0.100 %.
+end in that region, and still settle to 0.267 % at ss_hot and 0.227 % at rppd low. The faster
+slew that DR-27 expected is there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against
+2.58 ns), and the buffer alone, whose input stops at 0.50 V, settles to 0.316 %.
 
 The supply figure now holds the cell's own 57, 47 and 73 µA, and the buffers' current follows
 their taps, 122 µA less than before at ff_cold and 138 µA more at ss_hot. The largest figure moves
@@ -344,19 +353,18 @@ The switches' junctions and overlaps are therefore larger than that estimate. Th
 (2 × 34.1 fF) come with the layout's well-junction netlist and add about 0.065 to X, which puts the
 gain near 1.85 at tt and 1.84 at ss_hot, above the row's 1.80.
 
-| corner | tap (µA) | error_pct, before | error_pct, after | rising / falling, after | size.tcl from the bench's τ at 9.0 ns, before / after | buffer alone on buffer_step, before / after | final residue, after (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 25.00 | 0.352 | 0.325 | 0.325 / 0.287 | 0.072 / 0.072 | 0.119 / 0.112 | +0.3928, −0.3930 |
-| ff_cold | 20.83 | 0.084 | 0.064 | 0.064 / 0.031 | 0.013 / 0.052 | 0.078 / 0.073 | +0.3921, −0.3921 |
-| ss_hot | 31.95 | 0.455 | 0.560 | 0.502 / 0.560 | 0.453 / 0.104 | 0.314 / 0.316 | +0.3863, −0.3864 |
+| corner | tap (µA) | error_pct | rising / falling | size.tcl from the bench's τ at 9.0 ns, before / after | buffer alone on buffer_step, before / after | final residue (V) |
+|---|---|---|---|---|---|---|
+| tt | 25.00 | 0.134 | 0.127 / 0.134 | 0.072 / 0.072 | 0.119 / 0.112 | +0.3910, −0.3914 |
+| ff_cold | 20.83 | 0.199 | 0.192 / 0.199 | 0.013 / 0.052 | 0.078 / 0.073 | +0.3911, −0.3912 |
+| ss_hot | 31.95 | 0.267 | 0.267 / 0.267 | 0.453 / 0.104 | 0.314 / 0.316 | +0.3834, −0.3832 |
 
-Row 3 misses at ss_hot with the bias cell (0.560 % against 0.5 %), and holds at tt and ff_cold.
-The final residues before were +0.3928 and −0.3930 V at tt, +0.3916 and −0.3918 V at ff_cold and
-+0.3875 and −0.3873 V at ss_hot. The stage settles slower than the buffer alone because it is read
-0.3 ns earlier and its load is the next stage's capacitors behind their sampling switches. The
-layout adds wiring and the well junctions to that load. size.tcl's prediction at ss_hot now takes
-the tail from the cell's tap, and its shorter slew gives 0.104 % where the stage reads 0.560 %,
-because the hand sum knows nothing of the window.
+Row 3 holds at every corner on the schematic, under the plan's 0.30 % before layout too, though
+without the estimated layout load that the plan adds for that margin. The final residue is read
+on the load's sampling edge, so it lies under the residue just before that edge by the load's
+pull (see `settle` in *Benches*). The layout adds wiring and the well junctions to the load.
+size.tcl's hand sum, with the tail from the cell's tap, gives 0.072, 0.052 and 0.104 %, between a
+quarter and a little over half of the stage's figures.
 
 A second simulation checks the residue deck's integration. The tt sweep run again by `signoff sim
 --schematic` on a copy of the deck with the trapezoidal rule at reltol = 1e-4, at commit 8530cd9,
@@ -604,49 +612,39 @@ The layout's well junctions raise X, so expect the shift to grow with them.
 ## Crossings
 
 The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
-closed. The settle bench ran at all four, before and after the bias cell took over the taps
-(`make bias-crossings BIAS=settle` at 2042482 and, with `JOBS=6`, at 060a6f8):
+closed. The settle bench ran at all four with the bias cell feeding the buffers (`make
+stage-crossings JOBS=3` at e1c76ff):
 
-| crossing | tap (µA) | error_pct, before | error_pct, after | rising / falling, before | rising / falling, after | final residue, before (V) | after (V) |
-|---|---|---|---|---|---|---|---|
-| ss, −40 °C, 1.08 V | 19.49 | 1.177 | 1.113 | 1.177 / 1.145 | 1.113 / 1.082 | +0.3713, −0.3713 | +0.3728, −0.3728 |
-| ff, 125 °C, 1.08 V | 31.39 | 0.222 | 0.198 | 0.178 / 0.222 | 0.198 / 0.194 | +0.3903, −0.3903 | +0.3900, −0.3900 |
-| rppd high, ff, −40 °C, 1.32 V | 18.20 | 0.100 | 0.033 | 0.100 / 0.025 | 0.033 / 0.031 | +0.3916, −0.3918 | +0.3922, −0.3923 |
-| rppd low, ss, 125 °C, 1.08 V | 37.65 | 0.361 | 0.604 | 0.359 / 0.361 | 0.604 / 0.574 | +0.3873, −0.3873 | +0.3859, −0.3857 |
-
-The rppd-high crossing, which gives the least tap current, had never been run for settling, and
-settles best of all. The rppd-low crossing, the most current with slow transistors at 1.08 V, now
-misses 0.5 %, as ss_hot does (see *What the bias cell's currents changed*). The slow, cold
-crossing misses by more than a factor of two with either tap.
-
-Both the residue and the settle bench were run earlier on this netlist, with ideal taps, at the
-two temperature crossings with `signoff sim signoff/tomecells.toml BENCH --corner ss_hot --at
-temp=-40 --schematic` (ss, −40 °C, 1.08 V) and `--corner ff_cold --at temp=125 --at vdd=1.08
---schematic` (ff, 125 °C, 1.08 V), at commit b62e398, each on a copy of the configuration with the
-bench renamed.
-
-| crossing | least gain | dev_mv | error_pct, rising / falling | final residue (V) |
+| crossing | tap (µA) | error_pct | rising / falling | final residue (V) |
 |---|---|---|---|---|
-| ss, −40 °C, 1.08 V | 1.8718 | 6.94 | 1.177 / 1.145 | +0.3713, −0.3713 |
-| ff, 125 °C, 1.08 V | 1.8968 | 0.76 | 0.178 / 0.222 | +0.3903, −0.3903 |
+| ss, −40 °C, 1.08 V | 19.49 | 0.391 | 0.368 / 0.391 | +0.3673, −0.3674 |
+| ff, 125 °C, 1.08 V | 31.39 | 0.603 | 0.603 / 0.602 | +0.3884, −0.3884 |
+| rppd high, ff, −40 °C, 1.32 V | 18.20 | 0.194 | 0.194 / 0.181 | +0.3913, −0.3915 |
+| rppd low, ss, 125 °C, 1.08 V | 37.65 | 0.227 | 0.227 / 0.226 | +0.3827, −0.3826 |
 
-The stage misses the settling row at the slow, cold crossing by more than a factor of two, and its
-final residue there is 5 % short. Three more settle runs at that crossing, on copies of the netlist
-that were not committed, narrow it down:
+Three crossings settle within 0.5 %. The fast, hot crossing misses it, and not through slow
+settling. A probe of that run's deck printed the residue, x4 and y4 through the held Φ2 of cycle
+3. At 8.4 ns after Φ2 rises the residue is already within 0.02 % of its value at 20 ns, and over
+the rest of the 200 ns it falls by 2.2 mV (0.57 %), as x4 rises by 1.1 mV and y4 falls by 1.2 mV. The row's final value comes from that held phase, so it takes the drift in. The same
+probe gives 0.41 mV of drift at tt and 0.24 mV at ss_hot. The drift was not traced to a device.
 
-| change | error_pct | final residue (V) |
+The slow, cold crossing settles within the row, but its full-scale residue is 6 % under that of
+tt. The 4 µm NMOS input switches at x4 and y4 do not carry those nodes to a new input within Φ1
+there. A copy with 10 µm switches, run earlier on a netlist that was not committed, brought the
+full-scale residue back to that of tt.
+
+The residue bench ran earlier on this netlist, with ideal taps, at the two temperature crossings
+with `signoff sim signoff/tomecells.toml residue --corner ss_hot --at temp=-40 --schematic` (ss,
+−40 °C, 1.08 V) and `--corner ff_cold --at temp=125 --at vdd=1.08 --schematic` (ff, 125 °C,
+1.08 V), at commit b62e398, on a copy of the configuration with the bench renamed.
+
+| crossing | least gain | dev_mv |
 |---|---|---|
-| x4 and y4 input switches 10/0.13 µm in 2 fingers, as at x1 and y1 | 1.053 | +0.3918, −0.3921 |
-| the same, and the buffer as it was before the Φ1 equalization | 1.195 | +0.4316, −0.4316 |
-| the same, and the feedback switch 16 µm and the equalization switches 4 µm wide | 1.022 | +0.3879, −0.3881 |
+| ss, −40 °C, 1.08 V | 1.8718 | 6.94 |
+| ff, 125 °C, 1.08 V | 1.8968 | 0.76 |
 
-The 4 µm NMOS at x4 and y4 cannot pass 0.5 V with 1.08 V on its gate at −40 °C, which is why the
-final residue is short, and a wider switch mends that. The slow settling is not the equalization's,
-because the buffer without it is as slow, and it does not come from the buffer's own switches. The
-buffer alone settled to 0.118 % at this crossing on `buffer_step` (`doc/voltage-plan.md`), so the
-slow path is most likely between the buffer and its real load, the next stage behind its sampling
-switches.
-This stays open (TC-23 of the review table) until the stage's layout issue runs its crossings.
+The fast, hot crossing and the short residue at the slow, cold one stay open (TC-23 of the review
+table) until the stage's layout issue runs its crossings.
 
 ## How you rerun it
 
@@ -696,6 +694,12 @@ only their order of size compares.
 | noise | 26 to 31 | 16 to 19 | 23 to 27 (at 060a6f8) | 3 |
 | cap_mismatch | 355 to 390 | 231 to 252 | 237 to 258 | none (study) |
 
+The settle deck's held runs now take the cycling run's steps of 0.1 ns, where the figures above
+came from held runs with steps of 0.5 ns. At e1c76ff its runs took 202 to 219 s of CPU at the
+corners and crossings, eight runs side by side. With nine runs side by side at tt, a copy with
+0.1 ns steps in the held runs took 198 s against 137 s for the deck with 0.5 ns steps
+(`benches/simulate.py` at 85f9ed5), 1.45 times as much.
+
 The stage holds 342 devices (transistors, MOSCAP units and resistor segments), so a bench with its
 load holds 684, and a seven-cycle residue run spent about 15 µs of CPU on each device at each
 Newton iteration. The sub-ADC holds 94. The bias cell adds 85 devices to a bench (each
@@ -715,23 +719,21 @@ yet.
 
 Every stage row stands in `signoff/pending` until the stage's layout exists, and both threshold
 rows until the sub-ADC's layout exists, because the sign-off judges them on the extracted
-netlist. On the schematic, with the bias cell feeding the buffers, rows 1, 2, 4 and 6 hold at
-every corner, row 4's Monte Carlo misses at both ends (TC-24), and row 3 misses at ss_hot.
+netlist. On the schematic, with the bias cell feeding the buffers, rows 1, 2, 3, 4 and 6 hold at
+every corner, and row 4's Monte Carlo misses at both ends (TC-24).
 
-The bias cell's currents break the following, which are listed here and left to a later issue,
-with no change to the stage or the buffer in this one:
+These stand open on the schematic and are left to a later issue:
 
-| row or target | with the bias cell | with ideal 25 µA taps |
-|---|---|---|
-| residue_settling at ss_hot, ≤ 0.5 % | 0.560 % | 0.455 % |
-| settling at the rppd-low crossing (ss, 125 °C, 1.08 V), ≤ 0.5 % | 0.604 % | 0.361 % |
-| buffer window at ss_hot, 0.10 to 0.50 V (the plan, section 3.1) | 0.08 to 0.48 V | 0.08 to 0.50 V |
-| settling before layout, ≤ 0.30 % at every corner (DR-27) | 0.325 % at tt, 0.560 % at ss_hot | 0.352 % at tt, 0.455 % at ss_hot |
+| row or target | figure |
+|---|---|
+| residue_settling at the fast, hot crossing (ff, 125 °C, 1.08 V), ≤ 0.5 % | 0.603 %, the residue's drift over the held Φ2 |
+| full-scale residue at the slow, cold crossing (ss, −40 °C, 1.08 V) | 6 % under that of tt (TC-23) |
+| buffer window at ss_hot, 0.10 to 0.50 V (the plan, section 3.1) | 0.08 to 0.48 V with the bias cell, 0.08 to 0.50 V with ideal 25 µA taps |
+| settling before layout, ≤ 0.30 % at every corner and ≤ 0.5 % at every crossing, with the estimated layout load (DR-27) | not run with that load; 0.267 % at ss_hot and 0.603 % at the fast, hot crossing without it |
 
-All come from the buffer's headroom at 1.08 V with slow transistors, where the cell gives its
-largest currents. Two misses stand with either tap: the slow, cold crossing settles to 1.113 %
-(1.177 % before, TC-23), and the stretch row buffer_gain has no figure at ss_hot (TC-25). The
-supply row holds with the cell counted, and so does DR-27's 1.0 mA at the three corners. The
-supply bench has not run at the crossings, and no bench holds DR-27's estimated layout load yet.
+The window closes at ss_hot because the cell gives its largest currents with slow transistors at
+1.08 V, which raise the pair's source. The stretch row buffer_gain has no figure at ss_hot
+(TC-25). The supply row holds with the cell counted, and so does DR-27's 1.0 mA at the three
+corners. The supply bench has not run at the crossings.
 The locked pending list takes no new rows, so the stretch rows' schematic figures stand here and
 in the review table.
