@@ -6,7 +6,9 @@
 * Phi1 is already high at time 0, so the operating point starts with the comparators in reset.
 * From tfreeze on, every clock stays at its level in the middle of phi2, which holds phi2. At
 * trelease the held phi2e falls with the edge of a cycle and phi2 follows tearly later, so that
-* a held phase ends on the same sampling edge as a cycle.
+* a held phase ends on the same sampling edge as a cycle. Until trelease a held clock is a
+* constant and not the release source, because the noise bench's operating point with the clocks
+* held found the latches in code 11 at ff_cold when it followed that source.
 .subckt stage_clocks phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 Vp1 p1 0 pulse({vdd} 0 {tph} {tr} {tr} {per-tph-tr} {per})
 Vp1e p1e 0 pulse({vdd} 0 {tph-tearly} {tr} {tr} {per-tph+tearly-tr} {per})
@@ -18,10 +20,10 @@ Bphi1e phi1e 0 v = time < {tfreeze} ? v(p1e) : 0
 Bphi1eb phi1eb 0 v = time < {tfreeze} ? {vdd} - v(p1e) : {vdd}
 Vr2 r2 0 pwl(0 {vdd} {trelease+tearly} {vdd} {trelease+tearly+tr} 0)
 Vr2e r2e 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tr} 0)
-Bphi2 phi2 0 v = time < {tfreeze} ? v(p2) : v(r2)
-Bphi2b phi2b 0 v = time < {tfreeze} ? {vdd} - v(p2) : {vdd} - v(r2)
-Bphi2e phi2e 0 v = time < {tfreeze} ? v(p2e) : v(r2e)
-Bphi2eb phi2eb 0 v = time < {tfreeze} ? {vdd} - v(p2e) : {vdd} - v(r2e)
+Bphi2 phi2 0 v = time < {tfreeze} ? v(p2) : (time < {trelease} ? {vdd} : v(r2))
+Bphi2b phi2b 0 v = time < {tfreeze} ? {vdd} - v(p2) : (time < {trelease} ? 0 : {vdd} - v(r2))
+Bphi2e phi2e 0 v = time < {tfreeze} ? v(p2e) : (time < {trelease} ? {vdd} : v(r2e))
+Bphi2eb phi2eb 0 v = time < {tfreeze} ? {vdd} - v(p2e) : (time < {trelease} ? 0 : {vdd} - v(r2e))
 .ends
 
 * supply, references, vcm and vb of one stage
