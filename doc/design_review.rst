@@ -235,7 +235,8 @@ except where a row's state says so.
        ``settle`` bench, with the next stage as load and the buffer off for the whole Φ1 after a
        full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.134, 0.199
        and 0.267 % at tt, ff_cold and ss_hot on the schematic with the bias cell (settle at
-       e1c76ff, ``doc/stage-schematic.md``). The layout's figures come with the stage layout.
+       e1c76ff and f3213f5, ``doc/stage-schematic.md``). The layout's figures come with the stage
+       layout.
    * - DR-16
      - A first stage left on with a free V1 in Φ1 puts a code-dependent charge on x4 through the
        input pair's gate-drain capacitance.
@@ -354,9 +355,10 @@ except where a row's state says so.
        cores, 1,889 s (31.5 minutes) and 3,554 s of CPU, item by item, with the bias rows and the
        bias cell in the stage's benches, and projects the blocks' extraction, the three spec
        faults and the views at 52 to 70 minutes with the settle deck's held runs at 0.1 ns steps
-       (55 to 73 minutes from the run of fbcec07 before it). Only the four command faults exist, so the run could not hold the spec faults. The
-       extraction factor is taken as 1.3 to 2.0 from cells alone (1.21 and 1.31 on two buffer
-       benches) until the buffer block is laid out, and the high end overruns the plan.
+       (55 to 73 minutes from the run of fbcec07 before it). Only the four command faults exist,
+       so the run could not hold the spec faults. The extraction factor is taken as 1.3 to 2.0
+       from cells alone (1.21 and 1.31 on two buffer benches) until the buffer block is laid
+       out, and both ends overrun the plan's 50 minutes.
    * - DR-27
      - The settling margin was set at ss_hot and the slow, cold crossing on ideal 25 µA taps. The
        bias cell gives 32 µA at ss_hot and 18.2 µA with high rppd, fast and cold, which was never
@@ -367,12 +369,12 @@ except where a row's state says so.
      - settle and supply at three corners and four crossings with the bias instance and the
        estimated layout load.
      - Open. The stage's benches take the cell's taps. Without the estimated layout load, settle
-       reads 0.134, 0.199 and 0.267 % at tt, ff_cold and ss_hot (settle at e1c76ff), and 0.391,
-       0.603, 0.194 and 0.227 % at the slow and cold, fast and hot, rppd-high and rppd-low
-       crossings (``make stage-crossings`` at e1c76ff). The corners hold 0.30 %. The fast, hot
-       crossing misses 0.5 % because the residue drifts by 2.2 mV over the 200 ns held Φ2 of
-       the final value, after it has settled. Stage plus bias draws 0.736 to 0.787 mA at the
-       corners (``make stage JOBS=6`` at 2157d4a). The supply at the crossings and the estimated
+       reads 0.134, 0.199 and 0.267 % at tt, ff_cold and ss_hot (settle at e1c76ff and
+       f3213f5), and 0.391, 0.603, 0.194 and 0.227 % at the slow and cold, fast and hot,
+       rppd-high and rppd-low crossings (``make stage-crossings`` at e1c76ff and f3213f5). The
+       corners hold 0.30 %. The fast, hot crossing misses 0.5 % because the residue drifts by
+       2.2 mV over the 200 ns held Φ2 of the final value, after it has settled. Stage plus bias
+       draws 0.736 to 0.787 mA at the corners (``make stage JOBS=6`` at 2157d4a). The supply at the crossings and the estimated
        layout load are not run yet (``doc/stage-schematic.md``).
    * - DR-28
      - The buffer's window and gain were judged at 25 µA, a current the buffer never gets at
@@ -387,7 +389,8 @@ except where a row's state says so.
        bias cell, and size.tcl takes the tail from their ``tap_ua`` (``make sizing JOBS=6`` at
        060a6f8). The window's top at ss_hot is 0.48 V, against 0.50 V with the ideal tap at
        2042482, so the window misses 0.50 V there, which is left open. settle ran at both rppd
-       crossings (0.194 and 0.227 %, ``make stage-crossings`` at e1c76ff), residue did not.
+       crossings (0.194 and 0.227 %, ``make stage-crossings`` at e1c76ff and f3213f5), residue
+       did not.
    * - DR-29
      - The CI budget counted the bias instance in the supply bench only, and a cut of the study
        benches to tt would stop size.tcl.
@@ -629,8 +632,8 @@ except where a row's state says so.
      - The ``residue`` and ``settle`` benches at three corners.
      - Handled on the schematic at 8530cd9: dev_mv 0.53, 0.36 and 0.94 mV and the three segments'
        gains within 0.0011 of each other (``make stage`` at 8530cd9). With the bias cell the settle
-       bench's final residues are ±0.383 to ±0.391 V at the three corners (settle at e1c76ff). The
-       failing figures were made during this work on a netlist that was not committed.
+       bench's final residues are ±0.383 to ±0.391 V at the three corners (settle at e1c76ff
+       and f3213f5). The failing figures were made during this work on a netlist that was not committed.
    * - TC-23
      - At the slow, cold crossing (ss, −40 °C, 1.08 V) the stage's full-scale residue is short,
        because the 4 µm NMOS input switches at x4 and y4 cannot pass 0.5 V there, and the settle
@@ -642,8 +645,8 @@ except where a row's state says so.
        corners count as closed.
      - Open. The slow settling was the settle deck's own fault (TC-37): read on the same edge,
        the slow, cold crossing settles to 0.391 % with the bias cell's 19.5 µA tap, and its
-       full-scale residue is 6 % under that of tt (``make stage-crossings`` at e1c76ff). The hot
-       crossing (ff, 125 °C, 1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
+       full-scale residue is 6 % under that of tt (``make stage-crossings`` at e1c76ff and
+       f3213f5). The hot crossing (ff, 125 °C, 1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
        with 0.603 %, from the residue's drift over the held Φ2 (``doc/stage-schematic.md``,
        *Crossings*).
    * - TC-24

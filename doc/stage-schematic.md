@@ -299,7 +299,7 @@ other work on the machine's eight cores, so the CPU times are on the high side.
 |---|---|---|
 | stage benches at three corners | `make stage` at 2042482 | `make stage JOBS=6` at 2157d4a, and noise again with `make stage STAGE=noise JOBS=3` at 060a6f8 |
 | study benches and size.tcl | `make sizing` at 2042482 | `make sizing JOBS=6` at 060a6f8 |
-| settle at three corners and four crossings | not run | `benches/simulate.py --benches settle --corners tt ff_cold ss_hot --schematic --jobs 3`, as `make stage STAGE=settle` runs it, and `make stage-crossings JOBS=3`, both at e1c76ff |
+| settle at three corners and four crossings | not run | `benches/simulate.py --benches settle --corners tt ff_cold ss_hot --schematic --jobs 3`, as `make stage STAGE=settle` runs it, and `make stage-crossings JOBS=3`, both at e1c76ff and again, to every printed digit, at f3213f5 |
 | bias cell alone (tap and supply currents) | `make bias BIAS="bias startup"` and `BIAS="bias_supply bias_loop"` at 2042482 | `make bias JOBS=6` at 060a6f8 |
 
 The before runs give the figures that earlier versions of this guide took from `make stage` at
@@ -613,7 +613,7 @@ The layout's well junctions raise X, so expect the shift to grow with them.
 
 The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
 closed. The settle bench ran at all four with the bias cell feeding the buffers (`make
-stage-crossings JOBS=3` at e1c76ff):
+stage-crossings JOBS=3` at e1c76ff, and with `JOBS=4` at f3213f5, to the same digits):
 
 | crossing | tap (µA) | error_pct | rising / falling | final residue (V) |
 |---|---|---|---|---|
