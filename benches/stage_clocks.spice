@@ -6,9 +6,9 @@
 * Phi1 is already high at time 0, so the operating point starts with the comparators in reset.
 * From tfreeze on, every clock stays at its level in the middle of phi2, which holds phi2. At
 * trelease the held phi2e falls with the edge of a cycle and phi2 follows tearly later, so that
-* a held phase ends on the same sampling edge as a cycle. Until trelease a held clock is a
-* constant and not the release source, because the noise bench's operating point with the clocks
-* held found the latches in code 11 at ff_cold when it followed that source.
+* a held phase ends on the same sampling edge as a cycle. A held clock stays a constant until
+* trelease, because an operating point that takes it from the release source puts the noise
+* bench's latches in code 11 at ff_cold.
 .subckt stage_clocks phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 Vp1 p1 0 pulse({vdd} 0 {tph} {tr} {tr} {per-tph-tr} {per})
 Vp1e p1e 0 pulse({vdd} 0 {tph-tearly} {tr} {tr} {per-tph+tearly-tr} {per})

@@ -373,7 +373,8 @@ except where a row's state says so.
        f3213f5), and 0.391, 0.603, 0.194 and 0.227 % at the slow and cold, fast and hot,
        rppd-high and rppd-low crossings (``make stage-crossings`` at e1c76ff and f3213f5). The
        corners hold 0.30 %. The fast, hot crossing misses 0.5 % because the residue drifts by
-       2.2 mV over the 200 ns held Φ2 of the final value, after it has settled. Stage plus bias
+       2.2 mV over the 200 ns held Φ2 of the final value, after it has settled (a probe of that
+       run's deck, ``doc/stage-schematic.md``, *Crossings*). Stage plus bias
        draws 0.736 to 0.787 mA at the corners (``make stage JOBS=6`` at 2157d4a). The supply at the crossings and the estimated
        layout load are not run yet (``doc/stage-schematic.md``).
    * - DR-28

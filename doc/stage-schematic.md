@@ -722,7 +722,8 @@ rows until the sub-ADC's layout exists, because the sign-off judges them on the 
 netlist. On the schematic, with the bias cell feeding the buffers, rows 1, 2, 3, 4 and 6 hold at
 every corner, and row 4's Monte Carlo misses at both ends (TC-24).
 
-These stand open on the schematic and are left to a later issue:
+These stand open on the schematic and are left to a later issue. The settle figures come from
+the runs at f3213f5 and the probe of *Crossings*, the window from `make sizing JOBS=6` at 060a6f8.
 
 | row or target | figure |
 |---|---|
