@@ -169,12 +169,14 @@ except where a row's state says so.
      - Each tap has at least 12 µm² of gate in units at least 2 µm wide, and size.tcl prints the
        Pelgrom estimate.
      - Bias Monte Carlo σ within a factor of 1.5 of the estimate.
-     - Handled on the schematic. size.tcl showed that the row's figure, the tap farthest from the
+     - Handled at tt on the schematic. size.tcl showed that the row's figure, the tap farthest from the
        mean, needs 26 µm² or more. The bias cell's mirror, mirror_bias, first had 32 µm² a tap
        (2.0/2.0 µm units) and gave ±3.1 % at mean ± 3σ over 100 samples, so its units became
        2.0/3.0 µm, 48 µm² a tap: ±2.2 % (mean −0.05 %, σ 0.728 %), and a tap's own σ of 0.55 %
        against size.tcl's 0.63 %, a factor of 1.14 (``make bias-mc`` and ``make sizing`` at
-       8a208f9). The layout's gradients and wiring are still to come.
+       8a208f9). That is at tt only: at ff_cold, where the taps' gm/I is 14.74 /V (``bias_loop``
+       at a59e1be), the row sits at its limit, and at the slow, cold crossing it misses. The
+       layout's gradients and wiring are still to come.
    * - DR-12
      - Into the real load of about 0.76 pF a 100 µA tail settles in 9.2 ns at tt, and 1:1 taps at
        300 µA tails draw 1.89 mA.
@@ -636,9 +638,10 @@ except where a row's state says so.
        bench's final residues are ±0.383 to ±0.391 V at the three corners (settle at e1c76ff
        and f3213f5). The failing figures were made during this work on a netlist that was not committed.
    * - TC-23
-     - At the slow, cold crossing (ss, −40 °C, 1.08 V) the stage's full-scale residue is short,
-       because the 4 µm NMOS input switches at x4 and y4 cannot pass 0.5 V there, and the settle
-       bench read a miss of row 3.
+     - At the slow, cold crossing (ss, −40 °C, 1.08 V) the 4 µm NMOS input switches at x4 and y4
+       cannot pass 0.5 V and do not settle in Φ1 after a full-scale step. The stage's full-scale
+       residue is short, the settle bench read a miss of row 3, and row 2 misses when the inputs
+       come in random order, because each residue keeps part of the previous sample.
      - high
      - Not mended. Wider input switches at x4 and y4 (10 µm, on a copy that was not committed)
        bring the full-scale residue back to that of tt.
@@ -647,7 +650,9 @@ except where a row's state says so.
      - Open. The slow settling was the settle deck's own fault (TC-37): read on the same edge,
        the slow, cold crossing settles to 0.391 % with the bias cell's 19.5 µA tap, and its
        full-scale residue is 6 % under that of tt (``make stage-crossings`` at e1c76ff and
-       f3213f5). The hot crossing (ff, 125 °C, 1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
+       f3213f5). The residue bench's rising staircase moves x4 and y4 by 10 mV a cycle and reads
+       6.94 mV there (at b62e398), which leaves out that memory. The hot crossing (ff, 125 °C,
+       1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
        with 0.603 %, from the residue's drift over the held Φ2 (``doc/stage-schematic.md``,
        *Crossings*).
    * - TC-24

@@ -16,8 +16,9 @@ library cell, and the ideal sources live in the benches only.
 | itap1, itap2 | out | taps of the stage's two buffers, each sinking 25 µA at tt from the buffer's local mirror (ibufp, ibufn) |
 | itap3, itap4 | out | the same for the next stage's two buffers |
 
-The taps send currents. Each one is the drain of an NMOS cascode, so it needs about 0.3 V or more,
-and the buffer's diode sits at 0.53 to 0.86 V over the corners and crossings.
+The taps send currents. Each one is the drain of an NMOS cascode, so it needs about 0.3 V or more
+at the three corners. At the slow, cold crossing the buffer's diode sits lowest, and the tap is no
+longer stiff there.
 
 ## Circuit
 
@@ -86,7 +87,8 @@ figures of `make bias` at 2042482, before that change, to the last printed digit
 
 The row's Monte Carlo is 100 samples at tt, the count of the locked row (`make bias-mc` at
 8a208f9, 145.5 s of CPU). The bench prints the tap farthest from the mean of the four as
-bias.tap_dev_pct.
+bias.tap_dev_pct. The row is held at tt only; at ff_cold, where the taps' gm/I is 14.74 /V
+(`bias_loop` at a59e1be), the row sits at its limit, and at the slow, cold crossing it misses.
 
 | figure | value |
 |---|---|

@@ -133,7 +133,8 @@ slopes), `dev_mv` (the largest deviation from its own segment's line), each segm
 deviation, and both trip points. A code 11, a mid-level code, a code that falls or skips a segment,
 or a segment with fewer than three points prints gain = 0 and dev_mv = 1000, which fail both rows.
 The deck uses Gear integration, because the trapezoidal rule stopped one sweep on a time step too
-small.
+small. The staircase moves x4 and y4 by 10 mV a cycle, so its figures leave out the memory of a
+full-scale step that inputs in random order show.
 
 `settle` (`benches/settle.sp`) sets the input to −0.4, +0.4, −0.4 V and so on, one a cycle, so each
 residue is full scale and of the opposite sign to the one before, and the buffer is off for the
@@ -640,10 +641,10 @@ with `signoff sim signoff/tomecells.toml residue --corner ss_hot --at temp=-40 -
 
 | crossing | least gain | dev_mv |
 |---|---|---|
-| ss, −40 °C, 1.08 V | 1.8718 | 6.94 |
+| ss, −40 °C, 1.08 V | 1.8718 | 6.94 (rising staircase; with inputs in random order the row misses) |
 | ff, 125 °C, 1.08 V | 1.8968 | 0.76 |
 
-The fast, hot crossing and the short residue at the slow, cold one stay open (TC-23 of the review
+The fast, hot crossing, and the short residue and the linearity at the slow, cold one, stay open (TC-23 of the review
 table) until the stage's layout issue runs its crossings.
 
 ## How you rerun it
@@ -729,6 +730,7 @@ the runs at f3213f5 and the probe of *Crossings*, the window from `make sizing J
 |---|---|
 | residue_settling at the fast, hot crossing (ff, 125 °C, 1.08 V), ≤ 0.5 % | 0.603 %, the residue's drift over the held Φ2 |
 | full-scale residue at the slow, cold crossing (ss, −40 °C, 1.08 V) | 6 % under that of tt (TC-23) |
+| residue_linearity at the slow, cold crossing, ≤ 8 mV | misses when the inputs come in random order (TC-23) |
 | buffer window at ss_hot, 0.10 to 0.50 V (the plan, section 3.1) | 0.08 to 0.48 V with the bias cell, 0.08 to 0.50 V with ideal 25 µA taps |
 | settling before layout, ≤ 0.30 % at every corner and ≤ 0.5 % at every crossing, with the estimated layout load (DR-27) | not run with that load; 0.267 % at ss_hot and 0.603 % at the fast, hot crossing without it |
 
