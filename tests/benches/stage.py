@@ -261,6 +261,27 @@ def deck_cases(tally):
                        "model_tau": f"{tau_ns}n", "model_pull": pull}, "0.5n",
                       settle_hand(slope_hi, slope_lo, tau_ns, pull=pull), loose))
 
+    # a settled residue that droops towards zero at 0.01 mV/ns through phi2, held or not, and
+    # the same behind a single pole of 1.70 ns: the final value is the residue at the sampling
+    # instant, which holds 8.5 ns of droop
+    droop = 1e4
+    for name, tau_ns, slope_hi, slope_lo in [("deck_settle_droop_settled", 0.1, 2.0, 2.0),
+                                             ("deck_settle_droop_tau_1p70", 1.70, 1.5, 2.0)]:
+        loose = {key: 0.01 for key in ("error_pct", "error_rise_pct", "error_fall_pct")}
+        loose.update({"final_rise_v": 1e-3, "final_fall_v": 1e-3, "sample_ns": 1e-3})
+        hand = settle_hand(slope_hi, slope_lo, tau_ns)
+        hand["final_rise_v"] -= droop * (hand["sample_ns"] - tau_ns) * 1e-9
+        hand["final_fall_v"] += droop * (hand["sample_ns"] - tau_ns) * 1e-9
+        cases.append((name, "settle",
+                      {"model_slope_hi": slope_hi, "model_slope_lo": slope_lo,
+                       "model_tau": f"{tau_ns}n", "model_droop": droop}, "0.5n", hand, loose))
+
+    # a residue of which 2 % still moves on a second pole of 50 ns: 1.7 % short at the sampling
+    # instant, so the deck must fail the row, by its error or by a stop
+    cases.append(("deck_settle_second_pole", "settle",
+                  {"model_slope_hi": 2.0, "model_slope_lo": 2.0, "model_tau": "0.1n",
+                   "model_share2": 0.02, "model_tau2": "50n"}, "0.5n", "fails_row", None))
+
     config = os.path.join(OUT, "stage.toml")
     with open(config, "w") as handle:
         handle.write('include = "signoff/tomecells.toml"\n')
@@ -273,8 +294,13 @@ def deck_cases(tally):
     for name, bench, _, _, hand, tolerance in cases:
         print(f"running {bench} on the test stage ({name})", flush=True)
         figures, output = simulate(config, name)
-        problems = ["the bench printed no figures"] if figures is None else \
-            compare(figures, hand, tolerance)
+        if hand == "fails_row":
+            problems = []
+            if figures is not None and figures.get("error_pct", 0.0) <= 0.5:
+                problems.append(f"error_pct = {figures.get('error_pct')}: the row passes")
+        else:
+            problems = ["the bench printed no figures"] if figures is None else \
+                compare(figures, hand, tolerance)
         tally(name, problems, output)
 
 

@@ -3,7 +3,7 @@
 .param model_trip_lo=-0.09 model_trip_hi=0.121
 .param model_slope_lo=1.95 model_slope_mid=1.85 model_slope_hi=1.90
 .param model_bend=0 model_bend_centre=0.02 model_bend_mean=0.4 model_tau=0.1n
-.param model_pull=0
+.param model_pull=0 model_droop=0 model_share2=0 model_tau2=50n
 
 .subckt stage_model VDD VSS vinp vinn vrefp vrefn vcm vb phi1 phi1b phi1e phi1eb phi2 phi2b ibufp ibufn
 + resp resn d1 d0
@@ -23,8 +23,21 @@ Btarget target 0 v = v(held) > {model_trip_hi} ? {model_slope_hi}*(v(held) - 0.2
 + + {model_bend}*(((v(held) - {model_bend_centre})/0.1)^2 - {model_bend_mean}) :
 + {model_slope_lo}*(v(held) + 0.2)
 
+* time since phi2 rose, 1 V a microsecond in phi2, held in the gap and cleared in phi1
+Bage age 0 i = -1u*v(phi2)/{vdd} + 1m*v(age)*v(phi1)/{vdd}
+Cage age 0 1p
+
+* second pole: a share model_share2 of the residue follows with model_tau2 in phi2 and starts
+* from zero, cleared in phi1
+Bslow slow 0 i = (v(slow) - v(target))*v(phi2)/({vdd}*1k) + v(slow)*v(phi1)/{vdd}*{model_tau2/1k}/0.1n
+Cslow slow 0 {model_tau2/1k}
+
+* residue that droops towards zero at model_droop (V/s) from the rise of phi2
+Bfinal final 0 v = (1 - {model_share2})*v(target) + {model_share2}*v(slow)
++ - {model_droop}*1u*v(age)*sgn(v(target))
+
 * output settles with model_tau in phi2 and holds in phi1
-Bsettle out 0 i = (v(out) - v(target))*v(phi2)/({vdd}*1k)
+Bsettle out 0 i = (v(out) - v(final))*v(phi2)/({vdd}*1k)
 Csettle out 0 {model_tau/1k}
 Bresp resp_src 0 v = v(vcm) + 0.5*v(out)
 Bresn resn_src 0 v = v(vcm) - 0.5*v(out)
