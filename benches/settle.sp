@@ -64,6 +64,10 @@ let sample_ns = 1e9*max(t_edge3 - t_rise3, t_edge4 - t_rise4)
 set half = "$&half"
 set v_rise = "$&v_rise"
 set v_fall = "$&v_fall"
+set t_rise3 = "$&t_rise3"
+set t_rise4 = "$&t_rise4"
+set t_edge3 = "$&t_edge3"
+set t_edge4 = "$&t_edge4"
 set release3 = "$&release3"
 set release4 = "$&release4"
 set freeze3 = "$&freeze3"
@@ -72,25 +76,63 @@ set tend3 = "$&tend3"
 set tend4 = "$&tend4"
 set sample_ns = "$&sample_ns"
 
-* Runs with phi2 of cycle 3, then of cycle 4, held. The final value is read at the 50 % point
-* of the load's phi1e fall that ends the held phase, because that edge pulls the residue too.
-* They take the cycling run's step limit, so that all three runs are integrated alike.
+* Runs with phi2 of cycle 3, then of cycle 4, held. The held nodes leak, so the settled residue
+* drifts along a straight line through the held phase. The deck reads that line at 20 ns after
+* phi2 rises and 1 ns before the release edge begins, and stops if the residue halfway between
+* lies off it by more than bend_max, because the residue is then still settling. The final value
+* is read at the 50 % point of the load's phi1e fall that ends the held phase, because that edge
+* pulls the residue too, and is moved back along the line to the sampling instant of the cycle.
+* The held runs take the cycling run's step limit, so that all three runs are integrated alike.
+let bend_max = 0.05m
+set bend_max = "$&bend_max"
 alterparam tfreeze = $freeze3
 alterparam trelease = $release3
 reset
 tran 20p $tend3 0 0.1n
 let vres = v(resp) - v(resn)
+let t_a = $t_rise3 + 20n
+let t_b = $release3 - 1n
+let t_m = (t_a + t_b)/2
+meas tran v_a find vres at=$&t_a > /dev/null
+meas tran v_b find vres at=$&t_b > /dev/null
+meas tran v_m find vres at=$&t_m > /dev/null
 meas tran t_final3 when v(phi2e)=$half fall=last > /dev/null
-meas tran f_rise find vres at=$&t_final3 > /dev/null
+meas tran v_end find vres at=$&t_final3 > /dev/null
+let slope = (v_b - v_a)/(t_b - t_a)
+let bend_rise = abs(v_m - (v_a + v_b)/2)
+if bend_rise gt $bend_max
+    echo "error: rising residue still settling in the held phase: $&bend_rise V off the line"
+    quit 1
+end
+let f_rise = v_end - slope*(t_final3 - $t_edge3)
+let droop_rise = -1e-6*slope*f_rise/abs(f_rise)
 set f_rise = "$&f_rise"
+set droop_rise = "$&droop_rise"
+set bend_rise = "$&bend_rise"
 alterparam tfreeze = $freeze4
 alterparam trelease = $release4
 reset
 tran 20p $tend4 0 0.1n
 let vres = v(resp) - v(resn)
+let t_a = $t_rise4 + 20n
+let t_b = $release4 - 1n
+let t_m = (t_a + t_b)/2
+meas tran v_a find vres at=$&t_a > /dev/null
+meas tran v_b find vres at=$&t_b > /dev/null
+meas tran v_m find vres at=$&t_m > /dev/null
 meas tran t_final4 when v(phi2e)=$half fall=last > /dev/null
-meas tran f_fall find vres at=$&t_final4 > /dev/null
+meas tran v_end find vres at=$&t_final4 > /dev/null
+let slope = (v_b - v_a)/(t_b - t_a)
+let bend_fall = abs(v_m - (v_a + v_b)/2)
+if bend_fall gt $bend_max
+    echo "error: falling residue still settling in the held phase: $&bend_fall V off the line"
+    quit 1
+end
+let f_fall = v_end - slope*(t_final4 - $t_edge4)
+let droop_fall = -1e-6*slope*f_fall/abs(f_fall)
 set f_fall = "$&f_fall"
+set droop_fall = "$&droop_fall"
+set bend_fall = "$&bend_fall"
 
 * error at the sampling edge as a share of the final residue
 let error_rise_pct = 100*abs($v_rise - $f_rise)/abs($f_rise)
@@ -102,6 +144,10 @@ echo "error_fall_pct = $&error_fall_pct"
 echo "final_rise_v = $f_rise"
 echo "final_fall_v = $f_fall"
 echo "sample_ns = $sample_ns"
+echo "droop_rise_mv_ns = $droop_rise"
+echo "droop_fall_mv_ns = $droop_fall"
+let bend_mv = 1e3*max($bend_rise, $bend_fall)
+echo "bend_mv = $&bend_mv"
 
 * CPU time of this ngspice process
 shell python3 -c "import os; p = os.getppid(); s = open('/proc/%d/stat' % p).read().split(); p = p if 'ngspice' in s[1] else int(s[3]); s = open('/proc/%d/stat' % p).read().split(); print('cpu_s', chr(61), round((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK'), 2))"
