@@ -282,6 +282,12 @@ def deck_cases(tally):
                   {"model_slope_hi": 2.0, "model_slope_lo": 2.0, "model_tau": "0.1n",
                    "model_share2": 0.02, "model_tau2": "50n"}, "0.5n", "fails_row", None))
 
+    # the same share on a pole of 1 us: 2.0 % short at the sampling instant, and a straight line
+    # through the 200 ns hold, as a droop is
+    cases.append(("deck_settle_slow_pole_1us", "settle",
+                  {"model_slope_hi": 2.0, "model_slope_lo": 2.0, "model_tau": "0.1n",
+                   "model_share2": 0.02, "model_tau2": "1u"}, "0.5n", "fails_row", None))
+
     config = os.path.join(OUT, "stage.toml")
     with open(config, "w") as handle:
         handle.write('include = "signoff/tomecells.toml"\n')
