@@ -77,7 +77,7 @@ set tend4 = "$&tend4"
 set sample_ns = "$&sample_ns"
 
 * Runs with phi2 of cycle 3, then of cycle 4, held. The held nodes leak, so the settled residue
-* drifts along a straight line through the held phase. The deck reads that line at 20 ns after
+* droops along a straight line through the held phase. The deck reads that line at 20 ns after
 * phi2 rises and 1 ns before the release edge begins, and stops if the residue halfway between
 * lies off it by more than bend_max, because the residue is then still settling. The final value
 * is read at the 50 % point of the load's phi1e fall that ends the held phase, because that edge

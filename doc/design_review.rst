@@ -235,9 +235,9 @@ except where a row's state says so.
        to 0.81 mA (``make study`` in the clean-clone ``.ci/run`` of 37cdeb3), with size.tcl's
        turn-on, slew and linear times beside them in ``doc/voltage-plan.md``. On the stage's
        ``settle`` bench, with the next stage as load and the buffer off for the whole Φ1 after a
-       full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.134, 0.199
-       and 0.267 % at tt, ff_cold and ss_hot on the schematic with the bias cell (settle at
-       e1c76ff and f3213f5, ``doc/stage-schematic.md``). The layout's figures come with the stage
+       full-scale residue of the opposite sign, the error at the load's Φ1e edge is 0.022, 0.019
+       and 0.202 % at tt, ff_cold and ss_hot on the schematic with the bias cell (settle at
+       eeccce5, ``doc/stage-schematic.md``). The layout's figures come with the stage
        layout.
    * - DR-16
      - A first stage left on with a free V1 in Φ1 puts a code-dependent charge on x4 through the
@@ -371,12 +371,10 @@ except where a row's state says so.
      - settle and supply at three corners and four crossings with the bias instance and the
        estimated layout load.
      - Open. The stage's benches take the cell's taps. Without the estimated layout load, settle
-       reads 0.134, 0.199 and 0.267 % at tt, ff_cold and ss_hot (settle at e1c76ff and
-       f3213f5), and 0.391, 0.603, 0.194 and 0.227 % at the slow and cold, fast and hot,
-       rppd-high and rppd-low crossings (``make stage-crossings`` at e1c76ff and f3213f5). The
-       corners hold 0.30 %. The fast, hot crossing misses 0.5 % because the residue drifts by
-       2.2 mV over the 200 ns held Φ2 of the final value, after it has settled (a probe of that
-       run's deck, ``doc/stage-schematic.md``, *Crossings*). Stage plus bias
+       reads 0.022, 0.019 and 0.202 % at tt, ff_cold and ss_hot, and 0.356, 0.009, 0.029 and
+       0.163 % at the slow and cold, fast and hot, rppd-high and rppd-low crossings (settle at
+       the corners and the crossings of ``make stage-crossings``, by ``benches/simulate.py`` at
+       eeccce5). The corners hold 0.30 % and the crossings 0.5 %. Stage plus bias
        draws 0.736 to 0.787 mA at the corners (``make stage JOBS=6`` at 2157d4a). The supply at the crossings and the estimated
        layout load are not run yet (``doc/stage-schematic.md``).
    * - DR-28
@@ -392,8 +390,8 @@ except where a row's state says so.
        bias cell, and size.tcl takes the tail from their ``tap_ua`` (``make sizing JOBS=6`` at
        060a6f8). The window's top at ss_hot is 0.48 V, against 0.50 V with the ideal tap at
        2042482, so the window misses 0.50 V there, which is left open. settle ran at both rppd
-       crossings (0.194 and 0.227 %, ``make stage-crossings`` at e1c76ff and f3213f5), residue
-       did not.
+       crossings (0.029 and 0.163 %, the crossings of ``make stage-crossings`` at eeccce5),
+       residue did not.
    * - DR-29
      - The CI budget counted the bias instance in the supply bench only, and a cut of the study
        benches to tt would stop size.tcl.
@@ -635,8 +633,8 @@ except where a row's state says so.
      - The ``residue`` and ``settle`` benches at three corners.
      - Handled on the schematic at 8530cd9: dev_mv 0.53, 0.36 and 0.94 mV and the three segments'
        gains within 0.0011 of each other (``make stage`` at 8530cd9). With the bias cell the settle
-       bench's final residues are ±0.383 to ±0.391 V at the three corners (settle at e1c76ff
-       and f3213f5). The failing figures were made during this work on a netlist that was not committed.
+       bench's final residues are ±0.3835 to ±0.3920 V at the three corners (settle at
+       eeccce5). The failing figures were made during this work on a netlist that was not committed.
    * - TC-23
      - At the slow, cold crossing (ss, −40 °C, 1.08 V) the 4 µm NMOS input switches at x4 and y4
        cannot pass 0.5 V and do not settle in Φ1 after a full-scale step. The stage's full-scale
@@ -648,13 +646,11 @@ except where a row's state says so.
      - The settle and residue benches at both crossings of the plan, section 6, before the stage's
        corners count as closed.
      - Open. The slow settling was the settle deck's own fault (TC-37): read on the same edge,
-       the slow, cold crossing settles to 0.391 % with the bias cell's 19.5 µA tap, and its
-       full-scale residue is 6 % under that of tt (``make stage-crossings`` at e1c76ff and
-       f3213f5). The residue bench's rising staircase moves x4 and y4 by 10 mV a cycle and reads
+       the slow, cold crossing settles to 0.356 % with the bias cell's 19.5 µA tap, and its
+       full-scale residue is 6 % under that of tt (settle at eeccce5). The residue bench's rising staircase moves x4 and y4 by 10 mV a cycle and reads
        6.94 mV there (at b62e398), which leaves out that memory. The hot crossing (ff, 125 °C,
-       1.08 V) reads 0.76 mV on residue (at b62e398) and misses settling
-       with 0.603 %, from the residue's drift over the held Φ2 (``doc/stage-schematic.md``,
-       *Crossings*).
+       1.08 V) reads 0.76 mV on residue (at b62e398) and settles to 0.009 % (settle at
+       eeccce5).
    * - TC-24
      - The sub-ADC's trip points spread with σ of 9.5 mV (upper) and 13.1 mV (lower) over the threshold Monte
        Carlo, 2.4 and 3.4 times the Pelgrom figure of size.tcl for the two pairs (3.90 mV), and the worse comparator's
@@ -808,7 +804,13 @@ except where a row's state says so.
      - high
      - The held Φ2 ends on that edge, and both read there.
      - ``deck_settle_pulled_settled``, ``deck_settle_pulled_tau_1p70``.
-     - Handled at 85f9ed5.
+     - Handled at 85f9ed5; both cases pass on the deck at eeccce5.
+   * - TC-38
+     - settle counted the held residue's droop over 200 ns as settling error.
+     - high
+     - The held residue's line is moved back to the sampling instant.
+     - ``deck_settle_droop_settled``, ``deck_settle_droop_tau_1p70``, ``deck_settle_second_pole``.
+     - Handled at eeccce5.
 
 Fault figures
 =============

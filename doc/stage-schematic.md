@@ -139,22 +139,41 @@ full-scale step that inputs in random order show.
 `settle` (`benches/settle.sp`) sets the input to −0.4, +0.4, −0.4 V and so on, one a cycle, so each
 residue is full scale and of the opposite sign to the one before, and the buffer is off for the
 whole Φ1 between them. Cycle 3 is the rising step and cycle 4 the falling one. The residue is read
-at the 50 % point of the load's Φ1e fall. Two more runs of the same deck freeze every clock in the
-middle of Φ2 of cycle 3 or of cycle 4, hold that Φ2 for 200 ns, and then let the load's Φ1e fall
-with the edge of a cycle (`trelease` of `benches/stage_clocks.spice`). The final value is read at
-the 50 % point of that edge. Both reads must sit on the same edge, because the load pulls the
-residue towards zero while its Φ1e falls. At its 50 % point the pull is 0.42 % of the residue at
-tt, 0.72 % at ss_hot and 1.27 % at the slow, cold crossing (a probe of the settle runs' decks at
-e1c76ff). The deck prints `error_pct`, the larger of the two errors as a share of the final
-residue, each error, both final values and `sample_ns`, the measured time from Φ2 rising to that
-edge. All three runs take steps of 0.1 ns at most. In a plain ngspice run of a single RC pole of
-1.7 ns, steps of 0.5 ns read its error at 8.5 ns 2.5 % low and steps of 0.1 ns 0.13 % low. The
-final value also moves with the step, by about the deck's reltol of 1e-3. At tt it read 0.28 mV
-higher with steps of 0.5 ns in the held runs than with 0.1 ns (`benches/simulate.py` at 85f9ed5),
-and a probe of the tt deck at e1c76ff found 0.18 mV both just before the edge and on it. If you
-change the step, change it in all three runs. A copy with steps of 0.05 ns in all three reads
-0.143 % at tt and 0.266 % at ss_hot, against 0.134 and 0.267 % with 0.1 ns (`benches/simulate.py
---edit` at e1c76ff), so expect the figure to hold to a few hundredths of a percent.
+at the 50 % point of the load's Φ1e fall, the sampling instant. Two more runs of the same deck
+freeze every clock in the middle of Φ2 of cycle 3 or of cycle 4, hold that Φ2 for 200 ns, and then
+let the load's Φ1e fall with the edge of a cycle (`trelease` of `benches/stage_clocks.spice`). The
+final value is read at the 50 % point of that edge. Both reads sit on the same edge, because the
+load pulls the residue towards zero while its Φ1e falls. At its 50 % point the pull is 0.42 % of
+the residue at tt, 0.72 % at ss_hot and 1.27 % at the slow, cold crossing (a probe of the settle
+runs' decks at e1c76ff; the deck's transients have not changed since).
+
+The held nodes leak, so once the residue has settled it droops along a straight line through the
+held Φ2, by 0.0023 mV/ns at tt and 0.0124 mV/ns at the fast, hot crossing (*Results* and
+*Crossings*). A 9 ns phase holds only the droop up to its sampling instant, so the deck takes it
+out of the final value. It reads the held residue 20 ns after Φ2 rises and 1 ns before the
+release edge begins, and moves the read on the release edge back along that line to the sampling
+instant. If the residue halfway between lies more than `bend_max` (0.05 mV) off the line, the deck
+stops with an error, because the residue is then still settling. The largest bend at the corners
+and crossings is 0.021 mV, at the fast, hot crossing, and a copy at reltol = 1e-4 reads the same
+to 0.0001 mV, so that bend is the droop's own and not the integration's. For a pole of 20 ns or
+faster, a bend under 0.05 mV leaves at most 0.11 mV out of the figure (0.03 % of the residue), for
+100 ns at most 0.30 mV and for 200 ns 0.80 mV (hand figures of a single pole read as the deck
+reads it). A slower pole is nearly straight over the hold: 2 % of the residue on a pole of 1 µs
+bends it by 0.029 mV, and the deck reads it as a droop (the listed miss
+`deck_settle_slow_pole_1us`). Such a pole shows as a droop away from zero, and the stage's droop is
+towards zero at every corner and crossing.
+
+The deck prints `error_pct`, the larger of the two errors as a share of the final residue, each
+error, both final values, `sample_ns`, the measured time from Φ2 rising to the sampling instant,
+`droop_rise_mv_ns` and `droop_fall_mv_ns`, the slope of each held residue towards zero, and
+`bend_mv`, the larger distance off the line. All three runs take steps of 0.1 ns at most. In a
+plain ngspice run of a single RC pole of 1.7 ns, steps of 0.5 ns read its error at 8.5 ns 2.5 %
+low and steps of 0.1 ns 0.13 % low. If you change the step, change it in all three runs.
+A copy with steps of 0.05 ns in all three runs reads 0.031 % at tt and 0.201 % at ss_hot, against
+0.022 and 0.202 % with 0.1 ns, and a copy at reltol = 1e-4 reads 0.011 % at the fast, hot crossing
+against 0.009 % (`benches/simulate.py --edit` at eeccce5). Between these copies the final values
+move by up to 0.28 mV, about the deck's reltol of 1e-3, and the read at the sampling instant moves
+with them, so expect the figure to hold to about a hundredth of a percent.
 
 `threshold` (`benches/threshold.sp`) finds both trip points of the sub-ADC in one transient. It
 places the sub-ADC alone, with the stage's Φ1 from `benches/stage_clocks.spice` and its own
@@ -230,7 +249,7 @@ prints the largest change of the residue over the levels, `shift_mv`, and each v
 | bench | prints | row |
 |---|---|---|
 | residue | gain, dev_mv, gain_lo, gain_mid, gain_hi, dev_lo_mv, dev_mid_mv, dev_hi_mv, trip_lo_mv, trip_hi_mv, points, sample_ns, cpu_s | residue_gain, residue_linearity |
-| settle | error_pct, error_rise_pct, error_fall_pct, final_rise_v, final_fall_v, sample_ns, cpu_s | residue_settling |
+| settle | error_pct, error_rise_pct, error_fall_pct, final_rise_v, final_fall_v, sample_ns, droop_rise_mv_ns, droop_fall_mv_ns, bend_mv, cpu_s | residue_settling |
 | threshold | error_mv, error_hi_mv, error_lo_mv, trip_hi_mv, trip_lo_mv, cpu_s | threshold_error, threshold_error_mc (on the sub-ADC) |
 | threshold_stage | the same | none (study) |
 | supply | current_ma, idd_ma, refs_ua, vrefp_ua, vrefn_ua, vcm_ua, vb_ua, stage_ma, bias_ua, taps_ua, cpu_s | supply_current |
@@ -240,7 +259,7 @@ prints the largest change of the residue over the levels, `shift_mv`, and each v
 
 Every bench in the table but threshold also prints `tap_ua`.
 
-The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 21 cases).
+The measurements have their own tests in `make test-benches` (`tests/benches/stage.py`, 25 cases, one of them a listed miss).
 The residue script runs on written sweeps with known slopes and bends, a trip at +0.12 V, the least
 gain and the largest bend in the lower segment in one case and in the upper one in the other, a
 point 5.1 mV from the trip that must be fitted and one at 4.9 mV that must not, six bad sweeps
@@ -248,15 +267,24 @@ point 5.1 mV from the trip that must be fitted and one at 4.9 mV that must not, 
 segment of two points) that must print the failing figures, and a missing file, a garbled line, a line of three
 fields, a file with no points and a NaN, which must stop it. Both decks also run on a test stage
 (`tests/cases/benches/stage_model.spice`) whose residue has known segment slopes, trips, a bend of known
-size and a single pole. The residue deck gives its slopes and its 3.0 mV bend. The settle deck,
-with its Φ1e moved to 0.5 ns before Φ2 ends, reads a pole of τ = 1.70 ns at 8.5 ns, which is
-e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and prints 1.339 %. Two more
-cases with unequal final values make the rising and then the falling step the larger error. In the
-last two the load stage pulls the residue 1 % towards zero at the 50 % point of its Φ1e fall,
+size, a single pole, a droop and a second pole. The residue deck gives its slopes and its 3.0 mV
+bend. The settle deck, with its Φ1e moved to 0.5 ns before Φ2 ends, reads a pole of τ = 1.70 ns
+at 8.5 ns, which is e^−5 of the 0.8 V step or 1.348 % of the 0.4 V final value by hand, and
+prints 1.337 %. Two more
+cases with unequal final values make the rising and then the falling step the larger error. In two
+more the load stage pulls the residue 1 % towards zero at the 50 % point of its Φ1e fall,
 through a conductance across its inputs that grows as Φ1e falls. Behind a settled residue the deck
-must read an error near zero (it prints 0), and behind the pole of 1.70 ns with unequal final
-values it must read the hand figure of the same pole without the pull (1.562 % against 1.572 %),
-because the pull scales the step and the final value alike.
+must read an error near zero (it prints 0.001 %), and behind the pole of 1.70 ns with unequal
+final values it must read the hand figure of the same pole without the pull (1.560 % against
+1.572 %), because the pull scales the step and the final value alike. In two more the residue
+droops towards zero at 0.01 mV/ns from the rise of Φ2, held or not. Behind a settled residue the
+deck must read an error near zero (it prints 0, with a final value of 0.399916 V for 0.399916 V
+by hand and a droop of 0.0100 mV/ns), and behind the pole of 1.70 ns with unequal final values
+the hand figure of the pole alone (1.560 % against 1.572 %). In the last two, 2 % of the residue
+follows a second pole from zero, which leaves it short at the sampling instant, and the deck must
+fail the row by its figure or by a stop. With a pole of 50 ns it stops, the rising residue
+1.86 mV off the line, as by hand. With a pole of 1 µs it reads 0.002 % and passes the row, the
+listed miss of the settle paragraph above.
 
 The other stage benches have their tests in the same target. `tests/benches/threshold.py`
 (26 cases) runs the threshold script on written search records of comparators with known trips:
@@ -300,7 +328,7 @@ other work on the machine's eight cores, so the CPU times are on the high side.
 |---|---|---|
 | stage benches at three corners | `make stage` at 2042482 | `make stage JOBS=6` at 2157d4a, and noise again with `make stage STAGE=noise JOBS=3` at 060a6f8 |
 | study benches and size.tcl | `make sizing` at 2042482 | `make sizing JOBS=6` at 060a6f8 |
-| settle at three corners and four crossings | not run | `benches/simulate.py --benches settle --corners tt ff_cold ss_hot --schematic --jobs 3`, as `make stage STAGE=settle` runs it, and `make stage-crossings JOBS=3`, both at e1c76ff and again, to every printed digit, at f3213f5 |
+| settle at three corners and four crossings | not run | `benches/simulate.py --benches settle --corners tt ff_cold ss_hot --schematic --jobs 7` with the four `--crossing` items of `make stage-crossings`, at eeccce5 |
 | bias cell alone (tap and supply currents) | `make bias BIAS="bias startup"` and `BIAS="bias_supply bias_loop"` at 2042482 | `make bias JOBS=6` at 060a6f8 |
 
 The before runs give the figures that earlier versions of this guide took from `make stage` at
@@ -321,7 +349,7 @@ Where the cell gives more current with slow transistors at 1.08 V (ss_hot, and t
 crossing at 37.7 µA), the buffer loses headroom. The pair's source rises with its V_SG and the tail
 mirror has less voltage left, so the window's upper edge at ss_hot falls from 0.50 to 0.48 V, under
 the 0.518 V that x4 reaches at full scale, as DR-28 expected. The settle bench's full-scale steps
-end in that region, and still settle to 0.267 % at ss_hot and 0.227 % at rppd low. The faster
+end in that region, and still settle to 0.202 % at ss_hot and 0.163 % at rppd low. The faster
 slew that DR-27 expected is there (`buffer_step` reads 2.19 ns from Φ2 to 90 % at ss_hot, against
 2.58 ns), and the buffer alone, whose input stops at 0.50 V, settles to 0.316 %.
 
@@ -354,18 +382,22 @@ The switches' junctions and overlaps are therefore larger than that estimate. Th
 (2 × 34.1 fF) come with the layout's well-junction netlist and add about 0.065 to X, which puts the
 gain near 1.85 at tt and 1.84 at ss_hot, above the row's 1.80.
 
-| corner | tap (µA) | error_pct | rising / falling | size.tcl from the bench's τ at 9.0 ns, before / after | buffer alone on buffer_step, before / after | final residue (V) |
-|---|---|---|---|---|---|---|
-| tt | 25.00 | 0.134 | 0.127 / 0.134 | 0.072 / 0.072 | 0.119 / 0.112 | +0.3910, −0.3914 |
-| ff_cold | 20.83 | 0.199 | 0.192 / 0.199 | 0.013 / 0.052 | 0.078 / 0.073 | +0.3911, −0.3912 |
-| ss_hot | 31.95 | 0.267 | 0.267 / 0.267 | 0.453 / 0.104 | 0.314 / 0.316 | +0.3834, −0.3832 |
+| corner | tap (µA) | error_pct | rising / falling | size.tcl from the bench's τ at 9.0 ns, before / after | buffer alone on buffer_step, before / after | final residue (V) | droop (mV/ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 25.00 | 0.022 | 0.014 / 0.022 | 0.072 / 0.072 | 0.119 / 0.112 | +0.3914, −0.3918 | 0.0023 |
+| ff_cold | 20.83 | 0.019 | 0.019 / 0.011 | 0.013 / 0.052 | 0.078 / 0.073 | +0.3919, −0.3920 | 0.0043 |
+| ss_hot | 31.95 | 0.202 | 0.202 / 0.202 | 0.453 / 0.104 | 0.314 / 0.316 | +0.3836, −0.3835 | 0.0013 |
 
 Row 3 holds at every corner on the schematic, under the plan's 0.30 % before layout too, though
-without the estimated layout load that the plan adds for that margin. The final residue is read
-on the load's sampling edge, so it lies under the residue just before that edge by the load's
-pull (see `settle` in *Benches*). The layout adds wiring and the well junctions to the load.
-size.tcl's hand sum, with the tail from the cell's tap, gives 0.072, 0.052 and 0.104 %, between a
-quarter and a little over half of the stage's figures.
+without the estimated layout load that the plan adds for that margin. The final residue is the
+settled residue at the sampling instant: it is read on the load's sampling edge, so it lies under
+the residue just before that edge by the load's pull, and the droop of the held Φ2 after that
+instant is taken out (see `settle` in *Benches*). The droop column is the rising step's; the
+falling step's agrees within 0.000001 mV/ns. The layout adds wiring and the well junctions to the
+load. size.tcl's hand sum, with the tail from the cell's tap, gives 0.072, 0.052 and 0.104 %, more
+than the stage's figures at tt and ff_cold and half of it at ss_hot. buffer_step also reads more
+than the stage at tt and ff_cold. It takes its final value at the end of a 200 ns held Φ2 and does
+not take a droop out.
 
 A second simulation checks the residue deck's integration. The tt sweep run again by `signoff sim
 --schematic` on a copy of the deck with the trapezoidal rule at reltol = 1e-4, at commit 8530cd9,
@@ -613,21 +645,20 @@ The layout's well junctions raise X, so expect the shift to grow with them.
 ## Crossings
 
 The plan's crossings (section 6) are due once the stage is laid out, before its corners count as
-closed. The settle bench ran at all four with the bias cell feeding the buffers (`make
-stage-crossings JOBS=3` at e1c76ff, and with `JOBS=4` at f3213f5, to the same digits):
+closed. The settle bench ran at all four with the bias cell feeding the buffers (the crossings of
+`make stage-crossings`, by `benches/simulate.py` at eeccce5):
 
-| crossing | tap (µA) | error_pct | rising / falling | final residue (V) |
-|---|---|---|---|---|
-| ss, −40 °C, 1.08 V | 19.49 | 0.391 | 0.368 / 0.391 | +0.3673, −0.3674 |
-| ff, 125 °C, 1.08 V | 31.39 | 0.603 | 0.603 / 0.602 | +0.3884, −0.3884 |
-| rppd high, ff, −40 °C, 1.32 V | 18.20 | 0.194 | 0.194 / 0.181 | +0.3913, −0.3915 |
-| rppd low, ss, 125 °C, 1.08 V | 37.65 | 0.227 | 0.227 / 0.226 | +0.3827, −0.3826 |
+| crossing | tap (µA) | error_pct | rising / falling | final residue (V) | droop (mV/ns) | bend_mv |
+|---|---|---|---|---|---|---|
+| ss, −40 °C, 1.08 V | 19.49 | 0.356 | 0.334 / 0.356 | +0.3674, −0.3675 | 0.0007 | 0.0093 |
+| ff, 125 °C, 1.08 V | 31.39 | 0.009 | 0.008 / 0.009 | +0.3908, −0.3908 | 0.0124 | 0.0209 |
+| rppd high, ff, −40 °C, 1.32 V | 18.20 | 0.029 | 0.016 / 0.029 | +0.3922, −0.3923 | 0.0043 | 0.0002 |
+| rppd low, ss, 125 °C, 1.08 V | 37.65 | 0.163 | 0.163 / 0.162 | +0.3829, −0.3829 | 0.0013 | 0.0035 |
 
-Three crossings settle within 0.5 %. The fast, hot crossing misses it, and not through slow
-settling. A probe of that run's deck printed the residue, x4 and y4 through the held Φ2 of cycle
-3. At 8.4 ns after Φ2 rises the residue is already within 0.02 % of its value at 20 ns, and over
-the rest of the 200 ns it falls by 2.2 mV (0.57 %), as x4 rises by 1.1 mV and y4 falls by 1.2 mV. The row's final value comes from that held phase, so it takes the drift in. The same
-probe gives 0.41 mV of drift at tt and 0.24 mV at ss_hot. The drift was not traced to a device.
+All four crossings settle within 0.5 %. The fast, hot crossing has the fastest droop, 2.5 mV over
+the 200 ns hold, and over a 9 ns phase it comes to about 0.1 mV, which the figure holds. A copy at
+reltol = 1e-4 reads 0.011 % there, with final residues 0.15 and 0.17 mV nearer zero (`benches/simulate.py --edit`
+at eeccce5). The droop was not traced to a device.
 
 The slow, cold crossing settles within the row, but its full-scale residue is 6 % under that of
 tt. The 4 µm NMOS input switches at x4 and y4 do not carry those nodes to a new input within Φ1
@@ -644,7 +675,7 @@ with `signoff sim signoff/tomecells.toml residue --corner ss_hot --at temp=-40 -
 | ss, −40 °C, 1.08 V | 1.8718 | 6.94 (rising staircase; with inputs in random order the row misses) |
 | ff, 125 °C, 1.08 V | 1.8968 | 0.76 |
 
-The fast, hot crossing, and the short residue and the linearity at the slow, cold one, stay open (TC-23 of the review
+The short residue and the linearity at the slow, cold crossing stay open (TC-23 of the review
 table) until the stage's layout issue runs its crossings.
 
 ## How you rerun it
@@ -696,7 +727,7 @@ only their order of size compares.
 | cap_mismatch | 355 to 390 | 231 to 252 | 237 to 258 | none (study) |
 
 The settle deck's held runs now take the cycling run's steps of 0.1 ns, where the figures above
-came from held runs with steps of 0.5 ns. At e1c76ff its runs took 202 to 219 s of CPU at the
+came from held runs with steps of 0.5 ns. At eeccce5 its runs took 187 to 211 s of CPU at the
 corners and crossings, eight runs side by side. With nine runs side by side at tt, a copy with
 0.1 ns steps in the held runs took 198 s against 137 s for the deck with 0.5 ns steps
 (`benches/simulate.py` at 85f9ed5), 1.45 times as much.
@@ -724,15 +755,14 @@ netlist. On the schematic, with the bias cell feeding the buffers, rows 1, 2, 3,
 every corner, and row 4's Monte Carlo misses at both ends (TC-24).
 
 These stand open on the schematic and are left to a later issue. The settle figures come from
-the runs at f3213f5 and the probe of *Crossings*, the window from `make sizing JOBS=6` at 060a6f8.
+the runs at eeccce5, the window from `make sizing JOBS=6` at 060a6f8.
 
 | row or target | figure |
 |---|---|
-| residue_settling at the fast, hot crossing (ff, 125 °C, 1.08 V), ≤ 0.5 % | 0.603 %, the residue's drift over the held Φ2 |
 | full-scale residue at the slow, cold crossing (ss, −40 °C, 1.08 V) | 6 % under that of tt (TC-23) |
 | residue_linearity at the slow, cold crossing, ≤ 8 mV | misses when the inputs come in random order (TC-23) |
 | buffer window at ss_hot, 0.10 to 0.50 V (the plan, section 3.1) | 0.08 to 0.48 V with the bias cell, 0.08 to 0.50 V with ideal 25 µA taps |
-| settling before layout, ≤ 0.30 % at every corner and ≤ 0.5 % at every crossing, with the estimated layout load (DR-27) | not run with that load; 0.267 % at ss_hot and 0.603 % at the fast, hot crossing without it |
+| settling before layout, ≤ 0.30 % at every corner and ≤ 0.5 % at every crossing, with the estimated layout load (DR-27) | not run with that load; without it 0.202 % at ss_hot and 0.356 % at the slow, cold crossing |
 
 The window closes at ss_hot because the cell gives its largest currents with slow transistors at
 1.08 V, which raise the pair's source. The stretch row buffer_gain has no figure at ss_hot
