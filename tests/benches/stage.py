@@ -302,7 +302,9 @@ def deck_cases(tally):
         figures, output = simulate(config, name)
         if hand == "fails_row":
             problems = []
-            if figures is not None and figures.get("error_pct", 0.0) <= 0.5:
+            if figures is None and "still settling" not in output:
+                problems.append("the bench stopped for another reason than a residue still settling")
+            elif figures is not None and figures.get("error_pct", 0.0) <= 0.5:
                 problems.append(f"error_pct = {figures.get('error_pct')}: the row passes")
         else:
             problems = ["the bench printed no figures"] if figures is None else \
